@@ -82,7 +82,8 @@ def read_table(path):
 
 
 def emit(name, value, digits=6):
+    """Print one figure. signoff takes the name without its bench, so dco.f_low_ghz prints as f_low_ghz."""
     if not math.isfinite(value):
         raise SimulationError(f"{name} is {value}")
-    print(f"{name} = {value:.{digits}g}")
+    print(f"{name.rsplit('.', 1)[-1]} = {value:.{digits}g}")
     sys.stdout.flush()

@@ -39,3 +39,13 @@ def test_good_run_returns_its_values(tmp_path):
 def test_corner_needs_signoff_variables():
     with pytest.raises(RuntimeError):
         corner.from_env({"SIGNOFF_CORNER": "tt"})
+
+
+def test_emit_prints_the_figure_without_its_bench(capsys):
+    spice.emit("dco.f_low_ghz", 2.5)
+    assert capsys.readouterr().out == "f_low_ghz = 2.5\n"
+
+
+def test_emit_refuses_a_non_finite_value():
+    with pytest.raises(spice.SimulationError):
+        spice.emit("loop.power_mw", float("nan"))

@@ -1,0 +1,576 @@
+`timescale 1ps/1fs
+
+package logic_tb_pkg;
+
+  localparam real F_REF = 250.0e6;
+  localparam real T_REF = 4000.0;
+
+  // oscillator and TDC of the model, shared by every case
+  localparam real F_BAND0 = 2.0e9;
+  localparam real BAND_PITCH = 0.0216;
+  localparam real FINE_LSB = 7.0e-5;
+  localparam real LSB_IN = 2.5;
+  localparam real C0_CU = 1024.0;
+  localparam integer LEAD_PRESET = 32;
+
+  // loop gain products for 8 MHz with one cycle of latency
+  localparam real ALPHA_L = 0.14;
+  localparam real RHO_L = 0.002;
+
+  // bench limits, in reference cycles
+  localparam integer LOCK_LIMIT = 250;
+  localparam integer RELOCK_LIMIT = 1250;
+  localparam integer HOLD_CYCLES = 400;
+  localparam integer RUN_LIMIT = 12000;
+
+  function automatic integer fcw_code(input real fcw);
+    fcw_code = $rtoi($floor(fcw * 65536.0 + 0.5));
+  endfunction
+
+  function automatic real fcw_value(input integer code);
+    fcw_value = code / 65536.0;
+  endfunction
+
+  function automatic real band_centre(input integer band);
+    band_centre = F_BAND0 * $exp(band * $ln(1.0 + BAND_PITCH));
+  endfunction
+
+  function automatic integer band_for(input real frequency);
+    band_for = $rtoi($floor($ln(frequency / F_BAND0) / $ln(1.0 + BAND_PITCH) + 0.5));
+  endfunction
+
+  function automatic integer fine_for(input real frequency, input integer band);
+    fine_for = $rtoi($floor(512.0 + (frequency / band_centre(band) - 1.0) / FINE_LSB + 0.5));
+  endfunction
+
+  // TDC code change for one FINE code held one reference cycle
+  function automatic real loop_gain();
+    loop_gain = FINE_LSB * T_REF / LSB_IN;
+  endfunction
+
+  // filter gains in FINE codes per TDC LSB, alpha with 12 and rho with 16 fraction bits
+  function automatic integer alpha_code();
+    alpha_code = $rtoi($floor(ALPHA_L / loop_gain() * 4096.0 + 0.5));
+  endfunction
+
+  function automatic integer rho_code();
+    rho_code = $rtoi($floor(RHO_L / loop_gain() * 65536.0 + 0.5));
+  endfunction
+
+endpackage
+
+
+module loop_fixture #(
+  parameter NAME = "case",
+  parameter real FCW = 16.0 + 3.0 / 1024.0,
+  parameter integer BAND = -1
+) ();
+  import logic_tb_pkg::*;
+
+  localparam integer FCW_CODE = fcw_code(FCW);
+  localparam real FREQUENCY = fcw_value(FCW_CODE) * F_REF;
+  localparam integer BAND_PRESET = BAND < 0 ? band_for(FREQUENCY) : BAND;
+  localparam integer FINE_PRESET = fine_for(FREQUENCY, BAND_PRESET);
+
+  logic        por_n = 1'b0;
+  logic        reg_we = 1'b0;
+  logic [4:0]  reg_addr = 5'd0;
+  logic [15:0] reg_wdata = 16'd0;
+  logic [15:0] reg_rdata;
+  logic        locked;
+
+  nutap_loop_model #(
+    .F_BAND0(F_BAND0), .BAND_PITCH(BAND_PITCH), .FINE_LSB(FINE_LSB),
+    .START_BAND(BAND_PRESET), .START_FINE(FINE_PRESET), .LSB_OUT(8.0 * LSB_IN), .C0_CU(C0_CU),
+    .LEAD_CENTRE(LEAD_PRESET),
+    .FCW(FCW_CODE), .BAND_PRESET(BAND_PRESET), .FINE_PRESET(FINE_PRESET), .LEAD_PRESET(LEAD_PRESET),
+    .ALPHA(alpha_code()), .RHO(rho_code())
+  ) loop (
+    .por_n(por_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+    .reg_rdata(reg_rdata), .locked(locked)
+  );
+
+  integer checks = 0;
+  integer failures = 0;
+  integer edge_index = 0;
+  real fcw_now = fcw_value(FCW_CODE);
+  real origin = 0.0;
+  real expected = 0.0;
+  real phase_error = 0.0;
+  real trace [0:4095];
+
+  // unwrapped phase error in CKV cycles against the ideal accumulation of FCW
+  always @(posedge loop.fref) begin
+    edge_index = edge_index + 1;
+    if (edge_index == 1)
+      origin = loop.dco.phase_now();
+    else
+      expected = expected + fcw_now;
+    phase_error = loop.dco.phase_now() - origin - expected;
+  end
+
+  // per-cycle trace with +trace, taken after FREF with the inputs that the next CKR samples
+  bit tracing = 1'b0;
+  initial tracing = $test$plusargs("trace");
+
+  always @(posedge loop.fref)
+    if (tracing)
+      #1 $display("trace %0s %0d %0.1f d=%0d valid=%0d range=%0d early=%0d late=%0d locked=%0d rstn=%0d fine=%0d nr=%0d nc=%0d seldly=%0d error_ps=%0.2f phase=%0.4f fire=%0.0f",
+               NAME, edge_index, $realtime / 1000.0, loop.d, loop.valid, loop.range, loop.early, loop.late,
+               locked, loop.rstn, loop.fine, loop.nr, loop.nc, loop.seldly, loop.tau.error_in, phase_error,
+               loop.tau.first_fire);
+
+  task automatic check(input bit pass, input string what);
+    checks = checks + 1;
+    if (!pass) begin
+      failures = failures + 1;
+      $display("miss %s: %s", NAME, what);
+    end
+  endtask
+
+  task automatic cycles(input integer count);
+    repeat (count) @(posedge loop.fref);
+  endtask
+
+  task automatic power_up();
+    por_n = 1'b0;
+    cycles(4);
+    @(negedge loop.fref);
+    por_n = 1'b1;
+  endtask
+
+  // reference cycles until lock, or -1
+  task automatic wait_lock(input integer limit, output integer taken);
+    taken = -1;
+    for (int i = 1; i <= limit && taken < 0; i++) begin
+      @(posedge loop.fref);
+      if (locked === 1'b1)
+        taken = i;
+    end
+  endtask
+
+  // CKR cycles until lock is lost, or -1
+  task automatic wait_unlock(input integer limit, output integer taken);
+    taken = -1;
+    for (int i = 1; i <= limit && taken < 0; i++) begin
+      @(posedge loop.ckr);
+      #1;
+      if (locked !== 1'b1)
+        taken = i;
+    end
+  endtask
+
+  task automatic write_register(input logic [4:0] address, input logic [15:0] data);
+    @(negedge loop.ckr);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    @(negedge loop.ckr);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic set_fcw(input real value);
+    integer code;
+    code = fcw_code(value);
+    write_register(5'd2, code[15:0]);
+    write_register(5'd1, {11'd0, code[20:16]});
+    fcw_now = fcw_value(code);
+  endtask
+
+  // Steps the DCO phase so that the next snapshot sees error (ps) at the TAU input. It must be called
+  // between a FREF hand-over and the next snapshot, because it reads the shadow codes.
+  task automatic place_error(input real error);
+    real next_edge, period_ckv, x, phi, theta, delta;
+    integer index;
+
+    index = loop.reference.cycle;
+    while (loop.reference.edge_time(index) <= $realtime)
+      index = index + 1;
+    next_edge = loop.reference.edge_time(index);
+    period_ckv = loop.dco.period();
+    x = loop.tau.nc_shadow / C0_CU;
+    phi = loop.tau.nr_shadow / 8.0 + x / (1.0 + x);
+
+    // the captured falling edge sits at a half-integer phase
+    theta = loop.dco.phase_now()
+            + (next_edge + (11.0 / 8.0 - phi) * period_ckv - error - $realtime) / period_ckv;
+    delta = $floor(theta) + 0.5 - theta;
+    if (delta > 0.45)
+      delta = delta - 1.0;
+    loop.dco.shift(delta);
+  endtask
+
+  // every cycle locked, valid, in range and near mid-scale
+  task automatic hold(input integer count, input string what);
+    integer misses, worst;
+    misses = 0;
+    worst = 0;
+    repeat (count) begin
+      @(posedge loop.ckr);
+      if (locked !== 1'b1 || loop.valid !== 1'b1 || loop.range !== 1'b0)
+        misses = misses + 1;
+      if (loop.d > 8 + worst || loop.d < 8 - worst)
+        worst = loop.d > 8 ? loop.d - 8 : 8 - loop.d;
+    end
+    check(misses == 0, $sformatf("%s: %0d of %0d cycles unlocked, invalid or out of range", what, misses, count));
+    check(worst <= 2, $sformatf("%s: TDC code %0d LSB from mid-scale", what, worst));
+  endtask
+
+  // phase moved by no more than tolerance cycles over count reference cycles
+  task automatic frequency_check(input integer count, input real tolerance, input string what);
+    real start;
+    @(posedge loop.fref);
+    start = phase_error;
+    cycles(count);
+    check(phase_error - start < tolerance && start - phase_error < tolerance,
+          $sformatf("%s: phase moved %.4f cycles over %0d reference cycles", what, phase_error - start, count));
+  endtask
+
+  task automatic record(input integer count);
+    for (int i = 0; i < count; i++) begin
+      @(posedge loop.fref);
+      trace[i] = phase_error;
+    end
+  endtask
+
+  // half-swings of the recorded error about its settled value that grow after the largest one
+  function automatic integer growing_swings(input integer count, input real tolerance);
+    real settled, deviation, peak, previous, largest;
+    integer sign, last_sign, rises, after_largest;
+    settled = 0.0;
+    for (int i = count - 32; i < count; i++)
+      settled = settled + trace[i] / 32.0;
+    rises = 0;
+    largest = 0.0;
+    previous = 0.0;
+    peak = 0.0;
+    last_sign = 0;
+    after_largest = 0;
+    for (int i = 0; i <= count; i++) begin
+      deviation = i < count ? trace[i] - settled : 0.0;
+      sign = deviation > tolerance ? 1 : deviation < -tolerance ? -1 : 0;
+      if (i == count || (sign != 0 && sign != last_sign && last_sign != 0)) begin
+        if (peak >= largest) begin
+          largest = peak;
+          after_largest = 1;
+        end else if (after_largest && peak > previous + tolerance) begin
+          rises = rises + 1;
+        end
+        previous = peak;
+        peak = 0.0;
+      end
+      if (sign != 0)
+        last_sign = sign;
+      if (deviation > peak)
+        peak = deviation;
+      if (-deviation > peak)
+        peak = -deviation;
+    end
+    growing_swings = rises;
+  endfunction
+
+endmodule
+
+
+module case_preset_lock ();
+  import logic_tb_pkg::*;
+
+  loop_fixture #(.NAME("preset_lock")) fixture ();
+
+  logic done = 1'b0;
+  real lock_us = -1.0;
+
+  initial begin : script
+    integer taken;
+    realtime released;
+
+    fixture.power_up();
+    released = $realtime;
+    wait (fixture.loop.rstn === 1'b1);
+    #(500.0);
+    fixture.place_error(15.0);
+
+    fixture.wait_lock(LOCK_LIMIT, taken);
+    fixture.check(taken > 0, $sformatf("no lock within %0d cycles of reset release", LOCK_LIMIT));
+    if (taken > 0) begin
+      lock_us = ($realtime - released) * 1.0e-6;
+      fixture.hold(HOLD_CYCLES, "lock held");
+      fixture.frequency_check(256, 0.05, "locked frequency");
+    end
+    done = 1'b1;
+  end
+endmodule
+
+
+module case_latency ();
+  import logic_tb_pkg::*;
+
+  loop_fixture #(.NAME("latency")) reference ();
+  loop_fixture #(.NAME("latency")) stepped ();
+
+  logic done = 1'b0;
+  integer latency = -1;
+
+  initial begin : script
+    integer taken, step_edge, first_difference;
+    real theta;
+
+    fork
+      reference.power_up();
+      stepped.power_up();
+    join
+    stepped.wait_lock(LOCK_LIMIT, taken);
+    reference.check(taken > 0, "no lock before the step");
+    stepped.cycles(32);
+
+    // a FREF edge well clear of CKV rising edges, so the step leaves CKR and COUNT alone
+    step_edge = -1;
+    while (step_edge < 0) begin
+      @(posedge stepped.loop.fref);
+      #(1000.0);
+      theta = stepped.loop.dco.phase_now() + (stepped.loop.reference.edge_time(stepped.loop.reference.cycle + 1)
+              - $realtime) / stepped.loop.dco.period();
+      theta = theta - $floor(theta);
+      if (theta > 0.15 && theta < 0.85) begin
+        step_edge = stepped.edge_index + 1;
+        stepped.loop.dco.shift(0.04);
+      end
+    end
+
+    // FINE seen at FREF k was launched at CKR k-1
+    first_difference = -1;
+    while (first_difference < 0 && stepped.edge_index < step_edge + 8) begin
+      @(posedge stepped.loop.fref);
+      #1;
+      if (stepped.loop.fine !== reference.loop.fine)
+        first_difference = stepped.edge_index;
+      if (stepped.edge_index == step_edge + 1)
+        reference.check(stepped.loop.d !== reference.loop.d, "the phase step did not move the TDC code");
+    end
+    latency = first_difference < 0 ? -1 : first_difference - 1 - step_edge;
+    reference.check(latency == 1, $sformatf("TDC step reached FINE after %0d reference cycles", latency));
+    done = 1'b1;
+  end
+endmodule
+
+
+module case_valid_loss ();
+  import logic_tb_pkg::*;
+
+  loop_fixture #(.NAME("valid_loss")) fixture ();
+
+  logic done = 1'b0;
+
+  initial begin : script
+    integer taken, unlocked, reset_low, reset_high;
+
+    fixture.power_up();
+    fixture.wait_lock(LOCK_LIMIT, taken);
+    fixture.check(taken > 0, "no lock before VALID is forced low");
+    fixture.cycles(16);
+
+    @(posedge fixture.loop.fref);
+    #1;
+    force fixture.loop.valid = 1'b0;
+
+    fork
+      fixture.wait_unlock(4, unlocked);
+      begin
+        reset_low = -1;
+        reset_high = -1;
+        for (int i = 1; i <= 12 && reset_high < 0; i++) begin
+          @(posedge fixture.loop.ckr);
+          #1;
+          if (reset_low < 0 && fixture.loop.rstn === 1'b0)
+            reset_low = i;
+          if (reset_low > 0 && reset_high < 0 && fixture.loop.rstn === 1'b1)
+            reset_high = i;
+        end
+      end
+    join
+    fixture.check(unlocked > 0, "lock still asserted 4 cycles after VALID went low");
+    fixture.check(reset_low > 0, "rstn_tau not asserted within 12 cycles without VALID");
+    fixture.check(reset_high > 0, "rstn_tau not released after its pulse");
+
+    release fixture.loop.valid;
+    fixture.wait_lock(LOCK_LIMIT, taken);
+    fixture.check(taken > 0, "no relock after VALID returned");
+    done = 1'b1;
+  end
+endmodule
+
+
+module case_integer_step ();
+  import logic_tb_pkg::*;
+
+  // a band whose fine range holds both 16.0 and 17.0
+  localparam integer BAND = band_for(F_REF * 16.0 * $sqrt(17.0 / 16.0));
+
+  loop_fixture #(.NAME("integer_step"), .FCW(16.0), .BAND(BAND)) fixture ();
+
+  logic done = 1'b0;
+  real relock_us = -1.0;
+
+  initial begin : script
+    integer taken, unlocked;
+    realtime stepped;
+
+    fixture.power_up();
+    fixture.wait_lock(LOCK_LIMIT, taken);
+    fixture.check(taken > 0, "no lock at FCW 16.0");
+    fixture.cycles(16);
+
+    stepped = $realtime;
+    fixture.set_fcw(17.0);
+    fixture.wait_unlock(16, unlocked);
+    fixture.check(unlocked > 0, "lock still asserted 16 cycles after FCW 16.0 to 17.0");
+    fixture.wait_lock(RELOCK_LIMIT, taken);
+    fixture.check(taken > 0, $sformatf("no relock at FCW 17.0 within %0d cycles", RELOCK_LIMIT));
+    if (taken > 0) begin
+      relock_us = ($realtime - stepped) * 1.0e-6;
+      fixture.hold(HOLD_CYCLES, "lock held at 17.0");
+      fixture.frequency_check(256, 0.05, "frequency at 17.0");
+    end
+    done = 1'b1;
+  end
+endmodule
+
+
+module case_phase_outside #(
+  parameter NAME = "phase_outside",
+  parameter real STEP = 0.4
+) ();
+  import logic_tb_pkg::*;
+
+  loop_fixture #(.NAME(NAME)) fixture ();
+
+  logic done = 1'b0;
+
+  real relock_us = -1.0;
+
+  initial begin : script
+    integer taken, unlocked;
+    real lock_point;
+    realtime stepped;
+
+    fixture.power_up();
+    fixture.wait_lock(LOCK_LIMIT, taken);
+    fixture.check(taken > 0, "no lock before the phase step");
+    fixture.cycles(64);
+    lock_point = fixture.phase_error;
+
+    stepped = $realtime;
+    fixture.loop.dco.shift(STEP);
+    fixture.wait_unlock(16, unlocked);
+    fixture.check(unlocked > 0, "lock still asserted 16 cycles after the phase step");
+    fixture.wait_lock(RELOCK_LIMIT, taken);
+    fixture.check(taken > 0, $sformatf("no relock within %0d cycles of the phase step", RELOCK_LIMIT));
+    if (taken > 0)
+      relock_us = ($realtime - stepped) * 1.0e-6;
+
+    // a slipped cycle would leave a whole period, the slow integral tail leaves a few ps
+    fixture.cycles(HOLD_CYCLES);
+    fixture.check(fixture.phase_error - lock_point < 0.1 && lock_point - fixture.phase_error < 0.1,
+                  $sformatf("settled %.3f CKV cycles from the lock point", fixture.phase_error - lock_point));
+    done = 1'b1;
+  end
+endmodule
+
+
+module case_frequency_step #(
+  parameter NAME = "frequency_step",
+  parameter real STEP = 0.02
+) ();
+  import logic_tb_pkg::*;
+
+  // mid-range FINE of a band whose channel keeps its integer part through both steps
+  localparam integer BAND = 34;
+  localparam real FCW = band_centre(BAND) / F_REF;
+  localparam integer WINDOW = 1024;
+
+  loop_fixture #(.NAME(NAME), .FCW(FCW), .BAND(BAND)) fixture ();
+
+  logic done = 1'b0;
+  real relock_us = -1.0;
+
+  initial begin : script
+    integer taken, unlocked, rises;
+    realtime stepped;
+
+    fixture.power_up();
+    fixture.wait_lock(LOCK_LIMIT, taken);
+    fixture.check(taken > 0, "no lock before the step");
+    fixture.cycles(16);
+
+    stepped = $realtime;
+    fixture.set_fcw(FCW * (1.0 + STEP));
+    fork
+      fixture.record(WINDOW);
+      begin
+        fixture.wait_unlock(16, unlocked);
+        fixture.check(unlocked > 0, "lock still asserted 16 cycles after the step");
+        fixture.wait_lock(RELOCK_LIMIT, taken);
+        if (taken > 0)
+          relock_us = ($realtime - stepped) * 1.0e-6;
+      end
+    join
+    fixture.check(relock_us > 0.0, $sformatf("no relock within %0d cycles", RELOCK_LIMIT));
+    rises = fixture.growing_swings(WINDOW, 0.02);
+    fixture.check(rises == 0, $sformatf("phase error envelope grew %0d times after its peak", rises));
+    fixture.hold(HOLD_CYCLES, "lock held after the step");
+    done = 1'b1;
+  end
+endmodule
+
+
+module logic_tb;
+  import logic_tb_pkg::*;
+
+  case_preset_lock preset_lock ();
+  case_latency latency ();
+  case_valid_loss valid_loss ();
+  case_integer_step integer_step ();
+  case_phase_outside #(.NAME("phase_outside_ahead"), .STEP(0.4)) phase_ahead ();
+  case_phase_outside #(.NAME("phase_outside_behind"), .STEP(-0.4)) phase_behind ();
+  case_frequency_step #(.NAME("frequency_step_up"), .STEP(0.02)) step_up ();
+  case_frequency_step #(.NAME("frequency_step_down"), .STEP(-0.02)) step_down ();
+
+  integer total;
+
+  task automatic report(input string name, input logic done, input integer checks, input integer failures);
+    integer missed;
+    missed = failures + (done ? 0 : 1);
+    if (!done)
+      $display("miss %s: not finished within %0d reference cycles", name, RUN_LIMIT);
+    $display("case %s checks %0d failures %0d", name, checks, missed);
+    total = total + missed;
+  endtask
+
+  initial begin
+    fork
+      wait (preset_lock.done && latency.done && valid_loss.done && integer_step.done && phase_ahead.done
+            && phase_behind.done && step_up.done && step_down.done);
+      #(RUN_LIMIT * T_REF);
+    join_any
+
+    total = 0;
+    report("preset_lock", preset_lock.done, preset_lock.fixture.checks, preset_lock.fixture.failures);
+    report("latency", latency.done, latency.reference.checks, latency.reference.failures);
+    report("valid_loss", valid_loss.done, valid_loss.fixture.checks, valid_loss.fixture.failures);
+    report("integer_step", integer_step.done, integer_step.fixture.checks, integer_step.fixture.failures);
+    report("phase_outside_ahead", phase_ahead.done, phase_ahead.fixture.checks, phase_ahead.fixture.failures);
+    report("phase_outside_behind", phase_behind.done, phase_behind.fixture.checks, phase_behind.fixture.failures);
+    report("frequency_step_up", step_up.done, step_up.fixture.checks, step_up.fixture.failures);
+    report("frequency_step_down", step_down.done, step_down.fixture.checks, step_down.fixture.failures);
+
+    $display("figure lock_us %.4f", preset_lock.lock_us);
+    $display("figure integer_relock_us %.4f", integer_step.relock_us);
+    $display("figure phase_relock_ahead_us %.4f", phase_ahead.relock_us);
+    $display("figure phase_relock_behind_us %.4f", phase_behind.relock_us);
+    $display("figure relock_up_us %.4f", step_up.relock_us);
+    $display("figure relock_down_us %.4f", step_down.relock_us);
+    $display("figure latency_cycles %0d", latency.latency);
+    $display("bench cases 8 failures %0d", total);
+    $finish;
+  end
+endmodule

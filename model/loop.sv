@@ -1,0 +1,72 @@
+`timescale 1ps/1fs
+
+module nutap_loop_model #(
+  parameter real F_BAND0 = 2.0e9,
+  parameter real BAND_PITCH = 0.0216,
+  parameter real FINE_LSB = 7.0e-5,
+  parameter integer START_BAND = 32,
+  parameter integer START_FINE = 512,
+  parameter real START_PHASE = 0.0,
+  parameter real JITTER = 0.0,
+  parameter real LSB_OUT = 20.0,
+  parameter real TAU_OFFSET = 0.0,
+  parameter real C0_CU = 1024.0,
+  parameter real LEAD_STEP = 60.0,
+  parameter integer LEAD_CENTRE = 32,
+  parameter real TAU_NOISE = 0.0,
+  parameter integer SEED = 1,
+  parameter int unsigned FCW = 1048768,
+  parameter int unsigned BAND_PRESET = 32,
+  parameter int unsigned FINE_PRESET = 512,
+  parameter int unsigned LEAD_PRESET = 32,
+  parameter int unsigned ALPHA = 2294,
+  parameter int unsigned RHO = 524
+) (
+  input  logic        por_n,
+  input  logic        reg_we,
+  input  logic [4:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  output logic        locked
+);
+
+  logic       ckv, fref, ckr, rstn;
+  logic [3:0] d;
+  logic       range, valid, par, early, late;
+  logic [7:0] count;
+  logic [5:0] band;
+  logic [9:0] fine;
+  logic [2:0] nr;
+  logic [7:0] nc;
+  logic       seldly;
+  logic [5:0] lead;
+
+  nutap_dco_model #(
+    .F_BAND0(F_BAND0), .BAND_PITCH(BAND_PITCH), .FINE_LSB(FINE_LSB),
+    .START_BAND(START_BAND), .START_FINE(START_FINE), .START_PHASE(START_PHASE),
+    .JITTER(JITTER), .SEED(SEED)
+  ) dco (.band(band), .fine(fine), .ckv(ckv));
+
+  nutap_reference_model reference (.ckv(ckv), .fref(fref), .ckr(ckr));
+
+  nutap_tau_model #(
+    .LSB_OUT(LSB_OUT), .OFFSET(TAU_OFFSET), .C0_CU(C0_CU), .LEAD_STEP(LEAD_STEP),
+    .LEAD_CENTRE(LEAD_CENTRE), .NOISE(TAU_NOISE), .SEED(SEED + 1)
+  ) tau (
+    .rstn(rstn), .ckv(ckv), .fref(fref), .nr(nr), .nc(nc), .seldly(seldly), .lead(lead),
+    .d(d), .range(range), .valid(valid), .par(par), .early(early), .late(late)
+  );
+
+  nutap_counter_model counter (.ckv(ckv), .ckr(ckr), .count(count));
+
+  nutap_logic #(
+    .FCW(FCW), .BAND_PRESET(BAND_PRESET), .FINE_PRESET(FINE_PRESET), .LEAD_PRESET(LEAD_PRESET),
+    .ALPHA(ALPHA), .RHO(RHO)
+  ) logic_core (
+    .ckr(ckr), .por_n(por_n), .d(d), .range(range), .valid(valid), .par(par), .count(count),
+    .early(early), .late(late), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+    .reg_rdata(reg_rdata), .rstn_tau(rstn), .band(band), .fine(fine), .nr(nr), .nc(nc),
+    .seldly(seldly), .lead(lead), .locked(locked)
+  );
+
+endmodule

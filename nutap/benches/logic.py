@@ -1,0 +1,143 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from nutap import spice
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ("preset_lock", "latency", "valid_loss", "integer_step", "phase_outside_ahead", "phase_outside_behind",
+         "frequency_step_up", "frequency_step_down")
+RESET_OUTPUTS = 9
+
+CASE_LINE = re.compile(r"^case (\S+) checks (\d+) failures (\d+)$")
+TOTAL_LINE = re.compile(r"^bench cases (\d+) failures (\d+)$")
+FIGURE_LINE = re.compile(r"^figure (\w+) (-?[0-9.]+)$")
+RESET_LINE = re.compile(r"^reset outputs (\d+) unknown (\d+)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def simulate(top, sources, folder, library=None, minutes=30):
+    """Compile top with Icarus and run it; the run's output is returned and kept in folder/top.log.
+    Modules not in sources are taken from library, one module a file named after it."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
+    if library is not None:
+        command += ["-y", str(library), "-Y", ".sv"]
+    command += [str(path) for path in sources]
+    built = subprocess.run(command, capture_output=True, text=True)
+    (folder / f"{top}.compile.log").write_text(" ".join(command) + "\n" + built.stdout + built.stderr)
+    if built.returncode != 0 or not image.exists():
+        raise BenchError(f"iverilog failed on {top}; see {folder / (top + '.compile.log')}")
+    try:
+        run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder,
+                             timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{top} had not finished after {minutes} minutes") from None
+    (folder / f"{top}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"vvp exit {run.returncode} on {top}; see {folder / (top + '.log')}")
+    return run.stdout
+
+
+def bench_result(text, cases=CASES):
+    """Failed checks summed over the cases, and the bench's own figures. A case missing, repeated or
+    garbled, or a total that disagrees, raises BenchError."""
+    found = {}
+    figures = {}
+    total = None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("case "):
+            match = CASE_LINE.match(line)
+            if not match:
+                raise BenchError(f"garbled case line: {line}")
+            name, failures = match.group(1), int(match.group(3))
+            if name in found:
+                raise BenchError(f"case {name} reported twice")
+            found[name] = failures
+        elif line.startswith("figure "):
+            match = FIGURE_LINE.match(line)
+            if not match:
+                raise BenchError(f"garbled figure line: {line}")
+            figures[match.group(1)] = float(match.group(2))
+        elif line.startswith("bench "):
+            match = TOTAL_LINE.match(line)
+            if not match:
+                raise BenchError(f"garbled total line: {line}")
+            total = (int(match.group(1)), int(match.group(2)))
+    missing = [name for name in cases if name not in found]
+    if missing:
+        raise BenchError("no result for case " + ", ".join(missing))
+    unknown = [name for name in found if name not in cases]
+    if unknown:
+        raise BenchError("unexpected case " + ", ".join(unknown))
+    if total is None:
+        raise BenchError("the bench printed no total, so it did not finish")
+    if total != (len(cases), sum(found.values())):
+        raise BenchError(f"total {total} disagrees with the cases ({len(cases)}, {sum(found.values())})")
+    return total[1], figures
+
+
+def reset_result(text, outputs=RESET_OUTPUTS):
+    """Outputs of nutap_logic found unknown by the reset test."""
+    results = [RESET_LINE.match(line.strip()) for line in text.splitlines() if line.startswith("reset ")]
+    if len(results) != 1 or results[0] is None:
+        raise BenchError("the reset test printed no single result line")
+    checked, unknown = int(results[0].group(1)), int(results[0].group(2))
+    if checked != outputs or unknown > checked:
+        raise BenchError(f"the reset test checked {checked} outputs with {unknown} unknown, expected {outputs}")
+    return unknown
+
+
+def own_figures(figures):
+    """Lock and relock times in us; relock is the worse of the two 2% steps. A time the bench did not
+    measure is printed as a negative number and left out here."""
+    result = {}
+    if figures.get("lock_us", -1.0) > 0.0:
+        result["logic.lock_us"] = figures["lock_us"]
+    steps = [figures.get(name, -1.0) for name in ("relock_up_us", "relock_down_us")]
+    if all(value > 0.0 for value in steps):
+        result["logic.relock_us"] = max(steps)
+    for name in ("relock_up_us", "relock_down_us"):
+        if figures.get(name, -1.0) > 0.0:
+            result["logic." + name] = figures[name]
+    if figures.get("integer_relock_us", -1.0) > 0.0:
+        result["logic.integer_relock_us"] = figures["integer_relock_us"]
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "model" / "logic_bench")
+    rtl = ROOT / "rtl"
+    model = sorted((ROOT / "model").glob("*.sv"))
+    try:
+        if not (rtl / "nutap_logic.sv").exists() or not model:
+            raise BenchError("rtl/nutap_logic.sv or the model is missing")
+        bench = simulate("logic_tb", [ROOT / "benches" / "logic_tb.sv"] + model, folder, rtl)
+        failures, figures = bench_result(bench)
+        reset = simulate("logic_reset_tb", [ROOT / "benches" / "logic_reset_tb.sv"], folder, rtl)
+        unknown = reset_result(reset)
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+
+    spice.emit("logic.failures", failures)
+    spice.emit("logic.unknown_outputs", unknown)
+    for name, value in own_figures(figures).items():
+        spice.emit(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,245 @@
+import argparse
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import time as time_module
+from pathlib import Path
+
+import numpy as np
+
+from nutap import loop_trace, measure, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+SOURCES = ("regs.sv", "sequencer.sv", "counter_path.sv", "loop_filter.sv", "rc_encoder.sv", "lock_detect.sv",
+           "nutap_logic.sv")
+TOP = "nutap_cosim"
+LIBRARY = TOP + ".so"
+
+# width of each parameter in bits
+PARAMETERS = {
+    "FCW": 21,
+    "BAND_PRESET": 6,
+    "FINE_PRESET": 10,
+    "INTEG_PRESET": 16,
+    "LEAD_PRESET": 6,
+    "ALPHA": 16,
+    "RHO": 16,
+    "C0_CU": 16,
+    "TDC_PER_CKV": 9,
+    "NC_TABLE": 128,
+}
+
+ALPHA_FRACTION_BITS = 12
+RHO_FRACTION_BITS = 16
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def gains(alpha, rho):
+    """ALPHA and RHO parameters for gains in FINE LSB per TDC LSB."""
+    values = {"ALPHA": round(alpha * 2 ** ALPHA_FRACTION_BITS), "RHO": round(rho * 2 ** RHO_FRACTION_BITS)}
+    for name, value in values.items():
+        if not 0 < value < 2 ** 16:
+            raise ValueError(f"{name} {alpha if name == 'ALPHA' else rho} does not fit its 16-bit register")
+    return values
+
+
+def nc_table(corrections):
+    """NC_TABLE parameter from 16 signed corrections, entry i for phi in [i/16, (i+1)/16)."""
+    if len(corrections) != 16:
+        raise ValueError(f"the NC correction table has 16 entries, not {len(corrections)}")
+    packed = 0
+    for index, value in enumerate(corrections):
+        if int(value) != value or not -128 <= value <= 127:
+            raise ValueError(f"NC correction {index} is {value}, outside -128..127")
+        packed |= (int(value) & 0xFF) << (8 * index)
+    return packed
+
+
+def options(parameters):
+    """Verilator -G options, each value checked against its register width."""
+    lines = []
+    for name, value in parameters.items():
+        if name not in PARAMETERS:
+            raise ValueError(f"{TOP} has no parameter {name}")
+        if isinstance(value, bool) or int(value) != value or not 0 <= value < 2 ** PARAMETERS[name]:
+            raise ValueError(f"{name} = {value} does not fit {PARAMETERS[name]} bits")
+        bits = PARAMETERS[name]
+        lines.append(f"-G{name}={bits}'h{int(value):x}" if bits > 32 else f"-G{name}={int(value)}")
+    return lines
+
+
+def build(folder, parameters):
+    """Build the d_cosim library of the logic in folder with ngspice vlnggen; returns its path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "nutap_cosim.vc").write_text("\n".join(options(parameters)) + "\n")
+
+    # vlnggen names the library after the first .v argument
+    (folder / "nutap_cosim.v").write_text(f'`include "{RTL / "nutap_cosim.sv"}"\n')
+    for stale in (folder / LIBRARY, folder / (TOP + "_obj_dir")):
+        if stale.is_dir():
+            shutil.rmtree(stale)
+        elif stale.exists():
+            stale.unlink()
+
+    # ngspice takes options for itself unless they follow --
+    command = ["ngspice", "vlnggen", "--", "--top-module", TOP, "-f", "nutap_cosim.vc",
+               "nutap_cosim.v", *[str(RTL / name) for name in SOURCES]]
+    log = folder / "nutap_cosim_build.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    library = folder / LIBRARY
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or not library.exists() or "%Error" in text:
+        raise BuildError(f"vlnggen did not build {library}; see {log}")
+    return library
+
+
+SMOKE_FCW = 16 * 65536 + 24640
+SMOKE_PARAMETERS = {
+    "FCW": SMOKE_FCW,
+    "BAND_PRESET": 37,
+    "FINE_PRESET": 600,
+    "LEAD_PRESET": 22,
+    "NC_TABLE": nc_table([0, 0, 32, 0, 0, 0, 0, 0, 64, 0, 0, 0, 0, 0, 127, 0]),
+    **gains(0.56, 0.008),
+}
+INPUT_BUSES = {"d": 4, "range": 1, "valid": 1, "par": 1, "count": 8, "early": 1, "late": 1}
+OUTPUT_BUSES = {"rstn": 1, "band": 6, "fine": 10, "nr": 3, "nc": 8, "seldly": 1, "lead": 6, "locked": 1}
+STATUS_BITS = {"early": 7, "late": 8}
+SETTLE = 2e-9
+
+
+def node_names(buses):
+    """SPICE node names of buses, LSB first."""
+    return [name if width == 1 else f"{name}{bit}" for name, width in buses.items() for bit in range(width)]
+
+
+def bus_values(time, waves, buses, instants, vdd):
+    """Each bus read as an unsigned integer at each instant; waves maps a node name to its voltage."""
+    values = {name: np.zeros(len(instants), dtype=int) for name in buses}
+    for name, width in buses.items():
+        for bit in range(width):
+            node = name if width == 1 else f"{name}{bit}"
+            if node not in waves:
+                raise ValueError(f"no waveform for {node}")
+            level = np.interp(instants, time, waves[node])
+            if np.any(np.abs(level - vdd / 2) < 0.3 * vdd):
+                raise ValueError(f"{node} is between levels at a sampling instant")
+            values[name] |= (level > vdd / 2).astype(int) << bit
+    return values
+
+
+def compare(time, waves, rows, vdd):
+    """Check the logic's trace against the bridged nodes; returns the count of mismatches and the FINE latency."""
+    edges = measure.crossings(time, waves["ckr"], vdd / 2, edge="rise")
+    if len(edges) < len(rows):
+        raise ValueError(f"{len(edges)} ckr edges for {len(rows)} trace lines")
+    edges = np.asarray(edges[:len(rows)])
+
+    # inputs at the edge, outputs once the launched codes have settled
+    seen = bus_values(time, waves, INPUT_BUSES, edges, vdd)
+    launched = bus_values(time, waves, OUTPUT_BUSES, edges + SETTLE, vdd)
+    mismatches = {}
+    for name in INPUT_BUSES:
+        traced = [(row["status"] >> STATUS_BITS[name]) & 1 if name in STATUS_BITS else row[name] for row in rows]
+        mismatches[name] = int(np.sum(seen[name] != np.array(traced)))
+    for name in OUTPUT_BUSES:
+        traced = [row[name] for row in rows]
+        mismatches[name] = int(np.sum(launched[name] != np.array(traced)))
+
+    # first tdc code off mid-scale after the release, and the edge where fine answers it
+    fine = np.array([row["fine"] for row in rows])
+    released = [index for index, row in enumerate(rows) if row["rstn"] == 1]
+    if not released:
+        raise ValueError("rstn never rose")
+    start = released[0] + 1
+    stepped = next((index for index in range(start, len(rows)) if rows[index]["d"] != 8 and rows[index]["valid"]), None)
+    moved = next((index for index in range(start, len(rows)) if fine[index] != fine[index - 1]), None)
+    if stepped is None or moved is None:
+        raise ValueError("the trace holds no tdc step and fine answer")
+    bits = [f"fine{bit}" for bit in range(10) if ((fine[moved] ^ fine[moved - 1]) >> bit) & 1]
+    changes = []
+    for node in bits:
+        both = np.concatenate([measure.crossings(time, waves[node], vdd / 2, edge=edge) for edge in ("rise", "fall")])
+        after = both[(both > edges[moved]) & (both < edges[moved] + SETTLE)]
+        if after.size == 0:
+            raise ValueError(f"{node} does not move after the edge that traced its change")
+        changes.append(min(after))
+    return {"mismatches": sum(mismatches.values()), "per_bus": mismatches, "latency_cycles": moved - stepped,
+            "fine_delay_ps": (max(changes) - edges[moved]) * 1e12, "lines": len(rows)}
+
+
+def smoke_setup(corner, folder):
+    """models, corner parameters, kit cells and logic_cosim for a run outside signoff."""
+    import tomllib
+
+    limits = tomllib.loads((ROOT / "signoff" / "nutap.limits.toml").read_text())
+    rows = {row["name"]: row for row in limits["corner"]}
+    if corner not in rows:
+        raise ValueError(f"unknown corner {corner}; the corners are {', '.join(rows)}")
+    row = rows[corner]
+    kit = ROOT / "build" / "kit" / "asap7sc7p5t_R.sp"
+    if not kit.exists():
+        subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), str(kit)], check=True)
+    pdk = Path(os.environ["PDK_ROOT"])
+    lines = [f'.include "{pdk / "asap7" / "models" / "ngspice" / ("7nm_" + row["process"].upper() + ".pm")}"',
+             f".temp {row['temp']}", f".param vdd={row['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in row["params"].items()]
+    lines += [f'.include "{kit}"', f'.include "{ROOT / "benches" / "logic_cosim.sp"}"']
+    (Path(folder) / "smoke_setup.sp").write_text("\n".join(lines) + "\n")
+    return row["vdd"]
+
+
+def smoke(folder, corner="tt"):
+    """Run benches/cosim_smoke.sp in folder and check the bridges, the port order and the latency."""
+    folder = Path(folder)
+    started = time_module.process_time()
+    build(folder, SMOKE_PARAMETERS)
+    vdd = smoke_setup(corner, folder)
+    trace = folder / "logic_trace.csv"
+    if trace.exists():
+        trace.unlink()
+    ngspice_started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run((ROOT / "benches" / "cosim_smoke.sp").read_text(), folder, "cosim_smoke", minutes=20)
+    ngspice_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - ngspice_started
+
+    names = ["ckr", "porn"] + node_names(INPUT_BUSES) + node_names(OUTPUT_BUSES)
+    table = spice.read_table(folder / "smoke_wave.txt")
+    if table.shape[1] != 2 * len(names):
+        raise spice.SimulationError(f"smoke_wave.txt has {table.shape[1]} columns, not {2 * len(names)}")
+    waves = {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+    result = compare(table[:, 0], waves, loop_trace.read(trace), vdd)
+    result["ngspice_cpu_s"] = ngspice_cpu
+    result["cpu_s"] = time_module.process_time() - started + ngspice_cpu
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description="build the logic's d_cosim library, or run the smoke run")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--smoke", action="store_true", help="run benches/cosim_smoke.sp and check it")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("-G", dest="parameters", action="append", default=[], metavar="NAME=VALUE")
+    arguments = parser.parse_args()
+    if arguments.smoke:
+        result = smoke(arguments.folder, arguments.corner)
+        for name, value in result.items():
+            print(f"{name} = {value}")
+        return 0 if result["mismatches"] == 0 and result["latency_cycles"] == 0 else 1
+    parameters = {}
+    for item in arguments.parameters:
+        name, _, value = item.partition("=")
+        parameters[name] = int(value, 0)
+    print(build(arguments.folder, parameters))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,171 @@
+module counter_path (
+    input  logic               clk,
+    input  logic               rst_n,
+
+    input  logic               running,
+    input  logic               load_presets,
+    input  logic               recentre,
+    input  logic               measure,
+    input  logic [20:0]        fcw,
+    input  logic [8:0]         tdc_per_ckv,
+    input  logic [15:0]        rho,
+
+    input  logic [15:0]        phase,
+    input  logic [7:0]         count,
+    input  logic               accept,
+    input  logic               early,
+    input  logic               range,
+    input  logic [3:0]         d,
+
+    output logic signed [15:0] error,
+    output logic               update,
+    output logic               coarse,
+    output logic               count_error,
+    output logic               measuring,
+    output logic               window_first,
+    output logic               step,
+    output logic signed [31:0] frequency_step
+);
+
+    localparam logic signed [23:0] ONE_PERIOD = 24'sh010000;
+    localparam logic signed [23:0] TWO_PERIODS = 24'sh020000;
+    localparam logic signed [15:0] FULL_SCALE = 16'sd128;
+
+    logic [23:0] expected;
+    logic [15:0] edge_phase;
+    logic signed [15:0] centre_offset;
+    logic [23:0] centred;
+    logic signed [23:0] centred_drift;
+    logic initialized;
+    logic signed [23:0] drift;
+    logic outside;
+    logic signed [33:0] drift_lsb;
+    logic signed [15:0] tdc_error;
+    logic signed [15:0] saturated_error;
+    logic signed [21:0] drift_tdc;
+    logic signed [21:0] ambiguity;
+    logic signed [21:0] beyond;
+    logic [3:0] window_count;
+    logic signed [23:0] window_start;
+    logic signed [24:0] window_drift;
+    logic window_end;
+    logic error_seen;
+    logic [33:0] gain_product;
+    logic [25:0] step_gain;
+    logic signed [16:0] window_periods;
+    logic signed [43:0] step_scaled;
+
+    // In lock the captured ckv falling edge lies (11/8 - phi) T after fref, so fref sits at phi + 1/8
+    // of a ckv period past a rising edge. The reference takes that fraction less half a period, which
+    // centres the drift on zero in lock. The encoder already holds phi of the next edge.
+    assign edge_phase = phase - fcw[15:0] + 16'h2000;
+    assign centre_offset = $signed(edge_phase ^ 16'h8000);
+    assign centred = {count, 16'd0} + 24'(centre_offset) + 24'(fcw);
+    assign centred_drift = -24'(centre_offset);
+
+    // count against the accumulated fcw, in ckv periods with 16 fraction bits
+    assign drift = $signed({count, 16'd0} - expected);
+    assign outside = drift >= ONE_PERIOD || drift <= -ONE_PERIOD;
+    assign count_error = initialized && (drift >= TWO_PERIODS || drift <= -TWO_PERIODS);
+    assign coarse = count_error || (initialized && accept && range && outside);
+
+    // drift in tdc lsb, 4 fraction bits
+    assign drift_lsb = drift * $signed({1'b0, tdc_per_ckv});
+    assign drift_tdc = 22'(drift_lsb >>> 12);
+
+    // The first period of drift is within the sampling ambiguity and stands for the saturated tdc code.
+    // This keeps the error continuous where the counter takes over, so the proportional path does not
+    // kick by a whole period each time it hands back.
+    assign ambiguity = $signed({9'd0, tdc_per_ckv, 4'd0}) - 22'sd128;
+    assign beyond = drift_tdc >= 22'sd0 ? drift_tdc - ambiguity : drift_tdc + ambiguity;
+
+    // tdc code as error, full scale while out of range
+    assign tdc_error = 16'($signed({1'b0, d}) - 5'sd8) <<< 4;
+    assign saturated_error = d[3] ? FULL_SCALE : -FULL_SCALE;
+
+    // filter error select
+    always_comb begin
+        update = 1'b1;
+        if (step) begin
+            // the drift is dropped with the frequency step, so it is not fed to the filter as well
+            error = 16'sd0;
+        end else if (coarse) begin
+            if (beyond > 22'sh007fff)
+                error = 16'sh7fff;
+            else if (beyond < -22'sh007fff)
+                error = -16'sh7fff;
+            else
+                error = 16'(beyond);
+        end else if (accept && early) begin
+            // An early slicer is the N register, which the snapshot discharged too far, so ckv is late.
+            // The code itself is not usable but the sign is.
+            error = -FULL_SCALE;
+        end else if (accept && range) begin
+            error = saturated_error;
+        end else if (accept) begin
+            error = tdc_error;
+        end else begin
+            error = 16'sd0;
+            update = 1'b0;
+        end
+    end
+
+    // frequency over a 16-cycle window
+    assign measuring = initialized && measure;
+    assign window_first = measuring && window_count == 4'd0;
+    assign window_drift = 25'(drift) - 25'(window_start);
+    assign window_end = measuring && window_count == 4'd15;
+    assign step = window_end && (error_seen || count_error);
+
+    // window drift in fine lsb per cycle: drift / 16 * tdc_per_ckv / L, with 1 / L = 500 rho
+    // The gain changes only with its registers, so it is registered off the window path.
+    assign gain_product = 34'(tdc_per_ckv) * 34'(rho) * 34'd500;
+    assign window_periods = 17'(window_drift >>> 8);
+    assign step_scaled = window_periods * $signed({1'b0, step_gain});
+    assign frequency_step = step_scaled > 44'sh0003fffffff ? 32'sh3fffffff :
+                            step_scaled < -44'sh0003fffffff ? -32'sh3fffffff : 32'(step_scaled);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            step_gain <= 26'd0;
+        else
+            step_gain <= 26'(gain_product >> 8);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            expected <= 24'd0;
+            initialized <= 1'b0;
+        end else if (load_presets) begin
+            initialized <= 1'b0;
+        end else if (!initialized) begin
+            if (running) begin
+                expected <= centred;
+                initialized <= 1'b1;
+            end
+        end else if (step || recentre) begin
+            // slipped periods are dropped with each frequency step
+            expected <= centred;
+        end else begin
+            expected <= expected + 24'(fcw);
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            window_count <= 4'd0;
+            window_start <= 24'sd0;
+            error_seen <= 1'b0;
+        end else if (!measuring) begin
+            window_count <= 4'd0;
+            window_start <= initialized ? drift : centred_drift;
+            error_seen <= 1'b0;
+        end else begin
+            window_count <= window_count + 4'd1;
+            error_seen <= !window_end && (error_seen || count_error);
+            if (window_end)
+                window_start <= step ? centred_drift : drift;
+        end
+    end
+
+endmodule

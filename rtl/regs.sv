@@ -1,0 +1,133 @@
+module regs #(
+    parameter int unsigned FCW = 1048768,
+    parameter int unsigned BAND_PRESET = 32,
+    parameter int unsigned FINE_PRESET = 512,
+    parameter int unsigned INTEG_PRESET = FINE_PRESET * 64,
+    parameter int unsigned LEAD_PRESET = 32,
+    parameter int unsigned ALPHA = 2294,
+    parameter int unsigned RHO = 524,
+    parameter int unsigned C0_CU = 1024,
+    parameter int unsigned TDC_PER_CKV = 100,
+    parameter logic [127:0] NC_TABLE = '0
+) (
+    input  logic                   clk,
+    input  logic                   rst_n,
+
+    input  logic                   we,
+    input  logic [4:0]             addr,
+    input  logic [15:0]            wdata,
+    output logic [15:0]            rdata,
+
+    output logic                   hold,
+    output logic                   restart,
+    output logic [20:0]            fcw,
+    output logic [5:0]             band_preset,
+    output logic [9:0]             fine_preset,
+    output logic [15:0]            integ_preset,
+    output logic [5:0]             lead_preset,
+    output logic [15:0]            alpha,
+    output logic [15:0]            rho,
+    output logic [15:0]            c0_cu,
+    output logic [8:0]             tdc_per_ckv,
+    output logic [15:0][7:0]       nc_table,
+
+    input  logic [15:0]            status,
+    input  logic [9:0]             fine,
+    input  logic signed [15:0]     error,
+    input  logic [15:0]            integrator
+);
+
+    localparam logic [4:0] ADDR_MODE = 5'd0;
+    localparam logic [4:0] ADDR_FCW_INT = 5'd1;
+    localparam logic [4:0] ADDR_FCW_FRAC = 5'd2;
+    localparam logic [4:0] ADDR_BAND_PRESET = 5'd3;
+    localparam logic [4:0] ADDR_FINE_PRESET = 5'd4;
+    localparam logic [4:0] ADDR_INTEG_PRESET = 5'd5;
+    localparam logic [4:0] ADDR_LEAD_PRESET = 5'd6;
+    localparam logic [4:0] ADDR_ALPHA = 5'd7;
+    localparam logic [4:0] ADDR_RHO = 5'd8;
+    localparam logic [4:0] ADDR_C0_CU = 5'd9;
+    localparam logic [4:0] ADDR_TDC_PER_CKV = 5'd10;
+    localparam logic [4:0] ADDR_STATUS = 5'd11;
+    localparam logic [4:0] ADDR_FINE = 5'd12;
+    localparam logic [4:0] ADDR_ERROR = 5'd13;
+    localparam logic [4:0] ADDR_INTEGRATOR = 5'd14;
+
+    // writes
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            hold <= 1'b0;
+            restart <= 1'b0;
+            fcw <= 21'(FCW);
+            band_preset <= 6'(BAND_PRESET);
+            fine_preset <= 10'(FINE_PRESET);
+            integ_preset <= 16'(INTEG_PRESET);
+            lead_preset <= 6'(LEAD_PRESET);
+            alpha <= 16'(ALPHA);
+            rho <= 16'(RHO);
+            c0_cu <= 16'(C0_CU);
+            tdc_per_ckv <= 9'(TDC_PER_CKV);
+            nc_table <= NC_TABLE;
+        end else begin
+            restart <= 1'b0;
+            if (we) begin
+                if (addr[4]) begin
+                    nc_table[addr[3:0]] <= wdata[7:0];
+                end else begin
+                    case (addr)
+                        ADDR_MODE: begin
+                            hold <= wdata[0];
+                            restart <= wdata[1];
+                        end
+                        ADDR_FCW_INT: fcw[20:16] <= wdata[4:0];
+                        ADDR_FCW_FRAC: fcw[15:0] <= wdata;
+                        ADDR_BAND_PRESET: band_preset <= wdata[5:0];
+                        ADDR_FINE_PRESET: fine_preset <= wdata[9:0];
+                        ADDR_INTEG_PRESET: integ_preset <= wdata;
+                        ADDR_LEAD_PRESET: lead_preset <= wdata[5:0];
+                        ADDR_ALPHA: alpha <= wdata;
+                        ADDR_RHO: rho <= wdata;
+                        ADDR_C0_CU: c0_cu <= wdata;
+                        ADDR_TDC_PER_CKV: tdc_per_ckv <= wdata[8:0];
+                        default: ;
+                    endcase
+                end
+            end
+        end
+    end
+
+    // reads
+    logic table_selected;
+    logic [7:0] table_entry;
+    logic [4:0] fcw_int;
+    logic [15:0] fcw_frac;
+    logic [15:0] register_value;
+
+    assign table_selected = addr[4];
+    assign table_entry = nc_table[addr[3:0]];
+    assign fcw_int = fcw[20:16];
+    assign fcw_frac = fcw[15:0];
+    assign rdata = table_selected ? {8'd0, table_entry} : register_value;
+
+    always_comb begin
+        case (addr)
+            ADDR_MODE: register_value = {15'd0, hold};
+            ADDR_FCW_INT: register_value = {11'd0, fcw_int};
+            ADDR_FCW_FRAC: register_value = fcw_frac;
+            ADDR_BAND_PRESET: register_value = {10'd0, band_preset};
+            ADDR_FINE_PRESET: register_value = {6'd0, fine_preset};
+            ADDR_INTEG_PRESET: register_value = integ_preset;
+            ADDR_LEAD_PRESET: register_value = {10'd0, lead_preset};
+            ADDR_ALPHA: register_value = alpha;
+            ADDR_RHO: register_value = rho;
+            ADDR_C0_CU: register_value = c0_cu;
+            ADDR_TDC_PER_CKV: register_value = {7'd0, tdc_per_ckv};
+            ADDR_STATUS: register_value = status;
+            ADDR_FINE: register_value = {6'd0, fine};
+            ADDR_ERROR: register_value = error;
+            ADDR_INTEGRATOR: register_value = integrator;
+            default: register_value = 16'd0;
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,85 @@
+from pathlib import Path
+
+import pytest
+
+from nutap.benches import logic
+
+CASES = Path(__file__).parent / "cases"
+
+
+def sample(name):
+    return (CASES / name).read_text()
+
+
+def test_failures_are_summed_over_the_cases():
+    failures, figures = logic.bench_result(sample("logic_tb_sample.log"))
+    assert failures == 3
+    assert figures["lock_us"] == pytest.approx(0.286)
+    assert figures["relock_up_us"] == -1.0
+
+
+def test_missing_case_fails():
+    text = "\n".join(line for line in sample("logic_tb_sample.log").splitlines() if "case latency" not in line)
+    with pytest.raises(logic.BenchError):
+        logic.bench_result(text)
+
+
+def test_repeated_case_fails():
+    text = sample("logic_tb_sample.log") + "case latency checks 3 failures 0\n"
+    with pytest.raises(logic.BenchError):
+        logic.bench_result(text)
+
+
+def test_garbled_case_line_fails():
+    text = sample("logic_tb_sample.log").replace("case latency checks 3 failures 0", "case latency checks 3 failures")
+    with pytest.raises(logic.BenchError):
+        logic.bench_result(text)
+
+
+def test_total_that_disagrees_fails():
+    text = sample("logic_tb_sample.log").replace("bench cases 8 failures 3", "bench cases 8 failures 0")
+    with pytest.raises(logic.BenchError):
+        logic.bench_result(text)
+
+
+def test_unfinished_bench_fails():
+    text = sample("logic_tb_sample.log").replace("bench cases 8 failures 3", "")
+    with pytest.raises(logic.BenchError):
+        logic.bench_result(text)
+
+
+def test_empty_output_fails():
+    with pytest.raises(logic.BenchError):
+        logic.bench_result("")
+
+
+def test_unknown_outputs_are_read():
+    assert logic.reset_result(sample("logic_reset_sample.log")) == 2
+
+
+def test_reset_result_missing_or_garbled_fails():
+    with pytest.raises(logic.BenchError):
+        logic.reset_result("unknown fine 3 cycles after release\n")
+    with pytest.raises(logic.BenchError):
+        logic.reset_result("reset outputs 9 unknown two\n")
+    with pytest.raises(logic.BenchError):
+        logic.reset_result("reset outputs 7 unknown 0\n")
+
+
+def test_relock_is_the_worse_step_in_either_order():
+    up_slower = logic.own_figures({"lock_us": 0.3, "relock_up_us": 0.9, "relock_down_us": 0.4})
+    down_slower = logic.own_figures({"lock_us": 0.3, "relock_up_us": 0.4, "relock_down_us": 0.9})
+    assert up_slower["logic.relock_us"] == 0.9
+    assert down_slower["logic.relock_us"] == 0.9
+
+
+def test_unmeasured_time_is_left_out():
+    figures = logic.own_figures({"lock_us": 0.3, "relock_up_us": -1.0, "relock_down_us": 1.5})
+    assert "logic.relock_us" not in figures and "logic.relock_up_us" not in figures
+    assert figures == {"logic.lock_us": 0.3, "logic.relock_down_us": 1.5}
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(logic.BenchError):
+        logic.simulate("logic_reset_tb", [], tmp_path)
