@@ -9,17 +9,21 @@ def read(path):
     path = Path(path)
     if not path.exists():
         raise ValueError(f"{path} was not written")
-    with open(path, newline="") as stream:
-        reader = csv.DictReader(stream)
-        missing = [name for name in COLUMNS if name not in (reader.fieldnames or [])]
-        if missing:
-            raise ValueError(f"{path} has no column {', '.join(missing)}")
-        rows = []
-        for number, row in enumerate(reader, start=2):
-            try:
-                rows.append({key: int(value) for key, value in row.items()})
-            except (TypeError, ValueError):
-                raise ValueError(f"{path} line {number} is not a row of integers: {row}") from None
+    lines = path.read_text().splitlines()
+    # ngspice loads the co-simulation library twice, and each load starts the file again
+    headers = [index for index, line in enumerate(lines) if line.startswith("cycle,")]
+    if not headers:
+        raise ValueError(f"{path} has no header line")
+    reader = csv.DictReader(lines[headers[-1]:])
+    missing = [name for name in COLUMNS if name not in (reader.fieldnames or [])]
+    if missing:
+        raise ValueError(f"{path} has no column {', '.join(missing)}")
+    rows = []
+    for number, row in enumerate(reader, start=2):
+        try:
+            rows.append({key: int(value) for key, value in row.items()})
+        except (TypeError, ValueError):
+            raise ValueError(f"{path} line {number} is not a row of integers: {row}") from None
     if not rows:
         raise ValueError(f"{path} holds no cycle")
     return rows

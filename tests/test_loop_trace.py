@@ -37,3 +37,8 @@ def test_short_trace_fails():
     rows = loop_trace.read(CASES / "loop_trace_locked.csv")[:10]
     with pytest.raises(ValueError):
         loop_trace.lock_figures(rows)
+
+
+def test_trace_started_again_keeps_the_last_run():
+    rows = loop_trace.read(CASES / "loop_trace_reloaded.csv")
+    assert len(rows) == 100 and rows[0]["cycle"] == 0

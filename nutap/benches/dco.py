@@ -1,0 +1,125 @@
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from nutap import corner as corners, measure, spice
+from nutap.dco_tune import BANDS, FINES, TuningError, code_alters, expected_period, fitted_scale, sweep, testbench
+
+TARGET_HZ = 4.0e9
+WORKERS = 2
+CHUNK = 16
+POWER_PERIODS = 4
+
+
+def fine_ranges(frequency):
+    """Per band: (lowest, highest) frequency over the fine code, from the end points."""
+    bands = sorted({band for band, _ in frequency})
+    ranges = {}
+    for band in bands:
+        if (band, 0) not in frequency or (band, FINES - 1) not in frequency:
+            raise ValueError(f"band {band} lacks a fine end point")
+        ends = frequency[band, 0], frequency[band, FINES - 1]
+        ranges[band] = (min(ends), max(ends))
+    if bands != list(range(bands[0], bands[-1] + 1)) or len(bands) < 2:
+        raise ValueError(f"bands {bands} are not a run of two or more")
+    return ranges
+
+
+def range_pct(low, high):
+    return 100 * (high - low) / ((high + low) / 2)
+
+
+def overlaps_pct(ranges):
+    """Overlap of each adjacent pair over the narrower fine range, in %; a gap is negative."""
+    result = {}
+    for band in sorted(ranges)[:-1]:
+        (low_a, high_a), (low_b, high_b) = ranges[band], ranges[band + 1]
+        narrower = min(high_a - low_a, high_b - low_b)
+        if narrower <= 0:
+            raise ValueError(f"band {band} or {band + 1} has no fine range")
+        result[band] = 100 * (min(high_a, high_b) - max(low_a, low_b)) / narrower
+    return result
+
+
+def nearest_band(ranges, target):
+    return min(ranges, key=lambda band: abs(sum(ranges[band]) / 2 - target))
+
+
+def lsb_pct(frequency, band, target):
+    """Fine LSB at target, in % of f. The period is close to linear in the fine code, so the slope comes from the ends."""
+    slope = (1 / frequency[band, 0] - 1 / frequency[band, FINES - 1]) / (FINES - 1)
+    return 100 * target * slope
+
+
+def power_point(frequency, band, target):
+    slow, fast = 1 / frequency[band, 0], 1 / frequency[band, FINES - 1]
+    fine = round((slow - 1 / target) / (slow - fast) * (FINES - 1))
+    return band, min(max(fine, 0), FINES - 1)
+
+
+def supply_power(corner, band, fine, folder, scale):
+    """dco and outbuf power at one code, over POWER_PERIODS periods after the first."""
+    name = "power"
+    period = expected_period(corner.name, band, fine, scale)
+    stop = 100e-12 + (POWER_PERIODS + 1.65) * period
+    deck = "\n".join([testbench(corner, "dco power at 4 GHz"), ".control", "set wr_singlescale",
+                      *code_alters(corner, band, fine),
+                      f"tran 2p {stop:.4g} uic", "wrdata power.txt v(ckout) i(vdco) i(vbuf)", ".endc", ".end"])
+    spice.run(deck, folder / name, name)
+    table = spice.read_table(folder / name / "power.txt")
+    time = table[:, 0]
+    edges = measure.crossings(time, table[:, 1], corner.vdd / 2)
+    edges = edges[edges > 30e-12]
+    if edges.size < POWER_PERIODS + 1:
+        raise TuningError(f"{edges.size} rising edges in the power run")
+    start, stop = edges[0], edges[POWER_PERIODS]
+    # wrdata gives the current into the source's positive node, so supplied power is its negative
+    dco = measure.mean_power(time, -table[:, 2], corner.vdd, start, stop)
+    outbuf = measure.mean_power(time, -table[:, 3], corner.vdd, start, stop)
+    return dco, outbuf, POWER_PERIODS / (stop - start)
+
+
+def main():
+    corner = corners.from_env()
+    folder = corner.folder
+    # the two extreme codes first, to fit the length of every other run
+    extremes = [(BANDS - 1, FINES - 1), (0, 0)]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        parts = list(pool.map(lambda point: sweep(corner, [point], folder, f"extreme_b{point[0]}"), extremes))
+    scale = fitted_scale(parts[0][extremes[0]][0], parts[1][extremes[1]][0])
+
+    # short decks, so that no single ngspice run comes near its time limit at ss
+    points = [(band, fine) for band in range(BANDS) for fine in (0, FINES - 1) if (band, fine) not in extremes]
+    chunks = [points[start:start + CHUNK] for start in range(0, len(points), CHUNK)]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        parts += list(pool.map(lambda item: sweep(corner, item[1], folder, f"sweep{item[0]}", scale=scale), enumerate(chunks)))
+    frequency = {point: 1 / value[0] for part in parts for point, value in part.items()}
+
+    ranges = fine_ranges(frequency)
+    overlap = overlaps_pct(ranges)
+    band = nearest_band(ranges, TARGET_HZ)
+    dco_power, outbuf_power, power_hz = supply_power(corner, *power_point(frequency, band, TARGET_HZ), folder, scale)
+
+    table = folder / "dco_tuning.csv"
+    table.write_text("band,fine,frequency_hz\n" + "".join(f"{b},{f},{value:.6e}\n" for (b, f), value in sorted(frequency.items())))
+    with open(folder / "dco_summary.txt", "w") as summary:
+        worst = min(overlap, key=overlap.get)
+        print(f"corner {corner.name}: worst overlap between bands {worst} and {worst + 1}; band {band} is nearest "
+              f"{TARGET_HZ / 1e9:g} GHz; power run at {power_hz / 1e9:.4f} GHz; "
+              f"ngspice cpu {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f} s", file=summary)
+
+    spice.emit("dco.f_low_ghz", min(low for low, _ in ranges.values()) / 1e9)
+    spice.emit("dco.f_high_ghz", max(high for _, high in ranges.values()) / 1e9)
+    spice.emit("dco.overlap_min_pct", min(overlap.values()))
+    spice.emit("dco.fine_lsb_pct", lsb_pct(frequency, band, TARGET_HZ))
+    spice.emit("dco.fine_range_pct_min", min(range_pct(*value) for value in ranges.values()))
+    spice.emit("dco.power_mw", dco_power * 1e3)
+    spice.emit("dco.outbuf_power_mw", outbuf_power * 1e3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, TuningError, ValueError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
