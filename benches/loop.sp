@@ -41,7 +41,7 @@ xserial14 0 vddl ckout 0 serial_q14 DFFHQNx1_ASAP7_75t_R
 xserial15 0 vddl ckout 0 serial_q15 DFFHQNx1_ASAP7_75t_R
 cserial ckout 0 5f
 
-.options klu method=trap abstol=1e-10 rshunt=1e12
+.options klu method=gear maxord=2 abstol=1e-10 rshunt=1e12
 * keep only what is measured, the whole loop's nodes would fill the memory
 .save i(vdd) i(vddl) v(ckout) v(locked)
 * start from rest, the ring kicked away from its metastable point

@@ -92,7 +92,7 @@ xlogic vddl 0 porn ckr d0 d1 d2 d3 range valid par count0 count1 count2 count3 c
 + band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 nr0 nr1 nr2
 + nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 seldly lead0 lead1 lead2 lead3 lead4 lead5 locked logic_cosim
 
-.options klu method=trap abstol=1e-10 rshunt=1e12
+.options klu method=gear maxord=2 abstol=1e-10 rshunt=1e12
 .save i(vdd) v(locked)
 .tran {time_step} {stop_time} uic
 .meas tran supply_current avg i(vdd) from={stop_time - 64n} to={stop_time}

@@ -23,7 +23,7 @@ WORKERS = int(os.environ.get("NUTAP_WORKERS", "2"))
 # adds the feed-forward of NR (one code per two coarse segments).
 LEAD_START = {3.0e9: 22, 5.0e9: 40}
 LEAD_STEP = 88e-12
-AMPLIFY_TARGET = 250e-12
+AMPLIFY_TARGET = 400e-12
 EARLY_LIMIT = 60e-12
 CALIBRATION_PHI = 0.5625
 CALIBRATION_RUNS = 4
@@ -229,19 +229,21 @@ def lead_base(corner, frequency, leaves):
     A comparator that fires within EARLY_LIMIT of the lead-in's end may already have crossed during it,
     so the step is then a fixed four codes down rather than one taken from the time.
     """
-    base = LEAD_START[frequency]
+    starts = os.environ.get("NUTAP_TAU_LEAD_START")
+    base = dict(zip(FREQUENCIES, map(int, starts.split(","))))[frequency] if starts else LEAD_START[frequency]
     step = LEAD_STEP * corner.params["res_scale"] * corner.params["cap_scale"]
     for attempt in range(CALIBRATION_RUNS):
         _, _, amplify = simulate(corner, frequency, 0, leaves, [CALIBRATION_PHI], base, tag=f"_lead{attempt}", tail=8e-9)
         change = -4 if amplify[0] < EARLY_LIMIT else round((amplify[0] - AMPLIFY_TARGET) / step)
         if change == 0:
             return base
-        base = max(4, min(60, base + change))
+        base = max(0, min(60, base + change))
     return base
 
 
 def main():
     corner = corners.from_env()
+    # NUTAP_TAU_SEEDS, NUTAP_TAU_POINTS and NUTAP_TAU_LEAD_START shorten runs while designing; signoff sets none
     seeds = int(os.environ.get("NUTAP_TAU_SEEDS", corner.params["mismatch_seeds"]))
     points = int(os.environ.get("NUTAP_TAU_POINTS", POINTS))
     if seeds < 1 or points < 1:

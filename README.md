@@ -13,7 +13,35 @@ nutap is a 3.0 to 5.0 GHz fractional-N digital PLL IP for the transmit clock of 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads), at the corners of `signoff/nutap.limits.toml`. No block is drawn yet, and the loop model is not built, so the model's rows are open. `signoff/pending` lists every open row with its reason.
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| dco.f_low_ghz | at most 3.0 | 1.363 | 0.748 | 2.574 | dco bench in `signoff run`, `make bench BLOCK=dco` |
+| dco.f_high_ghz | at least 5.0 | 8.051 | 5.634 | 11.26 | dco bench |
+| dco.overlap_min_pct | at least 20 | 75.5 | 80.1 | 69.9 | dco bench |
+| tau.error_pct, tau.offset_pct | at most 0.8, 3.0 | open | open | open | tau bench, `make bench BLOCK=tau` (hours a corner, outside CI) |
+| loop.locked | 1 | open | open | open | settling run, `make settle` (outside CI) |
+| loop.power_mw | at most 32 | open | | | loop bench, `make loop`: the transistor run stops at 16.5 ns of 72 at tt |
+| logic.failures | 0 | 0 | | | logic bench, Icarus |
+| logic.unknown_outputs | 0 | 0 | | | logic reset test, Icarus |
+
+Block figures without a row of their own:
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| DCO fine LSB (% of f) | 0.0159 | 0.0302 | 0.0057 | dco bench |
+| DCO smallest fine range (% of f) | 5.88 | 6.44 | 5.04 | dco bench |
+| DCO power at 4 GHz (mW) | 0.68 | 0.41 | 1.17 | dco bench |
+| TDC LSB at its input (ps) | 19.2 | 27.4 | 13.7 | tdc bench, `make bench BLOCK=tdc` |
+| TDC largest DNL (LSB) | 0.17 | 0.20 | 0.20 | tdc bench |
+| TDC DONE after CMP_N (ps) | 244 | 343 | 177 | tdc bench |
+| counter errors at 3, 5 and 8 GHz | 0 | 0 | 0 | counter bench |
+| refbuf FREF delay (ps) | 22.9 | 27.6 | 18.9 | refbuf bench |
+
+The DCO's tuning curves at tt (dco bench, schematic) are in `doc/dco_tuning.png`.
+
+The whole loop on transistors simulates at about 26 s of one core per nanosecond at tt, so it runs in two parts, as the plan allows: a settling run with a behavioural oscillator and counter fitted to the dco bench at the corner, and a short run of every block on transistors that checks the count, the sign of the correction and the power. The settling run takes about 100 minutes at tt and has not been run to lock. The short transistor run stops with "timestep too small" after 16.5 ns at tt, and its first cycles count 6 to 10 CKV edges a reference cycle where 16 are due, so the transistor loop is not closed yet.
 
 ## Use
 
