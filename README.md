@@ -50,6 +50,6 @@ make loop CORNER=tt      # the closed loop on transistors, logic co-simulated, p
 make test                # the Python tests, then the whole sign-off run
 ```
 
-`make bench BLOCK=dco CORNER=ff` runs one block's bench at one corner. The corners are tt, ss and ff. The blocks are the benches of `signoff/nutap.toml`.
+`make bench BLOCK=dco CORNER=ff` runs one block's bench at one corner, and `make settle CORNER=tt` runs the loop's settling run. The corners are tt, ss and ff. The blocks are the benches of `signoff/nutap.toml` and of `benches/sweeps.toml`, which holds the tau bench: it takes hours a corner, so it runs outside CI.
 
 The project needs ngspice 45 with its XSPICE code models, Verilator, Icarus Verilog, Yosys, Python 3.11 with NumPy, Matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every figure against the specification's limits. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not yet met and parts not yet built.
