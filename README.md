@@ -20,7 +20,8 @@ Every figure below is from the schematic (hand-written SPICE on the kit's models
 | dco.f_low_ghz | at most 3.0 | 1.363 | 0.748 | 2.574 | dco bench in `signoff run`, `make bench BLOCK=dco` |
 | dco.f_high_ghz | at least 5.0 | 8.051 | 5.634 | 11.26 | dco bench |
 | dco.overlap_min_pct | at least 20 | 75.5 | 80.1 | 69.9 | dco bench |
-| tau.error_pct, tau.offset_pct | at most 0.8, 3.0 | open | open | open | tau bench, `make bench BLOCK=tau` (hours a corner, outside CI) |
+| tau.error_pct | at most 0.8 | 13.4, open | 2.05, open | open | cut-down tau bench run (seed 1, 4 phi points, 3.0 GHz); the full bench, `make bench BLOCK=tau`, takes 8 to 9 core-hours a corner |
+| tau.offset_pct | at most 3.0 | 16.5, open | 2.8, open | open | same cut-down run |
 | loop.locked | 1 | open | open | open | settling run, `make settle` (outside CI) |
 | loop.power_mw | at most 32 | open | | | loop bench, `make loop`: the transistor run stops at 16.5 ns of 72 at tt |
 | logic.failures | 0 | 0 | | | logic bench, Icarus |
