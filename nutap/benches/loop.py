@@ -19,6 +19,7 @@ SETTLE_CYCLES = 90
 TRANSISTOR_CYCLES = 18
 TRANSISTOR_POWER_CYCLES = 10
 OSCILLATOR_POINTS = 9
+START = ".param fref_delay=1n por_release=2n time_step=5p"
 
 
 def loop_gain(fine_lsb_hz, frequency_hz):
@@ -43,12 +44,16 @@ def setup(corner, extra):
     return "\n".join(lines + extra) + "\n"
 
 
-def settle(corner, folder, tuning, library):
+def run_folder(folder, library):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(library, folder / library.name)
+
+
+def settle(corner, folder, tuning, library):
+    run_folder(folder, library)
     stop = SETTLE_CYCLES / REFERENCE_HZ
     (folder / "loop_setup.sp").write_text(setup(corner, [
-        oscillator_model(tuning), ".param fref_delay=1n por_release=2n time_step=5p oscillator_start=0.5n", f".param stop_time={stop:.6g}"]))
+        oscillator_model(tuning), START + " oscillator_start=0.5n", f".param stop_time={stop:.6g}"]))
     spice.run((ROOT / "benches" / "loop_settle.sp").read_text(), folder, "loop_settle", minutes=55)
     rows = loop_trace.read(folder / "logic_trace.csv")
     if any(row["band"] != tuning["band"] for row in rows):
@@ -57,12 +62,11 @@ def settle(corner, folder, tuning, library):
 
 
 def transistors(corner, folder, library):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(library, folder / library.name)
+    run_folder(folder, library)
     stop = TRANSISTOR_CYCLES / REFERENCE_HZ
     start = (TRANSISTOR_CYCLES - TRANSISTOR_POWER_CYCLES) / REFERENCE_HZ
     (folder / "loop_setup.sp").write_text(setup(corner, [
-        ".param fref_delay=1n por_release=2n time_step=5p", f".param stop_time={stop:.6g} power_from={start:.6g}"]))
+        START, f".param stop_time={stop:.6g} power_from={start:.6g}"]))
     log = spice.run((ROOT / "benches" / "loop.sp").read_text(), folder, "loop", minutes=55)
     return loop_trace.read(folder / "logic_trace.csv"), spice.measures(log, ["supply_current"])
 
