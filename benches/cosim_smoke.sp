@@ -1,25 +1,38 @@
 logic co-simulation smoke run through logic_cosim
-* smoke_setup.sp is written by the runner: models, corner, kit cells, logic_cosim
+* smoke_setup.sp is written by the runner: models, corner, pin driver, logic_cosim
 .include smoke_setup.sp
 
 vdd vdd 0 {vdd}
 
-* reference clock, rising at 1 ns + 4 ns k
+* reference at the hand-over, rising at 0.6 ns + 4 ns k, and ckr 0.4 ns after it
+vfref fref 0 pulse(0 {vdd} 0.6n 20p 20p 1.98n 4n)
 vckr ckr 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
 vporn porn 0 pwl(0 0 6n 0 6.02n {vdd})
 
-* tdc result and tau flags, changed halfway between ckr edges
-vd0 d0 0 pwl(0 0 43n 0 43.02n {vdd} 47n {vdd} 47.02n 0 67n 0 67.02n {vdd} 71n {vdd} 71.02n 0)
-vd1 d1 0 pwl(0 0 43n 0 43.02n {vdd} 47n {vdd} 47.02n 0 67n 0 67.02n {vdd} 71n {vdd} 71.02n 0 91n 0 91.02n
-+ {vdd} 95n {vdd} 95.02n 0)
-vd2 d2 0 pwl(0 0 67n 0 67.02n {vdd} 71n {vdd} 71.02n 0 79n 0 79.02n {vdd} 83n {vdd} 83.02n 0)
-vd3 d3 0 pwl(0 {vdd} 79n {vdd} 79.02n 0 83n 0 83.02n {vdd} 91n {vdd} 91.02n 0 95n 0 95.02n {vdd} 359n {vdd}
-+ 359.02n 0 375n 0 375.02n {vdd})
-vrange range 0 pwl(0 0 67n 0 67.02n {vdd} 71n {vdd} 71.02n 0 359n 0 359.02n {vdd} 375n {vdd} 375.02n 0)
-vvalid valid 0 pwl(0 {vdd} 55n {vdd} 55.02n 0 59n 0 59.02n {vdd})
-vearly early 0 pwl(0 0 91n 0 91.02n {vdd} 95n {vdd} 95.02n 0)
-vlate late 0 pwl(0 0 99n 0 99.02n {vdd} 107n {vdd} 107.02n 0)
-vpar par 0 pulse({vdd} 0 3n 20p 20p 3.98n 8n)
+* tdc thermometer and tau flags, changed halfway between fref edges
+vt0 t0 0 pwl(0 {vdd})
+vt1 t1 0 pwl(0 {vdd})
+vt2 t2 0 pwl(0 {vdd} 123n {vdd} 123.02n 0 127n 0 127.02n {vdd})
+vt3 t3 0 pwl(0 {vdd} 123n {vdd} 123.02n 0 127n 0 127.02n {vdd})
+vt4 t4 0 pwl(0 {vdd} 123n {vdd} 123.02n 0 127n 0 127.02n {vdd})
+vt5 t5 0 pwl(0 {vdd} 103n {vdd} 103.02n 0 107n 0 107.02n {vdd} 123n {vdd} 123.02n 0 127n 0 127.02n {vdd})
+vt6 t6 0 pwl(0 {vdd} 103n {vdd} 103.02n 0 107n 0 107.02n {vdd} 123n {vdd} 123.02n 0 127n 0 127.02n {vdd})
+vt7 t7 0 pwl(0 {vdd} 103n {vdd} 103.02n 0 107n 0 107.02n {vdd} 123n {vdd} 123.02n 0 127n 0 127.02n {vdd} 131n
++ {vdd} 131.02n 0 135n 0 135.02n {vdd})
+vt8 t8 0 pwl(0 0 91n 0 91.02n {vdd} 95n {vdd} 95.02n 0 115n 0 115.02n {vdd} 119n {vdd} 119.02n 0 359n 0
++ 359.02n {vdd} 375n {vdd} 375.02n 0)
+vt9 t9 0 pwl(0 0 91n 0 91.02n {vdd} 95n {vdd} 95.02n 0 115n 0 115.02n {vdd} 119n {vdd} 119.02n 0 359n 0
++ 359.02n {vdd} 375n {vdd} 375.02n 0)
+vt10 t10 0 pwl(0 0 91n 0 91.02n {vdd} 95n {vdd} 95.02n 0 115n 0 115.02n {vdd} 119n {vdd} 119.02n 0 359n 0
++ 359.02n {vdd} 375n {vdd} 375.02n 0)
+vt11 t11 0 pwl(0 0 115n 0 115.02n {vdd} 119n {vdd} 119.02n 0 359n 0 359.02n {vdd} 375n {vdd} 375.02n 0)
+vt12 t12 0 pwl(0 0 115n 0 115.02n {vdd} 119n {vdd} 119.02n 0 359n 0 359.02n {vdd} 375n {vdd} 375.02n 0)
+vt13 t13 0 pwl(0 0 115n 0 115.02n {vdd} 119n {vdd} 119.02n 0 359n 0 359.02n {vdd} 375n {vdd} 375.02n 0)
+vt14 t14 0 pwl(0 0 115n 0 115.02n {vdd} 119n {vdd} 119.02n 0 359n 0 359.02n {vdd} 375n {vdd} 375.02n 0)
+vrange range 0 pwl(0 0 115n 0 115.02n {vdd} 119n {vdd} 119.02n 0 359n 0 359.02n {vdd} 375n {vdd} 375.02n 0)
+vdone done 0 pwl(0 0 30n 0 30.02n {vdd} 79n {vdd} 79.02n 0 83n 0 83.02n {vdd})
+vearly early 0 pwl(0 0 39n 0 39.02n {vdd} 43n {vdd} 43.02n 0 131n 0 131.02n {vdd} 135n {vdd} 135.02n 0)
+vlate late 0 pwl(0 0 51n 0 51.02n {vdd} 55n {vdd} 55.02n 0 143n 0 143.02n {vdd} 147n {vdd} 147.02n 0)
 
 * counter of an oscillator at 16 + 3/8 + 1/1024 times the reference, offset by 7
 .param fcw_smoke = {16 + 24640 / 65536}
@@ -52,10 +65,10 @@ ccount5 count5 0 10f
 ccount6 count6 0 10f
 ccount7 count7 0 10f
 
-xlogic vdd 0 porn ckr d0 d1 d2 d3 range valid par count0 count1 count2 count3 count4 count5 count6 count7
-+ early late rstn band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
-+ fine9 nr0 nr1 nr2 nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 seldly lead0 lead1 lead2 lead3 lead4 lead5 locked
-+ logic_cosim
+xlogic vdd 0 porn ckr fref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 range done early late count0
++ count1 count2 count3 count4 count5 count6 count7 rstn band0 band1 band2 band3 band4 band5 fine0 fine1 fine2
++ fine3 fine4 fine5 fine6 fine7 fine8 fine9 nr0 nr1 nr2 nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 seldly lead0 lead1
++ lead2 lead3 lead4 lead5 locked logic_cosim
 
 * a gate load on every output
 cload_rstn rstn 0 1f
@@ -95,16 +108,16 @@ cload_lead4 lead4 0 1f
 cload_lead5 lead5 0 1f
 cload_locked locked 0 1f
 
-* With the default abstol of 1 pA, 36 kit buffers stall the time step near 1e-16 s, and at ff the operating
-* point of the buffers does not converge without rshunt.
-.options method=trap abstol=1e-10 rshunt=1e12
+.options method=trap
 .tran 100p 384n
 
 .control
+set num_threads=1
 run
-wrdata smoke_wave.txt ckr porn d0 d1 d2 d3 range valid par count0 count1 count2 count3 count4 count5 count6 count7
-+ early late rstn band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
-+ fine9 nr0 nr1 nr2 nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 seldly lead0 lead1 lead2 lead3 lead4 lead5 locked
+wrdata smoke_wave.txt ckr porn fref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 range done early late
++ count0 count1 count2 count3 count4 count5 count6 count7 rstn band0 band1 band2 band3 band4 band5 fine0 fine1
++ fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 nr0 nr1 nr2 nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 seldly lead0
++ lead1 lead2 lead3 lead4 lead5 locked
 .endc
 
 .end

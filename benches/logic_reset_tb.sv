@@ -3,9 +3,10 @@
 module logic_reset_tb;
 
   logic        ckr = 1'b0;
+  logic        fref = 1'b0;
   logic        por_n;
-  logic [3:0]  d;
-  logic        range, valid, par;
+  logic [14:0] t;
+  logic        range, done;
   logic [7:0]  count;
   logic        early, late;
   logic        reg_we;
@@ -23,13 +24,15 @@ module logic_reset_tb;
   wire        locked;
 
   nutap_logic dut (
-    .ckr(ckr), .por_n(por_n), .d(d), .range(range), .valid(valid), .par(par), .count(count),
-    .early(early), .late(late), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+    .ckr(ckr), .fref(fref), .por_n(por_n), .t(t), .range(range), .done(done), .early(early), .late(late),
+    .count(count), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_rdata(reg_rdata), .rstn_tau(rstn_tau), .band(band), .fine(fine), .nr(nr), .nc(nc),
     .seldly(seldly), .lead(lead), .locked(locked)
   );
 
-  always #2000 ckr = ~ckr;
+  // ckr follows fref by 400 ps
+  always #2000 fref = ~fref;
+  always @(fref) ckr <= #400 fref;
 
   // ports found unknown at any check, one bit each
   logic [8:0] unknown = 9'd0;
@@ -46,10 +49,9 @@ module logic_reset_tb;
   endtask
 
   task automatic idle_inputs();
-    d = 4'd8;
+    t = 15'h00ff;
     range = 1'b0;
-    valid = 1'b0;
-    par = 1'b0;
+    done = 1'b0;
     count = 8'd0;
     early = 1'b0;
     late = 1'b0;
@@ -63,7 +65,7 @@ module logic_reset_tb;
 
     // Reset is asserted between clock edges with the loop inputs unknown. The register bus is held
     // quiet because reg_rdata is a combinational read of reg_addr.
-    {d, range, valid, par, count, early, late, reg_wdata} = 'x;
+    {t, range, done, count, early, late, reg_wdata} = 'x;
     reg_we = 1'b0;
     reg_addr = 5'd0;
     por_n = 1'b1;

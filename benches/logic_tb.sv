@@ -12,6 +12,8 @@ package logic_tb_pkg;
   localparam real LSB_IN = 2.5;
   localparam real C0_CU = 1024.0;
   localparam integer LEAD_PRESET = 32;
+  localparam real LEAD_STEP = 60.0;
+  localparam real RESET_SHARE = 4.0;
 
   // loop gain products for 8 MHz with one cycle of latency
   localparam real ALPHA_L = 0.14;
@@ -22,6 +24,11 @@ package logic_tb_pkg;
   localparam integer RELOCK_LIMIT = 1250;
   localparam integer HOLD_CYCLES = 400;
   localparam integer RUN_LIMIT = 12000;
+
+  // LEAD feed-forward that cancels the model's reset share over NR, in codes over one full phi
+  function automatic integer lead_slope();
+    lead_slope = $rtoi($floor(-64.0 * RESET_SHARE / LEAD_STEP + 0.5));
+  endfunction
 
   function automatic integer fcw_code(input real fcw);
     fcw_code = $rtoi($floor(fcw * 65536.0 + 0.5));
@@ -82,9 +89,9 @@ module loop_fixture #(
   nutap_loop_model #(
     .F_BAND0(F_BAND0), .BAND_PITCH(BAND_PITCH), .FINE_LSB(FINE_LSB),
     .START_BAND(BAND_PRESET), .START_FINE(FINE_PRESET), .LSB_OUT(8.0 * LSB_IN), .C0_CU(C0_CU),
-    .LEAD_CENTRE(LEAD_PRESET),
+    .LEAD_CENTRE(LEAD_PRESET), .LEAD_STEP(LEAD_STEP), .RESET_SHARE(RESET_SHARE),
     .FCW(FCW_CODE), .BAND_PRESET(BAND_PRESET), .FINE_PRESET(FINE_PRESET), .LEAD_PRESET(LEAD_PRESET),
-    .ALPHA(alpha_code()), .RHO(rho_code())
+    .LEAD_SLOPE(lead_slope()), .ALPHA(alpha_code()), .RHO(rho_code())
   ) loop (
     .por_n(por_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_rdata(reg_rdata), .locked(locked)
@@ -115,10 +122,27 @@ module loop_fixture #(
 
   always @(posedge loop.fref)
     if (tracing)
-      #1 $display("trace %0s %0d %0.1f d=%0d valid=%0d range=%0d early=%0d late=%0d locked=%0d rstn=%0d fine=%0d nr=%0d nc=%0d seldly=%0d error_ps=%0.2f phase=%0.4f fire=%0.0f",
+      #1 $display("trace %0s %0d %0.1f d=%0d valid=%0d range=%0d early=%0d late=%0d locked=%0d rstn=%0d fine=%0d nr=%0d nc=%0d seldly=%0d error_ps=%0.2f phase=%0.4f fire=%0.0f base=%0d search=%0d lead=%0d err=%0d coarse=%0d cnt=%0d step=%0d",
                NAME, edge_index, $realtime / 1000.0, loop.d, loop.valid, loop.range, loop.early, loop.late,
                locked, loop.rstn, loop.fine, loop.nr, loop.nc, loop.seldly, loop.tau.error_in, phase_error,
-               loop.tau.first_fire);
+               loop.tau.first_fire, loop.lead_base, loop.searching, loop.lead, loop.logic_core.error,
+               loop.logic_core.coarse, loop.logic_core.count_error, loop.logic_core.step);
+
+  // the LEAD search seen since power-up
+  logic searched = 1'b0;
+  always @(posedge loop.ckr)
+    if (loop.searching === 1'b1)
+      searched = 1'b1;
+
+  // cycles that are not a clean conversion (EARLY, LATE or no VALID), counted at CKR
+  task automatic unclean(input integer count, output integer misses);
+    misses = 0;
+    repeat (count) begin
+      @(posedge loop.ckr);
+      if (loop.valid !== 1'b1 || loop.early !== 1'b0 || loop.late !== 1'b0)
+        misses = misses + 1;
+    end
+  endtask
 
   task automatic check(input bit pass, input string what);
     checks = checks + 1;
@@ -178,7 +202,7 @@ module loop_fixture #(
   endtask
 
   // Steps the DCO phase so that the next snapshot sees error (ps) at the TAU input. It must be called
-  // between a FREF hand-over and the next snapshot, because it reads the shadow codes.
+  // between a FREF hand-over and the next snapshot, because it reads the codes launched for that snapshot.
   task automatic place_error(input real error);
     real next_edge, period_ckv, x, phi, theta, delta;
     integer index;
@@ -188,8 +212,8 @@ module loop_fixture #(
       index = index + 1;
     next_edge = loop.reference.edge_time(index);
     period_ckv = loop.dco.period();
-    x = loop.tau.nc_shadow / C0_CU;
-    phi = loop.tau.nr_shadow / 8.0 + x / (1.0 + x);
+    x = loop.nc / C0_CU;
+    phi = loop.nr / 8.0 + x / (1.0 + x);
 
     // the captured falling edge sits at a half-integer phase
     theta = loop.dco.phase_now()
@@ -371,7 +395,7 @@ module case_valid_loss ();
 
     @(posedge fixture.loop.fref);
     #1;
-    force fixture.loop.valid = 1'b0;
+    force fixture.loop.logic_core.valid = 1'b0;
 
     fork
       fixture.wait_unlock(4, unlocked);
@@ -392,7 +416,7 @@ module case_valid_loss ();
     fixture.check(reset_low > 0, "rstn_tau not asserted within 12 cycles without VALID");
     fixture.check(reset_high > 0, "rstn_tau not released after its pulse");
 
-    release fixture.loop.valid;
+    release fixture.loop.logic_core.valid;
     fixture.wait_lock(LOCK_LIMIT, taken);
     fixture.check(taken > 0, "no relock after VALID returned");
     done = 1'b1;
@@ -523,6 +547,140 @@ module case_frequency_step #(
 endmodule
 
 
+module case_handover #(
+  parameter NAME = "handover",
+  parameter real FCW = 12.4375
+) ();
+  import logic_tb_pkg::*;
+
+  loop_fixture #(.NAME(NAME), .FCW(FCW)) fixture ();
+
+  logic done = 1'b0;
+
+  initial begin : script
+    integer taken, misses, races;
+
+    fixture.power_up();
+    fixture.wait_lock(LOCK_LIMIT, taken);
+    fixture.check(taken > 0, $sformatf("no lock at FCW %.4f within %0d cycles", FCW, LOCK_LIMIT));
+    fixture.check(fixture.searched, "the LEAD search did not run before acquisition");
+    fixture.cycles(16);
+
+    // every 16-cycle pattern of phi repeated 16 times
+    races = fixture.loop.tau.races;
+    fixture.unclean(256, misses);
+    fixture.check(misses == 0, $sformatf("%0d of 256 cycles EARLY, LATE or invalid after the search", misses));
+    fixture.check(fixture.loop.tau.races == races,
+                  $sformatf("%0d codes changed while the tau used them", fixture.loop.tau.races - races));
+    done = 1'b1;
+  end
+endmodule
+
+
+module case_early_forced ();
+  import logic_tb_pkg::*;
+
+  localparam integer FORCED = 16;
+
+  loop_fixture #(.NAME("early_forced")) fixture ();
+
+  logic done = 1'b0;
+  integer base_drop = -1;
+
+  initial begin : script
+    integer taken, fine_moves, integ_moves, rises, seen;
+    integer fine_before, integ_before, base_before, base_last;
+
+    fixture.power_up();
+    fixture.wait_lock(LOCK_LIMIT, taken);
+    fixture.check(taken > 0, "no lock before EARLY is forced");
+    fixture.cycles(16);
+
+    // forced on the tau pin after one capture, released after the sixteenth forced capture
+    @(posedge fixture.loop.fref);
+    #1;
+    force fixture.loop.early_tau = 1'b1;
+    @(posedge fixture.loop.ckr);
+    #1;
+    fine_before = fixture.loop.fine;
+    integ_before = fixture.loop.logic_core.integ_code;
+    base_before = fixture.loop.lead_base;
+    base_last = base_before;
+    fine_moves = 0;
+    integ_moves = 0;
+    rises = 0;
+    seen = 0;
+    for (int i = 0; i < FORCED; i++) begin
+      @(posedge fixture.loop.ckr);
+      #1;
+      seen = seen + (fixture.loop.early === 1'b1);
+      fine_moves = fine_moves + (fixture.loop.fine !== fine_before);
+      integ_moves = integ_moves + (fixture.loop.logic_core.integ_code !== integ_before);
+      rises = rises + (fixture.loop.lead_base > base_last);
+      base_last = fixture.loop.lead_base;
+    end
+    release fixture.loop.early_tau;
+    base_drop = base_before - base_last;
+
+    fixture.check(seen == FORCED, $sformatf("EARLY captured on %0d of %0d cycles", seen, FORCED));
+    fixture.check(fine_moves == 0, $sformatf("FINE moved on %0d EARLY cycles", fine_moves));
+    fixture.check(integ_moves == 0, $sformatf("the integrator moved on %0d EARLY cycles", integ_moves));
+    fixture.check(rises == 0 && base_last < base_before,
+                  $sformatf("LEAD base went from %0d to %0d with %0d rises", base_before, base_last, rises));
+    fixture.wait_lock(LOCK_LIMIT, taken);
+    fixture.check(taken > 0, "no relock after EARLY was released");
+    done = 1'b1;
+  end
+endmodule
+
+
+module case_watchdog ();
+  import logic_tb_pkg::*;
+
+  loop_fixture #(.NAME("watchdog")) fixture ();
+
+  logic done = 1'b0;
+  integer unlocked = -1;
+  integer reset_at = -1;
+
+  initial begin : script
+    integer taken;
+
+    fixture.power_up();
+    fixture.wait_lock(LOCK_LIMIT, taken);
+    fixture.check(taken > 0, "no lock before DONE is lost");
+    fixture.cycles(16);
+
+    // DONE held low at the tau pin, so the next capture is the first without VALID
+    @(posedge fixture.loop.fref);
+    #1;
+    force fixture.loop.done = 1'b0;
+    @(posedge fixture.loop.fref);
+    #1;
+    fixture.check(fixture.loop.valid === 1'b0, "VALID still set after DONE was lost");
+
+    // CKR edges counted from the first that reads VALID low
+    reset_at = -1;
+    unlocked = -1;
+    for (int i = 1; i <= 8; i++) begin
+      @(posedge fixture.loop.ckr);
+      #1;
+      if (reset_at < 0 && fixture.loop.rstn === 1'b0)
+        reset_at = i;
+      if (unlocked < 0 && fixture.loop.locked !== 1'b1)
+        unlocked = i;
+    end
+    fixture.check(unlocked > 0 && unlocked <= 4, $sformatf("lock dropped %0d cycles after VALID was lost", unlocked));
+    fixture.check(reset_at > 0 && reset_at <= 2, $sformatf("tau and tdc reset %0d cycles after VALID was lost", reset_at));
+
+    release fixture.loop.done;
+    fixture.wait_lock(LOCK_LIMIT, taken);
+    fixture.check(taken > 0, "no relock after DONE returned");
+    done = 1'b1;
+  end
+endmodule
+
+
 module logic_tb;
   import logic_tb_pkg::*;
 
@@ -534,6 +692,10 @@ module logic_tb;
   case_phase_outside #(.NAME("phase_outside_behind"), .STEP(-0.4)) phase_behind ();
   case_frequency_step #(.NAME("frequency_step_up"), .STEP(0.02)) step_up ();
   case_frequency_step #(.NAME("frequency_step_down"), .STEP(-0.02)) step_down ();
+  case_handover #(.NAME("handover_fcw_12_4375"), .FCW(12.4375)) handover_low ();
+  case_handover #(.NAME("handover_fcw_19_75"), .FCW(19.75)) handover_high ();
+  case_early_forced early_forced ();
+  case_watchdog watchdog ();
 
   integer total;
 
@@ -549,7 +711,8 @@ module logic_tb;
   initial begin
     fork
       wait (preset_lock.done && latency.done && valid_loss.done && integer_step.done && phase_ahead.done
-            && phase_behind.done && step_up.done && step_down.done);
+            && phase_behind.done && step_up.done && step_down.done && handover_low.done && handover_high.done
+            && early_forced.done && watchdog.done);
       #(RUN_LIMIT * T_REF);
     join_any
 
@@ -562,6 +725,10 @@ module logic_tb;
     report("phase_outside_behind", phase_behind.done, phase_behind.fixture.checks, phase_behind.fixture.failures);
     report("frequency_step_up", step_up.done, step_up.fixture.checks, step_up.fixture.failures);
     report("frequency_step_down", step_down.done, step_down.fixture.checks, step_down.fixture.failures);
+    report("handover_fcw_12_4375", handover_low.done, handover_low.fixture.checks, handover_low.fixture.failures);
+    report("handover_fcw_19_75", handover_high.done, handover_high.fixture.checks, handover_high.fixture.failures);
+    report("early_forced", early_forced.done, early_forced.fixture.checks, early_forced.fixture.failures);
+    report("watchdog", watchdog.done, watchdog.fixture.checks, watchdog.fixture.failures);
 
     $display("figure lock_us %.4f", preset_lock.lock_us);
     $display("figure integer_relock_us %.4f", integer_step.relock_us);
@@ -570,7 +737,10 @@ module logic_tb;
     $display("figure relock_up_us %.4f", step_up.relock_us);
     $display("figure relock_down_us %.4f", step_down.relock_us);
     $display("figure latency_cycles %0d", latency.latency);
-    $display("bench cases 8 failures %0d", total);
+    $display("figure early_lead_drop %0d", early_forced.base_drop);
+    $display("figure watchdog_unlock_cycles %0d", watchdog.unlocked);
+    $display("figure watchdog_reset_cycles %0d", watchdog.reset_at);
+    $display("bench cases 12 failures %0d", total);
     $finish;
   end
 endmodule

@@ -6,23 +6,22 @@ module nutap_tau_model #(
   parameter real C0_CU = 1024.0,
   parameter real LEAD_STEP = 60.0,
   parameter integer LEAD_CENTRE = 32,
-  parameter real RESET_SHARE = 1.0,
+  parameter real RESET_SHARE = 4.0,
   parameter real NOISE = 0.0,
   parameter integer SEED = 2
 ) (
-  input  logic       rstn,
-  input  logic       ckv,
-  input  logic       fref,
-  input  logic [2:0] nr,
-  input  logic [7:0] nc,
-  input  logic       seldly,
-  input  logic [5:0] lead,
-  output logic [3:0] d,
-  output logic       range,
-  output logic       valid,
-  output logic       par,
-  output logic       early,
-  output logic       late
+  input  logic        rstn,
+  input  logic        ckv,
+  input  logic        fref,
+  input  logic [2:0]  nr,
+  input  logic [7:0]  nc,
+  input  logic        seldly,
+  input  logic [5:0]  lead,
+  output logic [14:0] t,
+  output logic        range,
+  output logic        done,
+  output logic        early,
+  output logic        late
 );
 
   // cycle phases, ps
@@ -32,6 +31,8 @@ module nutap_tau_model #(
   localparam real EARLY_LIMIT = 100.0;
   localparam real LATE_LIMIT = 450.0;
   localparam real TDC_SPAN = 16.0 * LSB_OUT;
+  // the samplers clear this long after fref, past the hold time of the capture flops
+  localparam real SAMPLER_HOLD = 30.0;
 
   // common-mode discharge before the lead-in, in snapshot time
   function automatic real consumption(input real period_ckv, input integer nr_code, input integer nc_code);
@@ -54,24 +55,34 @@ module nutap_tau_model #(
     nearest = $rtoi($floor(value + 0.5));
   endfunction
 
+  function automatic logic [2:0] known3(input logic [2:0] value);
+    known3 = $isunknown(value) ? 3'd0 : value;
+  endfunction
+
+  function automatic logic [7:0] known8(input logic [7:0] value);
+    known8 = $isunknown(value) ? 8'd0 : value;
+  endfunction
+
   real period = 250.0;
   real last_rise = 0.0;
   integer edge_count = 0;
   integer seed = SEED;
 
-  // the TAU is free for a snapshot from ready_at, and busy until busy_until
-  real ready_at = 0.0;
+  // a reset or restart cancels the work in flight by moving the generation on
+  integer generation = 0;
+  real ready_at = 1.0e30;
   real busy_until = 0.0;
 
-  logic [2:0] nr_shadow = 3'd0, nr_work = 3'd0;
-  logic [7:0] nc_shadow = 8'd0, nc_work = 8'd0;
-  logic       seldly_shadow = 1'b0, seldly_work = 1'b0;
-  logic [5:0] lead_shadow = 6'd0, lead_work = 6'd0;
+  // codes taken by the last pre-discharge
+  logic [2:0] nr_work = 3'd0;
+  logic [7:0] nc_work = 8'd0;
 
-  integer     result_edge = -1;
-  real        result_at = 0.0;
-  logic [3:0] result_d = 4'd8;
-  logic       result_early = 1'b0, result_late = 1'b0;
+  // codes read from the pins at the moment each is used, and changes of a code while in use
+  integer races = 0;
+  integer snapshots = 0;
+  integer early_cycles = 0;
+  integer late_cycles = 0;
+  integer unfinished = 0;
 
   // last snapshot, for the testbench
   real phi = 0.0;
@@ -79,16 +90,13 @@ module nutap_tau_model #(
   real error_in = 0.0;
   real dt_out = 0.0;
   real first_fire = 0.0;
-
-  event snapshot;
-  real snapshot_ref;
-  integer snapshot_edge;
+  integer code = 8;
+  integer lead_used = 0;
 
   initial begin
-    d = 4'd8;
+    t = 15'h00ff;
     range = 1'b0;
-    valid = 1'b0;
-    par = 1'b0;
+    done = 1'b0;
     early = 1'b0;
     late = 1'b0;
   end
@@ -99,101 +107,157 @@ module nutap_tau_model #(
     last_rise = $realtime;
   end
 
-  // held in reset with VALID low, then reset and pre-discharge before the first snapshot
-  always @(rstn) begin
-    if (rstn !== 1'b1) begin
-      valid <= 1'b0;
-      result_edge = -1;
-      busy_until = 0.0;
-    end else begin
-      ready_at = $realtime + T_RESET + pre_discharge(period);
+  // NR and NC are read at the start of the pre-discharge and must hold to its end
+  task automatic precharge(input real start, input integer owner);
+    logic [2:0] nr_start;
+    logic [7:0] nc_start;
+    #(start - $realtime);
+    if (owner == generation) begin
+      nr_start = known3(nr);
+      nc_start = known8(nc);
+      #(pre_discharge(period));
+      if (owner == generation) begin
+        if (known3(nr) !== nr_start || known8(nc) !== nc_start)
+          races = races + 1;
+        nr_work = nr_start;
+        nc_work = nc_start;
+      end
     end
+  endtask
+
+  task automatic begin_reset(input real from);
+    ready_at = from + T_RESET + pre_discharge(period);
+    fork
+      precharge(from + T_RESET, generation);
+    join_none
+  endtask
+
+  always @(rstn) begin
+    generation = generation + 1;
+    done = 1'b0;
+    early = 1'b0;
+    late = 1'b0;
+    busy_until = 0.0;
+    if (rstn === 1'b1)
+      begin_reset($realtime);
+    else
+      ready_at = 1.0e30;
   end
 
-  // hand-over on FREF
+  // flags of the cycle before are captured at this edge, then cleared
+  task automatic clear_flags(input integer owner_edge);
+    #(SAMPLER_HOLD);
+    if (edge_count == owner_edge) begin
+      done = 1'b0;
+      early = 1'b0;
+      late = 1'b0;
+    end
+  endtask
+
   always @(posedge fref) begin
     edge_count = edge_count + 1;
-
-    if (rstn === 1'b1) begin
-      if (result_edge == edge_count - 1 && result_at <= $realtime) begin
-        d <= result_d;
-        range <= result_d == 4'd0 || result_d == 4'd15;
-        valid <= 1'b1;
-        early <= result_early;
-        late <= result_late;
-      end else begin
-        valid <= 1'b0;
-      end
-      par <= ~edge_count[0];
-    end
-
-    nr_work = nr_shadow;
-    nc_work = nc_shadow;
-    seldly_work = seldly_shadow;
-    lead_work = lead_shadow;
-    nr_shadow = $isunknown(nr) ? 3'd0 : nr;
-    nc_shadow = $isunknown(nc) ? 8'd0 : nc;
-    seldly_shadow = seldly === 1'b1;
-    lead_shadow = $isunknown(lead) ? 6'd0 : lead;
+    fork
+      clear_flags(edge_count);
+    join_none
 
     // an edge that finds the pre-discharge unfinished restarts the reset
     if (rstn === 1'b1 && $realtime >= busy_until) begin
       if ($realtime >= ready_at) begin
-        snapshot_ref = $realtime;
-        snapshot_edge = edge_count;
         busy_until = 1.0e30;
-        -> snapshot;
+        ready_at = 1.0e30;
+        fork
+          convert($realtime, edge_count, generation);
+        join_none
       end else begin
-        ready_at = $realtime + T_RESET + pre_discharge(period);
+        generation = generation + 1;
+        begin_reset($realtime);
       end
     end
   end
 
+  // a flag or result is shown only while no later fref has passed
+  task automatic show(input real moment, input integer owner_edge, input integer owner, input integer which);
+    #(moment - $realtime);
+    if (owner == generation && edge_count == owner_edge) begin
+      case (which)
+        0: early = 1'b1;
+        1: late = 1'b1;
+        default: begin
+          t = (15'h7fff >> (15 - code));
+          range = code == 0 || code == 15;
+          done = 1'b1;
+        end
+      endcase
+    end else if (which == 2) begin
+      unfinished = unfinished + 1;
+    end
+  endtask
+
   // snapshot, time amplification and conversion
-  always @(snapshot) begin : convert
-    real reference_edge, period_ckv, x, noise, fire_p, fire_n, spread, done_at;
-    integer edge_index, code;
+  task automatic convert(input real reference_edge, input integer edge_index, input integer owner);
+    real period_ckv, x, noise, fire_p, fire_n, spread, leadin_end, done_at;
+    logic select;
+    logic [5:0] lead_start;
     logic is_early, is_late;
 
-    reference_edge = snapshot_ref;
-    edge_index = snapshot_edge;
     period_ckv = period;
-
-    if (seldly_work)
+    select = seldly === 1'b1;
+    if (select)
       #(period_ckv / 2.0);
+    if ((seldly === 1'b1) !== select)
+      races = races + 1;
     @(negedge ckv);
+    if (owner != generation)
+      return;
 
-    if (rstn === 1'b1) begin
-      dt_s = $realtime - reference_edge;
-      x = nc_work / C0_CU;
-      phi = nr_work / 8.0 + x / (1.0 + x);
-      noise = NOISE > 0.0 ? NOISE * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
-      error_in = (11.0 / 8.0 - phi) * period_ckv - dt_s + noise;
-      dt_out = 8.0 * error_in + OFFSET;
+    // snapshot
+    snapshots = snapshots + 1;
+    dt_s = $realtime - reference_edge;
+    x = nc_work / C0_CU;
+    phi = nr_work / 8.0 + x / (1.0 + x);
+    noise = NOISE > 0.0 ? NOISE * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
+    error_in = (11.0 / 8.0 - phi) * period_ckv - dt_s + noise;
+    dt_out = 8.0 * error_in + OFFSET;
 
-      fire_p = 8.0 * (HEADROOM - consumption(period_ckv, nr_work, nc_work)) - lead_work * LEAD_STEP;
-      fire_n = fire_p + dt_out;
-      first_fire = fire_p < fire_n ? fire_p : fire_n;
-      is_early = first_fire < EARLY_LIMIT;
-      is_late = first_fire > LATE_LIMIT;
+    // lead-in, LEAD read at its start and held to its end
+    lead_start = $isunknown(lead) ? 6'd0 : lead;
+    lead_used = lead_start;
+    leadin_end = $realtime + T_LEADIN;
+    fire_p = 8.0 * (HEADROOM - consumption(period_ckv, nr_work, nc_work)) - lead_start * LEAD_STEP;
+    fire_n = fire_p + dt_out;
+    first_fire = fire_p < fire_n ? fire_p : fire_n;
+    is_early = first_fire < EARLY_LIMIT;
+    is_late = first_fire > LATE_LIMIT;
+    early_cycles = early_cycles + is_early;
+    late_cycles = late_cycles + is_late;
 
-      // a slicer that fires in the lead-in sees no time gain, so the code collapses
-      code = clip(8 + nearest((is_early ? dt_out / 8.0 : dt_out) / LSB_OUT));
+    // a slicer that fires in the lead-in sees no time gain, so the code collapses
+    code = clip(8 + nearest((is_early ? dt_out / 8.0 : dt_out) / LSB_OUT));
 
-      // the TDC raises DONE at its second edge or at the end of its line
-      spread = dt_out < 0.0 ? -dt_out : dt_out;
-      if (spread > TDC_SPAN)
-        spread = TDC_SPAN;
-      done_at = $realtime + T_LEADIN + (first_fire > 0.0 ? first_fire : 0.0) + spread + T_CONVERT;
+    // the TDC raises DONE at its second edge or at the end of its line
+    spread = dt_out < 0.0 ? -dt_out : dt_out;
+    if (spread > TDC_SPAN)
+      spread = TDC_SPAN;
+    done_at = leadin_end + (first_fire > 0.0 ? first_fire : 0.0) + spread + T_CONVERT;
+    busy_until = done_at;
 
-      result_edge = edge_index;
-      result_at = done_at;
-      result_d = code;
-      result_early = is_early;
-      result_late = is_late;
-      busy_until = done_at;
-      ready_at = done_at + T_RESET + pre_discharge(period_ckv);
-    end
-  end
+    fork
+      if (is_early)
+        show(leadin_end + EARLY_LIMIT, edge_index, owner, 0);
+      if (is_late)
+        show(leadin_end + LATE_LIMIT, edge_index, owner, 1);
+      show(done_at, edge_index, owner, 2);
+    join_none
+
+    #(T_LEADIN);
+    if (owner != generation)
+      return;
+    if (lead !== lead_start)
+      races = races + 1;
+
+    #(done_at - $realtime);
+    if (owner == generation)
+      begin_reset(done_at);
+  endtask
 
 endmodule

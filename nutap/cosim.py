@@ -13,8 +13,8 @@ from nutap import loop_trace, measure, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
-SOURCES = ("regs.sv", "sequencer.sv", "counter_path.sv", "loop_filter.sv", "rc_encoder.sv", "lock_detect.sv",
-           "nutap_logic.sv")
+SOURCES = ("regs.sv", "handover.sv", "tdc_encoder.sv", "lead_search.sv", "sequencer.sv", "counter_path.sv",
+           "loop_filter.sv", "rc_encoder.sv", "lock_detect.sv", "nutap_logic.sv")
 TOP = "nutap_cosim"
 LIBRARY = TOP + ".so"
 
@@ -25,12 +25,16 @@ PARAMETERS = {
     "FINE_PRESET": 10,
     "INTEG_PRESET": 16,
     "LEAD_PRESET": 6,
+    "LEAD_SLOPE": 8,
+    "LEAD_SEARCH": 1,
+    "START_HOLD_CYCLES": 3,
     "ALPHA": 16,
     "RHO": 16,
     "C0_CU": 16,
     "TDC_PER_CKV": 9,
     "NC_TABLE": 128,
 }
+SIGNED = {"LEAD_SLOPE"}
 
 ALPHA_FRACTION_BITS = 12
 RHO_FRACTION_BITS = 16
@@ -62,20 +66,27 @@ def nc_table(corrections):
 
 
 def options(parameters):
-    """Verilator -G options, each value checked against its register width."""
+    """Verilator -G options, each value checked against its register width (LEAD_SLOPE is signed)."""
     lines = []
     for name, value in parameters.items():
         if name not in PARAMETERS:
             raise ValueError(f"{TOP} has no parameter {name}")
-        if isinstance(value, bool) or int(value) != value or not 0 <= value < 2 ** PARAMETERS[name]:
-            raise ValueError(f"{name} = {value} does not fit {PARAMETERS[name]} bits")
         bits = PARAMETERS[name]
+        low, high = (-2 ** (bits - 1), 2 ** (bits - 1)) if name in SIGNED else (0, 2 ** bits)
+        if name == "START_HOLD_CYCLES":
+            low = 1
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or int(value) != value \
+                or not low <= value < high:
+            raise ValueError(f"{name} = {value} does not fit {bits} bits")
         lines.append(f"-G{name}={bits}'h{int(value):x}" if bits > 32 else f"-G{name}={int(value)}")
     return lines
 
 
 def build(folder, parameters):
-    """Build the d_cosim library of the logic in folder with ngspice vlnggen; returns its path."""
+    """Build the d_cosim library of the logic in folder with ngspice vlnggen; returns its path.
+    parameters maps FCW, BAND_PRESET, FINE_PRESET, INTEG_PRESET, LEAD_PRESET, LEAD_SLOPE, LEAD_SEARCH,
+    START_HOLD_CYCLES, ALPHA, RHO (see gains), C0_CU, TDC_PER_CKV and NC_TABLE (see nc_table) to integers; any
+    left out keep the RTL defaults."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "nutap_cosim.vc").write_text("\n".join(options(parameters)) + "\n")
@@ -107,12 +118,16 @@ SMOKE_PARAMETERS = {
     "BAND_PRESET": 37,
     "FINE_PRESET": 600,
     "LEAD_PRESET": 22,
+    "LEAD_SLOPE": -4,
     "NC_TABLE": nc_table([0, 0, 32, 0, 0, 0, 0, 0, 64, 0, 0, 0, 0, 0, 127, 0]),
     **gains(0.56, 0.008),
 }
-INPUT_BUSES = {"d": 4, "range": 1, "valid": 1, "par": 1, "count": 8, "early": 1, "late": 1}
+# captured by the hand-over at fref, and sampled at ckr
+CAPTURED_BUSES = {"t": 15, "range": 1, "done": 1, "early": 1, "late": 1}
+SAMPLED_BUSES = {"count": 8}
 OUTPUT_BUSES = {"rstn": 1, "band": 6, "fine": 10, "nr": 3, "nc": 8, "seldly": 1, "lead": 6, "locked": 1}
-STATUS_BITS = {"early": 7, "late": 8}
+TRACED = {"d": "t", "range": "range", "valid": "done", "early": "early", "late": "late"}
+RUNNING_STATES = (1, 2)
 SETTLE = 2e-9
 
 
@@ -136,32 +151,54 @@ def bus_values(time, waves, buses, instants, vdd):
     return values
 
 
+def ones(values):
+    """Thermometer codes as the count of ones, as rtl/tdc_encoder.sv reads them."""
+    return np.array([bin(int(value)).count("1") for value in values], dtype=int)
+
+
 def compare(time, waves, rows, vdd):
-    """Check the logic's trace against the bridged nodes; returns the count of mismatches and the FINE latency."""
+    """Check the logic's trace against the bridged nodes; returns the count of mismatches and the FINE latency.
+    Row k is written at ckr k: the tdc and tau flags as captured at the last fref before it, COUNT at ckr k,
+    and the outputs once the codes launched at ckr k (and at the next fref) have settled."""
     edges = measure.crossings(time, waves["ckr"], vdd / 2, edge="rise")
     if len(edges) < len(rows):
         raise ValueError(f"{len(edges)} ckr edges for {len(rows)} trace lines")
     edges = np.asarray(edges[:len(rows)])
+    references = np.asarray(measure.crossings(time, waves["fref"], vdd / 2, edge="rise"))
+    power = measure.crossings(time, waves["porn"], vdd / 2, edge="rise")
+    if len(power) == 0:
+        raise ValueError("porn never rose")
 
-    # inputs at the edge, outputs once the launched codes have settled
-    seen = bus_values(time, waves, INPUT_BUSES, edges, vdd)
+    # the hand-over holds its reset until the second ckr edge after por
+    released = edges[edges > power[0]]
+    if len(released) < 2:
+        raise ValueError("the trace ends before the logic leaves reset")
+    checked = np.array([index for index, edge in enumerate(edges)
+                        if np.any((references > released[1]) & (references < edge))])
+    if checked.size == 0:
+        raise ValueError("no fref edge after the reset release")
+    captured_at = np.array([references[references < edges[index]].max() for index in checked])
+
+    seen = bus_values(time, waves, CAPTURED_BUSES, captured_at, vdd)
+    seen["t"] = ones(seen["t"])
+    counted = bus_values(time, waves, SAMPLED_BUSES, edges, vdd)
     launched = bus_values(time, waves, OUTPUT_BUSES, edges + SETTLE, vdd)
     mismatches = {}
-    for name in INPUT_BUSES:
-        traced = [(row["status"] >> STATUS_BITS[name]) & 1 if name in STATUS_BITS else row[name] for row in rows]
-        mismatches[name] = int(np.sum(seen[name] != np.array(traced)))
+    for name, bus in TRACED.items():
+        traced = np.array([rows[index][name] for index in checked])
+        mismatches[name] = int(np.sum(seen[bus] != traced))
+    for name in SAMPLED_BUSES:
+        mismatches[name] = int(np.sum(counted[name] != np.array([row[name] for row in rows])))
     for name in OUTPUT_BUSES:
-        traced = [row[name] for row in rows]
-        mismatches[name] = int(np.sum(launched[name] != np.array(traced)))
+        mismatches[name] = int(np.sum(launched[name] != np.array([row[name] for row in rows])))
 
-    # first tdc code off mid-scale after the release, and the edge where fine answers it
+    # first tdc code off mid-scale while the loop runs, and the edge where fine answers it
     fine = np.array([row["fine"] for row in rows])
-    released = [index for index, row in enumerate(rows) if row["rstn"] == 1]
-    if not released:
-        raise ValueError("rstn never rose")
-    start = released[0] + 1
-    stepped = next((index for index in range(start, len(rows)) if rows[index]["d"] != 8 and rows[index]["valid"]), None)
-    moved = next((index for index in range(start, len(rows)) if fine[index] != fine[index - 1]), None)
+    running = [(row["status"] >> 1) & 3 in RUNNING_STATES for row in rows]
+    stepped = next((index for index, row in enumerate(rows)
+                    if running[index] and row["valid"] and not row["early"] and row["d"] != 8), None)
+    moved = None if stepped is None else next(
+        (index for index in range(max(stepped, 1), len(rows)) if fine[index] != fine[index - 1]), None)
     if stepped is None or moved is None:
         raise ValueError("the trace holds no tdc step and fine answer")
     bits = [f"fine{bit}" for bit in range(10) if ((fine[moved] ^ fine[moved - 1]) >> bit) & 1]
@@ -172,12 +209,14 @@ def compare(time, waves, rows, vdd):
         if after.size == 0:
             raise ValueError(f"{node} does not move after the edge that traced its change")
         changes.append(min(after))
+    searched = [row["lead_base"] for row in rows if row["searching"]]
     return {"mismatches": sum(mismatches.values()), "per_bus": mismatches, "latency_cycles": moved - stepped,
-            "fine_delay_ps": (max(changes) - edges[moved]) * 1e12, "lines": len(rows)}
+            "fine_delay_ps": (max(changes) - edges[moved]) * 1e12, "lines": len(rows),
+            "search_cycles": len(searched), "lead_bases": len(set(searched))}
 
 
 def smoke_setup(corner, folder):
-    """models, corner parameters, kit cells and logic_cosim for a run outside signoff."""
+    """models, corner parameters, the pin driver and logic_cosim for a run outside signoff."""
     import tomllib
 
     limits = tomllib.loads((ROOT / "signoff" / "nutap.limits.toml").read_text())
@@ -185,14 +224,11 @@ def smoke_setup(corner, folder):
     if corner not in rows:
         raise ValueError(f"unknown corner {corner}; the corners are {', '.join(rows)}")
     row = rows[corner]
-    kit = ROOT / "build" / "kit" / "asap7sc7p5t_R.sp"
-    if not kit.exists():
-        subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), str(kit)], check=True)
     pdk = Path(os.environ["PDK_ROOT"])
     lines = [f'.include "{pdk / "asap7" / "models" / "ngspice" / ("7nm_" + row["process"].upper() + ".pm")}"',
              f".temp {row['temp']}", f".param vdd={row['vdd']}"]
     lines += [f".param {name}={value}" for name, value in row["params"].items()]
-    lines += [f'.include "{kit}"', f'.include "{ROOT / "benches" / "logic_cosim.sp"}"']
+    lines += [f'.include "{ROOT / "circuits" / "logic_driver.sp"}"', f'.include "{ROOT / "benches" / "logic_cosim.sp"}"']
     (Path(folder) / "smoke_setup.sp").write_text("\n".join(lines) + "\n")
     return row["vdd"]
 
@@ -210,7 +246,7 @@ def smoke(folder, corner="tt"):
     spice.run((ROOT / "benches" / "cosim_smoke.sp").read_text(), folder, "cosim_smoke", minutes=20)
     ngspice_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - ngspice_started
 
-    names = ["ckr", "porn"] + node_names(INPUT_BUSES) + node_names(OUTPUT_BUSES)
+    names = ["ckr", "porn", "fref"] + node_names(CAPTURED_BUSES) + node_names(SAMPLED_BUSES) + node_names(OUTPUT_BUSES)
     table = spice.read_table(folder / "smoke_wave.txt")
     if table.shape[1] != 2 * len(names):
         raise spice.SimulationError(f"smoke_wave.txt has {table.shape[1]} columns, not {2 * len(names)}")
@@ -226,7 +262,8 @@ def main():
     parser.add_argument("folder", type=Path)
     parser.add_argument("--smoke", action="store_true", help="run benches/cosim_smoke.sp and check it")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("-G", dest="parameters", action="append", default=[], metavar="NAME=VALUE")
+    parser.add_argument("-G", dest="parameters", action="append", default=[], metavar="NAME=VALUE",
+                        help="a parameter of the build: " + ", ".join(PARAMETERS))
     arguments = parser.parse_args()
     if arguments.smoke:
         result = smoke(arguments.folder, arguments.corner)

@@ -13,7 +13,6 @@ module counter_path (
     input  logic [15:0]        phase,
     input  logic [7:0]         count,
     input  logic               accept,
-    input  logic               early,
     input  logic               range,
     input  logic [3:0]         d,
 
@@ -21,6 +20,8 @@ module counter_path (
     output logic               update,
     output logic               coarse,
     output logic               count_error,
+    output logic               far,
+    output logic signed [15:0] coarse_error,
     output logic               measuring,
     output logic               window_first,
     output logic               step,
@@ -29,6 +30,7 @@ module counter_path (
 
     localparam logic signed [23:0] ONE_PERIOD = 24'sh010000;
     localparam logic signed [23:0] TWO_PERIODS = 24'sh020000;
+    localparam logic signed [23:0] HALF_PERIOD = 24'sh008000;
     localparam logic signed [15:0] FULL_SCALE = 16'sd128;
 
     logic [23:0] expected;
@@ -54,6 +56,10 @@ module counter_path (
     logic [25:0] step_gain;
     logic signed [16:0] window_periods;
     logic signed [43:0] step_scaled;
+    logic signed [23:0] last_drift;
+    logic signed [23:0] drift_change;
+    logic last_in_range;
+    logic slipped;
 
     // In lock the captured ckv falling edge lies (11/8 - phi) T after fref, so fref sits at phi + 1/8
     // of a ckv period past a rising edge. The reference takes that fraction less half a period, which
@@ -67,7 +73,8 @@ module counter_path (
     assign drift = $signed({count, 16'd0} - expected);
     assign outside = drift >= ONE_PERIOD || drift <= -ONE_PERIOD;
     assign count_error = initialized && (drift >= TWO_PERIODS || drift <= -TWO_PERIODS);
-    assign coarse = count_error || (initialized && accept && range && outside);
+    assign far = initialized && outside;
+    assign coarse = count_error || (accept && range && far);
 
     // drift in tdc lsb, 4 fraction bits
     assign drift_lsb = drift * $signed({1'b0, tdc_per_ckv});
@@ -83,30 +90,41 @@ module counter_path (
     assign tdc_error = 16'($signed({1'b0, d}) - 5'sd8) <<< 4;
     assign saturated_error = d[3] ? FULL_SCALE : -FULL_SCALE;
 
-    // filter error select
+    assign coarse_error = beyond > 22'sh007fff ? 16'sh7fff : beyond < -22'sh007fff ? -16'sh7fff : 16'(beyond);
+
+    // filter error, for the status registers and the trace (loop_filter prepares its own outcomes)
+    // An early cycle is not accepted, so it never reaches the error.
     always_comb begin
         update = 1'b1;
-        if (step) begin
+        if (step)
             // the drift is dropped with the frequency step, so it is not fed to the filter as well
             error = 16'sd0;
-        end else if (coarse) begin
-            if (beyond > 22'sh007fff)
-                error = 16'sh7fff;
-            else if (beyond < -22'sh007fff)
-                error = -16'sh7fff;
-            else
-                error = 16'(beyond);
-        end else if (accept && early) begin
-            // An early slicer is the N register, which the snapshot discharged too far, so ckv is late.
-            // The code itself is not usable but the sign is.
-            error = -FULL_SCALE;
-        end else if (accept && range) begin
+        else if (coarse)
+            error = coarse_error;
+        else if (accept && range)
             error = saturated_error;
-        end else if (accept) begin
+        else if (accept)
             error = tdc_error;
-        end else begin
+        else begin
             error = 16'sd0;
             update = 1'b0;
+        end
+    end
+
+    // A slip leaves the tdc converting in range a whole period or more from the reference, with the drift
+    // steady from one cycle to the next. The count error would then pull the loop off its lock point. A
+    // frequency error moves the drift every cycle, even where the tdc cannot see it (integer fcw steps).
+    assign drift_change = drift - last_drift;
+    assign slipped = accept && !range && outside && last_in_range
+                     && drift_change < HALF_PERIOD && drift_change > -HALF_PERIOD;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            last_drift <= 24'sd0;
+            last_in_range <= 1'b0;
+        end else begin
+            last_drift <= drift;
+            last_in_range <= initialized && accept && !range && !step && !recentre && !slipped;
         end
     end
 
@@ -143,8 +161,8 @@ module counter_path (
                 expected <= centred;
                 initialized <= 1'b1;
             end
-        end else if (step || recentre) begin
-            // slipped periods are dropped with each frequency step
+        end else if (step || recentre || slipped) begin
+            // slipped periods are dropped with each frequency step, at lock and after a slip
             expected <= centred;
         end else begin
             expected <= expected + 24'(fcw);

@@ -4,7 +4,6 @@ module lock_detect (
 
     input  logic       running,
     input  logic       accept,
-    input  logic       early,
     input  logic       range,
     input  logic       count_error,
     input  logic [3:0] d,
@@ -13,14 +12,14 @@ module lock_detect (
     output logic       acquired
 );
 
-    localparam int unsigned LOCK_CYCLES = 64;
+    localparam int unsigned LOCK_CYCLES = 32;
     localparam int unsigned UNLOCK_CYCLES = 4;
 
     logic [15:0][4:0] history;
     logic signed [8:0] sum;
     logic signed [8:0] sum_next;
     logic signed [4:0] code;
-    logic [6:0] good_run;
+    logic [5:0] good_run;
     logic [2:0] bad_run;
     logic good;
     logic bad;
@@ -28,10 +27,10 @@ module lock_detect (
     logic measured;
 
     assign code = $signed({1'b0, d}) - 5'sd8;
-    assign measured = accept && !early;
+    assign measured = accept;
     assign good = measured && !range && !count_error;
     assign bad = !measured || range;
-    assign acquired = !locked && good && good_run >= 7'(LOCK_CYCLES - 1) && centred;
+    assign acquired = !locked && good && good_run >= 6'(LOCK_CYCLES - 1) && centred;
 
     // mean of the last 16 accepted codes within +-1 lsb of mid-scale
     assign sum_next = sum + 9'(code) - 9'($signed(history[15]));
@@ -52,15 +51,15 @@ module lock_detect (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            good_run <= 7'd0;
+            good_run <= 6'd0;
             bad_run <= 3'd0;
             locked <= 1'b0;
         end else if (!running) begin
-            good_run <= 7'd0;
+            good_run <= 6'd0;
             bad_run <= 3'd0;
             locked <= 1'b0;
         end else begin
-            good_run <= !good ? 7'd0 : good_run == 7'(LOCK_CYCLES) ? good_run : good_run + 7'd1;
+            good_run <= !good ? 6'd0 : good_run == 6'(LOCK_CYCLES) ? good_run : good_run + 6'd1;
             bad_run <= !bad ? 3'd0 : bad_run == 3'(UNLOCK_CYCLES) ? bad_run : bad_run + 3'd1;
             if (count_error || (bad && bad_run == 3'(UNLOCK_CYCLES - 1)))
                 locked <= 1'b0;

@@ -4,13 +4,16 @@ module nutap_cosim #(
     parameter int unsigned FINE_PRESET = 512,
     parameter int unsigned INTEG_PRESET = FINE_PRESET * 64,
     parameter int unsigned LEAD_PRESET = 32,
+    parameter int LEAD_SLOPE = 0,
+    parameter int unsigned LEAD_SEARCH = 1,
+    parameter int unsigned START_HOLD_CYCLES = 4,
     parameter int unsigned ALPHA = 2294,
     parameter int unsigned RHO = 524,
     parameter int unsigned C0_CU = 1024,
     parameter int unsigned TDC_PER_CKV = 100,
     parameter logic [127:0] NC_TABLE = '0
 ) (
-    input  logic [18:0] inputs,
+    input  logic [29:0] inputs,
     // The 36 output bits are split in two equal halves because the vlnggen shim reads each output
     // with a 32-bit shift. Ports of equal width keep their order in the generated interface.
     output logic [17:0] outputs_upper,
@@ -19,13 +22,13 @@ module nutap_cosim #(
 
     logic por_n;
     logic ckr;
-    logic [3:0] d;
+    logic fref;
+    logic [14:0] t;
     logic range;
-    logic valid;
-    logic par;
-    logic [7:0] count;
+    logic done;
     logic early;
     logic late;
+    logic [7:0] count;
     logic [15:0] status;
 
     logic rstn_tau;
@@ -37,7 +40,7 @@ module nutap_cosim #(
     logic [5:0] lead;
     logic locked;
 
-    assign {por_n, ckr, d, range, valid, par, count, early, late} = inputs;
+    assign {por_n, ckr, fref, t, range, done, early, late, count} = inputs;
     assign {outputs_upper, outputs_lower} = {rstn_tau, band, fine, nr, nc, seldly, lead, locked};
 
     nutap_logic #(
@@ -46,6 +49,9 @@ module nutap_cosim #(
         .FINE_PRESET(FINE_PRESET),
         .INTEG_PRESET(INTEG_PRESET),
         .LEAD_PRESET(LEAD_PRESET),
+        .LEAD_SLOPE(LEAD_SLOPE),
+        .LEAD_SEARCH(LEAD_SEARCH),
+        .START_HOLD_CYCLES(START_HOLD_CYCLES),
         .ALPHA(ALPHA),
         .RHO(RHO),
         .C0_CU(C0_CU),
@@ -53,14 +59,14 @@ module nutap_cosim #(
         .NC_TABLE(NC_TABLE)
     ) core (
         .ckr(ckr),
+        .fref(fref),
         .por_n(por_n),
-        .d(d),
+        .t(t),
         .range(range),
-        .valid(valid),
-        .par(par),
-        .count(count),
+        .done(done),
         .early(early),
         .late(late),
+        .count(count),
         .reg_we(1'b0),
         .reg_addr(5'd11),
         .reg_wdata(16'd0),
@@ -77,47 +83,49 @@ module nutap_cosim #(
 
     // trace, one line per ckr rising edge
     // The vlnggen shim frees the Verilator context after setup, and $fopen keeps its file table there,
-    // so the trace is written through C stdio instead.
+    // so the trace is written through C stdio instead. The header goes out with the file's first line.
 `systemc_imp_header
 #ifndef NUTAP_LOGIC_TRACE
 #define NUTAP_LOGIC_TRACE
 #include <cstdint>
 #include <cstdio>
 inline std::FILE* logic_trace() {
-    static std::FILE* file = std::fopen("logic_trace.csv", "w");
+    static std::FILE* file = nullptr;
+    if (file == nullptr) {
+        file = std::fopen("logic_trace.csv", "w");
+        std::fputs("cycle,d,range,valid,early,late,count,band,fine,nr,nc,seldly,lead,lead_base,searching,locked,"
+                   "error,integrator,rstn,status\n", file);
+    }
     return file;
 }
-inline void logic_trace_row(int cycle, int d, int range, int valid, int par, int count, int band, int fine,
-                            int nr, int nc, int seldly, int lead, int locked, std::int16_t error,
-                            int integrator, int rstn, int status) {
-    std::fprintf(logic_trace(), "%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d\n", cycle, d, range, valid, par,
-                 count, band, fine, nr, nc, seldly, lead, locked, error, integrator, rstn, status);
+inline void logic_trace_row(int cycle, int d, int range, int valid, int early, int late, int count, int band,
+                            int fine, int nr, int nc, int seldly, int lead, int lead_base, int searching,
+                            int locked, std::int16_t error, int integrator, int rstn, int status) {
+    std::fprintf(logic_trace(), "%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d\n", cycle, d, range,
+                 valid, early, late, count, band, fine, nr, nc, seldly, lead, lead_base, searching, locked, error,
+                 integrator, rstn, status);
     std::fflush(logic_trace());
 }
 #endif
 `verilog
 
-    integer cycle;
+    logic [31:0] cycle;
     logic [3:0] sampled_d;
     logic sampled_range;
     logic sampled_valid;
-    logic sampled_par;
+    logic sampled_early;
+    logic sampled_late;
     logic [7:0] sampled_count;
     logic signed [15:0] sampled_error;
     logic [15:0] sampled_status;
 
-    initial begin
-        cycle = 0;
-        $c("std::fputs(\"cycle,d,range,valid,par,count,band,fine,nr,nc,seldly,lead,locked,error,integrator,rstn,status\\n\", ",
-           "logic_trace());");
-    end
-
     always @(posedge ckr) begin
-        cycle <= cycle + 1;
-        sampled_d <= d;
-        sampled_range <= range;
-        sampled_valid <= valid;
-        sampled_par <= par;
+        cycle <= cycle + 32'd1;
+        sampled_d <= core.d;
+        sampled_range <= core.range_captured;
+        sampled_valid <= core.valid;
+        sampled_early <= core.early_captured;
+        sampled_late <= core.late_captured;
         sampled_count <= count;
         sampled_error <= core.update ? core.error : 16'sd0;
         sampled_status <= status;
@@ -127,9 +135,9 @@ inline void logic_trace_row(int cycle, int d, int range, int valid, int par, int
     always @(negedge ckr) begin
         if (cycle > 0)
             $c("logic_trace_row(", cycle, ", ", sampled_d, ", ", sampled_range, ", ", sampled_valid, ", ",
-               sampled_par, ", ", sampled_count, ", ", band, ", ", fine, ", ", nr, ", ", nc, ", ", seldly, ", ",
-               lead, ", ", locked, ", ", sampled_error, ", ", core.integ_code, ", ", rstn_tau, ", ",
-               sampled_status, ");");
+               sampled_early, ", ", sampled_late, ", ", sampled_count, ", ", band, ", ", fine, ", ", nr, ", ", nc,
+               ", ", seldly, ", ", lead, ", ", core.lead_base, ", ", core.searching, ", ", locked, ", ",
+               sampled_error, ", ", core.integ_code, ", ", rstn_tau, ", ", sampled_status, ");");
     end
 
 endmodule

@@ -4,6 +4,9 @@ module nutap_logic #(
     parameter int unsigned FINE_PRESET = 512,
     parameter int unsigned INTEG_PRESET = FINE_PRESET * 64,
     parameter int unsigned LEAD_PRESET = 32,
+    parameter int LEAD_SLOPE = 0,
+    parameter int unsigned LEAD_SEARCH = 1,
+    parameter int unsigned START_HOLD_CYCLES = 4,
     parameter int unsigned ALPHA = 2294,
     parameter int unsigned RHO = 524,
     parameter int unsigned C0_CU = 1024,
@@ -11,15 +14,15 @@ module nutap_logic #(
     parameter logic [127:0] NC_TABLE = '0
 ) (
     input  logic        ckr,
+    input  logic        fref,
     input  logic        por_n,
 
-    input  logic [3:0]  d,
+    input  logic [14:0] t,
     input  logic        range,
-    input  logic        valid,
-    input  logic        par,
-    input  logic [7:0]  count,
+    input  logic        done,
     input  logic        early,
     input  logic        late,
+    input  logic [7:0]  count,
 
     input  logic        reg_we,
     input  logic [4:0]  reg_addr,
@@ -41,11 +44,13 @@ module nutap_logic #(
 
     logic hold;
     logic restart;
+    logic search_enable;
     logic [20:0] fcw;
     logic [5:0] band_preset;
     logic [9:0] fine_preset;
     logic [15:0] integ_preset;
     logic [5:0] lead_preset;
+    logic signed [7:0] lead_slope;
     logic [15:0] alpha;
     logic [15:0] rho;
     logic [15:0] c0_cu;
@@ -53,11 +58,20 @@ module nutap_logic #(
     logic [15:0][7:0] nc_table;
     logic [15:0] status;
 
+    logic [14:0] t_captured;
+    logic range_captured;
+    logic valid;
+    logic early_captured;
+    logic late_captured;
+    logic [3:0] d;
+
     logic load_presets;
     logic running;
     logic acquire;
     logic accept;
     logic [1:0] state_code;
+    logic [5:0] lead_base;
+    logic searching;
     logic [15:0] phase;
     logic acquired;
     logic [5:0] band_code;
@@ -66,6 +80,8 @@ module nutap_logic #(
     logic update;
     logic coarse;
     logic count_error;
+    logic far;
+    logic signed [15:0] coarse_error;
     logic measuring;
     logic window_first;
     logic step;
@@ -74,7 +90,10 @@ module nutap_logic #(
     logic [9:0] fine_code;
     logic [15:0] integ_code;
 
+    logic [2:0] nr_next;
+    logic [7:0] nc_next;
     logic seldly_code;
+    logic [5:0] lead_next;
     logic [5:0] lead_code;
 
     // por released on ckr
@@ -86,7 +105,8 @@ module nutap_logic #(
     end
     assign rst_n = reset_sync[1];
 
-    assign status = {6'd0, hold, late, early, valid, range, count_error, coarse, state_code, locked};
+    assign status = {5'd0, searching, hold, late_captured, early_captured, valid, range_captured, count_error,
+                     coarse, state_code, locked};
 
     regs #(
         .FCW(FCW),
@@ -94,6 +114,8 @@ module nutap_logic #(
         .FINE_PRESET(FINE_PRESET),
         .INTEG_PRESET(INTEG_PRESET),
         .LEAD_PRESET(LEAD_PRESET),
+        .LEAD_SLOPE(LEAD_SLOPE),
+        .LEAD_SEARCH(LEAD_SEARCH),
         .ALPHA(ALPHA),
         .RHO(RHO),
         .C0_CU(C0_CU),
@@ -108,11 +130,13 @@ module nutap_logic #(
         .rdata(reg_rdata),
         .hold(hold),
         .restart(restart),
+        .search_enable(search_enable),
         .fcw(fcw),
         .band_preset(band_preset),
         .fine_preset(fine_preset),
         .integ_preset(integ_preset),
         .lead_preset(lead_preset),
+        .lead_slope(lead_slope),
         .alpha(alpha),
         .rho(rho),
         .c0_cu(c0_cu),
@@ -124,22 +148,57 @@ module nutap_logic #(
         .integrator(integ_code)
     );
 
+    handover #(
+        .LEAD_PRESET(LEAD_PRESET)
+    ) exchange (
+        .fref(fref),
+        .rst_n(rst_n),
+        .nr_next(nr_next),
+        .nc_next(nc_next),
+        .lead_next(lead_next),
+        .t_in(t),
+        .range_in(range),
+        .done_in(done),
+        .early_in(early),
+        .late_in(late),
+        .nr(nr),
+        .nc(nc),
+        .lead(lead_code),
+        .t(t_captured),
+        .range(range_captured),
+        .valid(valid),
+        .early(early_captured),
+        .late(late_captured)
+    );
+
+    tdc_encoder thermometer (
+        .t(t_captured),
+        .code(d)
+    );
+
     sequencer #(
-        .BAND_PRESET(BAND_PRESET)
+        .BAND_PRESET(BAND_PRESET),
+        .LEAD_PRESET(LEAD_PRESET),
+        .START_HOLD_CYCLES(START_HOLD_CYCLES)
     ) control (
         .clk(ckr),
         .rst_n(rst_n),
         .restart(restart),
+        .search_enable(search_enable),
         .valid(valid),
-        .par(par),
+        .early(early_captured),
+        .late(late_captured),
         .locked(locked),
         .band_preset(band_preset),
+        .lead_preset(lead_preset),
         .rstn_tau(rstn_tau),
         .load_presets(load_presets),
         .running(running),
         .acquire(acquire),
         .accept(accept),
         .band(band_code),
+        .lead_base(lead_base),
+        .searching(searching),
         .state_code(state_code)
     );
 
@@ -156,13 +215,14 @@ module nutap_logic #(
         .phase(phase),
         .count(count),
         .accept(accept),
-        .early(early),
-        .range(range),
+        .range(range_captured),
         .d(d),
         .error(error),
         .update(update),
         .coarse(coarse),
         .count_error(count_error),
+        .far(far),
+        .coarse_error(coarse_error),
         .measuring(measuring),
         .window_first(window_first),
         .step(step),
@@ -178,11 +238,16 @@ module nutap_logic #(
         .load_presets(load_presets),
         .fine_preset(fine_preset),
         .integ_preset(integ_preset),
+        .running(running),
         .hold(hold),
         .alpha(alpha),
         .rho(rho),
-        .update(update && running),
-        .error(error),
+        .accept(accept),
+        .range(range_captured),
+        .code(d),
+        .count_error(count_error),
+        .far(far),
+        .coarse_error(coarse_error),
         .measuring(measuring),
         .window_first(window_first),
         .step(step),
@@ -199,12 +264,13 @@ module nutap_logic #(
         .fcw_frac(fcw[15:0]),
         .c0_cu(c0_cu),
         .nc_table(nc_table),
-        .lead_preset(lead_preset),
+        .lead_base(lead_base),
+        .lead_slope(lead_slope),
         .phase(phase),
-        .nr(nr),
-        .nc(nc),
+        .nr(nr_next),
+        .nc(nc_next),
         .seldly(seldly_code),
-        .lead(lead_code)
+        .lead(lead_next)
     );
 
     lock_detect lock (
@@ -212,8 +278,7 @@ module nutap_logic #(
         .rst_n(rst_n),
         .running(running),
         .accept(accept),
-        .early(early),
-        .range(range),
+        .range(range_captured),
         .count_error(count_error),
         .d(d),
         .locked(locked),
@@ -221,7 +286,7 @@ module nutap_logic #(
     );
 
     // Show the reset codes while the reset is asserted. Two-state simulators see no reset edge at time
-    // zero, so the flops hold zeros until the first ckr edge and the oscillator would start from band 0.
+    // zero, so the flops hold zeros until the first clock edge and the oscillator would start from band 0.
     assign band = rst_n ? band_code : 6'(BAND_PRESET);
     assign fine = rst_n ? fine_code : 10'(FINE_PRESET);
     assign lead = rst_n ? lead_code : 6'(LEAD_PRESET);

@@ -7,7 +7,8 @@ module rc_encoder #(
     input  logic [15:0]      fcw_frac,
     input  logic [15:0]      c0_cu,
     input  logic [15:0][7:0] nc_table,
-    input  logic [5:0]       lead_preset,
+    input  logic [5:0]       lead_base,
+    input  logic signed [7:0] lead_slope,
 
     output logic [15:0]      phase,
     output logic [2:0]       nr,
@@ -23,8 +24,16 @@ module rc_encoder #(
     logic [45:0] weighted;
     logic [13:0] nc_taylor;
     logic signed [14:0] nc_corrected;
+    logic signed [14:0] slope_term;
+    logic signed [8:0] lead_sum;
 
-    // codes launched at ckr k are loaded at fref k+1 and used for the snapshot of edge k+2
+    // Cycle k is the snapshot at fref k, and ckr k follows fref k by one to two ckv periods.
+    //   phase    phi(k) from ckr k-2 to ckr k-1
+    //   nr, nc   phi(k), registered at ckr k-2, launched at fref k-1, used in the pre-discharge that ends
+    //            before fref k
+    //   seldly   phi(k), registered at ckr k-1 and driven straight to the tau, so it holds from ckr k-1
+    //            to ckr k, over fref k and fref'
+    //   lead     phi(k), registered at ckr k-1, launched at fref k, used in the lead-in of cycle k
     assign phase_next = phase + fcw_frac;
 
     // (r + r^2) * c0_cu with r = phi - nr / 8, rounded
@@ -36,6 +45,10 @@ module rc_encoder #(
 
     // sparse correction over sixteenths of phi
     assign nc_corrected = $signed({1'b0, nc_taylor}) + 15'($signed(nc_table[phase_next[15:12]]));
+
+    // lead feed-forward, slope in codes over one full phi
+    assign slope_term = (lead_slope * $signed({1'b0, phase[15:10]})) >>> 6;
+    assign lead_sum = $signed({3'd0, lead_base}) + 9'(slope_term);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -49,8 +62,8 @@ module rc_encoder #(
             nr <= phase_next[15:13];
             nc <= nc_corrected < 15'sd0 ? 8'd0 : nc_corrected > 15'sd255 ? 8'd255 : nc_corrected[7:0];
             // keep the captured ckv falling edge at least T/8 away from fref'
-            seldly <= phase_next[15:13] < 3'd5;
-            lead <= lead_preset;
+            seldly <= phase[15:13] < 3'd5;
+            lead <= lead_sum < 9'sd0 ? 6'd0 : lead_sum > 9'sd63 ? 6'd63 : lead_sum[5:0];
         end
     end
 

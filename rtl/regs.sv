@@ -4,6 +4,8 @@ module regs #(
     parameter int unsigned FINE_PRESET = 512,
     parameter int unsigned INTEG_PRESET = FINE_PRESET * 64,
     parameter int unsigned LEAD_PRESET = 32,
+    parameter int LEAD_SLOPE = 0,
+    parameter int unsigned LEAD_SEARCH = 1,
     parameter int unsigned ALPHA = 2294,
     parameter int unsigned RHO = 524,
     parameter int unsigned C0_CU = 1024,
@@ -20,11 +22,13 @@ module regs #(
 
     output logic                   hold,
     output logic                   restart,
+    output logic                   search_enable,
     output logic [20:0]            fcw,
     output logic [5:0]             band_preset,
     output logic [9:0]             fine_preset,
     output logic [15:0]            integ_preset,
     output logic [5:0]             lead_preset,
+    output logic signed [7:0]      lead_slope,
     output logic [15:0]            alpha,
     output logic [15:0]            rho,
     output logic [15:0]            c0_cu,
@@ -52,17 +56,20 @@ module regs #(
     localparam logic [4:0] ADDR_FINE = 5'd12;
     localparam logic [4:0] ADDR_ERROR = 5'd13;
     localparam logic [4:0] ADDR_INTEGRATOR = 5'd14;
+    localparam logic [4:0] ADDR_LEAD_SLOPE = 5'd15;
 
     // writes
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             hold <= 1'b0;
             restart <= 1'b0;
+            search_enable <= LEAD_SEARCH != 0;
             fcw <= 21'(FCW);
             band_preset <= 6'(BAND_PRESET);
             fine_preset <= 10'(FINE_PRESET);
             integ_preset <= 16'(INTEG_PRESET);
             lead_preset <= 6'(LEAD_PRESET);
+            lead_slope <= 8'(LEAD_SLOPE);
             alpha <= 16'(ALPHA);
             rho <= 16'(RHO);
             c0_cu <= 16'(C0_CU);
@@ -78,6 +85,7 @@ module regs #(
                         ADDR_MODE: begin
                             hold <= wdata[0];
                             restart <= wdata[1];
+                            search_enable <= wdata[2];
                         end
                         ADDR_FCW_INT: fcw[20:16] <= wdata[4:0];
                         ADDR_FCW_FRAC: fcw[15:0] <= wdata;
@@ -85,6 +93,7 @@ module regs #(
                         ADDR_FINE_PRESET: fine_preset <= wdata[9:0];
                         ADDR_INTEG_PRESET: integ_preset <= wdata;
                         ADDR_LEAD_PRESET: lead_preset <= wdata[5:0];
+                        ADDR_LEAD_SLOPE: lead_slope <= wdata[7:0];
                         ADDR_ALPHA: alpha <= wdata;
                         ADDR_RHO: rho <= wdata;
                         ADDR_C0_CU: c0_cu <= wdata;
@@ -111,7 +120,7 @@ module regs #(
 
     always_comb begin
         case (addr)
-            ADDR_MODE: register_value = {15'd0, hold};
+            ADDR_MODE: register_value = {13'd0, search_enable, 1'b0, hold};
             ADDR_FCW_INT: register_value = {11'd0, fcw_int};
             ADDR_FCW_FRAC: register_value = fcw_frac;
             ADDR_BAND_PRESET: register_value = {10'd0, band_preset};
@@ -126,6 +135,7 @@ module regs #(
             ADDR_FINE: register_value = {6'd0, fine};
             ADDR_ERROR: register_value = error;
             ADDR_INTEGRATOR: register_value = integrator;
+            ADDR_LEAD_SLOPE: register_value = 16'(lead_slope);
             default: register_value = 16'd0;
         endcase
     end

@@ -1,5 +1,6 @@
 module sequencer #(
     parameter int unsigned BAND_PRESET = 32,
+    parameter int unsigned LEAD_PRESET = 32,
     parameter int unsigned START_HOLD_CYCLES = 4,
     parameter int unsigned WATCHDOG_HOLD_CYCLES = 2
 ) (
@@ -7,10 +8,13 @@ module sequencer #(
     input  logic       rst_n,
 
     input  logic       restart,
+    input  logic       search_enable,
     input  logic       valid,
-    input  logic       par,
+    input  logic       early,
+    input  logic       late,
     input  logic       locked,
     input  logic [5:0] band_preset,
+    input  logic [5:0] lead_preset,
 
     output logic       rstn_tau,
     output logic       load_presets,
@@ -18,39 +22,62 @@ module sequencer #(
     output logic       acquire,
     output logic       accept,
     output logic [5:0] band,
+    output logic [5:0] lead_base,
+    output logic       searching,
     output logic [1:0] state_code
 );
 
     typedef enum logic [1:0] {
         STATE_HOLD = 2'd0,
         STATE_ACQUIRE = 2'd1,
-        STATE_TRACK = 2'd2
+        STATE_TRACK = 2'd2,
+        STATE_SEARCH = 2'd3
     } state_t;
 
     state_t state;
     logic [2:0] hold_count;
     logic [2:0] hold_cycles;
     logic reload;
+    logic search_pending;
+    logic search_start;
     logic [2:0] missing;
     logic seen_valid;
+    logic reading;
     logic watchdog;
-    logic parity_known;
-    logic expected_parity;
-    logic parity_slip;
-    logic parity_ok;
 
-    assign running = state != STATE_HOLD;
+    assign running = state == STATE_ACQUIRE || state == STATE_TRACK;
     assign acquire = state == STATE_ACQUIRE;
-    assign rstn_tau = running;
+    assign rstn_tau = state != STATE_HOLD;
     assign load_presets = state == STATE_HOLD && reload;
     assign state_code = state;
 
-    // result acceptance
-    assign parity_ok = !parity_known || par == expected_parity;
-    assign accept = running && valid && parity_ok;
+    // An early cycle is invalid: it only moves the LEAD base.
+    assign accept = running && valid && !early;
 
-    // the first result after a release may take an extra cycle or two
-    assign watchdog = running && !valid && missing == (seen_valid ? 3'd1 : 3'd3);
+    // A late cycle without DONE still shows a live tau, so only a cycle with no flag at all is missing.
+    // The first result after a release may take an extra cycle or two.
+    assign reading = valid || early || late;
+    assign watchdog = rstn_tau && !reading && missing == (seen_valid ? 3'd1 : 3'd3);
+
+    // A watchdog reset during the search resumes it, so a LEAD slow enough to stall the tau is still raised.
+    assign search_start = state == STATE_HOLD && hold_count == hold_cycles - 3'd1 && search_pending && reload;
+
+    lead_search #(
+        .LEAD_PRESET(LEAD_PRESET)
+    ) lead_finder (
+        .clk(clk),
+        .rst_n(rst_n),
+        .load(load_presets),
+        .preset(lead_preset),
+        .start(search_start),
+        .track(running),
+        .fast(acquire),
+        .result(state != STATE_HOLD && reading),
+        .early(early),
+        .late(late),
+        .base(lead_base),
+        .searching(searching)
+    );
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -58,23 +85,39 @@ module sequencer #(
             hold_count <= 3'd0;
             hold_cycles <= 3'(START_HOLD_CYCLES);
             reload <= 1'b1;
+            search_pending <= 1'b1;
             band <= 6'(BAND_PRESET);
         end else if (restart) begin
             state <= STATE_HOLD;
             hold_count <= 3'd0;
             hold_cycles <= 3'(START_HOLD_CYCLES);
             reload <= 1'b1;
+            search_pending <= 1'b1;
         end else begin
             case (state)
                 STATE_HOLD: begin
                     if (reload)
                         band <= band_preset;
                     if (hold_count == hold_cycles - 3'd1) begin
-                        state <= STATE_ACQUIRE;
+                        if (search_pending && search_enable)
+                            state <= STATE_SEARCH;
+                        else
+                            state <= STATE_ACQUIRE;
+                        if (!search_enable)
+                            search_pending <= 1'b0;
                         reload <= 1'b0;
                         hold_count <= 3'd0;
                     end else begin
                         hold_count <= hold_count + 3'd1;
+                    end
+                end
+                STATE_SEARCH: begin
+                    if (watchdog) begin
+                        state <= STATE_HOLD;
+                        hold_cycles <= 3'(WATCHDOG_HOLD_CYCLES);
+                    end else if (!searching) begin
+                        state <= STATE_ACQUIRE;
+                        search_pending <= 1'b0;
                     end
                 end
                 STATE_ACQUIRE: begin
@@ -102,35 +145,14 @@ module sequencer #(
         if (!rst_n) begin
             missing <= 3'd0;
             seen_valid <= 1'b0;
-        end else if (!running) begin
+        end else if (!rstn_tau) begin
             missing <= 3'd0;
             seen_valid <= 1'b0;
-        end else if (valid) begin
+        end else if (reading) begin
             missing <= 3'd0;
             seen_valid <= 1'b1;
         end else begin
             missing <= missing + 3'd1;
-        end
-    end
-
-    // parity tracking, realigned after two mismatches in a row
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            parity_known <= 1'b0;
-            expected_parity <= 1'b0;
-            parity_slip <= 1'b0;
-        end else if (!running) begin
-            parity_known <= 1'b0;
-            parity_slip <= 1'b0;
-        end else if (!valid) begin
-            expected_parity <= ~expected_parity;
-        end else if (parity_ok || parity_slip) begin
-            parity_known <= 1'b1;
-            expected_parity <= ~par;
-            parity_slip <= 1'b0;
-        end else begin
-            expected_parity <= ~expected_parity;
-            parity_slip <= 1'b1;
         end
     end
 

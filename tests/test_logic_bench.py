@@ -16,6 +16,21 @@ def test_failures_are_summed_over_the_cases():
     assert failures == 3
     assert figures["lock_us"] == pytest.approx(0.286)
     assert figures["relock_up_us"] == -1.0
+    assert figures["latency_cycles"] == 2
+
+
+def test_new_cases_are_required():
+    for name in ("handover_fcw_12_4375", "handover_fcw_19_75", "early_forced", "watchdog"):
+        text = "\n".join(line for line in sample("logic_tb_sample.log").splitlines() if f"case {name} " not in line)
+        with pytest.raises(logic.BenchError):
+            logic.bench_result(text)
+
+
+def test_a_failed_new_case_counts():
+    text = sample("logic_tb_sample.log").replace("case early_forced checks 6 failures 0",
+                                                 "case early_forced checks 6 failures 2")
+    text = text.replace("bench cases 12 failures 3", "bench cases 12 failures 5")
+    assert logic.bench_result(text)[0] == 5
 
 
 def test_missing_case_fails():
@@ -37,13 +52,13 @@ def test_garbled_case_line_fails():
 
 
 def test_total_that_disagrees_fails():
-    text = sample("logic_tb_sample.log").replace("bench cases 8 failures 3", "bench cases 8 failures 0")
+    text = sample("logic_tb_sample.log").replace("bench cases 12 failures 3", "bench cases 12 failures 0")
     with pytest.raises(logic.BenchError):
         logic.bench_result(text)
 
 
 def test_unfinished_bench_fails():
-    text = sample("logic_tb_sample.log").replace("bench cases 8 failures 3", "")
+    text = sample("logic_tb_sample.log").replace("bench cases 12 failures 3", "")
     with pytest.raises(logic.BenchError):
         logic.bench_result(text)
 
@@ -71,6 +86,11 @@ def test_relock_is_the_worse_step_in_either_order():
     down_slower = logic.own_figures({"lock_us": 0.3, "relock_up_us": 0.4, "relock_down_us": 0.9})
     assert up_slower["logic.relock_us"] == 0.9
     assert down_slower["logic.relock_us"] == 0.9
+
+
+def test_latency_is_printed_when_measured():
+    assert logic.own_figures({"latency_cycles": 1.0})["logic.latency_cycles"] == 1.0
+    assert "logic.latency_cycles" not in logic.own_figures({"latency_cycles": -1.0})
 
 
 def test_unmeasured_time_is_left_out():

@@ -9,12 +9,12 @@ def expected(phi, c0_cu=1024):
     phase = rc_codes.phase_code(phi)
     nr = phase >> 13
     r = (phase - nr * 8192) / 65536
-    return rc_codes.Codes(nr=nr, nc=math.floor((r + r * r) * c0_cu + 0.5), seldly=int(nr < 5))
+    return rc_codes.Codes(nr=nr, nc=math.floor((r + r * r) * c0_cu + 0.5), seldly=int(nr < 5), lead=0)
 
 
 def test_known_codes():
     assert rc_codes.codes([0.0, 0.1, 0.5, 0.7, 0.999]) == [
-        (0, 0, 1), (0, 113, 1), (4, 0, 1), (5, 83, 0), (7, 143, 0)]
+        (0, 0, 1, 0), (0, 113, 1, 0), (4, 0, 1, 0), (5, 83, 0, 0), (7, 143, 0, 0)]
 
 
 def test_sweep_matches_the_taylor_term_in_both_orders():
@@ -52,6 +52,35 @@ def test_correction_clamps_at_zero():
 def test_bad_phi_fails(phis):
     with pytest.raises(ValueError):
         rc_codes.codes(phis)
+
+
+def test_lead_is_the_base_at_phi_zero():
+    assert [code.lead for code in rc_codes.codes([0.0, 0.01], lead_base=37, lead_slope=-100)] == [37, 37]
+
+
+def test_lead_slope_known_values_of_both_signs():
+    # phi 0.5 is 32/64 of the slope, phi 0.999 is 63/64, rounded down
+    down = rc_codes.codes([0.5, 0.999], lead_base=30, lead_slope=-4)
+    up = rc_codes.codes([0.5, 0.999], lead_base=30, lead_slope=4)
+    assert [code.lead for code in down] == [28, 26]
+    assert [code.lead for code in up] == [32, 33]
+
+
+def test_lead_clamps_at_both_ends():
+    assert rc_codes.codes([0.999], lead_base=2, lead_slope=-128)[0].lead == 0
+    assert rc_codes.codes([0.999], lead_base=60, lead_slope=127)[0].lead == 63
+
+
+def test_lead_leaves_the_other_codes_alone():
+    plain, led = rc_codes.codes([0.7], lead_base=0)[0], rc_codes.codes([0.7], lead_base=20, lead_slope=9)[0]
+    assert (plain.nr, plain.nc, plain.seldly) == (led.nr, led.nc, led.seldly)
+
+
+@pytest.mark.parametrize("arguments", [{"lead_base": 64}, {"lead_base": -1}, {"lead_slope": 128},
+                                       {"lead_slope": -129}, {"lead_slope": 1.5}, {"lead_base": True}])
+def test_bad_lead_register_fails(arguments):
+    with pytest.raises(ValueError):
+        rc_codes.codes([0.5], **arguments)
 
 
 def test_bad_table_fails():

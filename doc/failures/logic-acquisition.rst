@@ -36,3 +36,6 @@ Fix
 
 All eight cases of the logic bench then passed at tt, with relock in 1.008 us (+2%) and 0.472 us (-2%).
 The +2% relock is 1% over the 1 us of the specification, which is judged on the model.
+
+An EARLY result is no longer taken as an error. It is invalid and moves only the LEAD base
+(``logic-early-invalid.rst``).

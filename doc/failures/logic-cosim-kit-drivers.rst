@@ -24,3 +24,6 @@ The smoke deck sets ``abstol=1e-10``. A 384 ns run then takes about two minutes 
 (0.735 V, -40 C) the operating point then still failed (gmin and source stepping both gave up), and
 ``rshunt=1e12`` cured it. Any deck that holds ``logic_cosim`` with its 36 drivers (the loop deck among them)
 needs the same options or another cure.
+
+The kit buffers have since been replaced by the hand-written ``logic_driver`` (two inverters a pin), and the
+smoke deck runs with the default tolerances in about 35 s of one core.

@@ -31,3 +31,6 @@ The counter path now centres its reference with the encoder phase at the moment 
 continuous where it hands over to the TDC, a frequency step sets the integrator from the mean FINE code of its
 16-cycle window, and an EARLY result counts as a full-scale negative error instead of being dropped. With these
 changes the logic bench relocks after the +2% step in 1.008 us and after the -2% step in 0.472 us.
+
+An EARLY result is no longer taken as an error. It is invalid and moves only the LEAD base
+(``logic-early-invalid.rst``).

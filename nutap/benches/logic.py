@@ -9,7 +9,8 @@ from nutap import spice
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ("preset_lock", "latency", "valid_loss", "integer_step", "phase_outside_ahead", "phase_outside_behind",
-         "frequency_step_up", "frequency_step_down")
+         "frequency_step_up", "frequency_step_down", "handover_fcw_12_4375", "handover_fcw_19_75", "early_forced",
+         "watchdog")
 RESET_OUTPUTS = 9
 
 CASE_LINE = re.compile(r"^case (\S+) checks (\d+) failures (\d+)$")
@@ -114,11 +115,13 @@ def own_figures(figures):
             result["logic." + name] = figures[name]
     if figures.get("integer_relock_us", -1.0) > 0.0:
         result["logic.integer_relock_us"] = figures["integer_relock_us"]
+    if figures.get("latency_cycles", -1.0) >= 0.0:
+        result["logic.latency_cycles"] = figures["latency_cycles"]
     return result
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "model" / "logic_bench")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / "logic_bench")
     rtl = ROOT / "rtl"
     model = sorted((ROOT / "model").glob("*.sv"))
     try:
