@@ -10,7 +10,7 @@ module logic_reset_tb;
   logic [7:0]  count;
   logic        early, late;
   logic        reg_we;
-  logic [4:0]  reg_addr;
+  logic [5:0]  reg_addr;
   logic [15:0] reg_wdata;
 
   wire [15:0] reg_rdata;
@@ -56,7 +56,7 @@ module logic_reset_tb;
     early = 1'b0;
     late = 1'b0;
     reg_we = 1'b0;
-    reg_addr = 5'd0;
+    reg_addr = 6'd0;
     reg_wdata = 16'd0;
   endtask
 
@@ -67,7 +67,7 @@ module logic_reset_tb;
     // quiet because reg_rdata is a combinational read of reg_addr.
     {t, range, done, count, early, late, reg_wdata} = 'x;
     reg_we = 1'b0;
-    reg_addr = 5'd0;
+    reg_addr = 6'd0;
     por_n = 1'b1;
     #500;
     por_n = 1'b0;
@@ -89,7 +89,7 @@ module logic_reset_tb;
     end
 
     // every register address read back
-    for (int address = 0; address < 32; address++) begin
+    for (int address = 0; address < 64; address++) begin
       @(negedge ckr);
       reg_addr = address;
       #100;

@@ -24,6 +24,11 @@ package logic_tb_pkg;
   localparam integer RELOCK_LIMIT = 1250;
   localparam integer HOLD_CYCLES = 400;
   localparam integer RUN_LIMIT = 12000;
+  localparam integer COLD_LIMIT = 750;
+
+  // calibration step and its expected code change at the nominal loop gain, 4 fraction bits
+  localparam integer CAL_STEP = 43;
+  localparam integer CAL_EXPECT = 77;
 
   // LEAD feed-forward that cancels the model's reset share over NR, in codes over one full phi
   function automatic integer lead_slope();
@@ -50,6 +55,24 @@ package logic_tb_pkg;
     fine_for = $rtoi($floor(512.0 + (frequency / band_centre(band) - 1.0) / FINE_LSB + 0.5));
   endfunction
 
+  // the same for an oscillator of another base frequency and fine step
+  function automatic integer band_near(input real frequency, input real base);
+    band_near = $rtoi($floor($ln(frequency / base) / $ln(1.0 + BAND_PITCH) + 0.5));
+  endfunction
+
+  function automatic integer fine_near(input real frequency, input integer band, input real base, input real lsb);
+    real centre;
+    centre = base * $exp(band * $ln(1.0 + BAND_PITCH));
+    fine_near = $rtoi($floor(512.0 + (frequency / centre - 1.0) / lsb + 0.5));
+  endfunction
+
+  // base frequency that puts the centre of the band nearest to frequency * ratio exactly there
+  function automatic real base_for(input real frequency, input real ratio);
+    real centre;
+    centre = frequency * ratio;
+    base_for = centre / $exp(band_for(centre) * $ln(1.0 + BAND_PITCH));
+  endfunction
+
   // TDC code change for one FINE code held one reference cycle
   function automatic real loop_gain();
     loop_gain = FINE_LSB * T_REF / LSB_IN;
@@ -70,28 +93,40 @@ endpackage
 module loop_fixture #(
   parameter NAME = "case",
   parameter real FCW = 16.0 + 3.0 / 1024.0,
-  parameter integer BAND = -1
+  parameter integer BAND = -1,
+  parameter integer FINE = -1,
+  parameter real DCO_BASE = logic_tb_pkg::F_BAND0,
+  parameter real DCO_FINE_LSB = logic_tb_pkg::FINE_LSB,
+  parameter real TDC_LSB_IN = logic_tb_pkg::LSB_IN,
+  parameter integer BAND_SEARCH = 0,
+  parameter integer GAIN_CAL = 0,
+  parameter integer LEAD_SEARCH = 1,
+  parameter integer LEAD = LEAD_PRESET
 ) ();
   import logic_tb_pkg::*;
 
   localparam integer FCW_CODE = fcw_code(FCW);
   localparam real FREQUENCY = fcw_value(FCW_CODE) * F_REF;
-  localparam integer BAND_PRESET = BAND < 0 ? band_for(FREQUENCY) : BAND;
-  localparam integer FINE_PRESET = fine_for(FREQUENCY, BAND_PRESET);
+  localparam integer BAND_PRESET = BAND < 0 ? band_near(FREQUENCY, DCO_BASE) : BAND;
+  localparam integer FINE_PRESET = FINE >= 0 ? FINE : fine_near(FREQUENCY, BAND_PRESET, DCO_BASE, DCO_FINE_LSB);
+
+  // loop gain of this model, TDC code change for one FINE code held one reference cycle
+  localparam real LOOP_GAIN = DCO_FINE_LSB * T_REF / TDC_LSB_IN;
 
   logic        por_n = 1'b0;
   logic        reg_we = 1'b0;
-  logic [4:0]  reg_addr = 5'd0;
+  logic [5:0]  reg_addr = 6'd0;
   logic [15:0] reg_wdata = 16'd0;
   logic [15:0] reg_rdata;
   logic        locked;
 
   nutap_loop_model #(
-    .F_BAND0(F_BAND0), .BAND_PITCH(BAND_PITCH), .FINE_LSB(FINE_LSB),
-    .START_BAND(BAND_PRESET), .START_FINE(FINE_PRESET), .LSB_OUT(8.0 * LSB_IN), .C0_CU(C0_CU),
+    .F_BAND0(DCO_BASE), .BAND_PITCH(BAND_PITCH), .FINE_LSB(DCO_FINE_LSB),
+    .START_BAND(BAND_PRESET), .START_FINE(FINE_PRESET), .LSB_OUT(8.0 * TDC_LSB_IN), .C0_CU(C0_CU),
     .LEAD_CENTRE(LEAD_PRESET), .LEAD_STEP(LEAD_STEP), .RESET_SHARE(RESET_SHARE),
-    .FCW(FCW_CODE), .BAND_PRESET(BAND_PRESET), .FINE_PRESET(FINE_PRESET), .LEAD_PRESET(LEAD_PRESET),
-    .LEAD_SLOPE(lead_slope()), .ALPHA(alpha_code()), .RHO(rho_code())
+    .FCW(FCW_CODE), .BAND_PRESET(BAND_PRESET), .FINE_PRESET(FINE_PRESET), .LEAD_PRESET(LEAD), .LEAD_SEARCH(LEAD_SEARCH),
+    .LEAD_SLOPE(lead_slope()), .ALPHA(alpha_code()), .RHO(rho_code()), .BAND_SEARCH(BAND_SEARCH),
+    .GAIN_CAL(GAIN_CAL)
   ) loop (
     .por_n(por_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_rdata(reg_rdata), .locked(locked)
@@ -133,6 +168,45 @@ module loop_fixture #(
   always @(posedge loop.ckr)
     if (loop.searching === 1'b1)
       searched = 1'b1;
+
+  // band search and calibration seen from power-up, and the RANGE reads taken while calibrating
+  realtime band_begin = -1.0;
+  realtime band_end = -1.0;
+  realtime cal_begin = -1.0;
+  realtime cal_end = -1.0;
+  integer band_found = -1;
+  integer cal_range_cycles = 0;
+  integer fine_top = 0;
+  integer band_steps = 0;
+  integer band_searches = 0;
+  always @(posedge loop.logic_core.band_busy)
+    band_searches = band_searches + 1;
+  always @(posedge loop.ckr) begin
+    #1;
+    if (loop.logic_core.band_busy === 1'b1 && band_begin < 0.0)
+      band_begin = $realtime;
+    if (band_begin >= 0.0 && band_end < 0.0 && loop.logic_core.band_busy === 1'b0) begin
+      band_end = $realtime;
+      band_found = loop.band;
+    end
+    if (loop.logic_core.calibrating === 1'b1) begin
+      if (cal_begin < 0.0)
+        cal_begin = $realtime;
+      if (loop.range === 1'b1)
+        cal_range_cycles = cal_range_cycles + 1;
+    end
+    if (cal_begin >= 0.0 && cal_end < 0.0 && loop.logic_core.calibrating !== 1'b1)
+      cal_end = $realtime;
+    if (loop.fine == 1023)
+      fine_top = fine_top + 1;
+    if (loop.logic_core.band_stepped === 1'b1)
+      band_steps = band_steps + 1;
+  end
+
+  // calibrated loop gain against this model's, from the scale that the calibration reports
+  function automatic real gain_ratio(input integer scale);
+    gain_ratio = scale > 0 ? CAL_EXPECT / 16.0 * 4096.0 / scale / CAL_STEP / LOOP_GAIN : -1.0;
+  endfunction
 
   // cycles that are not a clean conversion (EARLY, LATE or no VALID), counted at CKR
   task automatic unclean(input integer count, output integer misses);
@@ -184,7 +258,7 @@ module loop_fixture #(
     end
   endtask
 
-  task automatic write_register(input logic [4:0] address, input logic [15:0] data);
+  task automatic write_register(input logic [5:0] address, input logic [15:0] data);
     @(negedge loop.ckr);
     reg_addr = address;
     reg_wdata = data;
@@ -193,11 +267,18 @@ module loop_fixture #(
     reg_we = 1'b0;
   endtask
 
+  task automatic read_register(input logic [5:0] address, output logic [15:0] data);
+    @(negedge loop.ckr);
+    reg_addr = address;
+    #1;
+    data = reg_rdata;
+  endtask
+
   task automatic set_fcw(input real value);
     integer code;
     code = fcw_code(value);
-    write_register(5'd2, code[15:0]);
-    write_register(5'd1, {11'd0, code[20:16]});
+    write_register(6'd2, code[15:0]);
+    write_register(6'd1, {11'd0, code[20:16]});
     fcw_now = fcw_value(code);
   endtask
 
@@ -681,6 +762,256 @@ module case_watchdog ();
 endmodule
 
 
+module case_cold_start ();
+  import logic_tb_pkg::*;
+
+  // FCW 12.0 with the centre of the nearest band 0.2% above the target
+  localparam real FCW = 12.0;
+  localparam real BASE = base_for(FCW * F_REF, 1.002);
+  localparam integer TARGET_BAND = band_near(FCW * F_REF, BASE);
+
+  loop_fixture #(.NAME("cold_start"), .FCW(FCW), .BAND(32), .FINE(512), .DCO_BASE(BASE), .BAND_SEARCH(1),
+                 .GAIN_CAL(1)) fixture ();
+
+  logic done = 1'b0;
+  real cold_us = -1.0;
+  real band_us = -1.0;
+  real cal_us = -1.0;
+  real ratio = -1.0;
+
+  initial begin : script
+    integer taken;
+    realtime released;
+
+    fixture.power_up();
+    released = $realtime;
+    fixture.wait_lock(COLD_LIMIT, taken);
+    fixture.check(fixture.band_end > 0.0, "the band search did not finish");
+    fixture.check(fixture.band_found == TARGET_BAND,
+                  $sformatf("band search ended on band %0d, not %0d", fixture.band_found, TARGET_BAND));
+    fixture.check(fixture.searched, "the LEAD search did not run");
+    fixture.check(taken > 0, $sformatf("no lock within %0d cycles of reset release", COLD_LIMIT));
+    if (fixture.band_end > 0.0)
+      band_us = (fixture.band_end - released) * 1.0e-6;
+    if (fixture.cal_end > 0.0)
+      cal_us = (fixture.cal_end - fixture.cal_begin) * 1.0e-6;
+    ratio = fixture.gain_ratio(fixture.loop.logic_core.cal_result);
+    fixture.check(fixture.loop.logic_core.cal_status[1] === 1'b1, "the loop gain was not calibrated");
+    fixture.check(ratio > 0.95 && ratio < 1.05, $sformatf("calibrated loop gain %.3f of the model's", ratio));
+    if (taken > 0) begin
+      cold_us = ($realtime - released) * 1.0e-6;
+      fixture.hold(HOLD_CYCLES, "lock held");
+      fixture.frequency_check(256, 0.05, "locked frequency");
+    end
+    done = 1'b1;
+  end
+endmodule
+
+
+module case_calibration #(
+  parameter NAME = "calibration",
+  parameter real GAIN = 1.0
+) ();
+  import logic_tb_pkg::*;
+
+  loop_fixture #(.NAME(NAME), .TDC_LSB_IN(LSB_IN / GAIN), .GAIN_CAL(1)) fixture ();
+
+  logic done = 1'b0;
+  real ratio = -1.0;
+  real cal_us = -1.0;
+
+  initial begin : script
+    integer taken, expected_alpha, expected_rho;
+    logic [15:0] status, scale, alpha_used, rho_used;
+
+    fixture.power_up();
+    fixture.wait_lock(COLD_LIMIT, taken);
+    fixture.check(taken > 0, $sformatf("no lock within %0d cycles of reset release", COLD_LIMIT));
+    fixture.read_register(6'd35, status);
+    fixture.read_register(6'd34, scale);
+    fixture.read_register(6'd37, alpha_used);
+    fixture.read_register(6'd38, rho_used);
+    if (fixture.cal_end > 0.0)
+      cal_us = (fixture.cal_end - fixture.cal_begin) * 1.0e-6;
+
+    fixture.check(status[1:0] == 2'b11, $sformatf("calibration status 0x%04h, not finished and in use", status));
+    fixture.check(status[13:8] >= 24, $sformatf("%0d of 32 reads kept", status[13:8]));
+    fixture.check(fixture.cal_range_cycles == 0,
+                  $sformatf("RANGE set on %0d cycles of the calibration", fixture.cal_range_cycles));
+    ratio = fixture.gain_ratio(scale);
+    fixture.check(ratio > 0.95 && ratio < 1.05, $sformatf("calibrated loop gain %.3f of the model's", ratio));
+    expected_alpha = (alpha_code() * scale) >> 12;
+    expected_rho = (rho_code() * scale) >> 12;
+    fixture.check(alpha_used == expected_alpha && rho_used == expected_rho,
+                  $sformatf("gains in use %0d and %0d, not %0d and %0d", alpha_used, rho_used, expected_alpha,
+                            expected_rho));
+    if (taken > 0) begin
+      fixture.hold(HOLD_CYCLES, "lock held after calibration");
+      fixture.frequency_check(256, 0.05, "locked frequency");
+    end
+    done = 1'b1;
+  end
+endmodule
+
+
+module case_cal_fails ();
+  import logic_tb_pkg::*;
+
+  // a TDC gain of 0.35 of nominal, far below the window of 0.5 to 2
+  localparam real GAIN = 0.35;
+
+  loop_fixture #(.NAME("cal_fails"), .TDC_LSB_IN(LSB_IN / GAIN), .GAIN_CAL(1)) fixture ();
+
+  logic done = 1'b0;
+  real ratio = -1.0;
+
+  initial begin : script
+    integer taken;
+    logic [15:0] status, scale, alpha_used, rho_used;
+
+    fixture.power_up();
+    fixture.wait_lock(RELOCK_LIMIT, taken);
+    fixture.check(taken > 0, $sformatf("no lock within %0d cycles with the default gains", RELOCK_LIMIT));
+    fixture.read_register(6'd35, status);
+    fixture.read_register(6'd34, scale);
+    fixture.read_register(6'd37, alpha_used);
+    fixture.read_register(6'd38, rho_used);
+    ratio = fixture.gain_ratio(scale);
+
+    fixture.check(status[0] === 1'b1 && status[1] === 1'b0 && status[2] === 1'b1,
+                  $sformatf("calibration status 0x%04h, not finished and out of window", status));
+    fixture.check(scale > 8192, $sformatf("reported scale %0d is not below the window", scale));
+    fixture.check(alpha_used == alpha_code() && rho_used == rho_code(),
+                  $sformatf("gains in use %0d and %0d, not the defaults %0d and %0d", alpha_used, rho_used,
+                            alpha_code(), rho_code()));
+    fixture.check(fixture.loop.logic_core.status[14] === 1'b1, "the status register does not show the failure");
+    if (taken > 0)
+      fixture.hold(HOLD_CYCLES, "lock held with the default gains");
+    done = 1'b1;
+  end
+endmodule
+
+
+module case_rail_step ();
+  import logic_tb_pkg::*;
+
+  // the narrowest fine range allowed (5.1% of f) and the target 1% above a band centre, so that a
+  // further 2% step runs FINE into its top rail
+  localparam real FCW = 16.5;
+  localparam real LSB = 5.0e-5;
+  localparam real BASE = base_for(FCW * F_REF, 1.0 / 1.01);
+  localparam integer TARGET_BAND = band_near(FCW * F_REF / 1.01, BASE);
+
+  loop_fixture #(.NAME("rail_step"), .FCW(FCW), .BAND(32), .FINE(512), .DCO_BASE(BASE), .DCO_FINE_LSB(LSB),
+                 .BAND_SEARCH(1), .GAIN_CAL(1)) fixture ();
+
+  logic done = 1'b0;
+  real relock_us = -1.0;
+
+  initial begin : script
+    integer taken, unlocked, top_before;
+    realtime stepped;
+
+    fixture.power_up();
+    fixture.wait_lock(COLD_LIMIT, taken);
+    fixture.check(taken > 0, $sformatf("no lock within %0d cycles of reset release", COLD_LIMIT));
+    fixture.check(fixture.loop.band == TARGET_BAND,
+                  $sformatf("locked in band %0d, not %0d", fixture.loop.band, TARGET_BAND));
+    fixture.cycles(16);
+
+    stepped = $realtime;
+    top_before = fixture.fine_top;
+    fixture.set_fcw(FCW * 1.02);
+    fixture.wait_unlock(16, unlocked);
+    fixture.check(unlocked > 0, "lock still asserted 16 cycles after the step");
+    fixture.wait_lock(RELOCK_LIMIT, taken);
+    fixture.check(taken > 0, $sformatf("no relock within %0d cycles", RELOCK_LIMIT));
+    fixture.check(fixture.fine_top - top_before >= 16, "FINE did not sit at its top rail");
+    fixture.check(fixture.loop.band == TARGET_BAND + 1 && fixture.band_steps == 1,
+                  $sformatf("relocked in band %0d after %0d steps, not band %0d after one", fixture.loop.band,
+                            fixture.band_steps, TARGET_BAND + 1));
+    if (taken > 0) begin
+      relock_us = ($realtime - stepped) * 1.0e-6;
+      fixture.hold(HOLD_CYCLES, "lock held after the band step");
+      fixture.frequency_check(256, 0.05, "frequency after the band step");
+    end
+    done = 1'b1;
+  end
+endmodule
+
+
+module case_lead_preset ();
+  import logic_tb_pkg::*;
+
+  // a start from preset codes with the LEAD search off, as the transistor run starts
+  localparam integer LEAD = LEAD_PRESET - 2;
+
+  loop_fixture #(.NAME("lead_preset"), .LEAD_SEARCH(0), .LEAD(LEAD)) fixture ();
+
+  logic done = 1'b0;
+
+  initial begin : script
+    integer taken, moved;
+
+    fixture.power_up();
+    wait (fixture.loop.rstn === 1'b1);
+    moved = 0;
+    repeat (8) begin
+      @(posedge fixture.loop.ckr);
+      #1;
+      moved = moved + (fixture.loop.lead_base != LEAD);
+    end
+    fixture.check(moved == 0, $sformatf("LEAD base left its preset of %0d on %0d of the first 8 cycles", LEAD, moved));
+    fixture.check(!fixture.searched, "the LEAD search ran although it is switched off");
+    fixture.wait_lock(LOCK_LIMIT, taken);
+    fixture.check(taken > 0, $sformatf("no lock within %0d cycles from the LEAD preset", LOCK_LIMIT));
+    done = 1'b1;
+  end
+endmodule
+
+
+module case_channel_change ();
+  import logic_tb_pkg::*;
+
+  loop_fixture #(.NAME("channel_change"), .FCW(16.0), .BAND(32), .FINE(512), .BAND_SEARCH(1), .GAIN_CAL(1))
+    fixture ();
+
+  logic done = 1'b0;
+  real relock_us = -1.0;
+  real cold_us = -1.0;
+
+  initial begin : script
+    integer taken, unlocked;
+    realtime stepped, released;
+
+    fixture.power_up();
+    released = $realtime;
+    fixture.wait_lock(COLD_LIMIT, taken);
+    fixture.check(taken > 0, $sformatf("no lock at FCW 16.0 within %0d cycles of reset release", COLD_LIMIT));
+    if (taken > 0)
+      cold_us = ($realtime - released) * 1.0e-6;
+    fixture.cycles(16);
+
+    // FCW 16.0 to 17.0 is beyond the fine range of one band, so the band search runs again
+    stepped = $realtime;
+    fixture.set_fcw(17.0);
+    fixture.wait_unlock(16, unlocked);
+    fixture.check(unlocked > 0, "lock still asserted 16 cycles after FCW 16.0 to 17.0");
+    fixture.wait_lock(RELOCK_LIMIT, taken);
+    fixture.check(taken > 0, $sformatf("no relock at FCW 17.0 within %0d cycles", RELOCK_LIMIT));
+    fixture.check(fixture.band_searches == 2, $sformatf("%0d band searches, not 2", fixture.band_searches));
+    fixture.check(fixture.loop.band == band_for(17.0 * F_REF),
+                  $sformatf("relocked in band %0d, not %0d", fixture.loop.band, band_for(17.0 * F_REF)));
+    if (taken > 0) begin
+      relock_us = ($realtime - stepped) * 1.0e-6;
+      fixture.hold(HOLD_CYCLES, "lock held at 17.0");
+      fixture.frequency_check(256, 0.05, "frequency at 17.0");
+    end
+    done = 1'b1;
+  end
+endmodule
+
+
 module logic_tb;
   import logic_tb_pkg::*;
 
@@ -696,6 +1027,13 @@ module logic_tb;
   case_handover #(.NAME("handover_fcw_19_75"), .FCW(19.75)) handover_high ();
   case_early_forced early_forced ();
   case_watchdog watchdog ();
+  case_cold_start cold_start ();
+  case_calibration #(.NAME("calibration_tt"), .GAIN(1.0)) calibration_tt ();
+  case_calibration #(.NAME("calibration_ff"), .GAIN(1.46)) calibration_ff ();
+  case_cal_fails cal_fails ();
+  case_rail_step rail_step ();
+  case_lead_preset lead_preset ();
+  case_channel_change channel_change ();
 
   integer total;
 
@@ -712,7 +1050,9 @@ module logic_tb;
     fork
       wait (preset_lock.done && latency.done && valid_loss.done && integer_step.done && phase_ahead.done
             && phase_behind.done && step_up.done && step_down.done && handover_low.done && handover_high.done
-            && early_forced.done && watchdog.done);
+            && early_forced.done && watchdog.done && cold_start.done && calibration_tt.done
+            && calibration_ff.done && cal_fails.done && rail_step.done && lead_preset.done
+            && channel_change.done);
       #(RUN_LIMIT * T_REF);
     join_any
 
@@ -729,6 +1069,13 @@ module logic_tb;
     report("handover_fcw_19_75", handover_high.done, handover_high.fixture.checks, handover_high.fixture.failures);
     report("early_forced", early_forced.done, early_forced.fixture.checks, early_forced.fixture.failures);
     report("watchdog", watchdog.done, watchdog.fixture.checks, watchdog.fixture.failures);
+    report("cold_start", cold_start.done, cold_start.fixture.checks, cold_start.fixture.failures);
+    report("calibration_tt", calibration_tt.done, calibration_tt.fixture.checks, calibration_tt.fixture.failures);
+    report("calibration_ff", calibration_ff.done, calibration_ff.fixture.checks, calibration_ff.fixture.failures);
+    report("cal_fails", cal_fails.done, cal_fails.fixture.checks, cal_fails.fixture.failures);
+    report("rail_step", rail_step.done, rail_step.fixture.checks, rail_step.fixture.failures);
+    report("lead_preset", lead_preset.done, lead_preset.fixture.checks, lead_preset.fixture.failures);
+    report("channel_change", channel_change.done, channel_change.fixture.checks, channel_change.fixture.failures);
 
     $display("figure lock_us %.4f", preset_lock.lock_us);
     $display("figure integer_relock_us %.4f", integer_step.relock_us);
@@ -740,7 +1087,17 @@ module logic_tb;
     $display("figure early_lead_drop %0d", early_forced.base_drop);
     $display("figure watchdog_unlock_cycles %0d", watchdog.unlocked);
     $display("figure watchdog_reset_cycles %0d", watchdog.reset_at);
-    $display("bench cases 12 failures %0d", total);
+    $display("figure cold_start_us %.4f", cold_start.cold_us);
+    $display("figure band_search_us %.4f", cold_start.band_us);
+    $display("figure calibration_us %.4f", cold_start.cal_us);
+    $display("figure cold_start_gain_ratio %.4f", cold_start.ratio);
+    $display("figure gain_ratio_tt %.4f", calibration_tt.ratio);
+    $display("figure gain_ratio_ff %.4f", calibration_ff.ratio);
+    $display("figure gain_ratio_failed %.4f", cal_fails.ratio);
+    $display("figure rail_relock_us %.4f", rail_step.relock_us);
+    $display("figure channel_relock_us %.4f", channel_change.relock_us);
+    $display("figure cold_start_fcw_16_us %.4f", channel_change.cold_us);
+    $display("bench cases 19 failures %0d", total);
     $finish;
   end
 endmodule

@@ -23,12 +23,14 @@ module nutap_loop_model #(
   parameter int unsigned LEAD_PRESET = 32,
   parameter int LEAD_SLOPE = 0,
   parameter int unsigned LEAD_SEARCH = 1,
+  parameter int unsigned BAND_SEARCH = 0,
+  parameter int unsigned GAIN_CAL = 0,
   parameter int unsigned ALPHA = 2294,
   parameter int unsigned RHO = 524
 ) (
   input  logic        por_n,
   input  logic        reg_we,
-  input  logic [4:0]  reg_addr,
+  input  logic [5:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   output logic [15:0] reg_rdata,
   output logic        locked
@@ -74,7 +76,8 @@ module nutap_loop_model #(
 
   nutap_logic #(
     .FCW(FCW), .BAND_PRESET(BAND_PRESET), .FINE_PRESET(FINE_PRESET), .INTEG_PRESET(INTEG_PRESET),
-    .LEAD_PRESET(LEAD_PRESET), .LEAD_SLOPE(LEAD_SLOPE), .LEAD_SEARCH(LEAD_SEARCH), .ALPHA(ALPHA), .RHO(RHO)
+    .LEAD_PRESET(LEAD_PRESET), .LEAD_SLOPE(LEAD_SLOPE), .LEAD_SEARCH(LEAD_SEARCH), .BAND_SEARCH(BAND_SEARCH),
+    .GAIN_CAL(GAIN_CAL), .ALPHA(ALPHA), .RHO(RHO)
   ) logic_core (
     .ckr(ckr), .fref(fref), .por_n(por_n), .t(t), .range(range_tdc), .done(done), .early(early_tau),
     .late(late_tau), .count(count), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),

@@ -13,8 +13,9 @@ from nutap import loop_trace, measure, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
-SOURCES = ("regs.sv", "handover.sv", "tdc_encoder.sv", "lead_search.sv", "sequencer.sv", "counter_path.sv",
-           "loop_filter.sv", "rc_encoder.sv", "lock_detect.sv", "nutap_logic.sv")
+SOURCES = ("regs.sv", "handover.sv", "tdc_encoder.sv", "lead_search.sv", "lead_servo.sv", "band_search.sv",
+           "gain_cal.sv", "sequencer.sv", "counter_path.sv", "loop_filter.sv", "rc_encoder.sv", "lock_detect.sv",
+           "nutap_logic.sv")
 TOP = "nutap_cosim"
 LIBRARY = TOP + ".so"
 
@@ -27,6 +28,8 @@ PARAMETERS = {
     "LEAD_PRESET": 6,
     "LEAD_SLOPE": 8,
     "LEAD_SEARCH": 1,
+    "BAND_SEARCH": 1,
+    "GAIN_CAL": 1,
     "START_HOLD_CYCLES": 3,
     "ALPHA": 16,
     "RHO": 16,

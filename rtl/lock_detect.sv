@@ -9,7 +9,8 @@ module lock_detect (
     input  logic [3:0] d,
 
     output logic       locked,
-    output logic       acquired
+    output logic       acquired,
+    output logic       steady
 );
 
     localparam int unsigned LOCK_CYCLES = 32;
@@ -31,6 +32,7 @@ module lock_detect (
     assign good = measured && !range && !count_error;
     assign bad = !measured || range;
     assign acquired = !locked && good && good_run >= 6'(LOCK_CYCLES - 1) && centred;
+    assign steady = good && good_run >= 6'(LOCK_CYCLES / 2 - 1);
 
     // mean of the last 16 accepted codes within +-1 lsb of mid-scale
     assign sum_next = sum + 9'(code) - 9'($signed(history[15]));

@@ -12,6 +12,10 @@ module loop_filter #(
     input  logic               hold,
     input  logic [15:0]        alpha,
     input  logic [15:0]        rho,
+    input  logic               centre,
+    input  logic               cal_active,
+    input  logic               cal_hold,
+    input  logic signed [10:0] cal_offset,
 
     // captured at the last fref, one to two ckv periods before this ckr edge
     input  logic               accept,
@@ -34,6 +38,7 @@ module loop_filter #(
     localparam logic signed [33:0] INTEG_MAX = 34'sh03fffffff;
     localparam logic signed [19:0] FINE_MAX = 20'sd1023;
     localparam int unsigned CANDIDATES = 17;
+    localparam logic [9:0] FINE_CENTRE = 10'd512;
 
     typedef struct packed {
         logic signed [31:0] integrator;
@@ -50,6 +55,7 @@ module loop_filter #(
     filter_state_t slow_next;
     filter_state_t fast_next [CANDIDATES];
     filter_state_t chosen;
+    filter_state_t held_next;
     logic [4:0] index;
     logic slow;
     logic update;
@@ -58,14 +64,15 @@ module loop_filter #(
     // fraction noise-shaped to first order
     function automatic filter_state_t advance(input logic signed [33:0] base, input logic signed [15:0] error,
                                               input logic [15:0] alpha_gain, input logic [15:0] rho_gain,
-                                              input logic [19:0] carry);
+                                              input logic [19:0] carry, input logic signed [10:0] offset);
         logic signed [33:0] integ_sum;
         logic signed [31:0] integ_next;
         logic signed [39:0] shaped;
         logic signed [19:0] fine_value;
         integ_sum = base - 34'($signed({1'b0, rho_gain}) * error);
         integ_next = integ_sum < 34'sd0 ? 32'sd0 : integ_sum > INTEG_MAX ? 32'(INTEG_MAX) : 32'(integ_sum);
-        shaped = 40'(integ_next) - (40'($signed({1'b0, alpha_gain}) * error) <<< 4) + $signed({20'd0, carry});
+        shaped = 40'(integ_next) - (40'($signed({1'b0, alpha_gain}) * error) <<< 4) + $signed({20'd0, carry})
+                 + (40'(offset) <<< 20);
         fine_value = 20'(shaped >>> 20);
         advance.integrator = integ_next;
         advance.fine = fine_value < 20'sd0 ? 10'd0 : fine_value > FINE_MAX ? 10'd1023 : fine_value[9:0];
@@ -84,11 +91,15 @@ module loop_filter #(
     // Every outcome of the tdc is prepared from the registers over the whole reference period: candidate i
     // is code i, candidate 16 is the saturated code above the range (code 0 saturated equals code 0). The
     // fref-to-ckr crossing leaves only one to two ckv periods, enough for the encoder and this select.
-    assign slow_next = advance(slow_base, slow_error, alpha, rho, residue);
+    assign slow_next = advance(slow_base, slow_error, alpha, rho, residue, cal_offset);
     for (genvar i = 0; i < CANDIDATES; i++) begin : candidate
         localparam logic signed [15:0] ERROR = i == 16 ? 16'sd128 : 16'((i - 8) * 16);
-        assign fast_next[i] = advance(34'(integrator), ERROR, alpha, rho, residue);
+        assign fast_next[i] = advance(34'(integrator), ERROR, alpha, rho, residue, cal_offset);
     end
+
+    // Held for a calibration step, the integrator stays and its fraction is still shaped. The calibration
+    // offset is added to every outcome, held or running.
+    assign held_next = advance(34'(integrator), 16'sd0, alpha, rho, residue, cal_offset);
 
     // outcome select
     assign slow = step || count_error || (accept && range && far);
@@ -116,6 +127,14 @@ module loop_filter #(
             integrator <= 32'(integ_preset) <<< 14;
             fine <= fine_preset;
             residue <= 20'd0;
+        end else if (centre) begin
+            integrator <= 32'(FINE_CENTRE) <<< 20;
+            fine <= FINE_CENTRE;
+            residue <= 20'd0;
+        end else if (cal_hold || (cal_active && !update)) begin
+            // a cycle without a result still takes the calibration offset
+            fine <= held_next.fine;
+            residue <= held_next.residue;
         end else if (update) begin
             integrator <= chosen.integrator;
             fine <= chosen.fine;

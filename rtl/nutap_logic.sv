@@ -6,11 +6,15 @@ module nutap_logic #(
     parameter int unsigned LEAD_PRESET = 32,
     parameter int LEAD_SLOPE = 0,
     parameter int unsigned LEAD_SEARCH = 1,
+    parameter int unsigned BAND_SEARCH = 1,
+    parameter int unsigned GAIN_CAL = 1,
     parameter int unsigned START_HOLD_CYCLES = 4,
     parameter int unsigned ALPHA = 2294,
     parameter int unsigned RHO = 524,
     parameter int unsigned C0_CU = 1024,
     parameter int unsigned TDC_PER_CKV = 100,
+    parameter int unsigned CAL_STEP = 43,
+    parameter int unsigned CAL_EXPECT = 77,
     parameter logic [127:0] NC_TABLE = '0
 ) (
     input  logic        ckr,
@@ -25,7 +29,7 @@ module nutap_logic #(
     input  logic [7:0]  count,
 
     input  logic        reg_we,
-    input  logic [4:0]  reg_addr,
+    input  logic [5:0]  reg_addr,
     input  logic [15:0] reg_wdata,
     output logic [15:0] reg_rdata,
 
@@ -45,6 +49,8 @@ module nutap_logic #(
     logic hold;
     logic restart;
     logic search_enable;
+    logic band_enable;
+    logic cal_enable;
     logic [20:0] fcw;
     logic [5:0] band_preset;
     logic [9:0] fine_preset;
@@ -55,6 +61,8 @@ module nutap_logic #(
     logic [15:0] rho;
     logic [15:0] c0_cu;
     logic [8:0] tdc_per_ckv;
+    logic [9:0] cal_step;
+    logic [7:0] cal_expect;
     logic [15:0][7:0] nc_table;
     logic [15:0] status;
 
@@ -75,6 +83,25 @@ module nutap_logic #(
     logic [15:0] phase;
     logic acquired;
     logic [5:0] band_code;
+    logic band_start;
+    logic band_busy;
+    logic band_stepped;
+    logic centre;
+    logic calibrating;
+    logic cal_start;
+    logic cal_abort;
+    logic cal_done;
+    logic cal_hold;
+    logic signed [10:0] cal_offset;
+    logic lock_enable;
+    logic lock_shown;
+    logic lock_found;
+    logic steady;
+    logic [15:0] alpha_used;
+    logic [15:0] rho_used;
+    logic [15:0] cal_result;
+    logic [15:0] cal_status;
+    logic signed [15:0] cal_sum;
 
     logic signed [15:0] error;
     logic update;
@@ -105,8 +132,8 @@ module nutap_logic #(
     end
     assign rst_n = reset_sync[1];
 
-    assign status = {5'd0, searching, hold, late_captured, early_captured, valid, range_captured, count_error,
-                     coarse, state_code, locked};
+    assign status = {1'b0, cal_status[0] && !cal_status[1], cal_status[1], calibrating, band_busy, searching, hold,
+                     late_captured, early_captured, valid, range_captured, count_error, coarse, state_code, locked};
 
     regs #(
         .FCW(FCW),
@@ -116,10 +143,14 @@ module nutap_logic #(
         .LEAD_PRESET(LEAD_PRESET),
         .LEAD_SLOPE(LEAD_SLOPE),
         .LEAD_SEARCH(LEAD_SEARCH),
+        .BAND_SEARCH(BAND_SEARCH),
+        .GAIN_CAL(GAIN_CAL),
         .ALPHA(ALPHA),
         .RHO(RHO),
         .C0_CU(C0_CU),
         .TDC_PER_CKV(TDC_PER_CKV),
+        .CAL_STEP(CAL_STEP),
+        .CAL_EXPECT(CAL_EXPECT),
         .NC_TABLE(NC_TABLE)
     ) registers (
         .clk(ckr),
@@ -131,6 +162,8 @@ module nutap_logic #(
         .hold(hold),
         .restart(restart),
         .search_enable(search_enable),
+        .band_enable(band_enable),
+        .cal_enable(cal_enable),
         .fcw(fcw),
         .band_preset(band_preset),
         .fine_preset(fine_preset),
@@ -141,11 +174,20 @@ module nutap_logic #(
         .rho(rho),
         .c0_cu(c0_cu),
         .tdc_per_ckv(tdc_per_ckv),
+        .cal_step(cal_step),
+        .cal_expect(cal_expect),
         .nc_table(nc_table),
         .status(status),
         .fine(fine_code),
         .error(error),
-        .integrator(integ_code)
+        .integrator(integ_code),
+        .cal_result(cal_result),
+        .cal_status(cal_status),
+        .cal_sum(cal_sum),
+        .alpha_used(alpha_used),
+        .rho_used(rho_used),
+        .band(band_code),
+        .lead_base(lead_base)
     );
 
     handover #(
@@ -177,7 +219,6 @@ module nutap_logic #(
     );
 
     sequencer #(
-        .BAND_PRESET(BAND_PRESET),
         .LEAD_PRESET(LEAD_PRESET),
         .START_HOLD_CYCLES(START_HOLD_CYCLES)
     ) control (
@@ -185,33 +226,86 @@ module nutap_logic #(
         .rst_n(rst_n),
         .restart(restart),
         .search_enable(search_enable),
+        .band_enable(band_enable),
+        .cal_enable(cal_enable),
+        .fcw(fcw),
         .valid(valid),
         .early(early_captured),
         .late(late_captured),
-        .locked(locked),
-        .band_preset(band_preset),
+        .locked(lock_found),
+        .steady(steady),
+        .count_error(count_error),
         .lead_preset(lead_preset),
+        .band_busy(band_busy),
+        .band_stepped(band_stepped),
+        .cal_done(cal_done),
         .rstn_tau(rstn_tau),
         .load_presets(load_presets),
         .running(running),
         .acquire(acquire),
         .accept(accept),
-        .band(band_code),
+        .band_start(band_start),
+        .centre(centre),
+        .calibrating(calibrating),
+        .cal_start(cal_start),
+        .cal_abort(cal_abort),
+        .lock_enable(lock_enable),
+        .lock_shown(lock_shown),
         .lead_base(lead_base),
         .searching(searching),
         .state_code(state_code)
     );
 
+    band_search #(
+        .BAND_PRESET(BAND_PRESET)
+    ) band_finder (
+        .clk(ckr),
+        .rst_n(rst_n),
+        .load(load_presets),
+        .preset(band_preset),
+        .start(band_start),
+        .fcw(fcw),
+        .count(count),
+        .track(running && band_enable && !calibrating),
+        .fine(fine_code),
+        .band(band_code),
+        .searching(band_busy),
+        .stepped(band_stepped)
+    );
+
+    gain_cal calibration (
+        .clk(ckr),
+        .rst_n(rst_n),
+        .start(cal_start),
+        .abort(cal_abort),
+        .step(cal_step),
+        .expect_code(cal_expect),
+        .alpha(alpha),
+        .rho(rho),
+        .accept(accept),
+        .range(range_captured),
+        .d(d),
+        .hold(cal_hold),
+        .offset(cal_offset),
+        .done(cal_done),
+        .alpha_used(alpha_used),
+        .rho_used(rho_used),
+        .result(cal_result),
+        .status(cal_status),
+        .sum(cal_sum)
+    );
+
+    // a band step or a new band search starts the counter reference again
     counter_path counter (
         .clk(ckr),
         .rst_n(rst_n),
         .running(running),
-        .load_presets(load_presets),
+        .load_presets(load_presets || centre),
         .recentre(acquired),
         .measure(acquire && !hold),
         .fcw(fcw),
         .tdc_per_ckv(tdc_per_ckv),
-        .rho(rho),
+        .rho(rho_used),
         .phase(phase),
         .count(count),
         .accept(accept),
@@ -240,8 +334,12 @@ module nutap_logic #(
         .integ_preset(integ_preset),
         .running(running),
         .hold(hold),
-        .alpha(alpha),
-        .rho(rho),
+        .alpha(alpha_used),
+        .rho(rho_used),
+        .centre(centre),
+        .cal_active(calibrating),
+        .cal_hold(cal_hold),
+        .cal_offset(cal_offset),
         .accept(accept),
         .range(range_captured),
         .code(d),
@@ -276,17 +374,19 @@ module nutap_logic #(
     lock_detect lock (
         .clk(ckr),
         .rst_n(rst_n),
-        .running(running),
+        .running(lock_enable),
         .accept(accept),
         .range(range_captured),
         .count_error(count_error),
         .d(d),
-        .locked(locked),
-        .acquired(acquired)
+        .locked(lock_found),
+        .acquired(acquired),
+        .steady(steady)
     );
 
     // Show the reset codes while the reset is asserted. Two-state simulators see no reset edge at time
     // zero, so the flops hold zeros until the first clock edge and the oscillator would start from band 0.
+    assign locked = lock_found && lock_shown;
     assign band = rst_n ? band_code : 6'(BAND_PRESET);
     assign fine = rst_n ? fine_code : 10'(FINE_PRESET);
     assign lead = rst_n ? lead_code : 6'(LEAD_PRESET);

@@ -6,23 +6,29 @@ module regs #(
     parameter int unsigned LEAD_PRESET = 32,
     parameter int LEAD_SLOPE = 0,
     parameter int unsigned LEAD_SEARCH = 1,
+    parameter int unsigned BAND_SEARCH = 1,
+    parameter int unsigned GAIN_CAL = 1,
     parameter int unsigned ALPHA = 2294,
     parameter int unsigned RHO = 524,
     parameter int unsigned C0_CU = 1024,
     parameter int unsigned TDC_PER_CKV = 100,
+    parameter int unsigned CAL_STEP = 43,
+    parameter int unsigned CAL_EXPECT = 77,
     parameter logic [127:0] NC_TABLE = '0
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
 
     input  logic                   we,
-    input  logic [4:0]             addr,
+    input  logic [5:0]             addr,
     input  logic [15:0]            wdata,
     output logic [15:0]            rdata,
 
     output logic                   hold,
     output logic                   restart,
     output logic                   search_enable,
+    output logic                   band_enable,
+    output logic                   cal_enable,
     output logic [20:0]            fcw,
     output logic [5:0]             band_preset,
     output logic [9:0]             fine_preset,
@@ -33,30 +39,53 @@ module regs #(
     output logic [15:0]            rho,
     output logic [15:0]            c0_cu,
     output logic [8:0]             tdc_per_ckv,
+    output logic [9:0]             cal_step,
+    output logic [7:0]             cal_expect,
     output logic [15:0][7:0]       nc_table,
 
     input  logic [15:0]            status,
     input  logic [9:0]             fine,
     input  logic signed [15:0]     error,
-    input  logic [15:0]            integrator
+    input  logic [15:0]            integrator,
+    input  logic [15:0]            cal_result,
+    input  logic [15:0]            cal_status,
+    input  logic signed [15:0]     cal_sum,
+    input  logic [15:0]            alpha_used,
+    input  logic [15:0]            rho_used,
+    input  logic [5:0]             band,
+    input  logic [5:0]             lead_base
 );
 
-    localparam logic [4:0] ADDR_MODE = 5'd0;
-    localparam logic [4:0] ADDR_FCW_INT = 5'd1;
-    localparam logic [4:0] ADDR_FCW_FRAC = 5'd2;
-    localparam logic [4:0] ADDR_BAND_PRESET = 5'd3;
-    localparam logic [4:0] ADDR_FINE_PRESET = 5'd4;
-    localparam logic [4:0] ADDR_INTEG_PRESET = 5'd5;
-    localparam logic [4:0] ADDR_LEAD_PRESET = 5'd6;
-    localparam logic [4:0] ADDR_ALPHA = 5'd7;
-    localparam logic [4:0] ADDR_RHO = 5'd8;
-    localparam logic [4:0] ADDR_C0_CU = 5'd9;
-    localparam logic [4:0] ADDR_TDC_PER_CKV = 5'd10;
-    localparam logic [4:0] ADDR_STATUS = 5'd11;
-    localparam logic [4:0] ADDR_FINE = 5'd12;
-    localparam logic [4:0] ADDR_ERROR = 5'd13;
-    localparam logic [4:0] ADDR_INTEGRATOR = 5'd14;
-    localparam logic [4:0] ADDR_LEAD_SLOPE = 5'd15;
+    localparam logic [5:0] ADDR_MODE = 6'd0;
+    localparam logic [5:0] ADDR_FCW_INT = 6'd1;
+    localparam logic [5:0] ADDR_FCW_FRAC = 6'd2;
+    localparam logic [5:0] ADDR_BAND_PRESET = 6'd3;
+    localparam logic [5:0] ADDR_FINE_PRESET = 6'd4;
+    localparam logic [5:0] ADDR_INTEG_PRESET = 6'd5;
+    localparam logic [5:0] ADDR_LEAD_PRESET = 6'd6;
+    localparam logic [5:0] ADDR_ALPHA = 6'd7;
+    localparam logic [5:0] ADDR_RHO = 6'd8;
+    localparam logic [5:0] ADDR_C0_CU = 6'd9;
+    localparam logic [5:0] ADDR_TDC_PER_CKV = 6'd10;
+    localparam logic [5:0] ADDR_STATUS = 6'd11;
+    localparam logic [5:0] ADDR_FINE = 6'd12;
+    localparam logic [5:0] ADDR_ERROR = 6'd13;
+    localparam logic [5:0] ADDR_INTEGRATOR = 6'd14;
+    localparam logic [5:0] ADDR_LEAD_SLOPE = 6'd15;
+    localparam logic [5:0] ADDR_CAL_STEP = 6'd32;
+    localparam logic [5:0] ADDR_CAL_EXPECT = 6'd33;
+    localparam logic [5:0] ADDR_CAL_RESULT = 6'd34;
+    localparam logic [5:0] ADDR_CAL_STATUS = 6'd35;
+    localparam logic [5:0] ADDR_CAL_SUM = 6'd36;
+    localparam logic [5:0] ADDR_ALPHA_USED = 6'd37;
+    localparam logic [5:0] ADDR_RHO_USED = 6'd38;
+    localparam logic [5:0] ADDR_BAND = 6'd39;
+    localparam logic [5:0] ADDR_LEAD_BASE = 6'd40;
+
+    logic table_selected;
+
+    // addresses 16 to 31 hold the NC correction table
+    assign table_selected = addr[5:4] == 2'b01;
 
     // writes
     always_ff @(posedge clk or negedge rst_n) begin
@@ -64,6 +93,8 @@ module regs #(
             hold <= 1'b0;
             restart <= 1'b0;
             search_enable <= LEAD_SEARCH != 0;
+            band_enable <= BAND_SEARCH != 0;
+            cal_enable <= GAIN_CAL != 0;
             fcw <= 21'(FCW);
             band_preset <= 6'(BAND_PRESET);
             fine_preset <= 10'(FINE_PRESET);
@@ -74,11 +105,13 @@ module regs #(
             rho <= 16'(RHO);
             c0_cu <= 16'(C0_CU);
             tdc_per_ckv <= 9'(TDC_PER_CKV);
+            cal_step <= 10'(CAL_STEP);
+            cal_expect <= 8'(CAL_EXPECT);
             nc_table <= NC_TABLE;
         end else begin
             restart <= 1'b0;
             if (we) begin
-                if (addr[4]) begin
+                if (table_selected) begin
                     nc_table[addr[3:0]] <= wdata[7:0];
                 end else begin
                     case (addr)
@@ -86,6 +119,8 @@ module regs #(
                             hold <= wdata[0];
                             restart <= wdata[1];
                             search_enable <= wdata[2];
+                            band_enable <= wdata[3];
+                            cal_enable <= wdata[4];
                         end
                         ADDR_FCW_INT: fcw[20:16] <= wdata[4:0];
                         ADDR_FCW_FRAC: fcw[15:0] <= wdata;
@@ -98,6 +133,8 @@ module regs #(
                         ADDR_RHO: rho <= wdata;
                         ADDR_C0_CU: c0_cu <= wdata;
                         ADDR_TDC_PER_CKV: tdc_per_ckv <= wdata[8:0];
+                        ADDR_CAL_STEP: cal_step <= wdata[9:0];
+                        ADDR_CAL_EXPECT: cal_expect <= wdata[7:0];
                         default: ;
                     endcase
                 end
@@ -106,13 +143,11 @@ module regs #(
     end
 
     // reads
-    logic table_selected;
     logic [7:0] table_entry;
     logic [4:0] fcw_int;
     logic [15:0] fcw_frac;
     logic [15:0] register_value;
 
-    assign table_selected = addr[4];
     assign table_entry = nc_table[addr[3:0]];
     assign fcw_int = fcw[20:16];
     assign fcw_frac = fcw[15:0];
@@ -120,7 +155,7 @@ module regs #(
 
     always_comb begin
         case (addr)
-            ADDR_MODE: register_value = {13'd0, search_enable, 1'b0, hold};
+            ADDR_MODE: register_value = {11'd0, cal_enable, band_enable, search_enable, 1'b0, hold};
             ADDR_FCW_INT: register_value = {11'd0, fcw_int};
             ADDR_FCW_FRAC: register_value = fcw_frac;
             ADDR_BAND_PRESET: register_value = {10'd0, band_preset};
@@ -136,6 +171,15 @@ module regs #(
             ADDR_ERROR: register_value = error;
             ADDR_INTEGRATOR: register_value = integrator;
             ADDR_LEAD_SLOPE: register_value = 16'(lead_slope);
+            ADDR_CAL_STEP: register_value = {6'd0, cal_step};
+            ADDR_CAL_EXPECT: register_value = {8'd0, cal_expect};
+            ADDR_CAL_RESULT: register_value = cal_result;
+            ADDR_CAL_STATUS: register_value = cal_status;
+            ADDR_CAL_SUM: register_value = cal_sum;
+            ADDR_ALPHA_USED: register_value = alpha_used;
+            ADDR_RHO_USED: register_value = rho_used;
+            ADDR_BAND: register_value = {10'd0, band};
+            ADDR_LEAD_BASE: register_value = {10'd0, lead_base};
             default: register_value = 16'd0;
         endcase
     end

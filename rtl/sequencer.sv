@@ -1,37 +1,51 @@
 module sequencer #(
-    parameter int unsigned BAND_PRESET = 32,
     parameter int unsigned LEAD_PRESET = 32,
     parameter int unsigned START_HOLD_CYCLES = 4,
     parameter int unsigned WATCHDOG_HOLD_CYCLES = 2
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
+    input  logic        clk,
+    input  logic        rst_n,
 
-    input  logic       restart,
-    input  logic       search_enable,
-    input  logic       valid,
-    input  logic       early,
-    input  logic       late,
-    input  logic       locked,
-    input  logic [5:0] band_preset,
-    input  logic [5:0] lead_preset,
+    input  logic        restart,
+    input  logic        search_enable,
+    input  logic        band_enable,
+    input  logic        cal_enable,
+    input  logic [20:0] fcw,
+    input  logic        valid,
+    input  logic        early,
+    input  logic        late,
+    input  logic        locked,
+    input  logic        steady,
+    input  logic        count_error,
+    input  logic [5:0]  lead_preset,
+    input  logic        band_busy,
+    input  logic        band_stepped,
+    input  logic        cal_done,
 
-    output logic       rstn_tau,
-    output logic       load_presets,
-    output logic       running,
-    output logic       acquire,
-    output logic       accept,
-    output logic [5:0] band,
-    output logic [5:0] lead_base,
-    output logic       searching,
-    output logic [1:0] state_code
+    output logic        rstn_tau,
+    output logic        load_presets,
+    output logic        running,
+    output logic        acquire,
+    output logic        accept,
+    output logic        band_start,
+    output logic        centre,
+    output logic        calibrating,
+    output logic        cal_start,
+    output logic        cal_abort,
+    output logic        lock_enable,
+    output logic        lock_shown,
+    output logic [5:0]  lead_base,
+    output logic        searching,
+    output logic [1:0]  state_code
 );
 
-    typedef enum logic [1:0] {
-        STATE_HOLD = 2'd0,
-        STATE_ACQUIRE = 2'd1,
-        STATE_TRACK = 2'd2,
-        STATE_SEARCH = 2'd3
+    typedef enum logic [2:0] {
+        STATE_HOLD = 3'd0,
+        STATE_ACQUIRE = 3'd1,
+        STATE_TRACK = 3'd2,
+        STATE_SEARCH = 3'd3,
+        STATE_BAND = 3'd4,
+        STATE_CALIBRATE = 3'd5
     } state_t;
 
     state_t state;
@@ -40,16 +54,26 @@ module sequencer #(
     logic reload;
     logic search_pending;
     logic search_start;
+    logic band_pending;
+    logic cal_pending;
     logic [2:0] missing;
     logic seen_valid;
     logic reading;
     logic watchdog;
+    logic hold_end;
+    logic [20:0] fcw_searched;
+    logic [20:0] fcw_change;
+    logic moved;
+    logic band_done;
+    logic lead_reading;
+    logic [4:0] lead_step;
 
-    assign running = state == STATE_ACQUIRE || state == STATE_TRACK;
+    assign running = state == STATE_ACQUIRE || state == STATE_TRACK || state == STATE_CALIBRATE;
     assign acquire = state == STATE_ACQUIRE;
-    assign rstn_tau = state != STATE_HOLD;
+    assign calibrating = state == STATE_CALIBRATE;
+    assign rstn_tau = state != STATE_HOLD && state != STATE_BAND;
     assign load_presets = state == STATE_HOLD && reload;
-    assign state_code = state;
+    assign state_code = state == STATE_BAND ? 2'd0 : state == STATE_CALIBRATE ? 2'd1 : state[1:0];
 
     // An early cycle is invalid: it only moves the LEAD base.
     assign accept = running && valid && !early;
@@ -59,24 +83,56 @@ module sequencer #(
     assign reading = valid || early || late;
     assign watchdog = rstn_tau && !reading && missing == (seen_valid ? 3'd1 : 3'd3);
 
-    // A watchdog reset during the search resumes it, so a LEAD slow enough to stall the tau is still raised.
-    assign search_start = state == STATE_HOLD && hold_count == hold_cycles - 3'd1 && search_pending && reload;
+    assign hold_end = state == STATE_HOLD && hold_count == hold_cycles - 3'd1;
+    assign band_done = state == STATE_BAND && !band_busy && !band_start;
 
-    lead_search #(
+    // A watchdog reset during the search resumes it, so a LEAD slow enough to stall the tau is still raised.
+    // After a band search the LEAD search starts as the tau is released.
+    assign search_start = search_pending && search_enable
+                          && ((hold_end && reload && !(band_pending && band_enable)) || (band_done && reload));
+
+    // A channel change beyond 1/32 of the searched FCW (about 3%) reruns the band search. A smaller change
+    // is followed by the counter path, with a band step if FINE reaches a rail.
+    assign fcw_change = fcw > fcw_searched ? fcw - fcw_searched : fcw_searched - fcw;
+    assign moved = band_enable && running && fcw_change > (fcw_searched >> 5);
+
+    assign band_start = (hold_end && band_pending && band_enable) || moved;
+    assign centre = moved || band_stepped;
+    assign lock_enable = running && state != STATE_CALIBRATE && !band_stepped;
+    // the first lock only starts the calibration, so it is not shown on the pin
+    assign lock_shown = !(cal_enable && cal_pending && state != STATE_TRACK);
+    assign cal_start = state == STATE_ACQUIRE && steady && cal_pending && cal_enable && !watchdog && !moved;
+    assign cal_abort = state == STATE_CALIBRATE && (watchdog || count_error || moved || restart);
+
+    lead_search lead_finder (
+        .clk(clk),
+        .rst_n(rst_n),
+        .load(load_presets),
+        .start(search_start),
+        .reading(lead_reading),
+        .early(early),
+        .late(late),
+        .step(lead_step),
+        .searching(searching)
+    );
+
+    lead_servo #(
         .LEAD_PRESET(LEAD_PRESET)
-    ) lead_finder (
+    ) lead_control (
         .clk(clk),
         .rst_n(rst_n),
         .load(load_presets),
         .preset(lead_preset),
         .start(search_start),
+        .searching(searching),
+        .step(lead_step),
         .track(running),
         .fast(acquire),
-        .result(state != STATE_HOLD && reading),
+        .result(rstn_tau && reading),
         .early(early),
         .late(late),
         .base(lead_base),
-        .searching(searching)
+        .reading(lead_reading)
     );
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -86,29 +142,52 @@ module sequencer #(
             hold_cycles <= 3'(START_HOLD_CYCLES);
             reload <= 1'b1;
             search_pending <= 1'b1;
-            band <= 6'(BAND_PRESET);
+            band_pending <= 1'b1;
+            cal_pending <= 1'b1;
+            fcw_searched <= 21'd0;
         end else if (restart) begin
             state <= STATE_HOLD;
             hold_count <= 3'd0;
             hold_cycles <= 3'(START_HOLD_CYCLES);
             reload <= 1'b1;
             search_pending <= 1'b1;
+            band_pending <= 1'b1;
+            cal_pending <= 1'b1;
+        end else if (moved) begin
+            state <= STATE_BAND;
+            reload <= 1'b0;
+            fcw_searched <= fcw;
         end else begin
             case (state)
                 STATE_HOLD: begin
-                    if (reload)
-                        band <= band_preset;
-                    if (hold_count == hold_cycles - 3'd1) begin
-                        if (search_pending && search_enable)
+                    if (hold_end) begin
+                        if (band_pending && band_enable) begin
+                            state <= STATE_BAND;
+                            fcw_searched <= fcw;
+                        end else begin
+                            if (search_pending && search_enable)
+                                state <= STATE_SEARCH;
+                            else
+                                state <= STATE_ACQUIRE;
+                            if (!search_enable)
+                                search_pending <= 1'b0;
+                            reload <= 1'b0;
+                        end
+                        band_pending <= 1'b0;
+                        hold_count <= 3'd0;
+                    end else begin
+                        hold_count <= hold_count + 3'd1;
+                    end
+                end
+                STATE_BAND: begin
+                    if (band_done) begin
+                        if (search_pending && search_enable && reload)
                             state <= STATE_SEARCH;
                         else
                             state <= STATE_ACQUIRE;
                         if (!search_enable)
                             search_pending <= 1'b0;
                         reload <= 1'b0;
-                        hold_count <= 3'd0;
-                    end else begin
-                        hold_count <= hold_count + 3'd1;
                     end
                 end
                 STATE_SEARCH: begin
@@ -124,15 +203,29 @@ module sequencer #(
                     if (watchdog) begin
                         state <= STATE_HOLD;
                         hold_cycles <= 3'(WATCHDOG_HOLD_CYCLES);
+                    end else if (cal_start) begin
+                        state <= STATE_CALIBRATE;
                     end else if (locked) begin
                         state <= STATE_TRACK;
+                    end
+                end
+                STATE_CALIBRATE: begin
+                    if (watchdog) begin
+                        state <= STATE_HOLD;
+                        hold_cycles <= 3'(WATCHDOG_HOLD_CYCLES);
+                    end else if (cal_abort) begin
+                        state <= STATE_ACQUIRE;
+                    end else if (cal_done) begin
+                        // tracking starts once the lock detector, cleared for the calibration, finds lock again
+                        state <= STATE_ACQUIRE;
+                        cal_pending <= 1'b0;
                     end
                 end
                 default: begin
                     if (watchdog) begin
                         state <= STATE_HOLD;
                         hold_cycles <= 3'(WATCHDOG_HOLD_CYCLES);
-                    end else if (!locked) begin
+                    end else if (!locked || band_stepped) begin
                         state <= STATE_ACQUIRE;
                     end
                 end

@@ -20,7 +20,8 @@ def test_failures_are_summed_over_the_cases():
 
 
 def test_new_cases_are_required():
-    for name in ("handover_fcw_12_4375", "handover_fcw_19_75", "early_forced", "watchdog"):
+    for name in ("handover_fcw_12_4375", "handover_fcw_19_75", "early_forced", "watchdog", "cold_start",
+                 "calibration_tt", "calibration_ff", "cal_fails", "rail_step", "lead_preset", "channel_change"):
         text = "\n".join(line for line in sample("logic_tb_sample.log").splitlines() if f"case {name} " not in line)
         with pytest.raises(logic.BenchError):
             logic.bench_result(text)
@@ -29,7 +30,7 @@ def test_new_cases_are_required():
 def test_a_failed_new_case_counts():
     text = sample("logic_tb_sample.log").replace("case early_forced checks 6 failures 0",
                                                  "case early_forced checks 6 failures 2")
-    text = text.replace("bench cases 12 failures 3", "bench cases 12 failures 5")
+    text = text.replace("bench cases 19 failures 3", "bench cases 19 failures 5")
     assert logic.bench_result(text)[0] == 5
 
 
@@ -52,13 +53,13 @@ def test_garbled_case_line_fails():
 
 
 def test_total_that_disagrees_fails():
-    text = sample("logic_tb_sample.log").replace("bench cases 12 failures 3", "bench cases 12 failures 0")
+    text = sample("logic_tb_sample.log").replace("bench cases 19 failures 3", "bench cases 19 failures 0")
     with pytest.raises(logic.BenchError):
         logic.bench_result(text)
 
 
 def test_unfinished_bench_fails():
-    text = sample("logic_tb_sample.log").replace("bench cases 12 failures 3", "")
+    text = sample("logic_tb_sample.log").replace("bench cases 19 failures 3", "")
     with pytest.raises(logic.BenchError):
         logic.bench_result(text)
 
@@ -97,6 +98,47 @@ def test_unmeasured_time_is_left_out():
     figures = logic.own_figures({"lock_us": 0.3, "relock_up_us": -1.0, "relock_down_us": 1.5})
     assert "logic.relock_us" not in figures and "logic.relock_up_us" not in figures
     assert figures == {"logic.lock_us": 0.3, "logic.relock_down_us": 1.5}
+
+
+def test_a_failed_calibration_case_counts():
+    text = sample("logic_tb_sample.log").replace("case cal_fails checks 7 failures 0",
+                                                 "case cal_fails checks 7 failures 1")
+    with pytest.raises(logic.BenchError):
+        logic.bench_result(text)
+    text = text.replace("bench cases 19 failures 3", "bench cases 19 failures 4")
+    assert logic.bench_result(text)[0] == 4
+
+
+def test_old_case_count_fails():
+    text = sample("logic_tb_sample.log").replace("bench cases 19 failures 3", "bench cases 12 failures 3")
+    with pytest.raises(logic.BenchError):
+        logic.bench_result(text)
+
+
+def test_cold_start_figures_are_read():
+    figures = logic.own_figures(logic.bench_result(sample("logic_tb_sample.log"))[1])
+    assert figures["logic.cold_start_us"] == pytest.approx(2.902)
+    assert figures["logic.band_search_us"] == pytest.approx(0.4305)
+    assert figures["logic.calibration_us"] == pytest.approx(1.028)
+    assert figures["logic.rail_relock_us"] == pytest.approx(2.048)
+    assert figures["logic.channel_relock_us"] == pytest.approx(1.804)
+    assert figures["logic.cold_start_fcw_16_us"] == pytest.approx(3.11)
+    assert figures["logic.gain_error_pct"] == pytest.approx(1.52)
+
+
+def test_gain_error_is_the_worst_ratio_in_either_direction():
+    low = {"gain_ratio_tt": 0.90, "gain_ratio_ff": 1.02, "cold_start_gain_ratio": 1.0}
+    high = {"gain_ratio_tt": 1.02, "gain_ratio_ff": 0.90, "cold_start_gain_ratio": 1.0}
+    above = {"gain_ratio_tt": 1.0, "gain_ratio_ff": 1.02, "cold_start_gain_ratio": 1.10}
+    assert logic.own_figures(low)["logic.gain_error_pct"] == pytest.approx(10.0)
+    assert logic.own_figures(high)["logic.gain_error_pct"] == pytest.approx(10.0)
+    assert logic.own_figures(above)["logic.gain_error_pct"] == pytest.approx(10.0)
+
+
+def test_gain_error_needs_every_calibration():
+    figures = logic.own_figures({"gain_ratio_tt": 1.0, "gain_ratio_ff": -1.0, "cold_start_gain_ratio": 1.0})
+    assert "logic.gain_error_pct" not in figures
+    assert "logic.gain_error_pct" not in logic.own_figures({"gain_ratio_tt": 1.0, "gain_ratio_ff": 1.0})
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch):

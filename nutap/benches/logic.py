@@ -10,8 +10,10 @@ from nutap import spice
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ("preset_lock", "latency", "valid_loss", "integer_step", "phase_outside_ahead", "phase_outside_behind",
          "frequency_step_up", "frequency_step_down", "handover_fcw_12_4375", "handover_fcw_19_75", "early_forced",
-         "watchdog")
+         "watchdog", "cold_start", "calibration_tt", "calibration_ff", "cal_fails", "rail_step", "lead_preset",
+         "channel_change")
 RESET_OUTPUTS = 9
+GAIN_RATIOS = ("gain_ratio_tt", "gain_ratio_ff", "cold_start_gain_ratio")
 
 CASE_LINE = re.compile(r"^case (\S+) checks (\d+) failures (\d+)$")
 TOTAL_LINE = re.compile(r"^bench cases (\d+) failures (\d+)$")
@@ -103,7 +105,8 @@ def reset_result(text, outputs=RESET_OUTPUTS):
 
 def own_figures(figures):
     """Lock and relock times in us; relock is the worse of the two 2% steps. A time the bench did not
-    measure is printed as a negative number and left out here."""
+    measure is printed as a negative number and left out here, and so is the calibration error unless all
+    three calibrations that must succeed were measured."""
     result = {}
     if figures.get("lock_us", -1.0) > 0.0:
         result["logic.lock_us"] = figures["lock_us"]
@@ -117,6 +120,15 @@ def own_figures(figures):
         result["logic.integer_relock_us"] = figures["integer_relock_us"]
     if figures.get("latency_cycles", -1.0) >= 0.0:
         result["logic.latency_cycles"] = figures["latency_cycles"]
+    for name in ("cold_start_us", "cold_start_fcw_16_us", "band_search_us", "calibration_us", "rail_relock_us",
+                 "channel_relock_us"):
+        if figures.get(name, -1.0) > 0.0:
+            result["logic." + name] = figures[name]
+
+    # calibrated loop gain against the model's, the worst of the three calibrations that must succeed
+    ratios = [figures.get(name, -1.0) for name in GAIN_RATIOS]
+    if all(value > 0.0 for value in ratios):
+        result["logic.gain_error_pct"] = max(abs(value - 1.0) for value in ratios) * 100.0
     return result
 
 
