@@ -54,3 +54,39 @@ def transfer(dt, codes, top=15):
         raise ValueError("the codes do not span the sweep")
     dnl = np.diff(edges) / lsb - 1
     return Transfer(edges=edges, lsb=float(lsb), dnl=dnl, offset=float(edges[(top + 1) // 2 - 1]))
+
+
+def changed(t, v, vdd, windows):
+    """For each (start, stop) window, whether v crosses vdd / 2 inside it."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(v)):
+        raise ValueError("time and value must be equal finite one-dimensional arrays of two points or more")
+    result = []
+    for start, stop in windows:
+        if not (t[0] <= start < stop <= t[-1]):
+            raise ValueError(f"window {start:g} to {stop:g} is empty or outside the run")
+        inside = (t > start) & (t < stop)
+        levels = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)])) > vdd / 2
+        result.append(bool(np.any(levels != levels[0])))
+    return np.array(result)
+
+
+def brackets(dt, codes, top=15):
+    """For each code edge 1 to top, the last input coded below it and the next input, read by code density."""
+    dt, codes = np.asarray(dt, dtype=float), np.asarray(codes)
+    if dt.ndim != 1 or dt.shape != codes.shape or not np.all(np.isfinite(dt)):
+        raise ValueError("dt and codes must be equal finite one-dimensional arrays")
+    order = np.argsort(dt, kind="stable")
+    dt, codes = dt[order], codes[order]
+    below = np.array([np.count_nonzero(codes < c) for c in range(1, top + 1)])
+    if below.min() < 1 or below.max() >= dt.size:
+        raise ValueError(f"the sweep does not reach codes 0 and {top}")
+    return dt[below - 1], dt[below]
+
+
+def range_errors(codes, ranges, top=15):
+    """Conversions whose RANGE flag differs from a code at either end of the line."""
+    codes, ranges = np.asarray(codes), np.asarray(ranges)
+    if codes.ndim != 1 or codes.shape != ranges.shape or ranges.dtype != bool:
+        raise ValueError("codes and ranges must be equal one-dimensional arrays, ranges of booleans")
+    return int(np.count_nonzero(ranges != ((codes == 0) | (codes == top))))

@@ -91,3 +91,67 @@ def test_levels():
         transfer.levels(t, v, [0.5], 0.7)
     with pytest.raises(ValueError):
         transfer.levels(t, v, [4.0], 0.7)
+
+
+def test_changed_finds_an_edge_only_inside_its_window():
+    t = np.linspace(0.0, 4.0, 401)
+    v = np.where(t < 2.0, 0.0, 0.7)
+    assert list(transfer.changed(t, v, 0.7, [(0.5, 1.5), (1.5, 2.5), (2.5, 3.5)])) == [False, True, False]
+
+
+def test_changed_sees_a_glitch_that_returns():
+    t = np.linspace(0.0, 4.0, 401)
+    v = np.where((t > 1.9) & (t < 2.1), 0.7, 0.0)
+    assert list(transfer.changed(t, v, 0.7, [(1.0, 3.0), (2.5, 3.5)])) == [True, False]
+
+
+@pytest.mark.parametrize("window", [(-1.0, 1.0), (3.0, 5.0), (2.0, 2.0)])
+def test_changed_window_outside_the_run_fails(window):
+    t = np.linspace(0.0, 4.0, 41)
+    with pytest.raises(ValueError):
+        transfer.changed(t, np.zeros_like(t), 0.7, [window])
+
+
+def test_changed_garbled_wave_fails():
+    t = np.linspace(0.0, 4.0, 41)
+    v = np.zeros_like(t)
+    v[5] = np.nan
+    with pytest.raises(ValueError):
+        transfer.changed(t, v, 0.7, [(1.0, 2.0)])
+    with pytest.raises(ValueError):
+        transfer.changed(t, v[:-1], 0.7, [(1.0, 2.0)])
+
+
+def test_brackets_hold_every_edge():
+    dt, codes = quantizer(20.0, 4.0, step=8.0)
+    low, high = transfer.brackets(dt, codes)
+    edges = 4.0 + 20.0 * np.arange(-7, 8)
+    assert np.all(low < edges) and np.all(edges <= high)
+    assert np.all(high - low == pytest.approx(8.0))
+
+
+def test_brackets_ignore_input_order():
+    dt, codes = quantizer(20.0, -6.0, step=8.0)
+    order = np.random.default_rng(1).permutation(dt.size)
+    low, high = transfer.brackets(dt[order], codes[order])
+    expected = transfer.brackets(dt, codes)
+    assert np.array_equal(low, expected[0]) and np.array_equal(high, expected[1])
+
+
+def test_brackets_need_both_ends():
+    dt, codes = quantizer(20.0, 0.0, step=8.0, span=200.0)
+    with pytest.raises(ValueError):
+        transfer.brackets(dt, codes)
+
+
+def test_range_errors_count_both_ends_and_false_flags():
+    codes = np.array([0, 1, 7, 14, 15, 15, 0])
+    ranges = np.array([True, False, True, False, False, True, False])
+    assert transfer.range_errors(codes, ranges) == 3
+
+
+def test_range_errors_garbled_input_fails():
+    with pytest.raises(ValueError):
+        transfer.range_errors(np.array([0, 15]), np.array([1, 1]))
+    with pytest.raises(ValueError):
+        transfer.range_errors(np.array([0, 15]), np.array([True]))
