@@ -1,52 +1,71 @@
 .subckt tau_register VDD VSS VC SWD PREN SEL0 SEL1 SEL2 SEL3 CT0 CT1 CT2 CT3 CT4 CT5 CT6 CT7 CTB0 CTB1 CTB2
 + CTB3 CTB4 CTB5 CTB6 CTB7 LDC LDF
 
-* hold capacitor: 128 fF on VC with the bank switches, precharge drain and wire
-C0 VC VSS {125f*cap_scale}
+* hold capacitor: 128 fF on VC at RT = 8 with the unit nodes, bank switches, slicer input and wire
+C0 VC VSS {118f*cap_scale}
 
 * precharge, 80 fins settle C0 and the bank to 1e-4 within 0.15 ns
 Npre VC PREN VDD VDD pmos_rvt l=21n nfin=80
 
-* unit resistors, each with its own discharge switch and gate driver; a unit's select line is
-* its driver's supply, so the switches of deselected units stay off
-* 24-fin switches keep the on-resistance under 0.5% of RU at ss with passives at -20%
-Ru0 VC a0 {100k*res_scale}
+* unit resistors; the units of one select line share one switch, 24 fins a unit, which keeps the
+* on-resistance under 0.5% of RU at ss with passives at -20%
+Ru0 VC a0 {125k*res_scale}
+Ru1 VC a1 {125k*res_scale}
+Ru2 VC a1 {125k*res_scale}
+Ru3 VC a2 {125k*res_scale}
+Ru4 VC a2 {125k*res_scale}
+Ru5 VC a2 {125k*res_scale}
+Ru6 VC a2 {125k*res_scale}
+Ru7 VC a3 {125k*res_scale}
 Nsw0 a0 g0 VSS VSS nmos_rvt l=21n nfin=24
+Nsw1 a1 g1 VSS VSS nmos_rvt l=21n nfin=48
+Nsw2 a2 g2 VSS VSS nmos_rvt l=21n nfin=96
+Nsw3 a3 g3 VSS VSS nmos_rvt l=21n nfin=24
+
+* switch drivers, 3 fins a unit; the select line is the driver's supply, so deselected switches stay off
 Ngp0 g0 SWD SEL0 VDD pmos_rvt l=21n nfin=3
 Ngn0 g0 SWD VSS VSS nmos_rvt l=21n nfin=3
-Ru1 VC a1 {100k*res_scale}
-Nsw1 a1 g1 VSS VSS nmos_rvt l=21n nfin=24
-Ngp1 g1 SWD SEL1 VDD pmos_rvt l=21n nfin=3
-Ngn1 g1 SWD VSS VSS nmos_rvt l=21n nfin=3
-Ru2 VC a2 {100k*res_scale}
-Nsw2 a2 g2 VSS VSS nmos_rvt l=21n nfin=24
-Ngp2 g2 SWD SEL1 VDD pmos_rvt l=21n nfin=3
-Ngn2 g2 SWD VSS VSS nmos_rvt l=21n nfin=3
-Ru3 VC a3 {100k*res_scale}
-Nsw3 a3 g3 VSS VSS nmos_rvt l=21n nfin=24
-Ngp3 g3 SWD SEL2 VDD pmos_rvt l=21n nfin=3
+Ngp1 g1 SWD SEL1 VDD pmos_rvt l=21n nfin=6
+Ngn1 g1 SWD VSS VSS nmos_rvt l=21n nfin=6
+Ngp2 g2 SWD SEL2 VDD pmos_rvt l=21n nfin=12
+Ngn2 g2 SWD VSS VSS nmos_rvt l=21n nfin=12
+Ngp3 g3 SWD SEL3 VDD pmos_rvt l=21n nfin=3
 Ngn3 g3 SWD VSS VSS nmos_rvt l=21n nfin=3
-Ru4 VC a4 {100k*res_scale}
-Nsw4 a4 g4 VSS VSS nmos_rvt l=21n nfin=24
-Ngp4 g4 SWD SEL2 VDD pmos_rvt l=21n nfin=3
-Ngn4 g4 SWD VSS VSS nmos_rvt l=21n nfin=3
-Ru5 VC a5 {100k*res_scale}
-Nsw5 a5 g5 VSS VSS nmos_rvt l=21n nfin=24
-Ngp5 g5 SWD SEL2 VDD pmos_rvt l=21n nfin=3
-Ngn5 g5 SWD VSS VSS nmos_rvt l=21n nfin=3
-Ru6 VC a6 {100k*res_scale}
-Nsw6 a6 g6 VSS VSS nmos_rvt l=21n nfin=24
-Ngp6 g6 SWD SEL2 VDD pmos_rvt l=21n nfin=3
-Ngn6 g6 SWD VSS VSS nmos_rvt l=21n nfin=3
-Ru7 VC a7 {100k*res_scale}
-Nsw7 a7 g7 VSS VSS nmos_rvt l=21n nfin=24
-Ngp7 g7 SWD SEL3 VDD pmos_rvt l=21n nfin=3
-Ngn7 g7 SWD VSS VSS nmos_rvt l=21n nfin=3
+
+* unit-node balance: a deselected unit node follows VC and loads it with its wire and overlaps, a
+* selected one sits at VSS. The dummy (gate on the unit node, source and drain on VC) and the unit
+* wire run beside VC put the same load between VC and the unit node, so a unit loads VC alike
+* whether selected or not. Dummy fins were set by the time constants at RT = 1 to 8.
+Ndm0 VC a0 VC VSS nmos_rvt l=21n nfin=22
+Ndm1 VC a1 VC VSS nmos_rvt l=21n nfin=43
+Ndm2 VC a2 VC VSS nmos_rvt l=21n nfin=84
+Ndm3 VC a3 VC VSS nmos_rvt l=21n nfin=22
+Cx0 VC a0 {wire_cap}
+Cx1 VC a1 {wire_cap}
+Cx2 VC a2 {wire_cap}
+Cx3 VC a3 {wire_cap}
+
+* turn-off charge: the gate swing below threshold pulls charge from the floating unit node, which
+* refills from VC. A fixed charge weighs differently in the two registers, whose VC differ at the
+* pulse end, and gave an NR (8 - NR) error. gb rises as the switch cuts off (its pull-down shares the
+* switch's gate) and the PMOS overlap, 14 fins a unit, returns the charge.
+Npd0 gb0 g0 VSS VSS nmos_rvt l=21n nfin=1
+Npd1 gb1 g1 VSS VSS nmos_rvt l=21n nfin=2
+Npd2 gb2 g2 VSS VSS nmos_rvt l=21n nfin=4
+Npd3 gb3 g3 VSS VSS nmos_rvt l=21n nfin=1
+Rpu0 VDD gb0 {50k*res_scale}
+Rpu1 VDD gb1 {25k*res_scale}
+Rpu2 VDD gb2 {12.5k*res_scale}
+Rpu3 VDD gb3 {50k*res_scale}
+Ncx0 a0 gb0 a0 VDD pmos_rvt l=21n nfin=14
+Ncx1 a1 gb1 a1 VDD pmos_rvt l=21n nfin=28
+Ncx2 a2 gb2 a2 VDD pmos_rvt l=21n nfin=56
+Ncx3 a3 gb3 a3 VDD pmos_rvt l=21n nfin=14
 
 * lead-in: coarse part at RU/32, fine part at RU/8
-Rlc VC lc {3.125k*res_scale}
+Rlc VC lc {3.906k*res_scale}
 Nlc lc LDC VSS VSS nmos_rvt l=21n nfin=16
-Rlf VC lf {12.5k*res_scale}
+Rlf VC lf {15.625k*res_scale}
 Nlf lf LDF VSS VSS nmos_rvt l=21n nfin=8
 
 * binary bank, CU = C0/1024, bottom plates to VDD; each bit less its switch and wire parasitics, and
@@ -80,18 +99,14 @@ Cw_a0 a0 VSS {wire_cap}
 Cw_a1 a1 VSS {wire_cap}
 Cw_a2 a2 VSS {wire_cap}
 Cw_a3 a3 VSS {wire_cap}
-Cw_a4 a4 VSS {wire_cap}
-Cw_a5 a5 VSS {wire_cap}
-Cw_a6 a6 VSS {wire_cap}
-Cw_a7 a7 VSS {wire_cap}
 Cw_g0 g0 VSS {wire_cap}
 Cw_g1 g1 VSS {wire_cap}
 Cw_g2 g2 VSS {wire_cap}
 Cw_g3 g3 VSS {wire_cap}
-Cw_g4 g4 VSS {wire_cap}
-Cw_g5 g5 VSS {wire_cap}
-Cw_g6 g6 VSS {wire_cap}
-Cw_g7 g7 VSS {wire_cap}
+Cw_gb0 gb0 VSS {wire_cap}
+Cw_gb1 gb1 VSS {wire_cap}
+Cw_gb2 gb2 VSS {wire_cap}
+Cw_gb3 gb3 VSS {wire_cap}
 Cw_k0 k0 VSS {wire_cap}
 Cw_k1 k1 VSS {wire_cap}
 Cw_k2 k2 VSS {wire_cap}

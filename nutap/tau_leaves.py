@@ -1,0 +1,453 @@
+"""Development runs of the TAU register and slicer outside sign-off, with the kit models at each corner."""
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from nutap import measure, spice
+from nutap.benches.tau import drawn
+
+ROOT = Path(__file__).resolve().parents[1]
+FOLDER = ROOT / "build" / "taucore"
+WORKERS = 2
+STEP = 2e-12
+EDGE = 20e-12
+GAIN = 8
+PERIOD = 250e-12
+COMMON = 50e-12
+GAP = 0.6e-9
+VT_SIGMA = 0.015
+RES_SIGMA = 0.005
+WIRE_CAP = "0.15f"
+# time-constant levels, and the readout level of the unit-node sweep
+TAU_LEVELS = (0.9, 0.7)
+READOUT_LEVEL = 0.4
+# eq. 17 at the jointly worst case: T_CKV = 340 ps, and the PFD reset overlap of 98 ps measured at ss
+# with passives at -20% (tau-low-rc-headroom)
+SLOWEST_PERIOD = 340e-12
+RESET_WIDTH = 98e-12
+REFERENCE_RATIO = 0.4
+# CMP must be below VDD/2 this long after AZ rises, and below 0.1 VDD once AZ has fallen
+RELEASE = 100e-12
+# select-line drivers of the control, 4 to 12 fins by unit count, shared by the two registers
+SEL_FINS = (4, 6, 12, 4)
+SINGLES = (8, 7, 6, 5, 4, 3, 2, 1)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    models: str
+    vdd: float
+    temp: float
+    res_scale: float
+    cap_scale: float
+
+
+CORNERS = {
+    "tt": Corner("tt", "TT", 0.7, 25, 1.0, 1.0),
+    "ss": Corner("ss", "SS", 0.665, 125, 1.2, 1.2),
+    "ff": Corner("ff", "FF", 0.735, -40, 0.8, 0.8),
+    "ss_low_rc": Corner("ss_low_rc", "SS", 0.665, 125, 0.8, 0.8),
+}
+
+BENCH_CELLS = """\
+.subckt drive VDD VSS A Y first=1 fins=2
+Np1 m A VDD VDD pmos_rvt l=21n nfin={first}
+Nn1 m A VSS VSS nmos_rvt l=21n nfin={first}
+Np2 Y m VDD VDD pmos_rvt l=21n nfin={fins}
+Nn2 Y m VSS VSS nmos_rvt l=21n nfin={fins}
+Cw_m m VSS {wire_cap}
+.ends drive
+* TDC input stage (two 1-fin inverter gates) and the control's logic
+.subckt cmp_load VDD VSS A
+Np y A VDD VDD pmos_rvt l=21n nfin=2
+Nn y A VSS VSS nmos_rvt l=21n nfin=2
+Cl A VSS 2f
+Cw_y y VSS {wire_cap}
+.ends cmp_load"""
+
+
+def header(corner):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise spice.SimulationError("PDK_ROOT is not set")
+    return (f".include \"{pdk}/asap7/models/ngspice/7nm_{corner.models}.pm\"\n.temp {corner.temp}\n"
+            f".param vdd={corner.vdd} res_scale={corner.res_scale} cap_scale={corner.cap_scale} wire_cap={WIRE_CAP}")
+
+
+def control(name, vdd, start, changes, first, fins):
+    """A PWL source with 20 ps edges centred on each change, 100 ohm, and a two-inverter driver to net name."""
+    times, values = [0.0], [start * vdd]
+    for when, level in sorted(changes):
+        if level * vdd == values[-1]:
+            continue
+        if when - EDGE / 2 <= times[-1]:
+            raise ValueError(f"{name}: change at {when:.4e} s overlaps the one before")
+        times += [when - EDGE / 2, when + EDGE / 2]
+        values += [values[-1], level * vdd]
+    points = " ".join(f"{time:.6e} {value:.6g}" for time, value in zip(times, values))
+    return (f"v{name} {name}_source 0 pwl({points})\nr{name} {name}_source {name}_in 100\n"
+            f"x{name} vdd 0 {name}_in {name} drive first={first} fins={fins}\ncw_{name} {name} 0 {{wire_cap}}")
+
+
+def register(name, vc, swd, selects, loaded=True, slicer="tau_slicer", cmp=None):
+    """A register instance with its bank precharged in reset and off after it, the lead-in off, its slicer
+    and the slicer's load."""
+    lines = [f"x{name} vdd 0 {vc} {swd} pren {' '.join(selects)} {' '.join(['ct'] * 8)} {' '.join(['ctb'] * 8)} lo lo"
+             " tau_register", f"cw_{vc} {vc} 0 {{wire_cap}}"]
+    if loaded:
+        cmp = cmp or f"cmp_{vc}"
+        lines += [f"xs{name} vdd 0 {vc} az {cmp} {slicer}", f"xl{name} vdd 0 {cmp} cmp_load"]
+    return "\n".join(lines)
+
+
+def selection(units):
+    """SEL0..SEL3 for a unit count: NR bits on SEL0 (1 unit), SEL1 (2), SEL2 (4), and SEL3 (1) only at 8."""
+    if not 0 <= units <= 8:
+        raise ValueError(f"no selection for {units} units")
+    if units == 8:
+        return [True] * 4
+    return [bool(units & 1), bool(units & 2), bool(units & 4), False]
+
+
+def estimates(corner):
+    tau8 = 2.0e-9 * corner.res_scale * corner.cap_scale
+    return tau8, GAIN * tau8
+
+
+def register_deck(corner, step=STEP, common=COMMON, gap=GAP):
+    """The unit-node sweep (NR = 0 to 8) and the time constants at RT = 1 to 8, in one transient."""
+    vdd = corner.vdd
+    tau8, tau1 = estimates(corner)
+    fall_az, rise_pren, first = 0.35e-9, 0.4e-9, 0.5e-9
+    ends = first + PERIOD + common
+    readout = ends + gap
+    stop = max(readout + 1.3 * tau8 * math.log(1 / READOUT_LEVEL),
+               first + 1.15 * tau1 * math.log(1 / TAU_LEVELS[1]) + 0.3e-9)
+    controls = [
+        control("pren", vdd, 0, [(rise_pren, 1)], 8, 48),
+        control("az", vdd, 1, [(fall_az, 0)], 2, 8),
+        control("ct", vdd, 1, [(fall_az - 0.05e-9, 0)], 4, 16),
+        control("ctb", vdd, 0, [(fall_az - 0.05e-9, 1)], 4, 16),
+        control("lo", vdd, 0, [], 1, 4),
+        control("hi", vdd, 1, [], 1, 4),
+    ]
+    pairs, probes = [], ["v(swd_p0)", "v(swd_n0)"]
+    for units in range(9):
+        pairs.append(control(f"swd_p{units}", vdd, 1, [(first, 0), (ends, 1), (readout, 0)], 2, 8))
+        pairs.append(control(f"swd_n{units}", vdd, 1, [(first + PERIOD, 0), (ends, 1), (readout, 0)], 2, 8))
+        selects = []
+        for line, on in enumerate(selection(units)):
+            selects.append(f"sel{line}_{units}")
+            pairs.append(control(selects[-1], vdd, 1 if on else 0, [] if on else [(ends + gap / 2, 1)], 2, SEL_FINS[line]))
+        pairs.append(register(f"p{units}", f"vcp{units}", f"swd_p{units}", selects))
+        pairs.append(register(f"n{units}", f"vcn{units}", f"swd_n{units}", selects))
+        probes += [f"v(vcp{units})", f"v(vcn{units})"]
+    singles = []
+    for units in SINGLES:
+        singles.append(control(f"swd_t{units}", vdd, 1, [(first, 0)], 2, 8))
+        selects = []
+        for line, on in enumerate(selection(units)):
+            selects.append(f"sel{line}_t{units}")
+            singles.append(control(selects[-1], vdd, 1 if on else 0, [], 1, SEL_FINS[line] // 2))
+        singles.append(register(f"t{units}", f"vct{units}", f"swd_t{units}", selects))
+        probes.append(f"v(vct{units})")
+    text = Template((ROOT / "benches/tau_register_run.sp").read_text()).substitute(
+        header=header(corner), root=ROOT, bench_cells=BENCH_CELLS, controls="\n".join(controls),
+        pairs="\n".join(pairs), singles="\n".join(singles), step=f"{step:.3g}", stop=f"{stop:.6e}",
+        table="register.txt", probes=" ".join(probes))
+    return text, {"first": first, "readout": readout, "probes": probes}
+
+
+def probed(table, probes):
+    """The wrdata columns by probe name; wrdata writes a time column before each value."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 2 * len(probes) or table.shape[0] < 2:
+        raise ValueError(f"the table has {table.shape} values for {len(probes)} probes")
+    if not np.all(np.isfinite(table)):
+        raise ValueError("the table holds a value that is not finite")
+    return {name: table[:, 2 * index + 1] for index, name in enumerate(probes)}
+
+
+def register_figures(table, vdd, timing):
+    """Time constants, their ratios, and the unit-node error over NR = 0..8 in % of the pulse-width difference."""
+    t = table[:, 0]
+    columns = probed(table, timing["probes"])
+    falls_p = measure.crossings(t, columns["v(swd_p0)"], vdd / 2, "fall")
+    falls_n = measure.crossings(t, columns["v(swd_n0)"], vdd / 2, "fall")
+    if falls_p.size != 2 or falls_n.size != 2:
+        raise ValueError(f"SWD_P falls {falls_p.size} times and SWD_N {falls_n.size} times, not twice each")
+    difference = falls_n[0] - falls_p[0]
+    figures = {"pulse_difference_ps": difference * 1e12}
+
+    for units in SINGLES:
+        high, low = (measure.crossings(t, columns[f"v(vct{units})"], level * vdd, "fall") for level in TAU_LEVELS)
+        if high.size != 1 or low.size != 1:
+            raise ValueError(f"RT = {units}: VC crosses {TAU_LEVELS} {high.size} and {low.size} times, not once")
+        figures[f"tau{units}_ns"] = (low[0] - high[0]) / math.log(TAU_LEVELS[0] / TAU_LEVELS[1]) * 1e9
+    figures["ratio_1_8"] = figures["tau1_ns"] / figures["tau8_ns"]
+    figures["ratio_3_8"] = figures["tau3_ns"] / figures["tau8_ns"]
+    tau8 = figures["tau8_ns"] * 1e-9
+    static = [0.0] + [100 * (units * figures[f"tau{units}_ns"] / (8 * figures["tau8_ns"]) - 1) for units in range(1, 9)]
+
+    # weight of the pair at RT = NR against the same pair at RT = 8, from the log ratio of the two registers
+    # settled before the readout, and from their readout crossings
+    before = falls_p[1] - 0.03e-9
+    logs, spans = [], []
+    for units in range(9):
+        logs.append(math.log(np.interp(before, t, columns[f"v(vcn{units})"]) / np.interp(before, t, columns[f"v(vcp{units})"])))
+        late = [measure.crossings(t, columns[f"v(vc{side}{units})"], READOUT_LEVEL * vdd, "fall") for side in "pn"]
+        late = [times[times > timing["readout"]] for times in late]
+        if late[0].size != 1 or late[1].size != 1:
+            raise ValueError(f"NR = {units}: the readout crosses {READOUT_LEVEL} VDD {late[0].size} and {late[1].size} times")
+        spans.append(late[1][0] - late[0][0])
+    if logs[8] <= 0 or spans[8] <= 0:
+        raise ValueError("the P register is not below the N register after the pair at RT = 8")
+    held = [100 * (value / logs[8] - units / 8) for units, value in enumerate(logs)]
+    errors = [100 * (value / spans[8] - units / 8) for units, value in enumerate(spans)]
+    figures["pulse_gain_pct"] = 100 * (logs[8] * tau8 / difference - 1)
+
+    # common-mode discharge of one short pulse at RT = 8 beyond its width at the pin
+    rises_n = measure.crossings(t, columns["v(swd_n0)"], vdd / 2, "rise")
+    start, stop = falls_n[0], rises_n[rises_n > falls_n[0]][0]
+    drop = math.log(np.interp(start - 0.02e-9, t, columns["v(vcn8)"]) / np.interp(before, t, columns["v(vcn8)"]))
+    figures["excess_ps"] = (drop * tau8 - (stop - start)) * 1e12
+    figures.update(static_pct=static, held_pct=held, errors_pct=errors, static_residue_pct=bow(static),
+                   held_residue_pct=bow(held), residue_pct=bow(errors))
+    return figures
+
+
+def bow(errors):
+    """Largest departure of the NR sweep from the straight line through its ends (the NR (8 - NR) term)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != (9,) or not np.all(np.isfinite(errors)):
+        raise ValueError("the sweep needs nine finite errors, NR = 0 to 8")
+    line = errors[0] + (errors[-1] - errors[0]) * np.arange(9) / 8
+    return float(np.max(np.abs(errors - line)))
+
+
+def headroom(tau8, excess=0.0, ratio=REFERENCE_RATIO, period=SLOWEST_PERIOD, reset=RESET_WIDTH):
+    """Eq. 17 headroom: tau_S ln(VDD/V_th) over 11/8 T_CKV plus 26/8 of the common-mode width of a pair,
+    which is the PFD reset width and the register's own excess per pulse."""
+    if tau8 <= 0 or not 0 < ratio < 1 or excess < 0:
+        raise ValueError("the time constant must be positive, the excess not negative and the ratio within (0, 1)")
+    return tau8 * math.log(1 / ratio) / (11 / 8 * period + 26 / 8 * (reset + excess))
+
+
+def slicer_deck(corner, seeds, step=STEP, cycles=4, az_delay=0.0, az_width=0.2e-9, az_early=0.02e-9):
+    """Pairs of nominal registers with mismatched slicers, one pair a seed, over several TAU cycles."""
+    vdd = corner.vdd
+    tau8, tau1 = estimates(corner)
+    nominal = (ROOT / "circuits/tau_slicer.sp").read_text()
+    slicers = []
+    for seed in seeds:
+        generator = np.random.default_rng(seed)
+        for side in "pn":
+            slicers.append(drawn(nominal, "tau_slicer", f"tau_slicer_{side}{seed}", generator, VT_SIGMA, RES_SIGMA))
+
+    reset = az_delay + az_width + az_early
+    # RT = 8 down to 8% above the threshold, then RT = 1 through it
+    predischarge = tau8 * math.log(1 / (1.08 * REFERENCE_RATIO))
+    amplify = 0.08 * tau1 + 0.4e-9
+    length = reset + 0.1e-9 + predischarge + 0.06e-9 + amplify + 0.1e-9
+    pren, az, swd, amp = [], [], [], []
+    starts = [0.1e-9 + index * length for index in range(cycles)]
+    for start in starts:
+        pren += [(start, 0), (start + reset, 1)]
+        az += [(start + az_delay, 1), (start + az_delay + az_width, 0)]
+        begin = start + reset + 0.1e-9
+        swd += [(begin, 0), (begin + predischarge, 1), (begin + predischarge + 0.06e-9, 0),
+                (begin + predischarge + 0.06e-9 + amplify, 1)]
+        amp += [(start, 1), (begin + predischarge + 0.03e-9, 0)]
+    controls = [
+        control("pren", vdd, 1, pren, 8, 48),
+        control("az", vdd, 0, az, 2, 8),
+        control("swd", vdd, 1, swd, 4, 16),
+        control("sel_on", vdd, 1, [], 4, 16),
+        control("sel_amp", vdd, 1, amp, 4, 16),
+        control("ct", vdd, 0, [(start + change, level) for start in starts for change, level in ((0.0, 1), (reset - 0.05e-9, 0))], 4, 16),
+        control("ctb", vdd, 1, [(start + change, level) for start in starts for change, level in ((0.0, 0), (reset - 0.05e-9, 1))], 4, 16),
+        control("lo", vdd, 0, [], 1, 4),
+        control("hi", vdd, 1, [], 1, 4),
+    ]
+    pairs, probes = [], ["v(az)", "v(pren)"]
+    for seed in seeds:
+        selects = ["sel_on", "sel_amp", "sel_amp", "sel_amp"]
+        for side in "pn":
+            pairs.append(register(f"{side}{seed}", f"vc{side}{seed}", "swd", selects,
+                                  slicer=f"tau_slicer_{side}{seed}", cmp=f"cmp{side}{seed}"))
+            probes += [f"v(vc{side}{seed})", f"v(cmp{side}{seed})"]
+    stop = starts[-1] + length
+    text = Template((ROOT / "benches/tau_slicer_run.sp").read_text()).substitute(
+        header=header(corner), root=ROOT, slicers="\n".join(slicers), bench_cells=BENCH_CELLS,
+        controls="\n".join(controls), pairs="\n".join(pairs), step=f"{step:.3g}", stop=f"{stop:.6e}",
+        table="slicer.txt", probes=" ".join(probes))
+    return text, {"starts": starts, "length": length, "probes": probes, "seeds": list(seeds)}
+
+
+def slicer_figures(table, vdd, timing, skip=2):
+    """Per seed, the firing offset referred to the TAU input ((P - N) / 8) in each cycle after the first skip,
+    the VC level at firing, and the check that CMP falls with AZ, stays low until VC crosses and rises once."""
+    t = table[:, 0]
+    columns = probed(table, timing["probes"])
+    az_rises = measure.crossings(t, columns["v(az)"], vdd / 2, "rise")
+    az_falls = measure.crossings(t, columns["v(az)"], vdd / 2, "fall")
+    cycles = len(timing["starts"])
+    if az_rises.size != cycles or az_falls.size != cycles:
+        raise ValueError(f"AZ rises {az_rises.size} and falls {az_falls.size} times for {cycles} cycles")
+    bounds = list(az_rises) + [t[-1]]
+    result = {}
+    for seed in timing["seeds"]:
+        fired = {}
+        for side in "pn":
+            cmp = columns[f"v(cmp{side}{seed})"]
+            vc = columns[f"v(vc{side}{seed})"]
+            times, levels = [], []
+            for index in range(cycles):
+                window = (t >= az_rises[index] + RELEASE) & (t < bounds[index + 1])
+                rises = measure.crossings(t[window], cmp[window], vdd / 2, "rise")
+                falls = measure.crossings(t[window], cmp[window], vdd / 2, "fall")
+                if index >= skip and (rises.size != 1 or falls.size != 0):
+                    raise ValueError(f"seed {seed} {side}: CMP rises {rises.size} and falls {falls.size} times in cycle {index}")
+                if rises.size == 0:
+                    raise ValueError(f"seed {seed} {side}: CMP never rises in cycle {index}")
+                quiet = (t >= az_falls[index]) & (t < rises[0] - 0.05e-9)
+                if index >= skip and np.max(cmp[quiet]) > 0.1 * vdd:
+                    raise ValueError(f"seed {seed} {side}: CMP reaches {np.max(cmp[quiet]):.3f} V before firing in cycle {index}")
+                if index >= skip and rises[0] < az_falls[index]:
+                    raise ValueError(f"seed {seed} {side}: CMP rose while AZ was high in cycle {index}")
+                times.append(rises[0])
+                levels.append(float(np.interp(rises[0], t, vc)))
+            fired[side] = (np.array(times), np.array(levels))
+        offsets = (fired["p"][0] - fired["n"][0])[skip:] / GAIN
+        result[seed] = {"offsets_ps": list(offsets * 1e12), "offset_ps": float(np.mean(offsets) * 1e12),
+                        "spread_ps": float(np.ptp(offsets) * 1e12),
+                        "level_v": float(np.mean(np.concatenate([fired["p"][1][skip:], fired["n"][1][skip:]])))}
+    return result
+
+
+def transistors(text):
+    """Transistors in the top level of a deck, its subcircuits expanded."""
+    text = re.sub(r"\n\+", " ", text)
+    bodies = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text):
+        bodies[match.group(1).lower()] = match.group(2)
+    top = re.sub(r"(?ims)^\.subckt\s.*?^\.ends[^\n]*", "", text)
+
+    def count(body):
+        total = len(re.findall(r"(?im)^n\S*\s", body))
+        for line in re.findall(r"(?im)^x\S*\s.*$", body):
+            words = [word for word in line.split() if "=" not in word]
+            name = words[-1].lower()
+            if name not in bodies:
+                raise ValueError(f"no subcircuit {name}")
+            total += count(bodies[name])
+        return total
+    return count(top)
+
+
+def expanded(deck):
+    """The deck with its .include lines of project circuits read in, for counting."""
+    def read(match):
+        path = Path(match.group(1))
+        return path.read_text() if path.is_relative_to(ROOT) else ""
+    return re.sub(r'(?im)^\.include\s+"([^"]+)"', read, deck)
+
+
+def run(deck, folder, name):
+    log = spice.run(deck, folder, name, minutes=60)
+    seconds = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
+    if not seconds:
+        raise spice.SimulationError(f"{name}: the log gives no analysis time")
+    return float(seconds[-1])
+
+
+def register_run(corner, step=STEP, tag="", common=COMMON):
+    deck, timing = register_deck(corner, step, common)
+    folder = FOLDER / corner.name / f"register{tag}"
+    seconds = run(deck, folder, "register")
+    figures = register_figures(spice.read_table(folder / "register.txt"), corner.vdd, timing)
+    figures["devices"] = transistors(expanded(deck))
+    figures["cpu_s"] = seconds
+    return figures
+
+
+def slicer_run(corner, seeds, step=STEP, tag="", **timing_options):
+    deck, timing = slicer_deck(corner, seeds, step, **timing_options)
+    folder = FOLDER / corner.name / f"slicer{tag}"
+    seconds = run(deck, folder, "slicer")
+    result = slicer_figures(spice.read_table(folder / "slicer.txt"), corner.vdd, timing)
+    return result, transistors(expanded(deck)), seconds
+
+
+def report_register(corner, figures, stream=sys.stdout):
+    print(f"register {corner.name}: devices {figures['devices']}, analysis {figures['cpu_s']:.0f} s", file=stream)
+    for key in ("tau8_ns", "tau3_ns", "tau1_ns", "ratio_3_8", "ratio_1_8", "static_residue_pct", "held_residue_pct",
+                "residue_pct", "pulse_gain_pct", "excess_ps", "pulse_difference_ps"):
+        print(f"{corner.name}.{key} = {figures[key]:.6g}", file=stream)
+    print(f"{corner.name}.headroom = {headroom(figures['tau8_ns'] * 1e-9, max(0.0, figures['excess_ps'] * 1e-12)):.4g}",
+          file=stream)
+    for key, label in (("static_pct", "static"), ("held_pct", "held"), ("errors_pct", "readout")):
+        print(f"{corner.name} {label} error % by NR: " + " ".join(f"{value:+.3f}" for value in figures[key]), file=stream)
+
+
+def report_slicer(corner, result, devices, seconds, stream=sys.stdout):
+    print(f"slicer {corner.name}: devices {devices}, analysis {seconds:.0f} s", file=stream)
+    for seed, item in sorted(result.items()):
+        print(f"{corner.name} seed {seed}: offset {item['offset_ps']:+.3f} ps (cycles "
+              + " ".join(f"{value:+.3f}" for value in item["offsets_ps"])
+              + f"), fires at VC = {item['level_v']:.4f} V", file=stream)
+    worst = max(abs(item["offset_ps"]) for item in result.values())
+    print(f"{corner.name}.slicer_offset_max_ps = {worst:.4g}", file=stream)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("part", choices=["register", "slicer", "all"])
+    parser.add_argument("--corner", default="tt,ss,ff")
+    parser.add_argument("--seeds", type=int, default=8)
+    parser.add_argument("--half-step", action="store_true")
+    options = parser.parse_args(argv)
+    names = options.corner.split(",")
+    unknown = [name for name in names if name not in CORNERS]
+    if unknown or options.seeds < 1:
+        parser.error(f"unknown corner {unknown} or no seed")
+    step, tag = (STEP / 2, "_half") if options.half_step else (STEP, "")
+    jobs = []
+    for name in names:
+        if options.part in ("register", "all"):
+            jobs.append(("register", CORNERS[name]))
+        if options.part in ("slicer", "all"):
+            jobs.append(("slicer", CORNERS[name]))
+
+    def work(job):
+        part, corner = job
+        if part == "register":
+            return register_run(corner, step, tag)
+        return slicer_run(corner, range(1, options.seeds + 1), step, tag)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(work, jobs))
+    for (part, corner), result in zip(jobs, results):
+        if part == "register":
+            report_register(corner, result)
+        else:
+            report_slicer(corner, *result)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu {used.ru_utime + used.ru_stime:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"tau leaves failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,194 @@
+import math
+
+import numpy as np
+import pytest
+
+from nutap import tau_leaves
+
+VDD = 0.7
+TAU8 = 1.6e-9
+PERIOD = 250e-12
+
+
+def ramp(t, edges, start):
+    """A 0-to-VDD logic waveform with 20 ps ramps; edges are (time, level) pairs."""
+    value = np.full(t.shape, start * VDD)
+    level = start
+    for when, new in edges:
+        step = np.clip((t - when) / 20e-12 + 0.5, 0, 1)
+        value = value + (new - level) * VDD * step
+        level = new
+    return value
+
+
+def register_table(bend=0.0, swap=False, units_error=None):
+    """Synthetic register run: NR pulse at a rate NR/8 (1 + bend (8 - NR)) against RT = 8, then a readout at RT = 8."""
+    t = np.arange(0, 6e-9, 1e-12)
+    first, ends, readout = 0.5e-9, 0.5e-9 + PERIOD + 50e-12, 1.4e-9
+    columns = {"v(swd_p0)": ramp(t, [(first, 0), (ends, 1), (readout, 0)], 1),
+               "v(swd_n0)": ramp(t, [(first + PERIOD, 0), (ends, 1), (readout, 0)], 1)}
+
+    def discharge(rate, start, stop):
+        inside = np.clip(t, start, stop) - start
+        return rate * inside
+    for units in range(9):
+        rate = units / (8 * TAU8) * (1 + bend * (8 - units))
+        for side, start in (("p", first), ("n", first + PERIOD)):
+            level = discharge(rate, start, ends) + discharge(1 / TAU8, readout, t[-1])
+            columns[f"v(vc{side}{units})"] = VDD * np.exp(-level)
+    if swap:
+        for units in range(9):
+            columns[f"v(vcp{units})"], columns[f"v(vcn{units})"] = columns[f"v(vcn{units})"], columns[f"v(vcp{units})"]
+    for units in tau_leaves.SINGLES:
+        error = (units_error or {}).get(units, 0.0)
+        rate = units / (8 * TAU8) / (1 + error)
+        columns[f"v(vct{units})"] = VDD * np.exp(-discharge(rate, first, t[-1]))
+    probes = ["v(swd_p0)", "v(swd_n0)"] + [f"v(vc{side}{units})" for units in range(9) for side in "pn"]
+    probes += [f"v(vct{units})" for units in tau_leaves.SINGLES]
+    table = np.column_stack([array for name in probes for array in (t, columns[name])])
+    return table, {"first": first, "readout": readout, "probes": probes}
+
+
+def test_bow_of_a_pure_nr_8_minus_nr_term():
+    errors = [0.01 * units * (8 - units) + 0.3 * units for units in range(9)]
+    assert tau_leaves.bow(errors) == pytest.approx(0.16, abs=1e-12)
+    assert tau_leaves.bow([-value for value in errors]) == pytest.approx(0.16, abs=1e-12)
+
+
+def test_bow_rejects_a_short_or_garbled_sweep():
+    with pytest.raises(ValueError):
+        tau_leaves.bow([0.0] * 8)
+    with pytest.raises(ValueError):
+        tau_leaves.bow([0.0] * 8 + [math.nan])
+
+
+def test_headroom_known_value():
+    expected = TAU8 * math.log(2) / (11 / 8 * 340e-12 + 26 / 8 * 98e-12)
+    assert tau_leaves.headroom(TAU8, ratio=0.5) == pytest.approx(expected, rel=1e-12)
+    assert tau_leaves.headroom(2 * TAU8, ratio=0.5) == pytest.approx(2 * expected, rel=1e-12)
+    lower = tau_leaves.headroom(TAU8, excess=20e-12, ratio=0.5)
+    assert lower == pytest.approx(TAU8 * math.log(2) / (11 / 8 * 340e-12 + 26 / 8 * 118e-12), rel=1e-12)
+    assert tau_leaves.headroom(TAU8, ratio=0.4) > tau_leaves.headroom(TAU8, ratio=0.5)
+
+
+def test_headroom_rejects_nonsense():
+    for arguments in ({"tau8": 0.0}, {"tau8": TAU8, "ratio": 1.0}, {"tau8": TAU8, "excess": -1e-12}):
+        with pytest.raises(ValueError):
+            tau_leaves.headroom(**arguments)
+
+
+def test_selection_by_unit_count():
+    assert tau_leaves.selection(0) == [False] * 4
+    assert tau_leaves.selection(3) == [True, True, False, False]
+    assert tau_leaves.selection(4) == [False, False, True, False]
+    assert tau_leaves.selection(8) == [True] * 4
+    with pytest.raises(ValueError):
+        tau_leaves.selection(9)
+
+
+def test_register_figures_on_an_ideal_register():
+    table, timing = register_table()
+    figures = tau_leaves.register_figures(table, VDD, timing)
+    assert figures["tau8_ns"] == pytest.approx(1.6, rel=1e-4)
+    assert figures["tau1_ns"] == pytest.approx(12.8, rel=1e-4)
+    assert figures["ratio_3_8"] == pytest.approx(8 / 3, rel=1e-4)
+    assert figures["pulse_difference_ps"] == pytest.approx(250, abs=0.01)
+    assert figures["pulse_gain_pct"] == pytest.approx(0, abs=0.01)
+    assert figures["excess_ps"] == pytest.approx(0, abs=0.2)
+    for key in ("static_residue_pct", "held_residue_pct", "residue_pct"):
+        assert figures[key] < 0.002
+
+
+def test_register_figures_find_a_known_bow_and_its_sign():
+    table, timing = register_table(bend=0.001)
+    figures = tau_leaves.register_figures(table, VDD, timing)
+    # weight (NR/8)(1 + 0.001 (8 - NR)) against RT = 8: 0.2% of T at NR = 4
+    assert figures["held_pct"][4] == pytest.approx(0.2, abs=0.002)
+    assert figures["errors_pct"][4] == pytest.approx(0.2, abs=0.005)
+    assert figures["held_residue_pct"] == pytest.approx(0.2, abs=0.002)
+    swapped, _ = register_table(bend=0.001, swap=True)
+    with pytest.raises(ValueError):
+        tau_leaves.register_figures(swapped, VDD, timing)
+
+
+def test_register_figures_find_a_static_error():
+    table, timing = register_table(units_error={3: 0.002})
+    figures = tau_leaves.register_figures(table, VDD, timing)
+    assert figures["static_pct"][3] == pytest.approx(0.2, abs=0.01)
+    assert figures["static_pct"][5] == pytest.approx(0.0, abs=0.01)
+
+
+def test_register_figures_reject_a_missing_probe():
+    table, timing = register_table()
+    with pytest.raises(ValueError):
+        tau_leaves.register_figures(table[:, :-2], VDD, timing)
+
+
+def slicer_table(offsets_ps, cycles=4, extra_rise=False, early=False):
+    """AZ pulses and, per seed, P and N CMP rising at known times; P fires offsets_ps * 8 later than N."""
+    t = np.arange(0, cycles * 3e-9, 1e-12)
+    starts = [0.1e-9 + index * 3e-9 for index in range(cycles)]
+    az = ramp(t, [edge for start in starts for edge in ((start, 1), (start + 0.2e-9, 0))], 0)
+    columns, probes = [t, az, t, az], ["v(az)", "v(pren)"]
+    for seed, offset in enumerate(offsets_ps, start=1):
+        for side in "pn":
+            fire = [start + (0.1e-9 if early and index == cycles - 1 and side == "p" else 2e-9)
+                    + (offset * 8e-12 if side == "p" else 0.0) for index, start in enumerate(starts)]
+            edges = []
+            for start, when in zip(starts, fire):
+                edges += [(when, 1), (start + 3e-9 + 30e-12, 0)]
+            if extra_rise and side == "n":
+                edges.insert(1, (fire[0] + 0.2e-9, 0))
+                edges.insert(2, (fire[0] + 0.4e-9, 1))
+            cmp = ramp(t, sorted(edges), 0)
+            vc = VDD * np.exp(-(t % 3e-9) / 5e-9)
+            columns += [t, vc, t, cmp]
+            probes += [f"v(vc{side}{seed})", f"v(cmp{side}{seed})"]
+    return np.column_stack(columns), {"starts": starts, "probes": probes, "seeds": list(range(1, len(offsets_ps) + 1))}
+
+
+def test_slicer_offset_known_values_and_sign():
+    table, timing = slicer_table([1.5, -3.0])
+    result = tau_leaves.slicer_figures(table, VDD, timing)
+    assert result[1]["offset_ps"] == pytest.approx(1.5, abs=0.01)
+    assert result[2]["offset_ps"] == pytest.approx(-3.0, abs=0.01)
+    assert result[1]["spread_ps"] < 0.01
+
+
+def test_slicer_rejects_a_second_firing_and_an_early_one():
+    table, timing = slicer_table([1.0], extra_rise=True)
+    with pytest.raises(ValueError):
+        tau_leaves.slicer_figures(table, VDD, timing, skip=0)
+    table, timing = slicer_table([1.0], early=True)
+    with pytest.raises(ValueError):
+        tau_leaves.slicer_figures(table, VDD, timing)
+
+
+def test_slicer_rejects_a_missing_az_pulse():
+    table, timing = slicer_table([1.0])
+    timing["starts"] = timing["starts"] + [timing["starts"][-1] + 3e-9]
+    with pytest.raises(ValueError):
+        tau_leaves.slicer_figures(table, VDD, timing)
+
+
+def test_transistor_count_expands_subcircuits():
+    deck = """title
+.subckt inner A B
+Na A B 0 0 nmos_rvt l=21n nfin=1
+Nb A B 0 0 pmos_rvt l=21n nfin=1
+.ends inner
+.subckt outer A
+x1 A b inner
+x2 A c inner
+Nc A c 0 0 nmos_rvt l=21n nfin=2
+.ends outer
+x9 n outer
+xd n m drive first=1 fins=2
+.subckt drive A Y first=1 fins=2
+Np A Y 0 0 pmos_rvt l=21n nfin={fins}
+.ends drive
+Ntop n 0 0 0 nmos_rvt l=21n nfin=1
+"""
+    assert tau_leaves.transistors(deck) == 7
+    with pytest.raises(ValueError):
+        tau_leaves.transistors("title\nx1 a b missing\n")
