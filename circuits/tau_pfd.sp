@@ -1,167 +1,163 @@
-.subckt tau_pfd VDD VSS CKV FREF PAIRS ARM_RP ARM_RN ARM_FP ARM_SN AMP HOLD RST SWD_P SWD_N BOTH PULSE_R
-+ PULSE_F PULSE_S
+.subckt tau_pfd VDD VSS CKV FREF PAIRS GO S3 S3B S4 ARMED FSEL AMP RST SWD_P SWD_N CJ PULSE_F PULSE_S FRB
 
-* edge pulses, about 20 ps wide, shared by both sides so a pair's width difference is whole periods;
-* PULSE_R runs only during the pulse pairs, so no CKV rising edge disturbs the snapshot;
-* minimum inverters set the width and 2-fin gates drive both sides
-NIck1p ckb CKV VDD VDD pmos_rvt l=21n nfin=2
-NIck1n ckb CKV VSS VSS nmos_rvt l=21n nfin=2
-NIck2p ckt ckb VDD VDD pmos_rvt l=21n nfin=2
-NIck2n ckt ckb VSS VSS nmos_rvt l=21n nfin=2
-NIckgpa ckg CKV VDD VDD pmos_rvt l=21n nfin=2
-NIckgpb ckg PAIRS VDD VDD pmos_rvt l=21n nfin=2
-NIckgna ckg CKV ickg_s VSS nmos_rvt l=21n nfin=2
-NIckgnb ickg_s PAIRS VSS VSS nmos_rvt l=21n nfin=2
-NIrd1p rd1 ckg VDD VDD pmos_rvt l=21n nfin=1
-NIrd1n rd1 ckg VSS VSS nmos_rvt l=21n nfin=1
-NIrd2p rd2 rd1 VDD VDD pmos_rvt l=21n nfin=1
-NIrd2n rd2 rd1 VSS VSS nmos_rvt l=21n nfin=1
-NIrd3p rd3 rd2 VDD VDD pmos_rvt l=21n nfin=1
-NIrd3n rd3 rd2 VSS VSS nmos_rvt l=21n nfin=1
-NIrd4p rd4 rd3 VDD VDD pmos_rvt l=21n nfin=1
-NIrd4n rd4 rd3 VSS VSS nmos_rvt l=21n nfin=1
-NIrd5p rd5 rd4 VDD VDD pmos_rvt l=21n nfin=1
-NIrd5n rd5 rd4 VSS VSS nmos_rvt l=21n nfin=1
-NIprpa ipr_s ckg VDD VDD pmos_rvt l=21n nfin=2
-NIprpb PULSE_R rd5 ipr_s VDD pmos_rvt l=21n nfin=2
-NIprna PULSE_R ckg VSS VSS nmos_rvt l=21n nfin=2
-NIprnb PULSE_R rd5 VSS VSS nmos_rvt l=21n nfin=2
-NIfd1p fd1 ckt VDD VDD pmos_rvt l=21n nfin=1
-NIfd1n fd1 ckt VSS VSS nmos_rvt l=21n nfin=1
-NIfd2p fd2 fd1 VDD VDD pmos_rvt l=21n nfin=1
-NIfd2n fd2 fd1 VSS VSS nmos_rvt l=21n nfin=1
-NIfd3p fd3 fd2 VDD VDD pmos_rvt l=21n nfin=1
-NIfd3n fd3 fd2 VSS VSS nmos_rvt l=21n nfin=1
-NIfd4p fd4 fd3 VDD VDD pmos_rvt l=21n nfin=1
-NIfd4n fd4 fd3 VSS VSS nmos_rvt l=21n nfin=1
-NIfd5p fd5 fd4 VDD VDD pmos_rvt l=21n nfin=1
-NIfd5n fd5 fd4 VSS VSS nmos_rvt l=21n nfin=1
-NIpfpa ipf_s ckt VDD VDD pmos_rvt l=21n nfin=2
-NIpfpb PULSE_F fd5 ipf_s VDD pmos_rvt l=21n nfin=2
-NIpfna PULSE_F ckt VSS VSS nmos_rvt l=21n nfin=2
-NIpfnb PULSE_F fd5 VSS VSS nmos_rvt l=21n nfin=2
-NIfr1p frb FREF VDD VDD pmos_rvt l=21n nfin=2
-NIfr1n frb FREF VSS VSS nmos_rvt l=21n nfin=2
-NIsd1p sd1 frb VDD VDD pmos_rvt l=21n nfin=1
-NIsd1n sd1 frb VSS VSS nmos_rvt l=21n nfin=1
-NIsd2p sd2 sd1 VDD VDD pmos_rvt l=21n nfin=1
-NIsd2n sd2 sd1 VSS VSS nmos_rvt l=21n nfin=1
-NIsd3p sd3 sd2 VDD VDD pmos_rvt l=21n nfin=1
-NIsd3n sd3 sd2 VSS VSS nmos_rvt l=21n nfin=1
-NIsd4p sd4 sd3 VDD VDD pmos_rvt l=21n nfin=1
-NIsd4n sd4 sd3 VSS VSS nmos_rvt l=21n nfin=1
-NIsd5p sd5 sd4 VDD VDD pmos_rvt l=21n nfin=1
-NIsd5n sd5 sd4 VSS VSS nmos_rvt l=21n nfin=1
-NIpspa ips_s frb VDD VDD pmos_rvt l=21n nfin=2
-NIpspb PULSE_S sd5 ips_s VDD pmos_rvt l=21n nfin=2
-NIpsna PULSE_S frb VSS VSS nmos_rvt l=21n nfin=2
-NIpsnb PULSE_S sd5 VSS VSS nmos_rvt l=21n nfin=2
+* edge pulses: the edge NORed with its own inverse through an rc, about 30 ps wide at tt; CKV rising
+* only during the pulse pairs and after the start edge
+Nrga ckg CKV VDD VDD pmos_rvt l=21n nfin=2
+Nrgb ckg PAIRS VDD VDD pmos_rvt l=21n nfin=2
+Nrgc ckg GO VDD VDD pmos_rvt l=21n nfin=2
+Nrgd ckg CKV rg_1 VSS nmos_rvt l=21n nfin=2
+Nrge rg_1 PAIRS rg_2 VSS nmos_rvt l=21n nfin=2
+Nrgf rg_2 GO VSS VSS nmos_rvt l=21n nfin=2
+Nrdp rdi ckg VDD VDD pmos_rvt l=21n nfin=1
+Nrdn rdi ckg VSS VSS nmos_rvt l=21n nfin=1
+Rrd rdi rdl {10k*res_scale}
+Crd rdl VSS {2.5f*cap_scale}
+Nrpa rp_1 ckg VDD VDD pmos_rvt l=21n nfin=4
+Nrpb pulse_r rdl rp_1 VDD pmos_rvt l=21n nfin=4
+Nrpc pulse_r ckg VSS VSS nmos_rvt l=21n nfin=2
+Nrpd pulse_r rdl VSS VSS nmos_rvt l=21n nfin=2
 
-* set logic of the same form on both sides: pairs on CKV rising, snapshot on CKV falling (P) or FREF (N),
-* AMP on both for the amplify phase, while the reset is held
-NIsppa isp_m1 PULSE_R VDD VDD pmos_rvt l=21n nfin=2
-NIsppb isp_m1 ARM_RP VDD VDD pmos_rvt l=21n nfin=2
-NIsppc isp_m2 PULSE_F isp_m1 VDD pmos_rvt l=21n nfin=2
-NIsppd isp_m2 ARM_FP isp_m1 VDD pmos_rvt l=21n nfin=2
-NIsppe setp AMP isp_m2 VDD pmos_rvt l=21n nfin=2
-NIspna setp PULSE_R isp_s1 VSS nmos_rvt l=21n nfin=2
-NIspnb isp_s1 ARM_RP VSS VSS nmos_rvt l=21n nfin=2
-NIspnc setp PULSE_F isp_s2 VSS nmos_rvt l=21n nfin=2
-NIspnd isp_s2 ARM_FP VSS VSS nmos_rvt l=21n nfin=2
-NIspne setp AMP VSS VSS nmos_rvt l=21n nfin=2
-NIsnpa isn_m1 PULSE_R VDD VDD pmos_rvt l=21n nfin=2
-NIsnpb isn_m1 ARM_RN VDD VDD pmos_rvt l=21n nfin=2
-NIsnpc isn_m2 PULSE_S isn_m1 VDD pmos_rvt l=21n nfin=2
-NIsnpd isn_m2 ARM_SN isn_m1 VDD pmos_rvt l=21n nfin=2
-NIsnpe setn AMP isn_m2 VDD pmos_rvt l=21n nfin=2
-NIsnna setn PULSE_R isn_s1 VSS nmos_rvt l=21n nfin=2
-NIsnnb isn_s1 ARM_RN VSS VSS nmos_rvt l=21n nfin=2
-NIsnnc setn PULSE_S isn_s2 VSS nmos_rvt l=21n nfin=2
-NIsnnd isn_s2 ARM_SN VSS VSS nmos_rvt l=21n nfin=2
-NIsnne setn AMP VSS VSS nmos_rvt l=21n nfin=2
+* CKV falling straight from the pin and FREF rising through one 4-fin inverter, the shortest path for
+* each polarity, which keeps the snapshot skew to a few ps
+Nfdp fdi CKV VDD VDD pmos_rvt l=21n nfin=1
+Nfdn fdi CKV VSS VSS nmos_rvt l=21n nfin=1
+Rfd fdi fdl {10k*res_scale}
+Cfd fdl VSS {2.5f*cap_scale}
+Nfpa fp_1 CKV VDD VDD pmos_rvt l=21n nfin=4
+Nfpb PULSE_F fdl fp_1 VDD pmos_rvt l=21n nfin=4
+Nfpc PULSE_F CKV VSS VSS nmos_rvt l=21n nfin=2
+Nfpd PULSE_F fdl VSS VSS nmos_rvt l=21n nfin=2
+Nfrp FRB FREF VDD VDD pmos_rvt l=21n nfin=4
+Nfrn FRB FREF VSS VSS nmos_rvt l=21n nfin=4
+Nsdp sdi FRB VDD VDD pmos_rvt l=21n nfin=1
+Nsdn sdi FRB VSS VSS nmos_rvt l=21n nfin=1
+Rsd sdi sdl {10k*res_scale}
+Csd sdl VSS {2.5f*cap_scale}
+Nsqa sp_1 FRB VDD VDD pmos_rvt l=21n nfin=4
+Nsqb PULSE_S sdl sp_1 VDD pmos_rvt l=21n nfin=4
+Nsqc PULSE_S FRB VSS VSS nmos_rvt l=21n nfin=2
+Nsqd PULSE_S sdl VSS VSS nmos_rvt l=21n nfin=2
 
-* output latches, SWD low while set; 4-fin nands drive the eight unit drivers of a register
-NIqppa qp setp VDD VDD pmos_rvt l=21n nfin=2
-NIqppb qp SWD_P VDD VDD pmos_rvt l=21n nfin=2
-NIqpna qp setp iqp_s VSS nmos_rvt l=21n nfin=2
-NIqpnb iqp_s SWD_P VSS VSS nmos_rvt l=21n nfin=2
-NIbppa SWD_P rstn VDD VDD pmos_rvt l=21n nfin=4
-NIbppb SWD_P qp VDD VDD pmos_rvt l=21n nfin=4
-NIbpna SWD_P rstn ibp_s VSS nmos_rvt l=21n nfin=4
-NIbpnb ibp_s qp VSS VSS nmos_rvt l=21n nfin=4
-NIqnpa qn setn VDD VDD pmos_rvt l=21n nfin=2
-NIqnpb qn SWD_N VDD VDD pmos_rvt l=21n nfin=2
-NIqnna qn setn iqn_s VSS nmos_rvt l=21n nfin=2
-NIqnnb iqn_s SWD_N VSS VSS nmos_rvt l=21n nfin=2
-NIbnpa SWD_N rstn VDD VDD pmos_rvt l=21n nfin=4
-NIbnpb SWD_N qn VDD VDD pmos_rvt l=21n nfin=4
-NIbnna SWD_N rstn ibn_s VSS nmos_rvt l=21n nfin=4
-NIbnnb ibn_s qn VSS VSS nmos_rvt l=21n nfin=4
+* trailing-side arms: the other side's set, seen while CKV is low, so a trailer waits one full period
+Nckp ckb CKV VDD VDD pmos_rvt l=21n nfin=1
+Nckn ckb CKV VSS VSS nmos_rvt l=21n nfin=1
+Nlpt lpm ckb SWD_P VSS nmos_rvt l=21n nfin=1
+Nlpu lpm CKV SWD_P VDD pmos_rvt l=21n nfin=1
+Nlpp lp lpm VDD VDD pmos_rvt l=21n nfin=1
+Nlpn lp lpm VSS VSS nmos_rvt l=21n nfin=1
+Nlnt lnm ckb SWD_N VSS nmos_rvt l=21n nfin=1
+Nlnu lnm CKV SWD_N VDD pmos_rvt l=21n nfin=1
+Nlnp ln lnm VDD VDD pmos_rvt l=21n nfin=1
+Nlnn ln lnm VSS VSS nmos_rvt l=21n nfin=1
 
-* reset once both are set, after a two-stage delay, unless held for time amplification;
-* the 4-fin gate drives both latches
-NIbopa ibo_s SWD_P VDD VDD pmos_rvt l=21n nfin=2
-NIbopb BOTH SWD_N ibo_s VDD pmos_rvt l=21n nfin=2
-NIbona BOTH SWD_P VSS VSS nmos_rvt l=21n nfin=2
-NIbonb BOTH SWD_N VSS VSS nmos_rvt l=21n nfin=2
-NIrdap bd1 BOTH VDD VDD pmos_rvt l=21n nfin=1
-NIrdan bd1 BOTH VSS VSS nmos_rvt l=21n nfin=1
-NIrdbp bd2 bd1 VDD VDD pmos_rvt l=21n nfin=1
-NIrdbn bd2 bd1 VSS VSS nmos_rvt l=21n nfin=1
-NIhlp holdb HOLD VDD VDD pmos_rvt l=21n nfin=1
-NIhln holdb HOLD VSS VSS nmos_rvt l=21n nfin=1
-NIrspa irs_m bd2 VDD VDD pmos_rvt l=21n nfin=4
-NIrspb irs_m holdb VDD VDD pmos_rvt l=21n nfin=4
-NIrspc rstn RST irs_m VDD pmos_rvt l=21n nfin=4
-NIrsna rstn bd2 irs_s VSS nmos_rvt l=21n nfin=4
-NIrsnb irs_s holdb VSS VSS nmos_rvt l=21n nfin=4
-NIrsnc rstn RST VSS VSS nmos_rvt l=21n nfin=4
+* set gates of one form on both sides, 2 fins: CKV rising in the pairs (P leads in S1 and S2, N in S3),
+* the snapshot (P on CKV falling after FREF', N on FREF), and the amplify level
+Nsetp1 setp pulse_r spd_1 VSS nmos_rvt l=21n nfin=2
+Nsetp2 spd_1 S3B VSS VSS nmos_rvt l=21n nfin=2
+Nsetp3 spd_1 ln VSS VSS nmos_rvt l=21n nfin=2
+Nsetp4 setp PULSE_F spd_2 VSS nmos_rvt l=21n nfin=2
+Nsetp5 spd_2 FSEL spd_3 VSS nmos_rvt l=21n nfin=2
+Nsetp6 spd_3 ARMED VSS VSS nmos_rvt l=21n nfin=2
+Nsetp7 setp AMP VSS VSS nmos_rvt l=21n nfin=2
+Nsetp8 spu_1 AMP VDD VDD pmos_rvt l=21n nfin=2
+Nsetp9 spu_2 PULSE_F spu_1 VDD pmos_rvt l=21n nfin=2
+Nsetpa spu_2 FSEL spu_1 VDD pmos_rvt l=21n nfin=2
+Nsetpb spu_2 ARMED spu_1 VDD pmos_rvt l=21n nfin=2
+Nsetpc setp pulse_r spu_2 VDD pmos_rvt l=21n nfin=2
+Nsetpd spu_3 S3B spu_2 VDD pmos_rvt l=21n nfin=2
+Nsetpe setp ln spu_3 VDD pmos_rvt l=21n nfin=2
+Nsetn1 setn pulse_r snd_1 VSS nmos_rvt l=21n nfin=2
+Nsetn2 snd_1 S3 VSS VSS nmos_rvt l=21n nfin=2
+Nsetn3 snd_1 lp VSS VSS nmos_rvt l=21n nfin=2
+Nsetn4 setn PULSE_S snd_2 VSS nmos_rvt l=21n nfin=2
+Nsetn5 snd_2 S4 snd_3 VSS nmos_rvt l=21n nfin=2
+Nsetn6 snd_3 ARMED VSS VSS nmos_rvt l=21n nfin=2
+Nsetn7 setn AMP VSS VSS nmos_rvt l=21n nfin=2
+Nsetn8 snu_1 AMP VDD VDD pmos_rvt l=21n nfin=2
+Nsetn9 snu_2 PULSE_S snu_1 VDD pmos_rvt l=21n nfin=2
+Nsetna snu_2 S4 snu_1 VDD pmos_rvt l=21n nfin=2
+Nsetnb snu_2 ARMED snu_1 VDD pmos_rvt l=21n nfin=2
+Nsetnc setn pulse_r snu_2 VDD pmos_rvt l=21n nfin=2
+Nsetnd snu_3 S3 snu_2 VDD pmos_rvt l=21n nfin=2
+Nsetne setn lp snu_3 VDD pmos_rvt l=21n nfin=2
+
+* set latches; SWD low while set, 4-fin nands drive the unit drivers of a register
+Nqpa qp setp VDD VDD pmos_rvt l=21n nfin=2
+Nqpb qp SWD_P VDD VDD pmos_rvt l=21n nfin=2
+Nqpc qp setp qp_1 VSS nmos_rvt l=21n nfin=2
+Nqpd qp_1 SWD_P VSS VSS nmos_rvt l=21n nfin=2
+Nwpa SWD_P pfdrn VDD VDD pmos_rvt l=21n nfin=4
+Nwpb SWD_P qp VDD VDD pmos_rvt l=21n nfin=4
+Nwpc SWD_P qp wp_1 VSS nmos_rvt l=21n nfin=4
+Nwpd wp_1 pfdrn VSS VSS nmos_rvt l=21n nfin=4
+Nqna qn setn VDD VDD pmos_rvt l=21n nfin=2
+Nqnb qn SWD_N VDD VDD pmos_rvt l=21n nfin=2
+Nqnc qn setn qn_1 VSS nmos_rvt l=21n nfin=2
+Nqnd qn_1 SWD_N VSS VSS nmos_rvt l=21n nfin=2
+Nwna SWD_N pfdrn VDD VDD pmos_rvt l=21n nfin=4
+Nwnb SWD_N qn VDD VDD pmos_rvt l=21n nfin=4
+Nwnc SWD_N qn wn_1 VSS nmos_rvt l=21n nfin=4
+Nwnd wn_1 pfdrn VSS VSS nmos_rvt l=21n nfin=4
+
+* both set and not amplifying: clock the state and, two inverters later, reset both latches
+Ncja cj_1 SWD_P VDD VDD pmos_rvt l=21n nfin=3
+Ncjb cj_2 SWD_N cj_1 VDD pmos_rvt l=21n nfin=3
+Ncjc CJ AMP cj_2 VDD pmos_rvt l=21n nfin=3
+Ncjd CJ SWD_P VSS VSS nmos_rvt l=21n nfin=1
+Ncje CJ SWD_N VSS VSS nmos_rvt l=21n nfin=1
+Ncjf CJ AMP VSS VSS nmos_rvt l=21n nfin=1
+Nbd1p bd1 CJ VDD VDD pmos_rvt l=21n nfin=1
+Nbd1n bd1 CJ VSS VSS nmos_rvt l=21n nfin=1
+Nbd2p bd2 bd1 VDD VDD pmos_rvt l=21n nfin=1
+Nbd2n bd2 bd1 VSS VSS nmos_rvt l=21n nfin=1
+Nrsa rs_1 bd2 VDD VDD pmos_rvt l=21n nfin=4
+Nrsb pfdrn RST rs_1 VDD pmos_rvt l=21n nfin=4
+Nrsc pfdrn bd2 VSS VSS nmos_rvt l=21n nfin=2
+Nrsd pfdrn RST VSS VSS nmos_rvt l=21n nfin=2
 
 * wire load
 Cw_bd1 bd1 VSS {wire_cap}
 Cw_bd2 bd2 VSS {wire_cap}
+Cw_cj_1 cj_1 VSS {wire_cap}
+Cw_cj_2 cj_2 VSS {wire_cap}
 Cw_ckb ckb VSS {wire_cap}
 Cw_ckg ckg VSS {wire_cap}
-Cw_ckt ckt VSS {wire_cap}
-Cw_fd1 fd1 VSS {wire_cap}
-Cw_fd2 fd2 VSS {wire_cap}
-Cw_fd3 fd3 VSS {wire_cap}
-Cw_fd4 fd4 VSS {wire_cap}
-Cw_fd5 fd5 VSS {wire_cap}
-Cw_frb frb VSS {wire_cap}
-Cw_holdb holdb VSS {wire_cap}
-Cw_ibn_s ibn_s VSS {wire_cap}
-Cw_ibo_s ibo_s VSS {wire_cap}
-Cw_ibp_s ibp_s VSS {wire_cap}
-Cw_ickg_s ickg_s VSS {wire_cap}
-Cw_ipf_s ipf_s VSS {wire_cap}
-Cw_ipr_s ipr_s VSS {wire_cap}
-Cw_ips_s ips_s VSS {wire_cap}
-Cw_iqn_s iqn_s VSS {wire_cap}
-Cw_iqp_s iqp_s VSS {wire_cap}
-Cw_irs_m irs_m VSS {wire_cap}
-Cw_irs_s irs_s VSS {wire_cap}
-Cw_isn_m1 isn_m1 VSS {wire_cap}
-Cw_isn_m2 isn_m2 VSS {wire_cap}
-Cw_isn_s1 isn_s1 VSS {wire_cap}
-Cw_isn_s2 isn_s2 VSS {wire_cap}
-Cw_isp_m1 isp_m1 VSS {wire_cap}
-Cw_isp_m2 isp_m2 VSS {wire_cap}
-Cw_isp_s1 isp_s1 VSS {wire_cap}
-Cw_isp_s2 isp_s2 VSS {wire_cap}
+Cw_fdi fdi VSS {wire_cap}
+Cw_fdl fdl VSS {wire_cap}
+Cw_fp_1 fp_1 VSS {wire_cap}
+Cw_ln ln VSS {wire_cap}
+Cw_lnm lnm VSS {wire_cap}
+Cw_lp lp VSS {wire_cap}
+Cw_lpm lpm VSS {wire_cap}
+Cw_pfdrn pfdrn VSS {wire_cap}
+Cw_pulse_r pulse_r VSS {wire_cap}
 Cw_qn qn VSS {wire_cap}
+Cw_qn_1 qn_1 VSS {wire_cap}
 Cw_qp qp VSS {wire_cap}
-Cw_rd1 rd1 VSS {wire_cap}
-Cw_rd2 rd2 VSS {wire_cap}
-Cw_rd3 rd3 VSS {wire_cap}
-Cw_rd4 rd4 VSS {wire_cap}
-Cw_rd5 rd5 VSS {wire_cap}
-Cw_rstn rstn VSS {wire_cap}
-Cw_sd1 sd1 VSS {wire_cap}
-Cw_sd2 sd2 VSS {wire_cap}
-Cw_sd3 sd3 VSS {wire_cap}
-Cw_sd4 sd4 VSS {wire_cap}
-Cw_sd5 sd5 VSS {wire_cap}
+Cw_qp_1 qp_1 VSS {wire_cap}
+Cw_rdi rdi VSS {wire_cap}
+Cw_rdl rdl VSS {wire_cap}
+Cw_rg_1 rg_1 VSS {wire_cap}
+Cw_rg_2 rg_2 VSS {wire_cap}
+Cw_rp_1 rp_1 VSS {wire_cap}
+Cw_rs_1 rs_1 VSS {wire_cap}
+Cw_sdi sdi VSS {wire_cap}
+Cw_sdl sdl VSS {wire_cap}
 Cw_setn setn VSS {wire_cap}
 Cw_setp setp VSS {wire_cap}
+Cw_snd_1 snd_1 VSS {wire_cap}
+Cw_snd_2 snd_2 VSS {wire_cap}
+Cw_snd_3 snd_3 VSS {wire_cap}
+Cw_snu_1 snu_1 VSS {wire_cap}
+Cw_snu_2 snu_2 VSS {wire_cap}
+Cw_snu_3 snu_3 VSS {wire_cap}
+Cw_sp_1 sp_1 VSS {wire_cap}
+Cw_spd_1 spd_1 VSS {wire_cap}
+Cw_spd_2 spd_2 VSS {wire_cap}
+Cw_spd_3 spd_3 VSS {wire_cap}
+Cw_spu_1 spu_1 VSS {wire_cap}
+Cw_spu_2 spu_2 VSS {wire_cap}
+Cw_spu_3 spu_3 VSS {wire_cap}
+Cw_wn_1 wn_1 VSS {wire_cap}
+Cw_wp_1 wp_1 VSS {wire_cap}
 .ends tau_pfd

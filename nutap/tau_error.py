@@ -90,3 +90,26 @@ def summary(runs):
         error = max(error, float(np.max(np.abs(values - mean))))
         offset = max(offset, abs(mean))
     return error, offset
+
+
+def segments(runs):
+    """Largest error of each coarse segment (NR = floor(8 phi)), each run's mean removed, over all runs.
+
+    runs maps a run's key to its list of Cycle; a segment that no run visits fails.
+    """
+    if not runs:
+        raise ValueError("no runs")
+    worst = [None] * 8
+    for key, cycles in runs.items():
+        values = np.asarray([cycle.error_pct for cycle in cycles], dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise ValueError(f"run {key} has no valid error")
+        mean = float(values.mean())
+        for cycle, value in zip(cycles, values):
+            segment = int(math.floor(8 * cycle.phi))
+            size = abs(float(value) - mean)
+            worst[segment] = size if worst[segment] is None else max(worst[segment], size)
+    missing = [str(segment) for segment, value in enumerate(worst) if value is None]
+    if missing:
+        raise ValueError(f"no point in coarse segment {', '.join(missing)}")
+    return worst

@@ -1,8 +1,17 @@
 import re
+import subprocess
+from types import SimpleNamespace
 
 import numpy as np
 
+from pathlib import Path
+
+import pytest
+
+from nutap import spice
 from nutap.benches import tau
+
+CASES = Path(__file__).parent / "cases"
 
 LEAVES = """.subckt tau_register VDD VSS VC SWD
 Nsw0 a0 g0 VSS VSS nmos_rvt l=21n nfin=24 $ switch
@@ -56,6 +65,150 @@ def test_transistor_count_follows_instances():
     assert tau.transistors(LEAVES + PARENT) == 2 * 1 + 2
 
 
-def test_lead_code_stays_in_range():
-    assert tau.lead_code(40, 0) == 40 and tau.lead_code(40, 7) == 37
-    assert tau.lead_code(1, 7) == 0 and tau.lead_code(70, 0) == 63
+def test_transistor_count_needs_every_child():
+    with pytest.raises(ValueError, match="tau_slicer"):
+        tau.transistors(LEAVES.split(".subckt tau_slicer")[0] + PARENT)
+
+
+def test_phases_cover_every_segment_at_both_ends():
+    phis = tau.phases()
+    assert len(phis) == 16
+    assert phis[0] == pytest.approx(1 / 1024) and phis[1] == pytest.approx(127 / 1024)
+    assert phis[-1] == pytest.approx(7 / 8 + 127 / 1024)
+    assert sorted({int(8 * phi) for phi in phis}) == list(range(8))
+
+
+def test_fref_edges_place_the_snapshot():
+    period = 1 / 5.0e9
+    phis = [1 / 1024, 0.5 + 127 / 1024]
+    edges = tau.fref_edges(5.0e9, phis)
+    falls = 0.1e-9 + period / 2 + period * np.arange(200)
+    for edge, phi in zip(edges, phis):
+        after = falls[falls > edge]
+        snapshot = (1 - phi + 3 / 8) * period
+        assert np.min(np.abs(after - edge - snapshot)) < 1e-15
+    assert 3.9e-9 < edges[1] - edges[0] < 4.1e-9
+
+
+def test_bit_source_changes_on_its_schedule():
+    text = tau.bit_source("nr0", [0, 1, 1, 0], [1e-9, 2e-9, 3e-9], 0.7)
+    points = [float(value) for value in re.search(r"pwl\((.*)\)", text).group(1).split()]
+    pairs = list(zip(points[::2], points[1::2]))
+    assert pairs == [(0.0, 0.0), (1e-9, 0.0), (1.02e-9, 0.7), (3e-9, 0.7), (3.02e-9, 0.0)]
+    assert "rnr0 nr0_source nr0 200" in text
+
+
+def trace(times, early, late):
+    t = np.linspace(0, 10e-9, 1001)
+    return {"t": t, "early": np.interp(t, times, early), "late": np.interp(t, times, late)}
+
+
+def test_flags_read_before_each_capture_edge():
+    edges = trace([0, 2e-9, 2.02e-9, 6e-9, 6.02e-9, 10e-9], [0, 0, 0.7, 0.7, 0, 0], [0.7, 0.7, 0, 0, 0, 0])
+    fref = [1e-9, 4e-9, 8e-9]
+    assert tau.flags(edges, fref, 0.7) == [(True, False), (False, False)]
+    swapped = trace([0, 2e-9, 2.02e-9, 6e-9, 6.02e-9, 10e-9], [0.7, 0.7, 0, 0, 0, 0], [0, 0, 0.7, 0.7, 0, 0])
+    assert tau.flags(swapped, fref, 0.7) == [(False, True), (False, False)]
+
+
+def test_flags_between_levels_fail_or_count_as_set():
+    edges = trace([0, 10e-9], [0.35, 0.35], [0, 0])
+    with pytest.raises(spice.SimulationError):
+        tau.flags(edges, [1e-9, 4e-9], 0.7)
+    assert tau.flags(edges, [1e-9, 4e-9], 0.7, strict=False) == [(True, False)]
+
+
+def test_read_search_takes_the_final_base():
+    fref = [1e-9, 5e-9, 9e-9]
+    base, readings = tau.read_search(CASES / "tau_search_done.txt", fref, 0.7)
+    assert base == 37
+    assert readings == "L-"
+
+
+def test_read_search_unfinished_or_garbled_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="not finished"):
+        tau.read_search(CASES / "tau_search_running.txt", [1e-9, 5e-9, 9e-9], 0.7)
+    short = tmp_path / "short.txt"
+    short.write_text("0 0 0 0\n1e-9 0 1e-9 0\n")
+    with pytest.raises(spice.SimulationError):
+        tau.read_search(short, [1e-9, 5e-9, 9e-9], 0.7)
+    with pytest.raises(spice.SimulationError):
+        tau.read_search(tmp_path / "missing.txt", [1e-9], 0.7)
+
+
+def test_sweep_deck_launches_codes_on_the_hand_over_schedule():
+    corner = SimpleNamespace(vdd=0.7, header="h.sp", netlist="n.sp")
+    phis = [1 / 1024, 0.5 + 127 / 1024]
+    text, fref, encoded = tau.sweep_deck(corner, 5.0e9, 0, phis, "", 20)
+    assert encoded[1].nr == 4 and encoded[0].nr == 0
+    # the feed-forward takes the top six bits of phi: 39 at phi = 0.624
+    assert [code.lead for code in encoded] == [20, 20 + (tau.LEAD_SLOPE * 39) // 64]
+    nr2 = [float(value) for value in re.search(r"vnr2 nr2_source 0 pwl\((.*)\)", text).group(1).split()]
+    # NR of the second cycle reaches the pins after the first FREF edge, during the first cycle
+    assert nr2[2] == pytest.approx(fref[0] + tau.CODE_DELAY)
+    seldly = re.search(r"vseldly seldly_source 0 pwl\((.*)\)", text).group(1).split()
+    assert len(seldly) == 2
+    assert "xload vdd 0 cmp_p cmp_n start stop tdc_input" in text
+
+
+WRAPPER_TB = """`timescale 1ns / 1ps
+module tau_lead_tb;
+    logic rst_n = 1'b1;
+    logic fref = 1'b0;
+    logic done = 1'b0;
+    logic early = 1'b0;
+    logic late = 1'b0;
+    logic [12:0] outputs;
+
+    tau_lead wrapper (.inputs({rst_n, fref, done, early, late}), .outputs(outputs));
+
+    // a TAU that is early above LEAD 23 and late below LEAD 18; each cycle's flags follow the LEAD
+    // launched at its own FREF edge and hold until the next one
+    always @(posedge fref) begin
+        #1;
+        early <= outputs[5:0] > 6'd23;
+        late <= outputs[5:0] < 6'd18;
+        done <= 1'b1;
+    end
+
+    initial begin
+        #1 rst_n = 1'b0;
+        #4 rst_n = 1'b1;
+        repeat (40) begin
+            #2 fref = 1'b1;
+            #2 fref = 1'b0;
+        end
+        $display("result %0d %0d %0d", outputs[12], outputs[11:6], outputs[5:0]);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_lead_wrapper_finds_the_window(tmp_path):
+    (tmp_path / "tb.sv").write_text(WRAPPER_TB)
+    root = Path(tau.__file__).resolve().parents[2]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", "tb.sv", str(root / "benches" / "tau_lead.sv"),
+                               str(root / "rtl" / "lead_search.sv"), str(root / "rtl" / "lead_servo.sv")],
+                              cwd=tmp_path, capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    ran = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    words = [line.split() for line in ran.stdout.splitlines() if line.startswith("result")]
+    assert words, ran.stdout + ran.stderr
+    finished, base, lead = (int(value) for value in words[0][1:])
+    assert finished == 1
+    assert 18 <= base <= 23 and lead == base
+
+
+def test_leaf_text_needs_every_leaf_and_the_tdc_input(tmp_path):
+    blocks = "".join(f".subckt {leaf} A B\nN1 A B VSS VSS nmos_rvt l=21n nfin=1\n.ends {leaf}\n" for leaf in tau.LEAVES)
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(blocks + ".subckt tdc_input VDD VSS CMP_P CMP_N START STOP\n.ends tdc_input\n")
+    text = tau.leaf_text(netlist)
+    assert all(f".subckt {leaf} " in text for leaf in tau.LEAVES) and "tdc_input" not in text
+    netlist.write_text(blocks)
+    with pytest.raises(spice.SimulationError, match="tdc_input"):
+        tau.leaf_text(netlist)
+    netlist.write_text(blocks.replace("tau_fsm", "tau_other"))
+    with pytest.raises(spice.SimulationError, match="tau_fsm"):
+        tau.leaf_text(netlist)

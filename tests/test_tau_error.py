@@ -96,3 +96,38 @@ def test_garbled_inputs_fail():
         tau_error.summary({})
 
 
+
+
+def cycle_list(phis, errors):
+    return [tau_error.Cycle(phi, 200e-12, 0.0, 0.0, error) for phi, error in zip(phis, errors)]
+
+
+SWEEP = [segment / 8 + fraction / 1024 for segment in range(8) for fraction in (1, 127)]
+
+
+def test_segments_take_each_runs_mean_out():
+    errors = [0.0] * 16
+    errors[6] = 0.8
+    errors[7] = -0.8
+    result = tau_error.segments({(5.0, 1): cycle_list(SWEEP, [value + 0.5 for value in errors])})
+    assert result[3] == pytest.approx(0.8)
+    assert result[0] == pytest.approx(0.0)
+    assert len(result) == 8
+
+
+def test_segments_worst_in_both_orders():
+    small = cycle_list(SWEEP, [0.1 if index == 0 else -0.1 if index == 1 else 0.0 for index in range(16)])
+    large = cycle_list(SWEEP, [0.4 if index == 0 else -0.4 if index == 1 else 0.0 for index in range(16)])
+    first = tau_error.segments({(5.0, 1): small, (5.0, 2): large})
+    second = tau_error.segments({(5.0, 2): large, (5.0, 1): small})
+    assert first == second
+    assert first[0] == pytest.approx(0.4)
+
+
+def test_segments_missing_or_garbled_fail():
+    with pytest.raises(ValueError, match="segment 7"):
+        tau_error.segments({(5.0, 1): cycle_list(SWEEP[:14], [0.0] * 14)})
+    with pytest.raises(ValueError):
+        tau_error.segments({(5.0, 1): cycle_list(SWEEP, [float("nan")] + [0.0] * 15)})
+    with pytest.raises(ValueError):
+        tau_error.segments({})

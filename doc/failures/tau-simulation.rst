@@ -13,6 +13,7 @@ networks of very small time constants.
 
 Fix
 ---
-The decks start with uic and hold RSTN low until the first FREF edge has loaded the shadow register.
-The bench drives CKV and FREF through inverters of kit devices and keeps a 2 ps maximum step.
-A run at reltol 1e-4 gave the same outputs within 0.01 ps.
+The decks start with uic and hold RSTN low for their first 0.5 ns, so every latch and dynamic node of
+the control starts from the reset. The bench drives CKV and FREF through inverters of kit devices and
+keeps a 2 ps maximum step. At tt and 5.0 GHz a run at 1 ps gave the same error within 0.06% of T_CKV,
+and a run at 4 ps moved it by 0.8%.

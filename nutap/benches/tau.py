@@ -2,6 +2,8 @@
 import os
 import re
 import resource
+import shutil
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,29 +14,36 @@ from nutap import corner as corners, measure, spice, tau_error
 from nutap.rc_codes import codes
 
 ROOT = Path(__file__).resolve().parents[2]
-LEAVES = ["tau_register", "tau_slicer", "tau_pfd", "tau_fsm", "tau_shadow"]
-FREQUENCIES = (3.0e9, 5.0e9)
-POINTS = 24
+LEAVES = ["tau_register", "tau_slicer", "tau_pfd", "tau_fsm"]
+LOAD = "tdc_input"
+NOMINAL_FREQUENCY = 3.0e9
+SEEDED_FREQUENCY = 5.0e9
+FREQUENCIES = (NOMINAL_FREQUENCY, SEEDED_FREQUENCY)
 REFERENCE = 4e-9
-WORKERS = int(os.environ.get("NUTAP_WORKERS", "2"))
+FIRST_EDGE = 3.5e-9
+RELEASE = 0.5e-9
+STEP = 2e-12
+WORKERS = int(os.environ.get("NUTAP_WORKERS", "4"))
 
-# The lead-in servo is not built yet. The bench finds the LEAD base for each frequency from a short
-# run at one phase, as the sequencer's search would, starting from the typical values below, and
-# adds the feed-forward of NR (one code per two coarse segments).
-LEAD_START = {3.0e9: 22, 5.0e9: 40}
-LEAD_STEP = 88e-12
-AMPLIFY_TARGET = 400e-12
-EARLY_LIMIT = 60e-12
-CALIBRATION_PHI = 0.5625
-CALIBRATION_RUNS = 4
+# hand-over at the sources: NR, NC and LEAD change 100 ps after FREF (about 75 ps after it at the TAU's pin),
+# SELDLY from the CKR register 1.5 periods after
+CODE_DELAY = 100e-12
+CKR_PERIODS = 1.5
+
+# the TDC's DONE: both comparators plus the conversion, held until this long after the next FREF
+CONVERT = 100e-12
+DONE_HOLD = 60e-12
+
+# LEAD search at one phase where the feed-forward adds nothing; the sweeps add the feed-forward, in codes over
+# one full phi, that offsets the earlier first firing of the higher coarse segments
+SEARCH_PHI = 1 / 1024
+SEARCH_CYCLES = 26
+LEAD_SLOPE = -8
 
 
-def phases(points=POINTS):
-    return [(index + 0.5) / points for index in range(points)]
-
-
-def lead_code(base, nr):
-    return max(0, min(63, base - nr // 2))
+def phases():
+    """phi_CT of 1/1024 and 127/1024 in each coarse segment."""
+    return [segment / 8 + fraction / 1024 for segment in range(8) for fraction in (1, 127)]
 
 
 def mismatched(leaves, parent, seed, vt_sigma, res_sigma):
@@ -75,39 +84,42 @@ def drawn(block, leaf, name, generator, vt_sigma, res_sigma):
 
 
 def leaf_text(netlist):
-    """The .subckt blocks of the TAU leaves as signoff wrote them into the netlist."""
+    """The .subckt blocks of the TAU leaves as signoff wrote them into the netlist, which must also hold the
+    TDC's input stage that loads the comparators."""
     text = Path(netlist).read_text()
     blocks = []
-    for leaf in LEAVES:
+    for leaf in LEAVES + [LOAD]:
         match = re.search(rf"(?ims)^\.subckt\s+{leaf}\b.*?^\.ends\b[^\n]*", text)
         if not match:
             raise spice.SimulationError(f"{leaf} is not in the netlist")
         blocks.append(match.group(0))
-    if not re.search(r"(?im)^\.subckt\s+tdc\b", text):
-        raise spice.SimulationError("the netlist holds no tdc; the tau bench loads its comparators with the real TDC")
-    return "\n".join(blocks)
+    return "\n".join(blocks[:-1])
 
 
 def transistors(text):
     """Transistors of the TAU, with its leaves expanded as instantiated in the parent."""
     counts = {}
     text = re.sub(r"\n\+", " ", text)
-    for leaf in LEAVES + ["tau"]:
-        match = re.search(rf"(?ims)^\.subckt\s+{leaf}\b(.*?)^\.ends", text)
-        body = match.group(1) if match else ""
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends", text):
+        body = match.group(2)
         own = len(re.findall(r"(?im)^n\S*\s", body))
-        children = re.findall(r"(?im)^x\S*\s.*\s(\S+)\s*$", body)
-        counts[leaf] = (own, children)
+        children = [child.lower() for child in re.findall(r"(?im)^x\S*\s.*\s(\S+)\s*$", body)]
+        counts[match.group(1).lower()] = (own, children)
+    if "tau" not in counts:
+        raise ValueError("no tau subcircuit")
 
     def total(name):
         own, children = counts[name]
-        return own + sum(total(child) for child in children if child in counts)
+        missing = [child for child in children if child not in counts]
+        if missing:
+            raise ValueError(f"{name} instantiates {', '.join(missing)}, which is not given")
+        return own + sum(total(child) for child in children)
     return total("tau")
 
 
-def driven(name, times, values, vdd, resistance):
+def driven(name, times, values, resistance):
     points = " ".join(f"{time:.6e} {value}" for time, value in zip(times, values))
-    return f"v{name} {name}_source 0 pwl({points})\nr{name} {name}_source {name} {resistance}\n"
+    return f"v{name} {name}_source 0 pwl({points})\nr{name} {name}_source {name} {resistance}"
 
 
 def inverters(name, source, target):
@@ -121,154 +133,283 @@ def inverters(name, source, target):
 
 
 def bit_source(name, bits, changes, vdd):
+    """A code bit through 200 ohm with 20 ps edges; bits[0] from time zero, bits[k] from changes[k-1]."""
     times, values = [0.0], [vdd if bits[0] else 0.0]
     for when, bit in zip(changes, bits[1:]):
         level = vdd if bit else 0.0
         if level != values[-1]:
             times += [when, when + 20e-12]
             values += [values[-1], level]
-    return driven(name, times, values, vdd, 200)
+    return driven(name, times, values, 200)
 
 
-def deck(corner, frequency, seed, phis, leaves, lead_base, tail=3.6e-9):
-    """Deck for one transient: a warm-up FREF edge under reset, then one reference cycle per phase.
+def fref_edges(frequency, phis):
+    """FREF rising edges at the source, one reference period apart, each placed so that the snapshot of its
+    phi is dt_S = (1 - phi + 3/8) T after it; the CKV source's first falling edge sits at 0.1 ns + T/2."""
+    period = 1 / frequency
+    first_fall = 0.1e-9 + period / 2
+    edges = []
+    for index, phi in enumerate(phis):
+        snapshot = (1 - phi + 3 / 8) * period
+        count = round((FIRST_EDGE + index * REFERENCE + snapshot - first_fall) / period)
+        edges.append(first_fall + count * period - snapshot)
+    return edges
 
-    FREF is placed at its source so that dt_S = (1 - phi + 3/8) T; the two drivers differ by a few ps,
-    and the error is taken against dt_S and T as they arrive at the TAU's pins.
-    """
+
+def clocks(corner, frequency, fref, stop):
+    """Supplies, CKV and FREF through their drivers, RSTN, and the TDC's input stage and DONE."""
     vdd = corner.vdd
     period = 1 / frequency
-    delay = 0.1e-9
-    edge = 20e-12
-    first_fall = delay + edge + (period / 2 - edge) + edge / 2
-    schedule = [phis[0]] + list(phis)
-    fref = []
-    for index, phi in enumerate(schedule):
-        snapshot = (1 - phi + 3 / 8) * period
-        count = round((1.0e-9 + index * REFERENCE + snapshot - first_fall) / period)
-        fref.append(first_fall + count * period - snapshot)
-    encoded = codes(schedule)
-    leads = [lead_code(lead_base, code.nr) for code in encoded]
-    # codes for edge k sit on the pins from FREF k-2 plus 1 ns to FREF k-1 plus 1 ns, as the logic launches them
-    changes = [fref[index - 1] + 1e-9 for index in range(1, len(schedule))]
-
-    text = [f"tau bench {frequency / 1e9:.1f} GHz seed {seed}", spice.includes(corner).rstrip(), leaves, ""]
-    text.append(f"vdd vdd 0 {vdd}")
-    text.append(f"vdrive vdrive 0 {vdd}")
-    text.append("* ckv and fref from sources with real edges through two inverters each")
-    text.append(f"vck ck_source 0 pulse(0 {vdd} {delay} {edge} {edge} {period / 2 - edge} {period})")
-    text.append("rck ck_source ck_in 100")
-    text.append(inverters("ck", "ck_in", "ckv"))
+    lines = [f"vdd vdd 0 {vdd}", f"vdrive vdrive 0 {vdd}",
+             f"vck ck_source 0 pulse(0 {vdd} {0.1e-9 - 10e-12:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
+             "rck ck_source ck_in 100", inverters("ck", "ck_in", "ckv")]
     times, values = [0.0], [0.0]
     for start in fref:
         times += [start - 25e-12, start + 25e-12, start + 2e-9 - 25e-12, start + 2e-9 + 25e-12]
         values += [0.0, vdd, vdd, 0.0]
-    text.append(driven("fref_in", times, values, vdd, 50).rstrip())
-    text.append(inverters("fr", "fref_in", "fref"))
-    text.append("* codes on the hand-over schedule; the first edge loads the shadow register under reset")
+    lines += [driven("fref_in", times, values, 50), inverters("fr", "fref_in", "fref")]
+    lines.append(driven("rstn", [0.0, RELEASE, RELEASE + 20e-12], [0.0, 0.0, vdd], 200))
+
+    # the TDC is its input stage; DONE is driven as the TDC raises it
+    lines += ["xload vdd 0 cmp_p cmp_n start stop tdc_input",
+              "adone_in [cmp_p cmp_n fref] [done_p done_n done_fref] done_adc",
+              f".model done_adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
+              "aboth [done_p done_n] done_both done_and",
+              f".model done_and d_and(rise_delay={CONVERT:.3e} fall_delay=10p)",
+              "ahold1 done_fref done_late1 done_hold",
+              f".model done_hold d_buffer(rise_delay={DONE_HOLD - 10e-12:.3e} fall_delay=10p)",
+              "ahold2 done_late1 done_late2 done_width",
+              ".model done_width d_buffer(rise_delay=20p fall_delay=10p)",
+              "aclear [done_late1 ~done_late2] done_clear done_gate",
+              ".model done_gate d_and(rise_delay=1p fall_delay=1p)",
+              "aone done_one done_pull",
+              ".model done_pull d_pullup",
+              "aflop done_one done_both null done_clear done_q null done_flop",
+              ".model done_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)",
+              "adone_out [done_q] [done_source] done_dac",
+              f".model done_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
+              "rdone done_source done 200"]
+    for net in ("ckv", "fref", "cmp_p", "cmp_n", "done", "early", "late"):
+        lines.append(f"cw_{net} {net} 0 {{wire_cap}}")
+    lines += ["cload_early early 0 0.5f", "cload_late late 0 0.5f"]
+    return lines
+
+
+def sweep_deck(corner, frequency, seed, phis, leaves, base, step=STEP):
+    """One transient: one reference cycle per phi, and one more FREF edge that captures the last flags."""
+    period = 1 / frequency
+    fref = fref_edges(frequency, list(phis) + [phis[-1]])
+    encoded = codes(phis, lead_base=base, lead_slope=LEAD_SLOPE)
+    # the codes' schedule is set at the source; the FREF drivers add about 20 ps at the pin
+    code_changes = [edge + CODE_DELAY for edge in fref[:-1]]
+    ckr_changes = [edge + CKR_PERIODS * period for edge in fref[:-1]]
+    stop = fref[-1] + 0.2e-9
+
+    lines = [f"tau bench {frequency / 1e9:.1f} GHz seed {seed}", spice.includes(corner).rstrip(), leaves, ""]
+    lines += clocks(corner, frequency, fref, stop)
     for bit in range(3):
-        text.append(bit_source(f"nr{bit}", [(code.nr >> bit) & 1 for code in encoded], changes, vdd).rstrip())
+        lines.append(bit_source(f"nr{bit}", [(code.nr >> bit) & 1 for code in encoded], code_changes, corner.vdd))
     for bit in range(8):
-        text.append(bit_source(f"nc{bit}", [(code.nc >> bit) & 1 for code in encoded], changes, vdd).rstrip())
-    text.append(bit_source("seldly", [code.seldly for code in encoded], changes, vdd).rstrip())
+        lines.append(bit_source(f"nc{bit}", [(code.nc >> bit) & 1 for code in encoded], code_changes, corner.vdd))
+    lines.append(bit_source("seldly", [code.seldly for code in encoded], ckr_changes, corner.vdd))
     for bit in range(6):
-        text.append(bit_source(f"lead{bit}", [(lead >> bit) & 1 for lead in leads], changes, vdd).rstrip())
-    release = fref[0] + 0.2e-9
-    text.append(driven("rstn", [0.0, release, release + 20e-12], [0.0, 0.0, vdd], vdd, 200).rstrip())
-    text.append("xtau vdd 0 rstn ckv fref nr0 nr1 nr2 nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 seldly lead0 lead1 lead2 lead3"
-                f" lead4 lead5 done cmp_p cmp_n early late tau_{seed}")
-    text.append("xtdc vdd 0 rstn cmp_p cmp_n fref d0 d1 d2 d3 range valid par done tdc")
-    for net in ("ckv", "fref", "cmp_p", "cmp_n", "done"):
-        text.append(f"cw_{net} {net} 0 {{wire_cap}}")
-    stop = fref[-1] + tail
-    text += [".options method=trap", ".save v(ckv) v(fref) v(cmp_p) v(cmp_n) v(done) v(xtau.amp)",
-             f".tran 2p {stop:.6e} uic", ".control", "run",
-             "wrdata edges.txt v(ckv) v(fref) v(cmp_p) v(cmp_n) v(done) v(xtau.amp)", ".endc", ".end"]
-    return "\n".join(text) + "\n", schedule
+        lines.append(bit_source(f"lead{bit}", [(code.lead >> bit) & 1 for code in encoded], code_changes[1:],
+                                corner.vdd))
+    lines.append("xtau vdd 0 rstn ckv fref nr0 nr1 nr2 nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 seldly lead0 lead1 lead2 lead3"
+                 f" lead4 lead5 done cmp_p cmp_n early late tau_{seed}")
+    lines += [".options method=trap klu", ".save v(ckv) v(fref) v(cmp_p) v(cmp_n) v(done) v(early) v(late)",
+              f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", ".control", "set xtrtol=7", "run",
+              "wrdata edges.txt v(ckv) v(fref) v(cmp_p) v(cmp_n) v(done) v(early) v(late)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", fref, encoded
 
 
-def simulate(corner, frequency, seed, leaves, phis, lead_base, tag="", tail=3.6e-9):
-    """One transient; returns the Cycle list, the longest FREF-to-DONE time and the amplify times."""
-    text, schedule = deck(corner, frequency, seed, phis, leaves, lead_base, tail)
-    name = f"tau_{frequency / 1e9:.0f}g_seed{seed}{tag}"
-    folder = corner.folder / name
-    spice.run(text, folder, name, minutes=120)
-    table = spice.read_table(folder / "edges.txt")
+def waves(path, vdd):
+    """Edges and flags of a run: CKV falls, FREF, CMP_P, CMP_N and DONE rises, and the EARLY and LATE traces."""
+    table = spice.read_table(path)
+    if table.shape[1] != 14:
+        raise spice.SimulationError(f"{path} has {table.shape[1]} columns, not 14")
     t = table[:, 0]
-    vdd = corner.vdd
 
     def column(index):
         return table[:, 2 * index + 1]
-    falls = measure.crossings(t, column(0), vdd / 2, "fall")
-    fref = measure.crossings(t, column(1), vdd / 2, "rise")
-    fref = fref[fref > 0.5e-9]
-    cmp_p = measure.crossings(t, column(2), vdd / 2, "rise")
-    cmp_n = measure.crossings(t, column(3), vdd / 2, "rise")
-    done = measure.crossings(t, column(4), vdd / 2, "rise")
-    amp = measure.crossings(t, column(5), vdd / 2, "rise")
-    if len(fref) != len(schedule):
-        raise spice.SimulationError(f"{name}: {len(fref)} FREF edges at the pin for {len(schedule)} placed")
-    # the first edge only loads the shadow register
-    result = tau_error.cycles(fref[1:], falls, cmp_p[cmp_p > fref[1]], cmp_n[cmp_n > fref[1]], phis)
-    cycle, amplify = 0.0, []
-    for index, start in enumerate(fref[1:], start=1):
-        stop = fref[index + 1] if index + 1 < len(fref) else t[-1]
-        after = done[(done > start) & (done < stop)]
-        began = amp[(amp > start) & (amp < stop)]
-        first = min(cmp_p[cmp_p > start][0], cmp_n[cmp_n > start][0])
-        if len(after) == 0 or len(began) == 0:
-            raise spice.SimulationError(f"{name}: no DONE or no amplify phase in the cycle of FREF edge {index}")
-        cycle = max(cycle, after[0] - start)
-        amplify.append(first - began[0])
-    return result, cycle, amplify
+    return {"t": t, "ckv_fall": measure.crossings(t, column(0), vdd / 2, "fall"),
+            "fref": measure.crossings(t, column(1), vdd / 2, "rise"),
+            "cmp_p": measure.crossings(t, column(2), vdd / 2, "rise"),
+            "cmp_n": measure.crossings(t, column(3), vdd / 2, "rise"),
+            "done": measure.crossings(t, column(4), vdd / 2, "rise"), "early": column(5), "late": column(6)}
 
 
-def lead_base(corner, frequency, leaves):
-    """LEAD base that puts the first comparator about AMPLIFY_TARGET after the lead-in at one phase.
+def flags(edges, fref, vdd, strict=True):
+    """EARLY and LATE of each cycle, as the next FREF edge captures them (10 ps before it). A flag between
+    levels raises, or with strict off counts as set, so that the cycle is still reported as flagged."""
+    result = []
+    for capture in fref[1:]:
+        levels = [float(np.interp(capture - 10e-12, edges["t"], edges[name])) for name in ("early", "late")]
+        if any(abs(level - vdd / 2) < 0.25 * vdd for level in levels):
+            if strict:
+                raise spice.SimulationError(f"EARLY or LATE is between levels at the FREF edge at {capture:.4e} s")
+            result.append(tuple(level > 0.25 * vdd for level in levels))
+            continue
+        result.append(tuple(level > vdd / 2 for level in levels))
+    return result
 
-    A comparator that fires within EARLY_LIMIT of the lead-in's end may already have crossed during it,
-    so the step is then a fixed four codes down rather than one taken from the time.
-    """
-    starts = os.environ.get("NUTAP_TAU_LEAD_START")
-    base = dict(zip(FREQUENCIES, map(int, starts.split(","))))[frequency] if starts else LEAD_START[frequency]
-    step = LEAD_STEP * corner.params["res_scale"] * corner.params["cap_scale"]
-    for attempt in range(CALIBRATION_RUNS):
-        _, _, amplify = simulate(corner, frequency, 0, leaves, [CALIBRATION_PHI], base, tag=f"_lead{attempt}", tail=8e-9)
-        change = -4 if amplify[0] < EARLY_LIMIT else round((amplify[0] - AMPLIFY_TARGET) / step)
-        if change == 0:
-            return base
-        base = max(0, min(60, base + change))
-    return base
+
+def simulate(corner, frequency, seed, leaves, base, step=STEP):
+    """One sweep transient; returns its Cycle list, the longest FREF-to-DONE time and the flagged cycles."""
+    phis = phases()
+    text, _, _ = sweep_deck(corner, frequency, seed, phis, leaves, base, step)
+    name = f"tau_{frequency / 1e9:.0f}g_seed{seed}"
+    folder = corner.folder / name
+    spice.run(text, folder, name, minutes=120)
+    edges = waves(folder / "edges.txt", corner.vdd)
+    fref = edges["fref"]
+    if len(fref) != len(phis) + 1:
+        raise spice.SimulationError(f"{name}: {len(fref)} FREF edges at the pin for {len(phis) + 1} placed")
+    cycles = tau_error.cycles(fref[:-1], edges["ckv_fall"], edges["cmp_p"][edges["cmp_p"] < fref[-1]],
+                              edges["cmp_n"][edges["cmp_n"] < fref[-1]], phis)
+    longest = 0.0
+    for index, start in enumerate(fref[:-1]):
+        after = edges["done"][(edges["done"] > start) & (edges["done"] < fref[index + 1])]
+        if after.size == 0:
+            raise spice.SimulationError(f"{name}: no DONE in the cycle of FREF edge {index}")
+        longest = max(longest, after[0] - start)
+    read = flags(edges, fref, corner.vdd, strict=False)
+    flagged = [index for index, (early, late) in enumerate(read) if early or late]
+    return cycles, longest, flagged
+
+
+def lead_library(folder):
+    """Build benches/tau_lead.sv with the sequencer's lead_search and lead_servo into a d_cosim library in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "tau_lead.v").write_text(f'`include "{ROOT / "benches" / "tau_lead.sv"}"\n')
+    for stale in (folder / "tau_lead.so", folder / "tau_lead_obj_dir"):
+        if stale.is_dir():
+            shutil.rmtree(stale)
+        elif stale.exists():
+            stale.unlink()
+    log = folder / "tau_lead_build.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "vlnggen", "--", "--top-module", "tau_lead", "tau_lead.v",
+                               *[str(ROOT / "rtl" / name) for name in ("lead_search.sv", "lead_servo.sv")]],
+                              cwd=folder, stdout=stream,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    library = (folder / "tau_lead.so").resolve()
+    if done.returncode != 0 or not library.exists() or "%Error" in log.read_text(errors="replace"):
+        raise spice.SimulationError(f"vlnggen did not build {library}; see {log}")
+    return library
+
+
+def search_deck(corner, frequency, leaves, library, step=STEP):
+    """The nominal TAU at SEARCH_PHI with LEAD from lead_search through the wrapper benches/tau_lead.sv."""
+    vdd = corner.vdd
+    fref = fref_edges(frequency, [SEARCH_PHI] * SEARCH_CYCLES)
+    code = codes([SEARCH_PHI])[0]
+    stop = fref[-1] + 0.2e-9
+    lines = [f"tau lead search {frequency / 1e9:.1f} GHz", spice.includes(corner).rstrip(), leaves, ""]
+    lines += clocks(corner, frequency, fref, stop)
+    for name, value in [(f"nr{bit}", (code.nr >> bit) & 1) for bit in range(3)] + \
+                       [(f"nc{bit}", (code.nc >> bit) & 1) for bit in range(8)] + [("seldly", code.seldly)]:
+        lines.append(driven(name, [0.0], [vdd if value else 0.0], 200))
+
+    # the search starts at the first FREF falling edge after its reset, released with the TAU
+    lines += [driven("search_rstn", [0.0, fref[0] - 1e-9, fref[0] - 1e-9 + 20e-12], [0.0, 0.0, vdd], 200),
+              "asearch_in [search_rstn fref done early late] [in_rstn in_fref in_done in_early in_late] search_adc",
+              f".model search_adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
+              "asearch [in_rstn in_fref in_done in_early in_late] [out_finished out_base5 out_base4 out_base3"
+              " out_base2 out_base1 out_base0 out_lead5 out_lead4 out_lead3 out_lead2 out_lead1 out_lead0] null"
+              " search_core",
+              f'.model search_core d_cosim(simulation="{library}" delay=10p)',
+              "asearch_out [out_finished out_base5 out_base4 out_base3 out_base2 out_base1 out_base0 out_lead5"
+              " out_lead4 out_lead3 out_lead2 out_lead1 out_lead0] [finished base5 base4 base3 base2 base1 base0"
+              " lead_source5 lead_source4 lead_source3 lead_source2 lead_source1 lead_source0] search_dac",
+              f".model search_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)"]
+    lines += [f"rlead{bit} lead_source{bit} lead{bit} 200" for bit in range(6)]
+    lines += [f"cw_lead{bit} lead{bit} 0 {{wire_cap}}" for bit in range(6)]
+    lines.append("xtau vdd 0 rstn ckv fref nr0 nr1 nr2 nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 seldly lead0 lead1 lead2 lead3"
+                 " lead4 lead5 done cmp_p cmp_n early late tau_0")
+    nodes = "v(finished) " + " ".join(f"v(base{bit})" for bit in range(6))
+    lines += [".options method=trap klu", f".save v(fref) v(early) v(late) {nodes}",
+              f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", ".control", "set xtrtol=7",
+              f"stop when v(finished) > {vdd / 2}", "run", f"wrdata search.txt v(fref) v(early) v(late) {nodes}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", fref
+
+
+def search(corner, frequency, leaves, library, step=STEP):
+    """LEAD base found by the sequencer's search on the nominal TAU, and the readings it took."""
+    text, fref = search_deck(corner, frequency, leaves, library, step)
+    name = f"tau_{frequency / 1e9:.0f}g_lead"
+    folder = corner.folder / name
+    spice.run(text, folder, name, minutes=120)
+    return read_search(folder / "search.txt", fref, corner.vdd)
+
+
+def read_search(path, fref, vdd):
+    """Base when the search has finished (the run stops there), and EARLY and LATE before each FREF edge."""
+    table = spice.read_table(path)
+    if table.shape[1] != 20:
+        raise spice.SimulationError(f"{path} has {table.shape[1]} columns, not 20")
+    t = table[:, 0]
+    edges = measure.crossings(t, table[:, 1], vdd / 2, "rise")
+    if len(edges) < 2 or len(edges) > len(fref):
+        raise spice.SimulationError(f"{path}: {len(edges)} FREF edges at the pin for {len(fref)} placed")
+    readings = []
+    for capture in edges[1:]:
+        levels = [float(np.interp(capture - 10e-12, t, table[:, column])) for column in (3, 5)]
+        readings.append("E" if levels[0] > vdd / 2 else "L" if levels[1] > vdd / 2 else "-")
+    final = [float(table[-1, 2 * index + 7]) for index in range(7)]
+    if any(abs(level - vdd / 2) < 0.25 * vdd for level in final[1:]):
+        raise spice.SimulationError(f"{path}: the base is between levels at the end")
+    if final[0] < vdd / 2:
+        raise spice.SimulationError(f"{path}: the search had not finished after {len(edges)} cycles "
+                                    f"({''.join(readings)})")
+    base = sum(1 << bit for bit, level in enumerate(final[1:]) if level > vdd / 2)
+    return base, "".join(readings)
 
 
 def main():
     corner = corners.from_env()
-    # NUTAP_TAU_SEEDS, NUTAP_TAU_POINTS and NUTAP_TAU_LEAD_START shorten runs while designing; signoff sets none
-    seeds = int(os.environ.get("NUTAP_TAU_SEEDS", corner.params["mismatch_seeds"]))
-    points = int(os.environ.get("NUTAP_TAU_POINTS", POINTS))
-    if seeds < 1 or points < 1:
-        raise spice.SimulationError("the bench has no seed or no phase point to run")
-    netlist_leaves = leaf_text(corner.netlist)
-    parent = Path(ROOT / "circuits/tau.sp").read_text()
+    step = STEP * float(os.environ.get("NUTAP_TAU_STEP_SCALE", "1"))
+    seeds = int(corner.params["mismatch_seeds"])
+    if seeds < 1:
+        raise spice.SimulationError("the corner gives no mismatch seed")
+    leaves = leaf_text(corner.netlist)
+    parent = (ROOT / "circuits" / "tau.sp").read_text()
     vt_sigma, res_sigma = corner.params["vt_sigma"], corner.params["res_sigma"]
-    nominal = mismatched(netlist_leaves, parent, 0, vt_sigma, res_sigma)
+    nominal = mismatched(leaves, parent, 0, vt_sigma, res_sigma)
+    library = lead_library(corner.folder / "lead_build")
+
     with ThreadPoolExecutor(WORKERS) as pool:
-        bases = dict(zip(FREQUENCIES, pool.map(lambda frequency: lead_base(corner, frequency, nominal), FREQUENCIES)))
-        jobs = [(frequency, seed) for frequency in FREQUENCIES for seed in range(1, seeds + 1)]
-        runs = pool.map(lambda job: simulate(corner, job[0], job[1], mismatched(netlist_leaves, parent, job[1], vt_sigma,
-                                                                                res_sigma), phases(points), bases[job[0]]), jobs)
+        found = dict(zip(FREQUENCIES, pool.map(lambda frequency: search(corner, frequency, nominal, library, step),
+                                               FREQUENCIES)))
+        for frequency, (base, readings) in found.items():
+            print(f"lead search {frequency / 1e9:.1f} GHz: base {base}, readings {readings}", file=sys.stderr)
+        jobs = [(NOMINAL_FREQUENCY, 0)] + [(SEEDED_FREQUENCY, seed) for seed in range(1, seeds + 1)]
+        runs = pool.map(lambda job: simulate(corner, job[0], job[1],
+                                             mismatched(leaves, parent, job[1], vt_sigma, res_sigma),
+                                             found[job[0]][0], step), jobs)
         results = dict(zip(jobs, runs))
-    error, offset = tau_error.summary({job: [item.error_pct for item in cycles] for job, (cycles, _, _) in results.items()})
+
+    spice.emit("tau.lead_base_3g", found[NOMINAL_FREQUENCY][0])
+    spice.emit("tau.lead_base_5g", found[SEEDED_FREQUENCY][0])
+    for (frequency, seed), (cycles, longest, flagged) in sorted(results.items()):
+        print(f"{frequency / 1e9:.1f} GHz seed {seed}: longest cycle {longest * 1e9:.3f} ns, flagged cycles {flagged},"
+              " error % " + " ".join(f"{item.error_pct:+.3f}" for item in cycles), file=sys.stderr)
+    runs = {job: cycles for job, (cycles, _, _) in results.items()}
+    error, offset = tau_error.summary({job: [item.error_pct for item in cycles] for job, cycles in runs.items()})
     spice.emit("tau.error_pct", error)
     spice.emit("tau.offset_pct", offset)
-    spice.emit("tau.cycle_ns_max", max(cycle for _, cycle, _ in results.values()) * 1e9)
-    spice.emit("tau.devices", transistors(netlist_leaves + "\n" + parent))
-    for (frequency, seed), (cycles, cycle, amplify) in sorted(results.items()):
-        print(f"{frequency / 1e9:.1f} GHz seed {seed} lead base {bases[frequency]}: cycle {cycle * 1e9:.3f} ns, "
-              f"amplify {min(amplify) * 1e12:.0f} to {max(amplify) * 1e12:.0f} ps, error % "
-              + " ".join(f"{item.error_pct:+.3f}" for item in cycles), file=sys.stderr)
+    for segment, value in enumerate(tau_error.segments(runs)):
+        spice.emit(f"tau.segment{segment}_error_pct", value)
+    spice.emit("tau.cycle_ns_max", max(longest for _, longest, _ in results.values()) * 1e9)
+    flagged = sum(len(item) for _, _, item in results.values())
+    spice.emit("tau.flagged_cycles", flagged)
+    spice.emit("tau.devices", transistors(leaves + "\n" + parent))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu {used.ru_utime + used.ru_stime:.0f} s", file=sys.stderr)
+    spice.emit("tau.cpu_s", used.ru_utime + used.ru_stime)
+    if flagged:
+        raise spice.SimulationError(f"{flagged} sweep cycles went EARLY or LATE")
 
 
 if __name__ == "__main__":
