@@ -1,7 +1,8 @@
 counter at one CKV frequency
 ${includes}
-* supplies ramp from zero because the latches give the operating point no unique solution
-vdd vdd 0 pwl(0 0 0.1n {vdd})
+* refbuf and the loads ramp up from zero because their flops give the operating point no unique
+* solution; the counter starts powered, in the state that the .ic below gives it
+vdd vdd 0 {vdd}
 vref vref 0 pwl(0 0 0.1n {vdd})
 vbench bench 0 pwl(0 0 0.1n {vdd})
 
@@ -31,8 +32,12 @@ ccount5 count5 0 1f
 ccount6 count6 0 1f
 ccount7 count7 0 1f
 
+* count ${count} at time zero, so that the ripple from the edge that launches the second CKR fall
+* carries through every bit just before that capture
+.ic ${state}
+
 .options method=trap
-.tran 1p ${stop} 0 2p uic
+.tran 1p ${stop} 0 ${step} uic
 .control
 run
 wrdata ${name}.txt v(ckv) v(ckr) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) i(vdd)

@@ -21,7 +21,7 @@ Ntaup fref_tau fref bench bench pmos_rvt l=21n nfin=${tau_nfin}
 Ntaun fref_tau fref 0 0 nmos_rvt l=21n nfin=${tau_nfin}
 cfref fref 0 1f
 
-* CKR loads: 60 kit flop clock inputs (gates and pin wiring) and the counter strobe flop
+* CKR loads: 60 kit flop clock inputs (gates and pin wiring) and the counter strobe input
 Nckrp ckr_load ckr bench bench pmos_rvt l=21n nfin=120
 Nckrn ckr_load ckr 0 0 nmos_rvt l=21n nfin=120
 cckr ckr 0 5.3f
@@ -30,7 +30,7 @@ Nstroben strobe ckr 0 0 nmos_rvt l=21n nfin=1
 
 .options method=trap
 * a 2 ps step stops at ff, -40 C on the reference input edge
-.tran 1p ${stop} 0 1p uic
+.tran 1p ${stop} 0 ${step} uic
 .control
 run
 wrdata refbuf_run.txt v(fref_in) v(fref) v(ckr) i(vdd)

@@ -1,339 +1,243 @@
 .subckt counter VDD VSS CKV CKR COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 COUNT7
+
 * CKV input
-* nfin=2 keeps the load on CKV small, nfin=3 drives the bit-0 toggle
-Ni1p ckvb CKV VDD VDD pmos_rvt l=21n nfin=2
-Ni1n ckvb CKV VSS VSS nmos_rvt l=21n nfin=2
-Ni2p ckv ckvb VDD VDD pmos_rvt l=21n nfin=3
-Ni2n ckv ckvb VSS VSS nmos_rvt l=21n nfin=3
+* nfin=2 keeps the load on CKV small, nfin=3 clocks bit 0
+Ni1p ckin CKV VDD VDD pmos_rvt l=21n nfin=2
+Ni1n ckin CKV VSS VSS nmos_rvt l=21n nfin=2
+Ni2p ckclk ckin VDD VDD pmos_rvt l=21n nfin=3
+Ni2n ckclk ckin VSS VSS nmos_rvt l=21n nfin=3
 
-* bits 0 and 1, tspc toggles
-* nfin=2 on bit 0 to toggle at 8 GHz at ff; the dynamic nodes are refreshed at least every 0.7 ns
-Nb0a b0a q0 VDD VDD pmos_rvt l=21n nfin=2
-Nb0b b0x ckv b0a VDD pmos_rvt l=21n nfin=2
-Nb0c b0x q0 VSS VSS nmos_rvt l=21n nfin=2
-Nb0d b0y ckv VDD VDD pmos_rvt l=21n nfin=2
-Nb0e b0y b0x b0b VSS nmos_rvt l=21n nfin=2
-Nb0f b0b ckv VSS VSS nmos_rvt l=21n nfin=2
-Nb0g q0 b0y VDD VDD pmos_rvt l=21n nfin=2
-Nb0h q0 ckv b0c VSS nmos_rvt l=21n nfin=2
-Nb0i b0c b0y VSS VSS nmos_rvt l=21n nfin=2
-Nb0op q0b q0 VDD VDD pmos_rvt l=21n nfin=2
-Nb0on q0b q0 VSS VSS nmos_rvt l=21n nfin=2
-Nb1a b1a q1 VDD VDD pmos_rvt l=21n nfin=1
-Nb1b b1x q0b b1a VDD pmos_rvt l=21n nfin=1
-Nb1c b1x q1 VSS VSS nmos_rvt l=21n nfin=1
-Nb1d b1y q0b VDD VDD pmos_rvt l=21n nfin=1
-Nb1e b1y b1x b1b VSS nmos_rvt l=21n nfin=1
-Nb1f b1b q0b VSS VSS nmos_rvt l=21n nfin=1
-Nb1g q1 b1y VDD VDD pmos_rvt l=21n nfin=1
-Nb1h q1 q0b b1c VSS nmos_rvt l=21n nfin=1
-Nb1i b1c b1y VSS VSS nmos_rvt l=21n nfin=1
-Nb1op q1b q1 VDD VDD pmos_rvt l=21n nfin=1
-Nb1on q1b q1 VSS VSS nmos_rvt l=21n nfin=1
-
-* bits 2 to 7, static toggles
-* static because bit 7 holds its state for up to 21 ns at 3 GHz
-Nb2an b2sf q1 b2m1 VSS nmos_rvt l=21n nfin=1
-Nb2ap b2sf q1b b2m1 VDD pmos_rvt l=21n nfin=1
-Nb2bp b2m2 b2m1 VDD VDD pmos_rvt l=21n nfin=1
-Nb2bn b2m2 b2m1 VSS VSS nmos_rvt l=21n nfin=1
-Nb2cp b2mf b2m2 VDD VDD pmos_rvt l=21n nfin=1
-Nb2cn b2mf b2m2 VSS VSS nmos_rvt l=21n nfin=1
-Nb2dn b2mf q1b b2m1 VSS nmos_rvt l=21n nfin=1
-Nb2dp b2mf q1 b2m1 VDD pmos_rvt l=21n nfin=1
-Nb2en b2m2 q1b b2s1 VSS nmos_rvt l=21n nfin=1
-Nb2ep b2m2 q1 b2s1 VDD pmos_rvt l=21n nfin=1
-Nb2fp b2s2 b2s1 VDD VDD pmos_rvt l=21n nfin=1
-Nb2fn b2s2 b2s1 VSS VSS nmos_rvt l=21n nfin=1
-Nb2gp b2sf b2s2 VDD VDD pmos_rvt l=21n nfin=1
-Nb2gn b2sf b2s2 VSS VSS nmos_rvt l=21n nfin=1
-Nb2hn b2sf q1 b2s1 VSS nmos_rvt l=21n nfin=1
-Nb2hp b2sf q1b b2s1 VDD pmos_rvt l=21n nfin=1
-Nb3an b3sf b2s2 b3m1 VSS nmos_rvt l=21n nfin=1
-Nb3ap b3sf b2sf b3m1 VDD pmos_rvt l=21n nfin=1
-Nb3bp b3m2 b3m1 VDD VDD pmos_rvt l=21n nfin=1
-Nb3bn b3m2 b3m1 VSS VSS nmos_rvt l=21n nfin=1
-Nb3cp b3mf b3m2 VDD VDD pmos_rvt l=21n nfin=1
-Nb3cn b3mf b3m2 VSS VSS nmos_rvt l=21n nfin=1
-Nb3dn b3mf b2sf b3m1 VSS nmos_rvt l=21n nfin=1
-Nb3dp b3mf b2s2 b3m1 VDD pmos_rvt l=21n nfin=1
-Nb3en b3m2 b2sf b3s1 VSS nmos_rvt l=21n nfin=1
-Nb3ep b3m2 b2s2 b3s1 VDD pmos_rvt l=21n nfin=1
-Nb3fp b3s2 b3s1 VDD VDD pmos_rvt l=21n nfin=1
-Nb3fn b3s2 b3s1 VSS VSS nmos_rvt l=21n nfin=1
-Nb3gp b3sf b3s2 VDD VDD pmos_rvt l=21n nfin=1
-Nb3gn b3sf b3s2 VSS VSS nmos_rvt l=21n nfin=1
-Nb3hn b3sf b2s2 b3s1 VSS nmos_rvt l=21n nfin=1
-Nb3hp b3sf b2sf b3s1 VDD pmos_rvt l=21n nfin=1
-Nb4an b4sf b3s2 b4m1 VSS nmos_rvt l=21n nfin=1
-Nb4ap b4sf b3sf b4m1 VDD pmos_rvt l=21n nfin=1
-Nb4bp b4m2 b4m1 VDD VDD pmos_rvt l=21n nfin=1
-Nb4bn b4m2 b4m1 VSS VSS nmos_rvt l=21n nfin=1
-Nb4cp b4mf b4m2 VDD VDD pmos_rvt l=21n nfin=1
-Nb4cn b4mf b4m2 VSS VSS nmos_rvt l=21n nfin=1
-Nb4dn b4mf b3sf b4m1 VSS nmos_rvt l=21n nfin=1
-Nb4dp b4mf b3s2 b4m1 VDD pmos_rvt l=21n nfin=1
-Nb4en b4m2 b3sf b4s1 VSS nmos_rvt l=21n nfin=1
-Nb4ep b4m2 b3s2 b4s1 VDD pmos_rvt l=21n nfin=1
-Nb4fp b4s2 b4s1 VDD VDD pmos_rvt l=21n nfin=1
-Nb4fn b4s2 b4s1 VSS VSS nmos_rvt l=21n nfin=1
-Nb4gp b4sf b4s2 VDD VDD pmos_rvt l=21n nfin=1
-Nb4gn b4sf b4s2 VSS VSS nmos_rvt l=21n nfin=1
-Nb4hn b4sf b3s2 b4s1 VSS nmos_rvt l=21n nfin=1
-Nb4hp b4sf b3sf b4s1 VDD pmos_rvt l=21n nfin=1
-Nb5an b5sf b4s2 b5m1 VSS nmos_rvt l=21n nfin=1
-Nb5ap b5sf b4sf b5m1 VDD pmos_rvt l=21n nfin=1
-Nb5bp b5m2 b5m1 VDD VDD pmos_rvt l=21n nfin=1
-Nb5bn b5m2 b5m1 VSS VSS nmos_rvt l=21n nfin=1
-Nb5cp b5mf b5m2 VDD VDD pmos_rvt l=21n nfin=1
-Nb5cn b5mf b5m2 VSS VSS nmos_rvt l=21n nfin=1
-Nb5dn b5mf b4sf b5m1 VSS nmos_rvt l=21n nfin=1
-Nb5dp b5mf b4s2 b5m1 VDD pmos_rvt l=21n nfin=1
-Nb5en b5m2 b4sf b5s1 VSS nmos_rvt l=21n nfin=1
-Nb5ep b5m2 b4s2 b5s1 VDD pmos_rvt l=21n nfin=1
-Nb5fp b5s2 b5s1 VDD VDD pmos_rvt l=21n nfin=1
-Nb5fn b5s2 b5s1 VSS VSS nmos_rvt l=21n nfin=1
-Nb5gp b5sf b5s2 VDD VDD pmos_rvt l=21n nfin=1
-Nb5gn b5sf b5s2 VSS VSS nmos_rvt l=21n nfin=1
-Nb5hn b5sf b4s2 b5s1 VSS nmos_rvt l=21n nfin=1
-Nb5hp b5sf b4sf b5s1 VDD pmos_rvt l=21n nfin=1
-Nb6an b6sf b5s2 b6m1 VSS nmos_rvt l=21n nfin=1
-Nb6ap b6sf b5sf b6m1 VDD pmos_rvt l=21n nfin=1
-Nb6bp b6m2 b6m1 VDD VDD pmos_rvt l=21n nfin=1
-Nb6bn b6m2 b6m1 VSS VSS nmos_rvt l=21n nfin=1
-Nb6cp b6mf b6m2 VDD VDD pmos_rvt l=21n nfin=1
-Nb6cn b6mf b6m2 VSS VSS nmos_rvt l=21n nfin=1
-Nb6dn b6mf b5sf b6m1 VSS nmos_rvt l=21n nfin=1
-Nb6dp b6mf b5s2 b6m1 VDD pmos_rvt l=21n nfin=1
-Nb6en b6m2 b5sf b6s1 VSS nmos_rvt l=21n nfin=1
-Nb6ep b6m2 b5s2 b6s1 VDD pmos_rvt l=21n nfin=1
-Nb6fp b6s2 b6s1 VDD VDD pmos_rvt l=21n nfin=1
-Nb6fn b6s2 b6s1 VSS VSS nmos_rvt l=21n nfin=1
-Nb6gp b6sf b6s2 VDD VDD pmos_rvt l=21n nfin=1
-Nb6gn b6sf b6s2 VSS VSS nmos_rvt l=21n nfin=1
-Nb6hn b6sf b5s2 b6s1 VSS nmos_rvt l=21n nfin=1
-Nb6hp b6sf b5sf b6s1 VDD pmos_rvt l=21n nfin=1
-Nb7an b7sf b6s2 b7m1 VSS nmos_rvt l=21n nfin=1
-Nb7ap b7sf b6sf b7m1 VDD pmos_rvt l=21n nfin=1
-Nb7bp b7m2 b7m1 VDD VDD pmos_rvt l=21n nfin=1
-Nb7bn b7m2 b7m1 VSS VSS nmos_rvt l=21n nfin=1
-Nb7cp b7mf b7m2 VDD VDD pmos_rvt l=21n nfin=1
-Nb7cn b7mf b7m2 VSS VSS nmos_rvt l=21n nfin=1
-Nb7dn b7mf b6sf b7m1 VSS nmos_rvt l=21n nfin=1
-Nb7dp b7mf b6s2 b7m1 VDD pmos_rvt l=21n nfin=1
-Nb7en b7m2 b6sf b7s1 VSS nmos_rvt l=21n nfin=1
-Nb7ep b7m2 b6s2 b7s1 VDD pmos_rvt l=21n nfin=1
-Nb7fp b7s2 b7s1 VDD VDD pmos_rvt l=21n nfin=1
-Nb7fn b7s2 b7s1 VSS VSS nmos_rvt l=21n nfin=1
-Nb7gp b7sf b7s2 VDD VDD pmos_rvt l=21n nfin=1
-Nb7gn b7sf b7s2 VSS VSS nmos_rvt l=21n nfin=1
-Nb7hn b7sf b6s2 b7s1 VSS nmos_rvt l=21n nfin=1
-Nb7hp b7sf b6sf b7s1 VDD pmos_rvt l=21n nfin=1
+* ripple of tspc toggles
+* each stage inverts q on a rising clock edge and clocks the next stage from qb, so q<k> is bit k.
+* q floats while the clock is low, up to 64 CKV periods for bit 7 (21 ns at 3 GHz). An off 1-fin
+* device leaks about 1 nA at ss and 125 C, about 3 mV/ns on these nodes, so no keeper is fitted.
+* nfin=2 on bit 0 for 8 GHz, minimum size above
+Nt0a a0 q0 VDD VDD pmos_rvt l=21n nfin=2
+Nt0b x0 ckclk a0 VDD pmos_rvt l=21n nfin=2
+Nt0c x0 q0 VSS VSS nmos_rvt l=21n nfin=2
+Nt0d y0 ckclk VDD VDD pmos_rvt l=21n nfin=2
+Nt0e y0 x0 b0 VSS nmos_rvt l=21n nfin=2
+Nt0f b0 ckclk VSS VSS nmos_rvt l=21n nfin=2
+Nt0g q0 y0 VDD VDD pmos_rvt l=21n nfin=2
+Nt0h q0 ckclk c0 VSS nmos_rvt l=21n nfin=2
+Nt0i c0 y0 VSS VSS nmos_rvt l=21n nfin=2
+Nt0p qb0 q0 VDD VDD pmos_rvt l=21n nfin=2
+Nt0n qb0 q0 VSS VSS nmos_rvt l=21n nfin=2
+Nt1a a1 q1 VDD VDD pmos_rvt l=21n nfin=1
+Nt1b x1 qb0 a1 VDD pmos_rvt l=21n nfin=1
+Nt1c x1 q1 VSS VSS nmos_rvt l=21n nfin=1
+Nt1d y1 qb0 VDD VDD pmos_rvt l=21n nfin=1
+Nt1e y1 x1 b1 VSS nmos_rvt l=21n nfin=1
+Nt1f b1 qb0 VSS VSS nmos_rvt l=21n nfin=1
+Nt1g q1 y1 VDD VDD pmos_rvt l=21n nfin=1
+Nt1h q1 qb0 c1 VSS nmos_rvt l=21n nfin=1
+Nt1i c1 y1 VSS VSS nmos_rvt l=21n nfin=1
+Nt1p qb1 q1 VDD VDD pmos_rvt l=21n nfin=1
+Nt1n qb1 q1 VSS VSS nmos_rvt l=21n nfin=1
+Nt2a a2 q2 VDD VDD pmos_rvt l=21n nfin=1
+Nt2b x2 qb1 a2 VDD pmos_rvt l=21n nfin=1
+Nt2c x2 q2 VSS VSS nmos_rvt l=21n nfin=1
+Nt2d y2 qb1 VDD VDD pmos_rvt l=21n nfin=1
+Nt2e y2 x2 b2 VSS nmos_rvt l=21n nfin=1
+Nt2f b2 qb1 VSS VSS nmos_rvt l=21n nfin=1
+Nt2g q2 y2 VDD VDD pmos_rvt l=21n nfin=1
+Nt2h q2 qb1 c2 VSS nmos_rvt l=21n nfin=1
+Nt2i c2 y2 VSS VSS nmos_rvt l=21n nfin=1
+Nt2p qb2 q2 VDD VDD pmos_rvt l=21n nfin=1
+Nt2n qb2 q2 VSS VSS nmos_rvt l=21n nfin=1
+Nt3a a3 q3 VDD VDD pmos_rvt l=21n nfin=1
+Nt3b x3 qb2 a3 VDD pmos_rvt l=21n nfin=1
+Nt3c x3 q3 VSS VSS nmos_rvt l=21n nfin=1
+Nt3d y3 qb2 VDD VDD pmos_rvt l=21n nfin=1
+Nt3e y3 x3 b3 VSS nmos_rvt l=21n nfin=1
+Nt3f b3 qb2 VSS VSS nmos_rvt l=21n nfin=1
+Nt3g q3 y3 VDD VDD pmos_rvt l=21n nfin=1
+Nt3h q3 qb2 c3 VSS nmos_rvt l=21n nfin=1
+Nt3i c3 y3 VSS VSS nmos_rvt l=21n nfin=1
+Nt3p qb3 q3 VDD VDD pmos_rvt l=21n nfin=1
+Nt3n qb3 q3 VSS VSS nmos_rvt l=21n nfin=1
+Nt4a a4 q4 VDD VDD pmos_rvt l=21n nfin=1
+Nt4b x4 qb3 a4 VDD pmos_rvt l=21n nfin=1
+Nt4c x4 q4 VSS VSS nmos_rvt l=21n nfin=1
+Nt4d y4 qb3 VDD VDD pmos_rvt l=21n nfin=1
+Nt4e y4 x4 b4 VSS nmos_rvt l=21n nfin=1
+Nt4f b4 qb3 VSS VSS nmos_rvt l=21n nfin=1
+Nt4g q4 y4 VDD VDD pmos_rvt l=21n nfin=1
+Nt4h q4 qb3 c4 VSS nmos_rvt l=21n nfin=1
+Nt4i c4 y4 VSS VSS nmos_rvt l=21n nfin=1
+Nt4p qb4 q4 VDD VDD pmos_rvt l=21n nfin=1
+Nt4n qb4 q4 VSS VSS nmos_rvt l=21n nfin=1
+Nt5a a5 q5 VDD VDD pmos_rvt l=21n nfin=1
+Nt5b x5 qb4 a5 VDD pmos_rvt l=21n nfin=1
+Nt5c x5 q5 VSS VSS nmos_rvt l=21n nfin=1
+Nt5d y5 qb4 VDD VDD pmos_rvt l=21n nfin=1
+Nt5e y5 x5 b5 VSS nmos_rvt l=21n nfin=1
+Nt5f b5 qb4 VSS VSS nmos_rvt l=21n nfin=1
+Nt5g q5 y5 VDD VDD pmos_rvt l=21n nfin=1
+Nt5h q5 qb4 c5 VSS nmos_rvt l=21n nfin=1
+Nt5i c5 y5 VSS VSS nmos_rvt l=21n nfin=1
+Nt5p qb5 q5 VDD VDD pmos_rvt l=21n nfin=1
+Nt5n qb5 q5 VSS VSS nmos_rvt l=21n nfin=1
+Nt6a a6 q6 VDD VDD pmos_rvt l=21n nfin=1
+Nt6b x6 qb5 a6 VDD pmos_rvt l=21n nfin=1
+Nt6c x6 q6 VSS VSS nmos_rvt l=21n nfin=1
+Nt6d y6 qb5 VDD VDD pmos_rvt l=21n nfin=1
+Nt6e y6 x6 b6 VSS nmos_rvt l=21n nfin=1
+Nt6f b6 qb5 VSS VSS nmos_rvt l=21n nfin=1
+Nt6g q6 y6 VDD VDD pmos_rvt l=21n nfin=1
+Nt6h q6 qb5 c6 VSS nmos_rvt l=21n nfin=1
+Nt6i c6 y6 VSS VSS nmos_rvt l=21n nfin=1
+Nt6p qb6 q6 VDD VDD pmos_rvt l=21n nfin=1
+Nt6n qb6 q6 VSS VSS nmos_rvt l=21n nfin=1
+Nt7a a7 q7 VDD VDD pmos_rvt l=21n nfin=1
+Nt7b x7 qb6 a7 VDD pmos_rvt l=21n nfin=1
+Nt7c x7 q7 VSS VSS nmos_rvt l=21n nfin=1
+Nt7d y7 qb6 VDD VDD pmos_rvt l=21n nfin=1
+Nt7e y7 x7 b7 VSS nmos_rvt l=21n nfin=1
+Nt7f b7 qb6 VSS VSS nmos_rvt l=21n nfin=1
+Nt7g q7 y7 VDD VDD pmos_rvt l=21n nfin=1
+Nt7h q7 qb6 c7 VSS nmos_rvt l=21n nfin=1
+Nt7i c7 y7 VSS VSS nmos_rvt l=21n nfin=1
+Nt7p qb7 q7 VDD VDD pmos_rvt l=21n nfin=1
+Nt7n qb7 q7 VSS VSS nmos_rvt l=21n nfin=1
 
 * strobe
-* CKR leaves refbuf just after a CKV rising edge, which is also when the count ripples, so it is taken
-* again on the next CKV falling edge. Each latch strobe is then delayed like the ripple up to its bit, so
-* every bit is latched half a CKV period away from its own changes, and COUNT stays frozen from the
-* strobe's fall until half a CKV period after the next CKR rising edge. Minimum-size flop, nfin=2 drivers.
-Nra ra CKR VDD VDD pmos_rvt l=21n nfin=1
-Nrb rx ckvb ra VDD pmos_rvt l=21n nfin=1
-Nrc rx CKR VSS VSS nmos_rvt l=21n nfin=1
-Nrd ry ckvb VDD VDD pmos_rvt l=21n nfin=1
-Nre ry rx rb VSS nmos_rvt l=21n nfin=1
-Nrf rb ckvb VSS VSS nmos_rvt l=21n nfin=1
-Nrg rqn ry VDD VDD pmos_rvt l=21n nfin=1
-Nrh rqn ckvb rc VSS nmos_rvt l=21n nfin=1
-Nri rc ry VSS VSS nmos_rvt l=21n nfin=1
-Nr1p s0 rqn VDD VDD pmos_rvt l=21n nfin=2
-Nr1n s0 rqn VSS VSS nmos_rvt l=21n nfin=2
-Nr2p s0b s0 VDD VDD pmos_rvt l=21n nfin=2
-Nr2n s0b s0 VSS VSS nmos_rvt l=21n nfin=2
+* a pulse after each CKR falling edge, so COUNT changes once a reference period, half a period from
+* the CKR rising edge at which the logic captures it. The long r2 inverter sets the pulse width and
+* places the close of the bit 0 to 3 latches mid-way between two counted CKV edges at 8 GHz
+Ns1p r1 CKR VDD VDD pmos_rvt l=21n nfin=1
+Ns1n r1 CKR VSS VSS nmos_rvt l=21n nfin=1
+Ns2p r2 r1 VDD VDD pmos_rvt l=150n nfin=1
+Ns2n r2 r1 VSS VSS nmos_rvt l=150n nfin=1
+Ns3a enab r1 VDD VDD pmos_rvt l=21n nfin=2
+Ns3b enab r2 VDD VDD pmos_rvt l=21n nfin=2
+Ns3c enab r1 r3 VSS nmos_rvt l=21n nfin=2
+Ns3d r3 r2 VSS VSS nmos_rvt l=21n nfin=2
+Ns4p ena enab VDD VDD pmos_rvt l=21n nfin=2
+Ns4n ena enab VSS VSS nmos_rvt l=21n nfin=2
 
-* strobe delay per bit, about one toggle delay a step
-Nh1ap s1b s0 VDD VDD pmos_rvt l=21n nfin=1
-Nh1an s1b s0 VSS VSS nmos_rvt l=21n nfin=1
-Nh1bp s1 s1b VDD VDD pmos_rvt l=21n nfin=2
-Nh1bn s1 s1b VSS VSS nmos_rvt l=21n nfin=2
-Nh2ap s2b s1 VDD VDD pmos_rvt l=21n nfin=1
-Nh2an s2b s1 VSS VSS nmos_rvt l=21n nfin=1
-Nh2bp s2 s2b VDD VDD pmos_rvt l=21n nfin=2
-Nh2bn s2 s2b VSS VSS nmos_rvt l=21n nfin=2
-Nh3ap s3b s2 VDD VDD pmos_rvt l=21n nfin=1
-Nh3an s3b s2 VSS VSS nmos_rvt l=21n nfin=1
-Nh3bp s3 s3b VDD VDD pmos_rvt l=21n nfin=2
-Nh3bn s3 s3b VSS VSS nmos_rvt l=21n nfin=2
-Nh4ap s4b s3 VDD VDD pmos_rvt l=21n nfin=1
-Nh4an s4b s3 VSS VSS nmos_rvt l=21n nfin=1
-Nh4bp s4 s4b VDD VDD pmos_rvt l=21n nfin=2
-Nh4bn s4 s4b VSS VSS nmos_rvt l=21n nfin=2
-Nh5ap s5b s4 VDD VDD pmos_rvt l=21n nfin=1
-Nh5an s5b s4 VSS VSS nmos_rvt l=21n nfin=1
-Nh5bp s5 s5b VDD VDD pmos_rvt l=21n nfin=2
-Nh5bn s5 s5b VSS VSS nmos_rvt l=21n nfin=2
-Nh6ap s6b s5 VDD VDD pmos_rvt l=21n nfin=1
-Nh6an s6b s5 VSS VSS nmos_rvt l=21n nfin=1
-Nh6bp s6 s6b VDD VDD pmos_rvt l=21n nfin=2
-Nh6bn s6 s6b VSS VSS nmos_rvt l=21n nfin=2
-Nh7ap s7b s6 VDD VDD pmos_rvt l=21n nfin=1
-Nh7an s7b s6 VSS VSS nmos_rvt l=21n nfin=1
-Nh7bp s7 s7b VDD VDD pmos_rvt l=21n nfin=2
-Nh7bn s7 s7b VSS VSS nmos_rvt l=21n nfin=2
+* late strobe for bits 4 to 7
+* they settle about four stage delays after bits 0 to 3, so their latches close later. r4 falls
+* through a 700 nm pull-down, whose delay grows at ss about as much as the ripple to bit 7 does
+Ns5p r4 r1 VDD VDD pmos_rvt l=21n nfin=1
+Ns5n r4 r1 VSS VSS nmos_rvt l=700n nfin=1
+Ns6a enbb r1 VDD VDD pmos_rvt l=21n nfin=2
+Ns6b enbb r4 VDD VDD pmos_rvt l=21n nfin=2
+Ns6c enbb r1 r5 VSS nmos_rvt l=21n nfin=2
+Ns6d r5 r4 VSS VSS nmos_rvt l=21n nfin=2
+Ns7p enb enbb VDD VDD pmos_rvt l=21n nfin=2
+Ns7n enb enbb VSS VSS nmos_rvt l=21n nfin=2
 
-* count latches, open while the strobe is high, nfin=2 drives COUNT
-Nl0an q0b s0 l01 VSS nmos_rvt l=21n nfin=1
-Nl0ap q0b s0b l01 VDD pmos_rvt l=21n nfin=1
-Nl0bp COUNT0 l01 VDD VDD pmos_rvt l=21n nfin=2
-Nl0bn COUNT0 l01 VSS VSS nmos_rvt l=21n nfin=2
-Nl0cp l03 COUNT0 VDD VDD pmos_rvt l=21n nfin=1
-Nl0cn l03 COUNT0 VSS VSS nmos_rvt l=21n nfin=1
-Nl0dn l03 s0b l01 VSS nmos_rvt l=21n nfin=1
-Nl0dp l03 s0 l01 VDD pmos_rvt l=21n nfin=1
-Nl1an q1b s1 l11 VSS nmos_rvt l=21n nfin=1
-Nl1ap q1b s1b l11 VDD pmos_rvt l=21n nfin=1
-Nl1bp COUNT1 l11 VDD VDD pmos_rvt l=21n nfin=2
-Nl1bn COUNT1 l11 VSS VSS nmos_rvt l=21n nfin=2
-Nl1cp l13 COUNT1 VDD VDD pmos_rvt l=21n nfin=1
-Nl1cn l13 COUNT1 VSS VSS nmos_rvt l=21n nfin=1
-Nl1dn l13 s1b l11 VSS nmos_rvt l=21n nfin=1
-Nl1dp l13 s1 l11 VDD pmos_rvt l=21n nfin=1
-Nl2an b2sf s2 l21 VSS nmos_rvt l=21n nfin=1
-Nl2ap b2sf s2b l21 VDD pmos_rvt l=21n nfin=1
-Nl2bp COUNT2 l21 VDD VDD pmos_rvt l=21n nfin=2
-Nl2bn COUNT2 l21 VSS VSS nmos_rvt l=21n nfin=2
-Nl2cp l23 COUNT2 VDD VDD pmos_rvt l=21n nfin=1
-Nl2cn l23 COUNT2 VSS VSS nmos_rvt l=21n nfin=1
-Nl2dn l23 s2b l21 VSS nmos_rvt l=21n nfin=1
-Nl2dp l23 s2 l21 VDD pmos_rvt l=21n nfin=1
-Nl3an b3sf s3 l31 VSS nmos_rvt l=21n nfin=1
-Nl3ap b3sf s3b l31 VDD pmos_rvt l=21n nfin=1
-Nl3bp COUNT3 l31 VDD VDD pmos_rvt l=21n nfin=2
-Nl3bn COUNT3 l31 VSS VSS nmos_rvt l=21n nfin=2
-Nl3cp l33 COUNT3 VDD VDD pmos_rvt l=21n nfin=1
-Nl3cn l33 COUNT3 VSS VSS nmos_rvt l=21n nfin=1
-Nl3dn l33 s3b l31 VSS nmos_rvt l=21n nfin=1
-Nl3dp l33 s3 l31 VDD pmos_rvt l=21n nfin=1
-Nl4an b4sf s4 l41 VSS nmos_rvt l=21n nfin=1
-Nl4ap b4sf s4b l41 VDD pmos_rvt l=21n nfin=1
-Nl4bp COUNT4 l41 VDD VDD pmos_rvt l=21n nfin=2
-Nl4bn COUNT4 l41 VSS VSS nmos_rvt l=21n nfin=2
-Nl4cp l43 COUNT4 VDD VDD pmos_rvt l=21n nfin=1
-Nl4cn l43 COUNT4 VSS VSS nmos_rvt l=21n nfin=1
-Nl4dn l43 s4b l41 VSS nmos_rvt l=21n nfin=1
-Nl4dp l43 s4 l41 VDD pmos_rvt l=21n nfin=1
-Nl5an b5sf s5 l51 VSS nmos_rvt l=21n nfin=1
-Nl5ap b5sf s5b l51 VDD pmos_rvt l=21n nfin=1
-Nl5bp COUNT5 l51 VDD VDD pmos_rvt l=21n nfin=2
-Nl5bn COUNT5 l51 VSS VSS nmos_rvt l=21n nfin=2
-Nl5cp l53 COUNT5 VDD VDD pmos_rvt l=21n nfin=1
-Nl5cn l53 COUNT5 VSS VSS nmos_rvt l=21n nfin=1
-Nl5dn l53 s5b l51 VSS nmos_rvt l=21n nfin=1
-Nl5dp l53 s5 l51 VDD pmos_rvt l=21n nfin=1
-Nl6an b6sf s6 l61 VSS nmos_rvt l=21n nfin=1
-Nl6ap b6sf s6b l61 VDD pmos_rvt l=21n nfin=1
-Nl6bp COUNT6 l61 VDD VDD pmos_rvt l=21n nfin=2
-Nl6bn COUNT6 l61 VSS VSS nmos_rvt l=21n nfin=2
-Nl6cp l63 COUNT6 VDD VDD pmos_rvt l=21n nfin=1
-Nl6cn l63 COUNT6 VSS VSS nmos_rvt l=21n nfin=1
-Nl6dn l63 s6b l61 VSS nmos_rvt l=21n nfin=1
-Nl6dp l63 s6 l61 VDD pmos_rvt l=21n nfin=1
-Nl7an b7sf s7 l71 VSS nmos_rvt l=21n nfin=1
-Nl7ap b7sf s7b l71 VDD pmos_rvt l=21n nfin=1
-Nl7bp COUNT7 l71 VDD VDD pmos_rvt l=21n nfin=2
-Nl7bn COUNT7 l71 VSS VSS nmos_rvt l=21n nfin=2
-Nl7cp l73 COUNT7 VDD VDD pmos_rvt l=21n nfin=1
-Nl7cn l73 COUNT7 VSS VSS nmos_rvt l=21n nfin=1
-Nl7dn l73 s7b l71 VSS nmos_rvt l=21n nfin=1
-Nl7dp l73 s7 l71 VDD pmos_rvt l=21n nfin=1
+* count latches
+* dynamic, each holding for one reference period (about 15 mV of leakage droop at ss and 125 C).
+* They sample the static qb nodes, never a floating q, whose charge they would share
+Nl0n m0 ena qb0 VSS nmos_rvt l=21n nfin=1
+Nl0p m0 enab qb0 VDD pmos_rvt l=21n nfin=1
+Nl0op COUNT0 m0 VDD VDD pmos_rvt l=21n nfin=1
+Nl0on COUNT0 m0 VSS VSS nmos_rvt l=21n nfin=1
+Nl1n m1 ena qb1 VSS nmos_rvt l=21n nfin=1
+Nl1p m1 enab qb1 VDD pmos_rvt l=21n nfin=1
+Nl1op COUNT1 m1 VDD VDD pmos_rvt l=21n nfin=1
+Nl1on COUNT1 m1 VSS VSS nmos_rvt l=21n nfin=1
+Nl2n m2 ena qb2 VSS nmos_rvt l=21n nfin=1
+Nl2p m2 enab qb2 VDD pmos_rvt l=21n nfin=1
+Nl2op COUNT2 m2 VDD VDD pmos_rvt l=21n nfin=1
+Nl2on COUNT2 m2 VSS VSS nmos_rvt l=21n nfin=1
+Nl3n m3 ena qb3 VSS nmos_rvt l=21n nfin=1
+Nl3p m3 enab qb3 VDD pmos_rvt l=21n nfin=1
+Nl3op COUNT3 m3 VDD VDD pmos_rvt l=21n nfin=1
+Nl3on COUNT3 m3 VSS VSS nmos_rvt l=21n nfin=1
+Nl4n m4 enb qb4 VSS nmos_rvt l=21n nfin=1
+Nl4p m4 enbb qb4 VDD pmos_rvt l=21n nfin=1
+Nl4op COUNT4 m4 VDD VDD pmos_rvt l=21n nfin=1
+Nl4on COUNT4 m4 VSS VSS nmos_rvt l=21n nfin=1
+Nl5n m5 enb qb5 VSS nmos_rvt l=21n nfin=1
+Nl5p m5 enbb qb5 VDD pmos_rvt l=21n nfin=1
+Nl5op COUNT5 m5 VDD VDD pmos_rvt l=21n nfin=1
+Nl5on COUNT5 m5 VSS VSS nmos_rvt l=21n nfin=1
+Nl6n m6 enb qb6 VSS nmos_rvt l=21n nfin=1
+Nl6p m6 enbb qb6 VDD pmos_rvt l=21n nfin=1
+Nl6op COUNT6 m6 VDD VDD pmos_rvt l=21n nfin=1
+Nl6on COUNT6 m6 VSS VSS nmos_rvt l=21n nfin=1
+Nl7n m7 enb qb7 VSS nmos_rvt l=21n nfin=1
+Nl7p m7 enbb qb7 VDD pmos_rvt l=21n nfin=1
+Nl7op COUNT7 m7 VDD VDD pmos_rvt l=21n nfin=1
+Nl7on COUNT7 m7 VSS VSS nmos_rvt l=21n nfin=1
 
 * wire load
-Cwckvb ckvb VSS {wire_cap}
-Cwckv ckv VSS {wire_cap}
-Cwb0a b0a VSS {wire_cap}
-Cwb0x b0x VSS {wire_cap}
-Cwb0y b0y VSS {wire_cap}
-Cwb0b b0b VSS {wire_cap}
-Cwb0c b0c VSS {wire_cap}
+Cwckin ckin VSS {wire_cap}
+Cwckclk ckclk VSS {wire_cap}
+Cwa0 a0 VSS {wire_cap}
+Cwx0 x0 VSS {wire_cap}
+Cwy0 y0 VSS {wire_cap}
+Cwb0 b0 VSS {wire_cap}
 Cwq0 q0 VSS {wire_cap}
-Cwq0b q0b VSS {wire_cap}
-Cwb1a b1a VSS {wire_cap}
-Cwb1x b1x VSS {wire_cap}
-Cwb1y b1y VSS {wire_cap}
-Cwb1b b1b VSS {wire_cap}
-Cwb1c b1c VSS {wire_cap}
+Cwc0 c0 VSS {wire_cap}
+Cwqb0 qb0 VSS {wire_cap}
+Cwa1 a1 VSS {wire_cap}
+Cwx1 x1 VSS {wire_cap}
+Cwy1 y1 VSS {wire_cap}
+Cwb1 b1 VSS {wire_cap}
 Cwq1 q1 VSS {wire_cap}
-Cwq1b q1b VSS {wire_cap}
-Cwb2m2 b2m2 VSS {wire_cap}
-Cwb2mf b2mf VSS {wire_cap}
-Cwb2s2 b2s2 VSS {wire_cap}
-Cwb2sf b2sf VSS {wire_cap}
-Cwb2m1 b2m1 VSS {wire_cap}
-Cwb2s1 b2s1 VSS {wire_cap}
-Cwb3m2 b3m2 VSS {wire_cap}
-Cwb3mf b3mf VSS {wire_cap}
-Cwb3s2 b3s2 VSS {wire_cap}
-Cwb3sf b3sf VSS {wire_cap}
-Cwb3m1 b3m1 VSS {wire_cap}
-Cwb3s1 b3s1 VSS {wire_cap}
-Cwb4m2 b4m2 VSS {wire_cap}
-Cwb4mf b4mf VSS {wire_cap}
-Cwb4s2 b4s2 VSS {wire_cap}
-Cwb4sf b4sf VSS {wire_cap}
-Cwb4m1 b4m1 VSS {wire_cap}
-Cwb4s1 b4s1 VSS {wire_cap}
-Cwb5m2 b5m2 VSS {wire_cap}
-Cwb5mf b5mf VSS {wire_cap}
-Cwb5s2 b5s2 VSS {wire_cap}
-Cwb5sf b5sf VSS {wire_cap}
-Cwb5m1 b5m1 VSS {wire_cap}
-Cwb5s1 b5s1 VSS {wire_cap}
-Cwb6m2 b6m2 VSS {wire_cap}
-Cwb6mf b6mf VSS {wire_cap}
-Cwb6s2 b6s2 VSS {wire_cap}
-Cwb6sf b6sf VSS {wire_cap}
-Cwb6m1 b6m1 VSS {wire_cap}
-Cwb6s1 b6s1 VSS {wire_cap}
-Cwb7m2 b7m2 VSS {wire_cap}
-Cwb7mf b7mf VSS {wire_cap}
-Cwb7s2 b7s2 VSS {wire_cap}
-Cwb7sf b7sf VSS {wire_cap}
-Cwb7m1 b7m1 VSS {wire_cap}
-Cwb7s1 b7s1 VSS {wire_cap}
-Cwra ra VSS {wire_cap}
-Cwrx rx VSS {wire_cap}
-Cwry ry VSS {wire_cap}
-Cwrb rb VSS {wire_cap}
-Cwrc rc VSS {wire_cap}
-Cwrqn rqn VSS {wire_cap}
-Cws0 s0 VSS {wire_cap}
-Cws0b s0b VSS {wire_cap}
-Cws1b s1b VSS {wire_cap}
-Cws1 s1 VSS {wire_cap}
-Cws2b s2b VSS {wire_cap}
-Cws2 s2 VSS {wire_cap}
-Cws3b s3b VSS {wire_cap}
-Cws3 s3 VSS {wire_cap}
-Cws4b s4b VSS {wire_cap}
-Cws4 s4 VSS {wire_cap}
-Cws5b s5b VSS {wire_cap}
-Cws5 s5 VSS {wire_cap}
-Cws6b s6b VSS {wire_cap}
-Cws6 s6 VSS {wire_cap}
-Cws7b s7b VSS {wire_cap}
-Cws7 s7 VSS {wire_cap}
-Cwl03 l03 VSS {wire_cap}
-Cwl01 l01 VSS {wire_cap}
-Cwl13 l13 VSS {wire_cap}
-Cwl11 l11 VSS {wire_cap}
-Cwl23 l23 VSS {wire_cap}
-Cwl21 l21 VSS {wire_cap}
-Cwl33 l33 VSS {wire_cap}
-Cwl31 l31 VSS {wire_cap}
-Cwl43 l43 VSS {wire_cap}
-Cwl41 l41 VSS {wire_cap}
-Cwl53 l53 VSS {wire_cap}
-Cwl51 l51 VSS {wire_cap}
-Cwl63 l63 VSS {wire_cap}
-Cwl61 l61 VSS {wire_cap}
-Cwl73 l73 VSS {wire_cap}
-Cwl71 l71 VSS {wire_cap}
+Cwc1 c1 VSS {wire_cap}
+Cwqb1 qb1 VSS {wire_cap}
+Cwa2 a2 VSS {wire_cap}
+Cwx2 x2 VSS {wire_cap}
+Cwy2 y2 VSS {wire_cap}
+Cwb2 b2 VSS {wire_cap}
+Cwq2 q2 VSS {wire_cap}
+Cwc2 c2 VSS {wire_cap}
+Cwqb2 qb2 VSS {wire_cap}
+Cwa3 a3 VSS {wire_cap}
+Cwx3 x3 VSS {wire_cap}
+Cwy3 y3 VSS {wire_cap}
+Cwb3 b3 VSS {wire_cap}
+Cwq3 q3 VSS {wire_cap}
+Cwc3 c3 VSS {wire_cap}
+Cwqb3 qb3 VSS {wire_cap}
+Cwa4 a4 VSS {wire_cap}
+Cwx4 x4 VSS {wire_cap}
+Cwy4 y4 VSS {wire_cap}
+Cwb4 b4 VSS {wire_cap}
+Cwq4 q4 VSS {wire_cap}
+Cwc4 c4 VSS {wire_cap}
+Cwqb4 qb4 VSS {wire_cap}
+Cwa5 a5 VSS {wire_cap}
+Cwx5 x5 VSS {wire_cap}
+Cwy5 y5 VSS {wire_cap}
+Cwb5 b5 VSS {wire_cap}
+Cwq5 q5 VSS {wire_cap}
+Cwc5 c5 VSS {wire_cap}
+Cwqb5 qb5 VSS {wire_cap}
+Cwa6 a6 VSS {wire_cap}
+Cwx6 x6 VSS {wire_cap}
+Cwy6 y6 VSS {wire_cap}
+Cwb6 b6 VSS {wire_cap}
+Cwq6 q6 VSS {wire_cap}
+Cwc6 c6 VSS {wire_cap}
+Cwqb6 qb6 VSS {wire_cap}
+Cwa7 a7 VSS {wire_cap}
+Cwx7 x7 VSS {wire_cap}
+Cwy7 y7 VSS {wire_cap}
+Cwb7 b7 VSS {wire_cap}
+Cwq7 q7 VSS {wire_cap}
+Cwc7 c7 VSS {wire_cap}
+Cwqb7 qb7 VSS {wire_cap}
+Cwr1 r1 VSS {wire_cap}
+Cwr2 r2 VSS {wire_cap}
+Cwenab enab VSS {wire_cap}
+Cwr3 r3 VSS {wire_cap}
+Cwena ena VSS {wire_cap}
+Cwr4 r4 VSS {wire_cap}
+Cwenbb enbb VSS {wire_cap}
+Cwr5 r5 VSS {wire_cap}
+Cwenb enb VSS {wire_cap}
+Cwm0 m0 VSS {wire_cap}
+Cwm1 m1 VSS {wire_cap}
+Cwm2 m2 VSS {wire_cap}
+Cwm3 m3 VSS {wire_cap}
+Cwm4 m4 VSS {wire_cap}
+Cwm5 m5 VSS {wire_cap}
+Cwm6 m6 VSS {wire_cap}
+Cwm7 m7 VSS {wire_cap}
 .ends counter

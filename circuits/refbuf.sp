@@ -8,30 +8,30 @@ Na2n FREF frefb VSS VSS nmos_rvt l=21n nfin=6
 
 * CKV input
 * nfin=2 keeps the load on CKV small
-Nk1p ckvb CKV VDD VDD pmos_rvt l=21n nfin=2
-Nk1n ckvb CKV VSS VSS nmos_rvt l=21n nfin=2
-Nk2p ckv ckvb VDD VDD pmos_rvt l=21n nfin=2
-Nk2n ckv ckvb VSS VSS nmos_rvt l=21n nfin=2
+Nk1p ckin CKV VDD VDD pmos_rvt l=21n nfin=2
+Nk1n ckin CKV VSS VSS nmos_rvt l=21n nfin=2
+Nk2p ckbuf ckin VDD VDD pmos_rvt l=21n nfin=2
+Nk2n ckbuf ckin VSS VSS nmos_rvt l=21n nfin=2
 
 * two retiming flops
 * tspc, their dynamic nodes refreshed every CKV period; nfin=2 resolves a late FREF edge faster
 Nf1a f1a FREF VDD VDD pmos_rvt l=21n nfin=2
-Nf1b f1x ckv f1a VDD pmos_rvt l=21n nfin=2
+Nf1b f1x ckbuf f1a VDD pmos_rvt l=21n nfin=2
 Nf1c f1x FREF VSS VSS nmos_rvt l=21n nfin=2
-Nf1d f1y ckv VDD VDD pmos_rvt l=21n nfin=2
+Nf1d f1y ckbuf VDD VDD pmos_rvt l=21n nfin=2
 Nf1e f1y f1x f1b VSS nmos_rvt l=21n nfin=2
-Nf1f f1b ckv VSS VSS nmos_rvt l=21n nfin=2
+Nf1f f1b ckbuf VSS VSS nmos_rvt l=21n nfin=2
 Nf1g q1n f1y VDD VDD pmos_rvt l=21n nfin=2
-Nf1h q1n ckv f1c VSS nmos_rvt l=21n nfin=2
+Nf1h q1n ckbuf f1c VSS nmos_rvt l=21n nfin=2
 Nf1i f1c f1y VSS VSS nmos_rvt l=21n nfin=2
 Nf2a f2a q1n VDD VDD pmos_rvt l=21n nfin=2
-Nf2b f2x ckv f2a VDD pmos_rvt l=21n nfin=2
+Nf2b f2x ckbuf f2a VDD pmos_rvt l=21n nfin=2
 Nf2c f2x q1n VSS VSS nmos_rvt l=21n nfin=2
-Nf2d f2y ckv VDD VDD pmos_rvt l=21n nfin=2
+Nf2d f2y ckbuf VDD VDD pmos_rvt l=21n nfin=2
 Nf2e f2y f2x f2b VSS nmos_rvt l=21n nfin=2
-Nf2f f2b ckv VSS VSS nmos_rvt l=21n nfin=2
+Nf2f f2b ckbuf VSS VSS nmos_rvt l=21n nfin=2
 Nf2g q2 f2y VDD VDD pmos_rvt l=21n nfin=2
-Nf2h q2 ckv f2c VSS nmos_rvt l=21n nfin=2
+Nf2h q2 ckbuf f2c VSS nmos_rvt l=21n nfin=2
 Nf2i f2c f2y VSS VSS nmos_rvt l=21n nfin=2
 
 * CKR driver
@@ -43,8 +43,8 @@ Nc2n CKR ckrb VSS VSS nmos_rvt l=21n nfin=16
 
 * wire load
 Cwfrefb frefb VSS {wire_cap}
-Cwckvb ckvb VSS {wire_cap}
-Cwckv ckv VSS {wire_cap}
+Cwckin ckin VSS {wire_cap}
+Cwckbuf ckbuf VSS {wire_cap}
 Cwf1a f1a VSS {wire_cap}
 Cwf1x f1x VSS {wire_cap}
 Cwf1y f1y VSS {wire_cap}

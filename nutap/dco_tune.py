@@ -1,4 +1,7 @@
+import os
 from pathlib import Path
+
+import numpy as np
 
 from nutap import measure, spice
 
@@ -8,14 +11,19 @@ BANDS = 1 << BAND_BITS
 FINES = 1 << FINE_BITS
 FINE_MID = FINES // 2
 
-SERIALIZER_FLOPS = 16
-SERIALIZER_WIRE = "5f"
-CKV_PINS = 4
-CKVB_PINS = 2
+# 2-fin clock inputs on CKV: two inverters and a clock gate in tau, one inverter each in counter and refbuf
+CKV_PINS = 5
 
-SETTLE = 30e-12
+# the first CKOUT period after the ring is released from its .ic state runs about 0.3% long, so the
+# period is read from the third to the fifth crossing, either polarity first
+SKIPPED_CROSSINGS = 2
 COUNTED_PERIODS = 1
-STEP = "2p"
+# the first CKOUT crossing comes 45 to 90 ps after the release at tt
+START = 90e-12
+# maximum time step: 80 points a period and at most 2 ps, since longer steps stop on the inner node of
+# the band 0 driver (3 ps at ff, 4 ps at tt); checked by a run at half of it (NUTAP_DCO_STEP_SCALE=0.5)
+POINTS_PER_PERIOD = 80
+LONGEST_STEP = 2e-12
 
 # rough period model, only used to size each run
 FIXED_PERIOD = 124e-12
@@ -37,37 +45,58 @@ def _bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
+def _codes():
+    return [(prefix, bit) for prefix, width in (("band", BAND_BITS), ("fine", FINE_BITS)) for bit in range(width)]
+
+
 def code_alters(corner, band, fine):
-    lines = []
-    for prefix, code, width in (("band", band, BAND_BITS), ("fine", fine, FINE_BITS)):
-        lines += [f"alter v{prefix}{bit} dc={level * corner.vdd:g}" for bit, level in enumerate(_bits(code, width))]
-    return lines
+    """Control lines that set the code of the next run; the reset applies them to the sources."""
+    levels = {"band": _bits(band, BAND_BITS), "fine": _bits(fine, FINE_BITS)}
+    return [f"alterparam code_{prefix}{bit}={levels[prefix][bit]}" for prefix, bit in _codes()] + ["reset"]
 
 
 def testbench(corner, title):
-    """The dco with kit code drivers, outbuf and the loop's clock loads, as the first part of a deck."""
+    """The dco with the logic's pin drivers, outbuf and the loop's clock loads, as the first part of a deck."""
     band = " ".join(f"band{bit}" for bit in range(BAND_BITS))
     fine = " ".join(f"fine{bit}" for bit in range(FINE_BITS))
     lines = [title, spice.includes(corner).rstrip(), "",
              "vdco vdco 0 {vdd}", "vbuf vbuf 0 {vdd}", "vaux vaux 0 {vdd}", "",
-             "* code drivers"]
-    for prefix, width in (("band", BAND_BITS), ("fine", FINE_BITS)):
-        for bit in range(width):
-            lines.append(f"v{prefix}{bit} {prefix}_src{bit} 0 dc 0")
-            lines.append(f"r{prefix}{bit} {prefix}_src{bit} {prefix}_in{bit} 1k")
-            lines.append(f"xdrv{prefix}{bit} 0 vaux {prefix}_in{bit} {prefix}{bit} BUFx2_ASAP7_75t_R")
+             "* code drivers",
+             ".param " + " ".join(f"code_{prefix}{bit}=0" for prefix, bit in _codes())]
+    for prefix, bit in _codes():
+        lines.append(f"v{prefix}{bit} {prefix}_src{bit} 0 dc {{code_{prefix}{bit}*vdd}}")
+        lines.append(f"xdrv{prefix}{bit} vaux 0 {prefix}_src{bit} {prefix}{bit} logic_driver")
     lines += ["", f"xdco vdco 0 {band} {fine} ckv ckvb dco", "xout vbuf 0 ckv ckout outbuf", "",
-              "* serializer clock pins"]
-    lines += [f"xser{index} 0 vaux ckout 0 qn{index} DFFHQNx1_ASAP7_75t_R" for index in range(SERIALIZER_FLOPS)]
-    lines += [f"cser ckout 0 {SERIALIZER_WIRE}", "", "* tau, counter and refbuf clock pins"]
-    lines += [f"xckv{index} 0 vaux ckv ckv_pin{index} INVx2_ASAP7_75t_R" for index in range(CKV_PINS)]
-    lines += [f"xckvb{index} 0 vaux ckvb ckvb_pin{index} INVx2_ASAP7_75t_R" for index in range(CKVB_PINS)]
-    lines += ["",
-              "* runs start with uic because the operating point with the ring held by .ic does not",
-              "* converge at ff; the first CKOUT period is already in steady state",
+              "* serializer clock input", "xserializer vaux 0 ckout serializer_load", "",
+              "* tau, counter and refbuf clock inputs"]
+    for index in range(CKV_PINS):
+        lines += [f"Nckv{index}p ckv_pin{index} ckv vaux vaux pmos_rvt l=21n nfin=2",
+                  f"Nckv{index}n ckv_pin{index} ckv 0 0 nmos_rvt l=21n nfin=2",
+                  f"cckv_pin{index} ckv_pin{index} 0 {{wire_cap}}"]
+    lines += ["cw_ckv ckv 0 {wire_cap}", "cw_ckvb ckvb 0 {wire_cap}", "",
+              "* every run starts from an operating point with the ring held by .ic; a uic start leaves",
+              "* the device charges inconsistent, and the kick on the switch gates moves the code nets",
+              "* for about a nanosecond against the 2-fin drivers",
               ".ic v(xdco.p1)=0 v(xdco.n1)={vdd} v(xdco.p2)={vdd} v(xdco.n2)=0 v(xdco.p3)=0 v(xdco.n3)={vdd}",
-              "+ v(xdco.p4)=0 v(xdco.n4)={vdd} v(xdco.vddr)={vdd} v(xdco.vssr)=0",
-              ".option method=trap klu rshunt=1e12", ""]
+              "+ v(xdco.p4)=0 v(xdco.n4)={vdd}"]
+    # an off switch's drain is held only by leakage, and with every switch off at ff the operating point
+    # fails on those nodes; they sit at VDD, so they are held there until the release
+    drains = [f"xdco.b{side}{stage}_{bit}" for stage in range(1, 5) for side in "pn" for bit in range(BAND_BITS)]
+    drains += [f"xdco.f{side}1_{bit}" for side in "pn" for bit in range(FINE_BITS)]
+    for start in range(0, len(drains), 6):
+        lines.append("+ " + " ".join(f"v({node})={{vdd}}" for node in drains[start:start + 6]))
+    lines += ["", "* the levels that the ring state sets, so that the operating point converges in a few",
+              "* Newton steps rather than by gmin stepping"]
+    high = ["ckv", "ckout", "xdco.ckvb_int", "xout.b"]
+    low = ["ckvb", "xdco.ckv_int", "xout.a", "xout.c"] + [f"ckv_pin{index}" for index in range(CKV_PINS)]
+    low += [f"xserializer.ckb{index}" for index in range(16)]
+    levels = [f"v({node})={{vdd}}" for node in high] + [f"v({node})=0" for node in low]
+    for prefix, bit in _codes():
+        levels += [f"v({prefix}{bit})={{code_{prefix}{bit}*vdd}}", f"v(xdrv{prefix}{bit}.ab)={{(1-code_{prefix}{bit})*vdd}}"]
+    for start in range(0, len(levels), 6):
+        lines.append((".nodeset " if start == 0 else "+ ") + " ".join(levels[start:start + 6]))
+    lines.append("")
+    lines += [".option method=trap klu rshunt=1e12", ""]
     return "\n".join(lines)
 
 
@@ -85,21 +114,27 @@ def fitted_scale(fastest, slowest):
 def deck(corner, points, title, stretch=1.0, supplies=False, scale=None):
     lines = [testbench(corner, title), ".control", "set wr_singlescale"]
     for band, fine in points:
-        stop = (40e-12 + (COUNTED_PERIODS + 0.75) * expected_period(corner.name, band, fine, scale)) * stretch
+        expected = expected_period(corner.name, band, fine, scale)
+        stop = (START + (COUNTED_PERIODS + 1.25) * expected) * stretch
         probes = "v(ckout) i(vdco) i(vbuf)" if supplies else "v(ckout)"
         lines += code_alters(corner, band, fine)
-        lines += [f"tran {STEP} {stop:.4g} uic", f"wrdata {point_file(band, fine)} {probes}", "destroy all"]
+        lines += [f"tran {step(expected):.4g} {stop:.4g}", f"wrdata {point_file(band, fine)} {probes}", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines)
 
 
+def step(period):
+    return min(period / POINTS_PER_PERIOD, LONGEST_STEP) * float(os.environ.get("NUTAP_DCO_STEP_SCALE", "1"))
+
+
 def period(table, vdd):
-    """Mean CKOUT period over COUNTED_PERIODS cycles, from the rising edges after the start-up glitch of uic."""
-    edges = measure.crossings(table[:, 0], table[:, 1], vdd / 2, edge="rise")
-    edges = edges[edges > SETTLE]
-    if edges.size < COUNTED_PERIODS + 1:
-        raise TuningError(f"{edges.size} rising edges on CKOUT, {COUNTED_PERIODS + 1} needed")
-    return (edges[COUNTED_PERIODS] - edges[0]) / COUNTED_PERIODS
+    """Mean CKOUT period over COUNTED_PERIODS cycles, after the first SKIPPED_CROSSINGS crossings of vdd / 2."""
+    time, wave = table[:, 0], table[:, 1]
+    crossings = np.sort(np.concatenate([measure.crossings(time, wave, vdd / 2, edge) for edge in ("rise", "fall")]))
+    needed = SKIPPED_CROSSINGS + 2 * COUNTED_PERIODS + 1
+    if crossings.size < needed:
+        raise TuningError(f"{crossings.size} crossings on CKOUT, {needed} needed")
+    return (crossings[needed - 1] - crossings[SKIPPED_CROSSINGS]) / COUNTED_PERIODS
 
 
 def sweep(corner, points, folder, name, supplies=False, scale=None):

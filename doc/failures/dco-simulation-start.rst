@@ -11,12 +11,16 @@ Three problems stopped the first tuning runs.
 - Runs with a maximum step of 4 ps or more stopped with "timestep too small" in the ring, with or
   without the band and fine banks.
 
+Cause
+-----
+The kit cells carry extracted resistor networks, and a DFFHQNx1 with CLK low has no operating point
+that ngspice finds with these models.
+
 Fix
 ---
-The tuning decks set ``.option klu``, start every transient with ``uic`` from a ring state given by
-.ic, and keep the maximum step at 2 ps. The ring oscillates from the first edge, so one period after
-the first CKOUT rising edge (later than 30 ps, to skip the glitch of the uic start) already reads
-within 0.06% of the settled period.
-
-The 2 ps step and the kit cells of the serializer load and the code drivers make a tuning point cost
-about 42 ms of CPU per time point, so the full bench takes well over its CPU budget.
+The serializer load and the code drivers are hand-written (serializer_load, logic_driver), and the
+operating point with the ring held by .ic now converges at every corner (see dco-code-net-start).
+The decks set ``.option klu``. The maximum step is 80 points a period and at most 2 ps. Longer steps
+stop with "timestep too small" on the inner node of the band 0 driver, at 3 ps at ff and at 4 ps at
+tt. Gear and 2 fF more on every code line stopped there too at 6 ps, and Gear at 4 ps read band 63
+1.3% slow at tt.

@@ -1,9 +1,13 @@
+import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from nutap import corner as corners, measure, spice
-from nutap.dco_tune import BANDS, FINES, TuningError, code_alters, expected_period, fitted_scale, sweep, testbench
+import numpy as np
+
+from nutap import corner as corners, devices, measure, spice
+from nutap.dco_tune import (BANDS, FINES, SKIPPED_CROSSINGS, START, TuningError, code_alters, expected_period, fitted_scale,
+                             step, sweep, testbench)
 
 TARGET_HZ = 4.0e9
 WORKERS = 2
@@ -58,25 +62,24 @@ def power_point(frequency, band, target):
 
 
 def supply_power(corner, band, fine, folder, scale):
-    """dco and outbuf power at one code, over POWER_PERIODS periods after the first."""
+    """dco and outbuf power at one code, over POWER_PERIODS periods after the first two CKOUT crossings."""
     name = "power"
     period = expected_period(corner.name, band, fine, scale)
-    stop = 100e-12 + (POWER_PERIODS + 1.65) * period
+    stop = START + (POWER_PERIODS + 1.5) * period
     deck = "\n".join([testbench(corner, "dco power at 4 GHz"), ".control", "set wr_singlescale",
                       *code_alters(corner, band, fine),
-                      f"tran 2p {stop:.4g} uic", "wrdata power.txt v(ckout) i(vdco) i(vbuf)", ".endc", ".end"])
+                      f"tran {step(period):.4g} {stop:.4g}", "wrdata power.txt v(ckout) i(vdco) i(vbuf)", ".endc", ".end"])
     spice.run(deck, folder / name, name)
     table = spice.read_table(folder / name / "power.txt")
     time = table[:, 0]
-    edges = measure.crossings(time, table[:, 1], corner.vdd / 2)
-    edges = edges[edges > 30e-12]
-    if edges.size < POWER_PERIODS + 1:
-        raise TuningError(f"{edges.size} rising edges in the power run")
-    start, stop = edges[0], edges[POWER_PERIODS]
+    crossings = np.sort(np.concatenate([measure.crossings(time, table[:, 1], corner.vdd / 2, edge) for edge in ("rise", "fall")]))
+    if crossings.size < SKIPPED_CROSSINGS + 2 * POWER_PERIODS + 1:
+        raise TuningError(f"{crossings.size} CKOUT crossings in the power run")
+    start, stop = crossings[SKIPPED_CROSSINGS], crossings[SKIPPED_CROSSINGS + 2 * POWER_PERIODS]
     # wrdata gives the current into the source's positive node, so supplied power is its negative
     dco = measure.mean_power(time, -table[:, 2], corner.vdd, start, stop)
     outbuf = measure.mean_power(time, -table[:, 3], corner.vdd, start, stop)
-    return dco, outbuf, POWER_PERIODS / (stop - start)
+    return dco, outbuf, POWER_PERIODS / (stop - start), deck
 
 
 def main():
@@ -98,15 +101,15 @@ def main():
     ranges = fine_ranges(frequency)
     overlap = overlaps_pct(ranges)
     band = nearest_band(ranges, TARGET_HZ)
-    dco_power, outbuf_power, power_hz = supply_power(corner, *power_point(frequency, band, TARGET_HZ), folder, scale)
+    dco_power, outbuf_power, power_hz, power_deck = supply_power(corner, *power_point(frequency, band, TARGET_HZ), folder, scale)
 
     table = folder / "dco_tuning.csv"
     table.write_text("band,fine,frequency_hz\n" + "".join(f"{b},{f},{value:.6e}\n" for (b, f), value in sorted(frequency.items())))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "dco_summary.txt", "w") as summary:
         worst = min(overlap, key=overlap.get)
         print(f"corner {corner.name}: worst overlap between bands {worst} and {worst + 1}; band {band} is nearest "
-              f"{TARGET_HZ / 1e9:g} GHz; power run at {power_hz / 1e9:.4f} GHz; "
-              f"ngspice cpu {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f} s", file=summary)
+              f"{TARGET_HZ / 1e9:g} GHz; power run at {power_hz / 1e9:.4f} GHz; step scale {os.environ.get('NUTAP_DCO_STEP_SCALE', '1')}", file=summary)
 
     spice.emit("dco.f_low_ghz", min(low for low, _ in ranges.values()) / 1e9)
     spice.emit("dco.f_high_ghz", max(high for _, high in ranges.values()) / 1e9)
@@ -115,6 +118,8 @@ def main():
     spice.emit("dco.fine_range_pct_min", min(range_pct(*value) for value in ranges.values()))
     spice.emit("dco.power_mw", dco_power * 1e3)
     spice.emit("dco.outbuf_power_mw", outbuf_power * 1e3)
+    spice.emit("dco.devices", devices.transistors(power_deck, corner.netlist))
+    spice.emit("dco.cpu_s", used.ru_utime + used.ru_stime)
 
 
 if __name__ == "__main__":

@@ -81,7 +81,7 @@ def main():
         shown = folder.relative_to(Path.cwd())
     except ValueError:
         shown = folder
-    caption = (f"Schematic dco and outbuf at {corner.name}, CKOUT loaded by 16 DFFHQNx1 clock pins and 5 fF. "
+    caption = (f"Schematic dco and outbuf at {corner.name}, CKOUT loaded by 16 flop clock-input stages and 5 fF. "
                f"Band end points: dco bench run in {shown}; fine curves: {extra} more runs of the same deck.")
     plot(ends, fine_curves, sys.argv[2], caption)
 
