@@ -5,10 +5,10 @@ CORNER ?= tt
 BLOCK ?= dco
 
 corners := $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/nutap.limits.toml','rb'))['corner']))")
-blocks := $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for f in ('$(CONFIG)', '$(SWEEPS)') for b in tomllib.load(open(f,'rb'))['bench'] if b['name'] != 'loop'))")
-sweep_blocks := $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('$(SWEEPS)','rb'))['bench']))")
+blocks := $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for f in ('$(CONFIG)', '$(SWEEPS)') for b in tomllib.load(open(f,'rb')).get('bench', []) if b['name'] not in ('loop', 'model', 'logic')))")
+sweep_blocks := $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('$(SWEEPS)','rb')).get('bench', [])))")
 
-.PHONY: all loop settle bench test pytest signoff kit cosim check-env check-corner check-block model budget wires2x datasheet clean
+.PHONY: all loop bench test pytest signoff cosim check-env check-corner check-block model budget wires2x datasheet clean
 
 all: test
 
@@ -22,17 +22,11 @@ check-corner:
 check-block:
 	@case " $(blocks) " in *" $(BLOCK) "*) ;; *) echo "unknown block '$(BLOCK)': valid blocks are $(blocks)"; exit 2;; esac
 
-kit: check-env
-	$(PYTHON) tools/kitcells.py build/kit/asap7sc7p5t_R.sp
-
 loop: check-env check-corner
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 bench: check-env check-corner check-block
 	signoff sim $(if $(filter $(BLOCK),$(sweep_blocks)),$(SWEEPS),$(CONFIG)) $(BLOCK) --corner $(CORNER)
-
-settle: check-env check-corner
-	signoff sim $(CONFIG) settle --corner $(CORNER)
 
 pytest: check-env
 	$(PYTHON) -m pytest -q tests
@@ -42,7 +36,9 @@ signoff: check-env
 
 test: pytest signoff
 
-model budget wires2x datasheet:
+include mk/model.mk mk/budget.mk
+
+wires2x datasheet:
 	@echo "make $@ is not built yet; it stands in signoff/pending"; exit 2
 
 clean:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the specification and the plan by reading only. A second reading of the plan added findings S1 to S5. Each finding below holds for the plan as it stood. The table gives the fix taken and the test or run that covers it, or "pending" where that run comes with a later part. Open parts stand in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the specification and the plan by reading only. A second reading of the plan added findings S1 to S5, and the review of the first loop and of the revised plan added R14 to R23. Each finding below holds for the plan as it stood. The table gives the fix taken and the test or run that covers it, or "pending" where that run comes with a later part. Open parts stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R1
      - The TAU cycle overran the reference period at 3.0 GHz, and codes changing near DONE were latched half-changed (NC 146 against 3 near phi = 7/8), so one overrun made every later conversion stale.
      - high
-     - Hand-over on FREF rising: shadow code register in the TAU, output register with VALID and parity in the TDC. An edge that finds the pre-discharge unfinished restarts the reset. Cycle recomputed at 3.43 ns worst.
+     - Hand-over on FREF rising in the logic's ``handover`` module (see R18). An edge that finds the pre-discharge unfinished restarts the reset. Cycle recomputed at 3.43 ns worst.
      - pending: co-simulated TAU, TDC and logic at ff over 24 phi points at 5.0 GHz, FCW 19.25
    * - R2
      - The lead-in servo hunted, because the first slicer sweeps about 600 ps over phi against a 0.6 ns window.
      - high
      - LEAD is a servoed base plus feed-forward from NR and phi. EARLY cycles are invalid.
-     - pending: tau bench with the servo over 24 phi points at 3.0 GHz, tt and ss
+     - logic bench case ``early_forced``; pending: tau bench with the servo at 3.0 GHz, tt and ss
    * - R3
      - Registers sized at ff ran out of headroom at ss with passives at -20%, so both slicers fired together.
      - high
@@ -41,16 +41,16 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With 8 counting cycles a step, the band search could end one band off at FCW 12.0.
      - medium
      - 32 cycles for the last two steps, the nearer of result and neighbour kept, BAND steps at a FINE rail in tracking.
-     - pending: band search
+     - logic bench case ``cold_start`` (FCW 12.0, band centre 0.2% above the target); pending: model cold start
    * - R7
      - The calibration step filled the TDC range at ff and the held phase wandered out of range, so L read low.
      - medium
      - Half-step bias, hold only for each step, re-centre between repeats, reads with RANGE dropped.
-     - pending: loop-gain calibration
+     - logic bench cases ``calibration_tt``, ``calibration_ff`` and ``cal_fails``; pending: model calibration at ff with budget noise
    * - R8
      - 64 consecutive codes within +-2 LSB almost never occur at the budgeted noise, so lock took about 1 ms.
      - high
-     - Lock on 64 valid cycles with RANGE clear and the 16-cycle mean within +-1 LSB.
+     - Lock on 32 valid cycles with RANGE clear and the 16-cycle mean within +-1 LSB.
      - logic bench lock case; pending: model cold start over ten seeds
    * - R9
      - alpha L = 0.2 and rho L = 0.01 gave 15.1 MHz with one cycle of latency.
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - After a band search that leaves FINE 2% off centre, a further 2% step drives FINE to its rail, and reacquisition cannot change BAND.
      - high
      - BAND steps at a FINE rail during reacquisition too, and a large FCW change reruns the band search. Relock is measured from the worst FINE that the band search can leave.
-     - pending: band search and model relock
+     - logic bench cases ``rail_step`` and ``channel_change``; pending: model relock
    * - S3
      - A phase error under one CKV period but outside the TDC range gives a zero count error, so nothing pulls the phase back.
      - high
@@ -95,10 +95,60 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - S4
      - One cycle of latency leaves about 200 ps from FREF to CKR for the whole loop filter at 5 GHz and the slow corner.
      - high
-     - pending: D registered at CKR and FINE one CKR later, gains retuned for two cycles of latency, D constrained from the minimum FREF-to-CKR delay.
-     - pending: logic flow
+     - The filter prepares the FINE value for each of the 16 codes a cycle ahead, and the captured code selects one (see R21).
+     - logic bench latency case; pending: flow setup slack
    * - S5
      - The spur model fed with the nominal TAU sweep omits mismatch, which can cost 8 dB.
      - medium
      - The spur model runs the error table of every mismatch seed at the corner and reports the worst.
      - pending: model spur
+   * - R14
+     - The whole loop held 2228 devices and ran at 26 s of one core per ns at tt, so the settling run needed about 100 minutes a corner and the tau bench 8 to 9 core-hours, and the tau rows never ran in CI.
+     - high
+     - Hand-over registers, parity and the TDC encoder moved into the logic. Device budgets per block (tau 320, tdc 200, counter 150), no kit cell in a loop or TAU deck, the serializer load as 16 clock-input stages and 5 fF, the logic's pin drivers as two hand-written inverters.
+     - every bench prints its devices and CPU (``devices``, ``cpu_s``); the tau bench stays outside CI (``benches/sweeps.toml``) until it fits its 30 core-minutes
+   * - R15
+     - The untrimmed TAU error was 13.4% and its offset 16.5% at tt (seed 1, 3.0 GHz), because plain-inverter slicers put about 55 ps of offset at the input and LEAD was found on the nominal TAU at tt only.
+     - high
+     - Auto-zeroed slicers. LEAD found by the sequencer's own search at each corner and frequency.
+     - rows tau_error and tau_offset, pending while the tau bench runs outside CI; slicer offset in the slicer development deck (``python3 -m nutap.tau_leaves slicer``)
+   * - R16
+     - A deselected unit's resistor node followed VC and added about 0.5 fF to C0, an error of the form NR(8 - NR) of about 0.9% of T_CKV at 4 GHz tt.
+     - high
+     - The units on one select line share one switch, each unit node carries a dummy gate to VC so that it loads VC alike whether selected or not, and a PMOS overlap returns the switch's turn-off charge. The residue is 0.11% at tt and 0.41% at ss with passives at -20% (register development deck, ``python3 -m nutap.tau_leaves register``).
+     - register development deck at tt, ss and ff; tau bench per-segment errors, pending while the tau bench runs outside CI
+   * - R17
+     - The ten-cycle transistor run stopped with "timestep too small" at 2.1 ns at tt and 0.12 ns at ff, and counted 6 to 10 CKV edges a cycle where 16 are due, because the ring started from rest with the logic's drivers at zero.
+     - high
+     - The logic's reset values are the presets and are on its pins from time zero. The ring starts in its running state. Devices within the budget.
+     - loop bench transistor run at tt, ss and ff (``count_errors``)
+   * - R18
+     - With every code changed just after FREF, LEAD and SELDLY of the running cycle took the next cycle's values, so at FCW 12.4375 the first firing swung by 630 ps against a 350 ps window, and at FCW 19.75 at ff SELDLY flipped just before FREF'. LATE was not handed over at all.
+     - high
+     - Launch times per signal in module ``handover``: NR and NC at FREF for the next cycle, LEAD at FREF for the running cycle, SELDLY from a CKR register, and T, RANGE, DONE, EARLY and LATE captured at the next FREF.
+     - logic bench cases at FCW 12.4375 and 19.75; loop bench settling run at every corner
+   * - R19
+     - At 12.5 ms per device and ns the tau bench needed 44 core-minutes a corner and CI about 370 core-minutes, and the device budgets did not add up once drivers and loads were counted.
+     - high
+     - Mismatch seeds at 5.0 GHz only, the nominal TAU at 3.0 GHz, one LEAD search per corner and frequency, and budgets rebuilt from devices and simulated time, 300 core-minutes in all.
+     - CPU printed per bench and corner
+   * - R20
+     - One LEAD preset served every corner, so the ss run fired about 4 ns late and the ff run went EARLY on every cycle, and a transistor run started at zero error could not show the sign of the correction.
+     - high
+     - The settling run starts with the sequencer's LEAD search, and the transistor run starts from its LEAD, FINE and integrator with a +4 LSB phase offset that the loop must bring down.
+     - loop bench at tt, ss and ff (``locked``, ``code_start``, ``code_end``)
+   * - R21
+     - CKR follows FREF by one to two CKV periods, about 220 ps at 5.0 GHz, against about 370 ps of capture, encoder, gains, adders and setup at the slow library corner.
+     - high
+     - The filter prepares the FINE value for each of the 16 codes a cycle ahead, and the captured code selects one.
+     - logic bench latency case; pending: flow setup slack at slow and fast
+   * - R22
+     - Points at phi_CT of 1/64 and 7/64 left NC[7] unswitched and read 75% of an error that grows across a segment.
+     - medium
+     - phi_CT of 1/1024 and 127/1024 in each coarse segment, NC from about 1 to 147.
+     - tau bench (``benches/sweeps.toml``)
+   * - R23
+     - In the settling run at tt with LEAD at its preset, EARLY was set on every cycle from cycle 26, each taken as a full-scale error, so the integrator ramped and the loop never closed on the code.
+     - high
+     - An EARLY cycle is invalid. It steps the LEAD base down and never reaches the filter, and the LEAD search runs before acquisition.
+     - logic bench case with EARLY forced for 16 cycles; loop bench settling run at every corner

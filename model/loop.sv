@@ -16,6 +16,7 @@ module nutap_loop_model #(
   parameter real RESET_SHARE = 4.0,
   parameter real TAU_NOISE = 0.0,
   parameter integer SEED = 1,
+  parameter ERROR_FILE = "",
   parameter int unsigned FCW = 1048768,
   parameter int unsigned BAND_PRESET = 32,
   parameter int unsigned FINE_PRESET = 512,
@@ -26,7 +27,9 @@ module nutap_loop_model #(
   parameter int unsigned BAND_SEARCH = 0,
   parameter int unsigned GAIN_CAL = 0,
   parameter int unsigned ALPHA = 2294,
-  parameter int unsigned RHO = 524
+  parameter int unsigned RHO = 524,
+  parameter int unsigned CAL_STEP = 43,
+  parameter int unsigned CAL_EXPECT = 77
 ) (
   input  logic        por_n,
   input  logic        reg_we,
@@ -66,7 +69,8 @@ module nutap_loop_model #(
 
   nutap_tau_model #(
     .LSB_OUT(LSB_OUT), .OFFSET(TAU_OFFSET), .C0_CU(C0_CU), .LEAD_STEP(LEAD_STEP),
-    .LEAD_CENTRE(LEAD_CENTRE), .RESET_SHARE(RESET_SHARE), .NOISE(TAU_NOISE), .SEED(SEED + 1)
+    .LEAD_CENTRE(LEAD_CENTRE), .RESET_SHARE(RESET_SHARE), .NOISE(TAU_NOISE), .SEED(SEED + 1),
+    .ERROR_FILE(ERROR_FILE)
   ) tau (
     .rstn(rstn), .ckv(ckv), .fref(fref), .nr(nr), .nc(nc), .seldly(seldly), .lead(lead),
     .t(t), .range(range_tdc), .done(done), .early(early_tau), .late(late_tau)
@@ -77,7 +81,7 @@ module nutap_loop_model #(
   nutap_logic #(
     .FCW(FCW), .BAND_PRESET(BAND_PRESET), .FINE_PRESET(FINE_PRESET), .INTEG_PRESET(INTEG_PRESET),
     .LEAD_PRESET(LEAD_PRESET), .LEAD_SLOPE(LEAD_SLOPE), .LEAD_SEARCH(LEAD_SEARCH), .BAND_SEARCH(BAND_SEARCH),
-    .GAIN_CAL(GAIN_CAL), .ALPHA(ALPHA), .RHO(RHO)
+    .GAIN_CAL(GAIN_CAL), .ALPHA(ALPHA), .RHO(RHO), .CAL_STEP(CAL_STEP), .CAL_EXPECT(CAL_EXPECT)
   ) logic_core (
     .ckr(ckr), .fref(fref), .por_n(por_n), .t(t), .range(range_tdc), .done(done), .early(early_tau),
     .late(late_tau), .count(count), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),

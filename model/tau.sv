@@ -8,7 +8,8 @@ module nutap_tau_model #(
   parameter integer LEAD_CENTRE = 32,
   parameter real RESET_SHARE = 4.0,
   parameter real NOISE = 0.0,
-  parameter integer SEED = 2
+  parameter integer SEED = 2,
+  parameter ERROR_FILE = ""
 ) (
   input  logic        rstn,
   input  logic        ckv,
@@ -61,6 +62,58 @@ module nutap_tau_model #(
 
   function automatic logic [7:0] known8(input logic [7:0] value);
     known8 = $isunknown(value) ? 8'd0 : value;
+  endfunction
+
+  // error of the transistor TAU over phi, in % of T_CKV, from a sweep of its bench
+  localparam integer TABLE_SIZE = 64;
+  real table_phi [0:TABLE_SIZE-1];
+  real table_error [0:TABLE_SIZE-1];
+  integer table_points = 0;
+
+  initial begin : load_table
+    integer file, count, found;
+    real phi_read, error_read;
+    if (ERROR_FILE != "") begin
+      file = $fopen(ERROR_FILE, "r");
+      if (file == 0)
+        $fatal(1, "tau model: cannot open the error table %0s", ERROR_FILE);
+      found = $fscanf(file, "%d", count);
+      if (found != 1 || count < 2 || count > TABLE_SIZE)
+        $fatal(1, "tau model: the error table %0s gives no point count from 2 to %0d", ERROR_FILE, TABLE_SIZE);
+      for (int i = 0; i < count; i++) begin
+        found = $fscanf(file, "%f %f", phi_read, error_read);
+        if (found != 2 || phi_read < 0.0 || phi_read >= 1.0 || (i > 0 && phi_read <= table_phi[i - 1]))
+          $fatal(1, "tau model: point %0d of the error table %0s is missing or out of order", i, ERROR_FILE);
+        table_phi[i] = phi_read;
+        table_error[i] = error_read;
+      end
+      $fclose(file);
+      table_points = count;
+    end
+  end
+
+  // linear between the points, wrapping from the last phi to the first
+  function automatic real table_at(input real phi_now);
+    real low_phi, high_phi, low_error, high_error, span;
+    integer upper;
+    if (table_points == 0)
+      return 0.0;
+    upper = 0;
+    while (upper < table_points && table_phi[upper] <= phi_now)
+      upper = upper + 1;
+    if (upper == 0 || upper == table_points) begin
+      low_phi = table_phi[table_points - 1] - (upper == 0 ? 1.0 : 0.0);
+      high_phi = table_phi[0] + (upper == 0 ? 0.0 : 1.0);
+      low_error = table_error[table_points - 1];
+      high_error = table_error[0];
+    end else begin
+      low_phi = table_phi[upper - 1];
+      high_phi = table_phi[upper];
+      low_error = table_error[upper - 1];
+      high_error = table_error[upper];
+    end
+    span = high_phi - low_phi;
+    return low_error + (high_error - low_error) * (phi_now - low_phi) / span;
   endfunction
 
   real period = 250.0;
@@ -216,7 +269,7 @@ module nutap_tau_model #(
     x = nc_work / C0_CU;
     phi = nr_work / 8.0 + x / (1.0 + x);
     noise = NOISE > 0.0 ? NOISE * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
-    error_in = (11.0 / 8.0 - phi) * period_ckv - dt_s + noise;
+    error_in = (11.0 / 8.0 - phi) * period_ckv - dt_s + noise + table_at(phi) / 100.0 * period_ckv;
     dt_out = 8.0 * error_in + OFFSET;
 
     // lead-in, LEAD read at its start and held to its end

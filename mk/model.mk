@@ -1,0 +1,2 @@
+model: check-env check-corner
+	signoff sim $(CONFIG) model --corner $(CORNER)

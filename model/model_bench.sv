@@ -1,0 +1,278 @@
+`timescale 1ps/1fs
+
+module model_fixture #(
+  parameter NAME = "case",
+  parameter real FCW = 16.0 + 3.0 / 1024.0,
+  parameter real STEP = 0.0,
+  parameter real DCO_BASE = 2.0e9,
+  parameter real BAND_PITCH = 0.0216,
+  parameter real FINE_LSB = 7.0e-5,
+  parameter real LSB_OUT = 20.0,
+  parameter ERROR_FILE = "",
+  parameter integer ALPHA = 2294,
+  parameter integer RHO = 524,
+  parameter integer CAL_STEP = 19,
+  parameter integer CAL_EXPECT = 76,
+  parameter integer RECORD = 0,
+  parameter real JITTER = 0.0,
+  parameter integer SEED = 1,
+  parameter integer LOCK_LIMIT = 2500,
+  parameter integer RELOCK_LIMIT = 1250,
+  parameter integer HOLD_CYCLES = 256,
+  parameter integer SETTLE_CYCLES = 256
+) ();
+
+  localparam real T_REF = 4000.0;
+  localparam integer LEAD_PRESET = 32;
+  localparam real LEAD_STEP = 60.0;
+  localparam real RESET_SHARE = 4.0;
+  localparam integer FCW_CODE = $rtoi($floor(FCW * 65536.0 + 0.5));
+  localparam integer STEP_CODE = $rtoi($floor(FCW * (1.0 + STEP) * 65536.0 + 0.5));
+  localparam integer LEAD_SLOPE = $rtoi($floor(-64.0 * RESET_SHARE / LEAD_STEP + 0.5));
+
+  logic        por_n = 1'b0;
+  logic        reg_we = 1'b0;
+  logic [5:0]  reg_addr = 6'd0;
+  logic [15:0] reg_wdata = 16'd0;
+  logic [15:0] reg_rdata;
+  logic        locked;
+
+  nutap_loop_model #(
+    .F_BAND0(DCO_BASE), .BAND_PITCH(BAND_PITCH), .FINE_LSB(FINE_LSB), .START_BAND(32), .START_FINE(512),
+    .JITTER(JITTER), .SEED(SEED), .LSB_OUT(LSB_OUT), .LEAD_CENTRE(LEAD_PRESET), .LEAD_STEP(LEAD_STEP),
+    .RESET_SHARE(RESET_SHARE), .ERROR_FILE(ERROR_FILE), .FCW(FCW_CODE), .BAND_PRESET(32), .FINE_PRESET(512),
+    .LEAD_PRESET(LEAD_PRESET), .LEAD_SLOPE(LEAD_SLOPE), .LEAD_SEARCH(1), .BAND_SEARCH(1), .GAIN_CAL(1),
+    .ALPHA(ALPHA), .RHO(RHO), .CAL_STEP(CAL_STEP), .CAL_EXPECT(CAL_EXPECT)
+  ) loop (
+    .por_n(por_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+    .locked(locked)
+  );
+
+  integer checks = 0;
+  integer failures = 0;
+  integer edge_index = 0;
+  real fcw_now = FCW_CODE / 65536.0;
+  real origin = 0.0;
+  real expected = 0.0;
+  real phase_error = 0.0;
+  logic done = 1'b0;
+
+  // unwrapped phase error in CKV cycles against the ideal accumulation of FCW
+  always @(posedge loop.fref) begin
+    edge_index = edge_index + 1;
+    if (edge_index == 1)
+      origin = loop.dco.phase_now();
+    else
+      expected = expected + fcw_now;
+    phase_error = loop.dco.phase_now() - origin - expected;
+  end
+
+  // lock trace, one line a reference cycle
+  integer lock_file;
+  initial lock_file = $fopen({NAME, "_lock.txt"}, "w");
+  always @(posedge loop.fref)
+    if (!done)
+      #1 if (!done) $fdisplay(lock_file, "%0d %.6f %0d", edge_index, $realtime * 1.0e-6, locked === 1'b1);
+
+  logic searched = 1'b0;
+  realtime band_end = -1.0;
+  always @(posedge loop.ckr) begin
+    #1;
+    if (loop.searching === 1'b1)
+      searched = 1'b1;
+    if (band_end < 0.0 && loop.logic_core.band_busy === 1'b0 && edge_index > 8)
+      band_end = $realtime;
+  end
+
+  task automatic check(input bit pass, input string what);
+    checks = checks + 1;
+    if (!pass) begin
+      failures = failures + 1;
+      $display("miss %0s: %0s", NAME, what);
+    end
+  endtask
+
+  task automatic cycles(input integer count);
+    repeat (count) @(posedge loop.fref);
+  endtask
+
+  task automatic wait_lock(input integer limit, output integer taken);
+    taken = -1;
+    for (int i = 1; i <= limit && taken < 0; i++) begin
+      @(posedge loop.fref);
+      if (locked === 1'b1)
+        taken = i;
+    end
+  endtask
+
+  task automatic wait_unlock(input integer limit, output integer taken);
+    taken = -1;
+    for (int i = 1; i <= limit && taken < 0; i++) begin
+      @(posedge loop.ckr);
+      #1;
+      if (locked !== 1'b1)
+        taken = i;
+    end
+  endtask
+
+  task automatic write_register(input logic [5:0] address, input logic [15:0] data);
+    @(negedge loop.ckr);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    @(negedge loop.ckr);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [5:0] address, output logic [15:0] data);
+    @(negedge loop.ckr);
+    reg_addr = address;
+    #1;
+    data = reg_rdata;
+  endtask
+
+  task automatic hold(input integer count, input string what);
+    integer misses;
+    misses = 0;
+    repeat (count) begin
+      @(posedge loop.ckr);
+      if (locked !== 1'b1 || loop.valid !== 1'b1 || loop.range !== 1'b0)
+        misses = misses + 1;
+    end
+    check(misses == 0, $sformatf("%0s: %0d of %0d cycles unlocked, invalid or out of range", what, misses, count));
+  endtask
+
+  initial begin : script
+    integer taken, unlocked, phase_file;
+    logic [15:0] status, scale, alpha_used, rho_used;
+
+    cycles(4);
+    @(negedge loop.fref);
+    por_n = 1'b1;
+    $display("event %0s release %.6f", NAME, $realtime * 1.0e-6);
+
+    // cold start
+    wait_lock(LOCK_LIMIT, taken);
+    check(band_end > 0.0, "the band search did not finish");
+    check(searched, "the LEAD search did not run");
+    check(taken > 0, $sformatf("no lock within %0d cycles of reset release", LOCK_LIMIT));
+    read_register(6'd35, status);
+    read_register(6'd34, scale);
+    read_register(6'd37, alpha_used);
+    read_register(6'd38, rho_used);
+    check(status[1:0] == 2'b11, $sformatf("calibration status 0x%04h, not finished and in use", status));
+    $display("calibration %0s status %0d scale %0d alpha %0d rho %0d band %0d fine %0d", NAME, status, scale,
+             alpha_used, rho_used, loop.band, loop.fine);
+    if (taken > 0)
+      hold(HOLD_CYCLES, "lock held after cold start");
+
+    // frequency step from mid-range FINE
+    if (STEP != 0.0 && taken > 0) begin
+      write_register(6'd2, STEP_CODE[15:0]);
+      write_register(6'd1, {11'd0, STEP_CODE[20:16]});
+      fcw_now = STEP_CODE / 65536.0;
+      $display("event %0s step %.6f", NAME, $realtime * 1.0e-6);
+      wait_unlock(16, unlocked);
+      check(unlocked > 0, "lock still asserted 16 cycles after the step");
+      wait_lock(RELOCK_LIMIT, taken);
+      check(taken > 0, $sformatf("no relock within %0d cycles of the step", RELOCK_LIMIT));
+      if (taken > 0)
+        hold(HOLD_CYCLES, "lock held after the step");
+    end
+
+    // phase record in lock, one sample a reference cycle
+    if (RECORD > 0 && taken > 0) begin
+      cycles(SETTLE_CYCLES);
+      phase_file = $fopen({NAME, "_phase.txt"}, "w");
+      repeat (RECORD) begin
+        @(posedge loop.fref);
+        #1 $fdisplay(phase_file, "%.12f %0d", phase_error, locked === 1'b1);
+      end
+      $fclose(phase_file);
+    end
+    done = 1'b1;
+    $fclose(lock_file);
+  end
+
+endmodule
+
+
+module model_bench #(
+  parameter real CHANNEL_BASE = 2.0e9,
+  parameter real CHANNEL_PITCH = 0.0216,
+  parameter real CHANNEL_LSB = 7.0e-5,
+  parameter real LOW_UP_BASE = 2.0e9,
+  parameter real LOW_UP_PITCH = 0.0216,
+  parameter real LOW_UP_LSB = 7.0e-5,
+  parameter real LOW_DOWN_BASE = 2.0e9,
+  parameter real LOW_DOWN_PITCH = 0.0216,
+  parameter real LOW_DOWN_LSB = 7.0e-5,
+  parameter real HIGH_UP_BASE = 2.0e9,
+  parameter real HIGH_UP_PITCH = 0.0216,
+  parameter real HIGH_UP_LSB = 7.0e-5,
+  parameter real HIGH_DOWN_BASE = 2.0e9,
+  parameter real HIGH_DOWN_PITCH = 0.0216,
+  parameter real HIGH_DOWN_LSB = 7.0e-5,
+  parameter real LSB_OUT = 20.0,
+  parameter ERROR_FILE = "",
+  parameter integer ALPHA = 2294,
+  parameter integer RHO = 524,
+  parameter integer CAL_STEP = 19,
+  parameter integer CAL_EXPECT = 76,
+  parameter integer RECORD = 4096,
+  parameter real RING_JITTER = 0.0,
+  parameter integer RUN_LIMIT = 12000
+) ();
+
+  localparam real T_REF = 4000.0;
+
+  // steps of 2% that end on FCW 12.0 and 20.0 or start there, so that both stay within 3.0 to 5.0 GHz. The
+  // ring's white noise is applied to every case but the channel, whose phase record must hold spurs alone.
+  model_fixture #(.NAME("channel"), .FCW(16.0 + 3.0 / 1024.0), .DCO_BASE(CHANNEL_BASE), .BAND_PITCH(CHANNEL_PITCH),
+                  .FINE_LSB(CHANNEL_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .ALPHA(ALPHA), .RHO(RHO),
+                  .CAL_STEP(CAL_STEP), .CAL_EXPECT(CAL_EXPECT), .RECORD(RECORD)) channel ();
+  model_fixture #(.NAME("fcw12_up"), .FCW(12.0), .STEP(0.02), .DCO_BASE(LOW_UP_BASE),
+                  .BAND_PITCH(LOW_UP_PITCH), .FINE_LSB(LOW_UP_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .ALPHA(ALPHA), .RHO(RHO), .CAL_STEP(CAL_STEP), .CAL_EXPECT(CAL_EXPECT), .JITTER(RING_JITTER),
+                  .SEED(3)) low_up ();
+  model_fixture #(.NAME("fcw12_down"), .FCW(12.0 / 0.98), .STEP(-0.02), .DCO_BASE(LOW_DOWN_BASE),
+                  .BAND_PITCH(LOW_DOWN_PITCH), .FINE_LSB(LOW_DOWN_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .ALPHA(ALPHA), .RHO(RHO), .CAL_STEP(CAL_STEP), .CAL_EXPECT(CAL_EXPECT), .JITTER(RING_JITTER),
+                  .SEED(5)) low_down ();
+  model_fixture #(.NAME("fcw20_up"), .FCW(20.0 / 1.02), .STEP(0.02), .DCO_BASE(HIGH_UP_BASE),
+                  .BAND_PITCH(HIGH_UP_PITCH), .FINE_LSB(HIGH_UP_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .ALPHA(ALPHA), .RHO(RHO), .CAL_STEP(CAL_STEP), .CAL_EXPECT(CAL_EXPECT), .JITTER(RING_JITTER),
+                  .SEED(7)) high_up ();
+  model_fixture #(.NAME("fcw20_down"), .FCW(20.0), .STEP(-0.02), .DCO_BASE(HIGH_DOWN_BASE),
+                  .BAND_PITCH(HIGH_DOWN_PITCH), .FINE_LSB(HIGH_DOWN_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .ALPHA(ALPHA), .RHO(RHO), .CAL_STEP(CAL_STEP), .CAL_EXPECT(CAL_EXPECT), .JITTER(RING_JITTER),
+                  .SEED(9)) high_down ();
+
+  integer total;
+
+  task automatic report(input string name, input logic done, input integer checks, input integer failures);
+    integer missed;
+    missed = failures + (done ? 0 : 1);
+    if (!done)
+      $display("miss %0s: not finished within %0d reference cycles", name, RUN_LIMIT);
+    $display("case %0s checks %0d failures %0d", name, checks, missed);
+    total = total + missed;
+  endtask
+
+  initial begin
+    fork
+      wait (channel.done && low_up.done && low_down.done && high_up.done && high_down.done);
+      #(RUN_LIMIT * T_REF);
+    join_any
+
+    total = 0;
+    report("channel", channel.done, channel.checks, channel.failures);
+    report("fcw12_up", low_up.done, low_up.checks, low_up.failures);
+    report("fcw12_down", low_down.done, low_down.checks, low_down.failures);
+    report("fcw20_up", high_up.done, high_up.checks, high_up.failures);
+    report("fcw20_down", high_down.done, high_down.checks, high_down.failures);
+    $display("bench cases 5 failures %0d", total);
+    $finish;
+  end
+
+endmodule

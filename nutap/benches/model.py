@@ -1,0 +1,344 @@
+import importlib
+import math
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from nutap import corner as corners
+from nutap import dco_tune, model_blocks, model_measure, spice
+from nutap.benches import logic
+
+ROOT = Path(__file__).resolve().parents[2]
+REFERENCE_HZ = 250e6
+REFERENCE_PS = 1e12 / REFERENCE_HZ
+CHANNEL_FCW = 16 + 3 / 1024
+# start of every case, and whether its band is placed with FINE at mid-code there
+STARTS = (("CHANNEL", CHANNEL_FCW, False), ("LOW_UP", 12.0, True), ("LOW_DOWN", 12.0 / 0.98, True),
+          ("HIGH_UP", 20.0 / 1.02, True), ("HIGH_DOWN", 20.0, True))
+CASES = ("channel", "fcw12_up", "fcw12_down", "fcw20_up", "fcw20_down")
+STEPPED = CASES[1:]
+
+# the logic's reset gains are set for a loop gain of 0.25 TDC LSB per FINE code and reference cycle;
+# the calibration step is 0.3% of f at that gain's FINE LSB, and its expected reading follows from both
+DESIGN_LOOP_GAIN = 0.25
+ALPHA, RHO = 2294, 524
+CAL_STEP = 19
+CAL_EXPECT = round(16 * CAL_STEP * DESIGN_LOOP_GAIN)
+ALPHA_FRACTION, RHO_FRACTION = 2 ** 12, 2 ** 16
+TAU_GAIN = 8
+BUDGET_HZ = 4e9
+
+# one reference cycle from a conversion to the FINE code that it sets (logic bench, case latency)
+LATENCY = 1
+RECORD_CYCLES = 4096
+RUN_LIMIT = 12000
+TRANSFER_HZ = np.logspace(5, math.log10(120e6), 801)
+
+EVENT_LINE = re.compile(r"^event (\w+) (release|step) ([0-9.]+)$")
+CALIBRATION_LINE = re.compile(r"^calibration (\w+) status (\d+) scale (\d+) alpha (\d+) rho (\d+) band (\d+) fine (\d+)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def oscillator_at(oscillator, fcw, centred):
+    """Base frequency, band pitch and fine LSB of the model's oscillator around fcw.
+
+    The dco's period falls by a fixed step a band and a fixed step a FINE code, so the relative steps scale
+    with frequency. With centred, the band nearest fcw has its FINE mid-code exactly on the channel;
+    otherwise the band layout measured at the channel is kept.
+    """
+    target = fcw * REFERENCE_HZ
+    centre = 1 / (1 / oscillator["freq_hz"] + (oscillator["fine"] - dco_tune.FINE_MID) * oscillator["fine_period_s"])
+    band = oscillator["band"]
+    if centred:
+        # only the pitch and the FINE step near the target matter here, so the band number is kept off the
+        # ends of the range where the straight-line period fit would run past them
+        band += round((1 / centre - 1 / target) / oscillator["band_period_s"])
+        band = min(max(band, 1), dco_tune.BANDS - 2)
+        centre = target
+    if not 1 <= band <= dco_tune.BANDS - 2:
+        raise BenchError(f"FCW {fcw} falls on band {band}, outside the band range")
+    pitch = oscillator["band_period_s"] * centre
+    return dict(base=centre / (1 + pitch) ** band, pitch=pitch, lsb=oscillator["fine_period_s"] * centre, band=band)
+
+
+def bench_parameters(oscillator, lsb_out_ps, table_path, ring_jitter_s=0.0):
+    values = {"LSB_OUT": lsb_out_ps, "ALPHA": ALPHA, "RHO": RHO, "CAL_STEP": CAL_STEP, "CAL_EXPECT": CAL_EXPECT,
+              "RECORD": RECORD_CYCLES, "RUN_LIMIT": RUN_LIMIT, "RING_JITTER": ring_jitter_s}
+    for prefix, fcw, centred in STARTS:
+        fitted = oscillator_at(oscillator, fcw, centred)
+        values.update({f"{prefix}_BASE": fitted["base"], f"{prefix}_PITCH": fitted["pitch"],
+                       f"{prefix}_LSB": fitted["lsb"]})
+    options = [f"-Pmodel_bench.{name}={value:.12g}" if isinstance(value, float) else f"-Pmodel_bench.{name}={value}"
+               for name, value in values.items()]
+    if table_path is not None:
+        options.append(f'-Pmodel_bench.ERROR_FILE="{Path(table_path).resolve()}"')
+    return options, values
+
+
+def simulate(folder, options, minutes=20):
+    """Compile the model bench with the RTL and run it in folder; returns its output."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "model_bench.vvp"
+    command = ["iverilog", "-g2012", "-s", "model_bench", "-o", str(image), *options, "-y", str(ROOT / "rtl"),
+               "-Y", ".sv", *[str(path) for path in sorted((ROOT / "model").glob("*.sv"))]]
+    built = subprocess.run(command, capture_output=True, text=True)
+    (folder / "model_bench.compile.log").write_text(" ".join(command) + "\n" + built.stdout + built.stderr)
+    if built.returncode != 0 or not image.exists():
+        raise BenchError(f"iverilog failed on the model bench; see {folder / 'model_bench.compile.log'}")
+    try:
+        run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder,
+                             timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"the model bench had not finished after {minutes} minutes") from None
+    (folder / "model_bench.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "fatal" in run.stdout.lower() or "fatal" in run.stderr.lower():
+        raise BenchError(f"vvp exit {run.returncode} on the model bench; see {folder / 'model_bench.log'}")
+    return run.stdout
+
+
+def events(text):
+    """Release and step times in us of every case, and the calibration line of every case."""
+    times, calibrations = {}, {}
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("event "):
+            match = EVENT_LINE.match(line)
+            if not match:
+                raise BenchError(f"garbled event line: {line}")
+            times[match.group(1), match.group(2)] = float(match.group(3))
+        elif line.startswith("calibration "):
+            match = CALIBRATION_LINE.match(line)
+            if not match:
+                raise BenchError(f"garbled calibration line: {line}")
+            status, scale, alpha, rho, band, fine = (int(value) for value in match.groups()[1:])
+            calibrations[match.group(1)] = dict(status=status, scale=scale, alpha=alpha, rho=rho, band=band, fine=fine)
+    return times, calibrations
+
+
+def lock_trace(path):
+    table = spice.read_table(path)
+    if table.shape[1] != 3:
+        raise BenchError(f"{path} has {table.shape[1]} columns, not 3")
+    return table[:, 1], table[:, 2]
+
+
+def lock_times(folder, times, missing):
+    """Cold start of every case and relock of every stepped case, in us; a time that cannot be measured
+    is left out and its reason added to missing."""
+    cold, relock = {}, {}
+    for name in CASES:
+        if (name, "release") not in times:
+            raise BenchError(f"case {name} printed no release time")
+        trace_times, locked = lock_trace(folder / f"{name}_lock.txt")
+        try:
+            cold[name] = model_measure.lock_time(trace_times, locked, times[name, "release"])
+        except ValueError as error:
+            missing.append(f"cold start of {name}: {error}")
+        if name not in STEPPED:
+            continue
+        if (name, "step") not in times:
+            missing.append(f"relock of {name}: no step, since the case never locked before it")
+            continue
+        try:
+            relock[name] = model_measure.lock_time(trace_times, locked, times[name, "step"], after_loss=True)
+        except ValueError as error:
+            missing.append(f"relock of {name}: {error}")
+    return cold, relock
+
+
+def phase_record(path):
+    table = spice.read_table(path)
+    if table.shape != (RECORD_CYCLES, 2):
+        raise BenchError(f"{path} holds {table.shape}, not {RECORD_CYCLES} cycles of phase and lock")
+    if not np.all(table[:, 1] == 1):
+        raise BenchError(f"lock was lost in {np.count_nonzero(table[:, 1] != 1)} cycles of the phase record")
+    return 2 * math.pi * table[:, 0]
+
+
+def transfer(calibration, lsb_rel, lsb_out_ps):
+    """-3 dB point and peak of the closed loop from the gains in use and the model's own loop gain."""
+    gain = lsb_rel * REFERENCE_PS * 8 / lsb_out_ps
+    alpha, rho = calibration["alpha"] / ALPHA_FRACTION, calibration["rho"] / RHO_FRACTION
+    magnitude = model_measure.closed_loop(TRANSFER_HZ, gain, alpha, rho, LATENCY, REFERENCE_HZ)
+    bandwidth, peak = model_measure.bandwidth(TRANSFER_HZ, magnitude)
+    return bandwidth, peak, gain
+
+
+def noise_budget(corner, folder, oscillator, lsb_out_ps):
+    """The noise budget's result at the corner, from the dco tuning and TDC LSB measured here."""
+    try:
+        budget = importlib.import_module("nutap.budget")
+    except ModuleNotFoundError:
+        raise BenchError("nutap.budget is not built yet, so model.jitter_ps has no value") from None
+    tuning = {key: oscillator[key] for key in ("band", "fine", "freq_hz", "fine_lsb_hz")}
+    result = budget.estimate(corner, folder, tuning=tuning, tdc_lsb_s=lsb_out_ps / TAU_GAIN * 1e-12)
+    value = result.get("jitter_ps") if isinstance(result, dict) else None
+    white = result.get("ring", {}).get("white") if isinstance(result, dict) else None
+    for name, number in (("jitter_ps", value), ("the ring's white coefficient", white)):
+        if number is None or not math.isfinite(number) or number <= 0:
+            raise BenchError(f"the noise budget gave no {name} ({number})")
+    return float(value), float(white)
+
+
+def cycle_jitter(white, frequency_hz=BUDGET_HZ):
+    """Period jitter in s rms of a ring whose phase noise is white / f^2 (L(f), linear) at frequency_hz.
+
+    The phase is then a random walk whose variance grows by 4 pi^2 white over every second.
+    """
+    if not white > 0 or not frequency_hz > 0:
+        raise ValueError("the white coefficient and the frequency must be positive")
+    return math.sqrt(white / frequency_hz ** 3)
+
+
+def blocks(corner):
+    """DCO and TDC in one thread and the TAU in another, so that two ngspice runs go at most at once. Returns
+    the results and the error of every block that failed."""
+    results, errors = {}, {}
+    target = CHANNEL_FCW * REFERENCE_HZ
+
+    def guarded(name, work):
+        try:
+            results[name] = work()
+        except Exception as error:
+            errors[name] = f"{name}: {error}"
+
+    def oscillator_and_tdc():
+        guarded("dco", lambda: model_blocks.oscillator(corner, target, corner.folder / "dco"))
+        guarded("tdc", lambda: model_blocks.tdc_lsb(corner, corner.folder / "tdc"))
+
+    threads = [threading.Thread(target=oscillator_and_tdc),
+               threading.Thread(target=guarded, args=("tau", lambda: model_blocks.tau_table(
+                   corner, target, corner.folder / "tau")))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    return results, errors
+
+
+def main():
+    corner = corners.from_env()
+    started = cpu_seconds()
+    measured, errors = blocks(corner)
+    block_cpu = cpu_seconds() - started
+    if "dco" in errors or "tdc" in errors:
+        raise BenchError("; ".join(errors.values()))
+    oscillator = measured["dco"]
+    lsb_out, _, _ = measured["tdc"]
+    print(f"model: dco band {oscillator['band']} FINE {oscillator['fine']} at {oscillator['freq_hz'] / 1e9:.6f} GHz,"
+          f" FINE LSB {oscillator['fine_lsb_hz'] / 1e3:.1f} kHz, band step {oscillator['band_period_s'] * 1e12:.3f} ps;"
+          f" TDC LSB {lsb_out:.2f} ps", file=sys.stderr)
+
+    # without a TAU table the loop still runs on the ideal TAU for its other figures, but the spur is missing
+    missing = []
+    if "tau" in errors:
+        missing.append(errors["tau"])
+        table, dropped, table_path = None, [], None
+        print(f"model: no TAU error table ({errors['tau']}), so the loop runs on the ideal TAU and no spur is"
+              " measured", file=sys.stderr)
+    else:
+        table, offset_pct, dropped = measured["tau"]
+        table_path = model_blocks.write_table(table, corner.folder / "tau_error.txt")
+        print(f"model: TAU table at {CHANNEL_FCW * REFERENCE_HZ / 1e9:.4f} GHz, offset {offset_pct:+.3f}%, cycles left"
+              f" out {dropped}, phi:error % " + " ".join(f"{phi:.4f}:{error:+.3f}" for phi, error in table),
+              file=sys.stderr)
+
+    # the budget's ring noise drives the model's oscillator, so the budget runs first
+    jitter_ps, ring_jitter = None, 0.0
+    before = cpu_seconds()
+    try:
+        jitter_ps, white = noise_budget(corner, corner.folder / "budget", oscillator, lsb_out)
+        ring_jitter = cycle_jitter(white)
+        print(f"model: ring period jitter {ring_jitter * 1e15:.2f} fs rms from the budget's white phase noise",
+              file=sys.stderr)
+    except (BenchError, ValueError, RuntimeError, KeyError) as error:
+        missing.append(f"jitter: {error}")
+        print(f"model: no noise budget ({error}), so the loop runs without ring noise", file=sys.stderr)
+    budget_cpu = cpu_seconds() - before
+
+    options, values = bench_parameters(oscillator, lsb_out, table_path, ring_jitter)
+    folder = corner.folder / "model"
+    before = cpu_seconds()
+    text = simulate(folder, options)
+    model_cpu = cpu_seconds() - before
+    failures, _ = logic.bench_result(text, CASES)
+    for line in text.splitlines():
+        if line.startswith("miss ") or line.startswith("calibration "):
+            print("model: " + line, file=sys.stderr)
+    times, calibrations = events(text)
+    if "channel" not in calibrations:
+        raise BenchError("the channel case printed no calibration")
+
+    # every figure that can be measured is printed before a missing one fails the bench
+    try:
+        if table is None:
+            raise BenchError("the spur needs the TAU error table")
+        spur, spur_hz = model_measure.spur(phase_record(folder / "channel_phase.txt"), REFERENCE_HZ)
+        spice.emit("model.spur_dbc", spur)
+        spice.emit("model.spur_offset_mhz", spur_hz / 1e6)
+    except (BenchError, ValueError, spice.SimulationError) as error:
+        missing.append(f"spur: {error}")
+    bandwidth, peak, gain = transfer(calibrations["channel"], values["CHANNEL_LSB"], lsb_out)
+    spice.emit("model.bw_mhz", bandwidth / 1e6)
+    spice.emit("model.peaking_db", peak)
+    spice.emit("model.loop_gain", gain)
+    spice.emit("model.cal_scale", calibrations["channel"]["scale"] / ALPHA_FRACTION)
+
+    cold, relock = lock_times(folder, times, missing)
+    if len(cold) == len(CASES):
+        spice.emit("model.cold_lock_us", model_measure.worst(cold)[1])
+    if len(relock) == len(STEPPED):
+        spice.emit("model.relock_us", model_measure.worst(relock)[1])
+    for name, value in cold.items():
+        spice.emit(f"model.cold_lock_{name}_us", value)
+    for name, value in relock.items():
+        spice.emit(f"model.relock_{name}_us", value)
+
+    spice.emit("model.failures", failures)
+    spice.emit("model.tdc_lsb_ps", lsb_out)
+    spice.emit("model.fine_lsb_khz", oscillator["fine_lsb_hz"] / 1e3)
+    spice.emit("model.band_step_pct", values["CHANNEL_PITCH"] * 100)
+    if table is not None:
+        spice.emit("model.tau_table_pct", max(abs(error) for _, error in table))
+        spice.emit("model.tau_dropped_cycles", len(dropped))
+    spice.emit("model.cpu_s_blocks", block_cpu)
+    spice.emit("model.cpu_s_model", model_cpu)
+    print(f"model: spur from {RECORD_CYCLES} reference cycles in lock without ring noise; bandwidth and peaking from"
+          f" the z-domain loop with the calibrated gains, {LATENCY} cycle of latency and the model's loop gain; jitter"
+          " from the noise budget, an estimate from simulated sensitivities and device noise without the reference",
+          file=sys.stderr)
+
+    if jitter_ps is not None:
+        spice.emit("model.jitter_ps", jitter_ps)
+        spice.emit("model.cpu_s_budget", budget_cpu)
+    spice.emit("model.cpu_s", cpu_seconds() - started)
+    if missing:
+        raise BenchError("; ".join(missing))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, logic.BenchError, spice.SimulationError, dco_tune.TuningError, model_blocks.BlockError,
+            ValueError, RuntimeError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        print(f"model: CPU {cpu_seconds():.1f} s", file=sys.stderr)
+        sys.exit(1)

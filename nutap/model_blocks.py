@@ -1,0 +1,150 @@
+"""Block simulations that set the loop model's parameters at one corner."""
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+
+from nutap import dco_tune, rc_codes, spice, tau_error, tau_preset
+from nutap.benches import tau as tau_bench
+from nutap.benches import tdc as tdc_bench
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# short TDC sweep: one conversion a cycle at the fast reference of the TDC bench's refinements
+TDC_SWEEP_PS = np.arange(-153.0, 154.0, 17.0)
+TDC_TOP = 15
+
+# C0/C_U of the tau bench's codes and of the model's TAU
+C0_CU = 1024
+
+# fewest valid points of the TAU sweep that make an error table
+MINIMUM_POINTS = 8
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def at(corner, folder):
+    """The corner with its runs placed in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    return dataclasses.replace(corner, folder=folder)
+
+
+def oscillator(corner, target_hz, folder):
+    """Band and fine code for target_hz, the frequency there, and the period steps of one FINE code and of
+    one band, both taken as constant across bands as in dco_tune's period model."""
+    tuning = dco_tune.tune(corner, target_hz, folder)
+    band, fine = tuning["band"], tuning["fine"]
+    if not 1 <= band <= dco_tune.BANDS - 2:
+        raise BlockError(f"band {band} has no neighbour on both sides")
+    neighbours = dco_tune.frequencies(corner, [(band - 1, fine), (band + 1, fine)], folder, "model_bands")
+    band_period = (1 / neighbours[band - 1, fine] - 1 / neighbours[band + 1, fine]) / 2
+    fine_period = tuning["fine_lsb_hz"] / tuning["freq_hz"] ** 2
+    if band_period <= 0 or fine_period <= 0:
+        raise BlockError(f"band step {band_period:.3g} s or fine step {fine_period:.3g} s is not positive")
+    return dict(band=band, fine=fine, freq_hz=tuning["freq_hz"], fine_lsb_hz=tuning["fine_lsb_hz"],
+                fine_period_s=fine_period, band_period_s=band_period)
+
+
+def lsb_fit(dt_ps, codes, top=TDC_TOP):
+    """TDC LSB in ps from the codes strictly inside the range, by a straight-line fit of code on input."""
+    dt_ps, codes = np.asarray(dt_ps, dtype=float), np.asarray(codes)
+    if dt_ps.ndim != 1 or dt_ps.shape != codes.shape or not np.all(np.isfinite(dt_ps)):
+        raise ValueError("dt and codes must be equal finite one-dimensional arrays")
+    inside = (codes > 0) & (codes < top)
+    if np.count_nonzero(inside) < 6 or np.unique(codes[inside]).size < 5:
+        raise ValueError(f"{np.count_nonzero(inside)} conversions inside the range, too few for a slope")
+    slope = np.polyfit(dt_ps[inside], codes[inside].astype(float), 1)[0]
+    if slope <= 0:
+        raise ValueError(f"the code falls with the input (slope {slope:.4g} per ps)")
+    return 1.0 / slope
+
+
+def tdc_lsb(corner, folder):
+    """TDC output LSB in ps from a short sweep over its range."""
+    plan = tdc_bench.Schedule(corner.vdd, tdc_bench.FINE_REFERENCE, tdc_bench.FINE_STARTS)
+    for dt in TDC_SWEEP_PS:
+        plan.cycle("convert", float(dt))
+    t, wave = tdc_bench.simulate(at(corner, folder), plan, "model_tdc")
+    dt, codes, _, _, _ = tdc_bench.judge(t, wave, plan, corner.vdd)
+    return lsb_fit(dt, codes), dt, codes
+
+
+def realized(phis, c0_cu=C0_CU):
+    """phi that the encoder's NR and NC codes set, as the model's TAU computes it."""
+    result = []
+    for code in rc_codes.codes(list(phis), c0_cu=c0_cu):
+        ratio = code.nc / c0_cu
+        result.append(code.nr / 8 + ratio / (1 + ratio))
+    return result
+
+
+def error_table(cycles, encoded=None):
+    """(phi, error in % of T_CKV) of every point, the run's mean removed, in phi order.
+
+    The tau bench reads the error against the intended phi. The model's TAU already cancels against the phi of
+    its codes, so with encoded (that phi for each cycle) the encoder's own share is taken out of the table.
+    """
+    if not cycles:
+        raise ValueError("no TAU cycles")
+    phis = np.array([item.phi for item in cycles], dtype=float)
+    errors = np.array([item.error_pct for item in cycles], dtype=float)
+    if encoded is not None:
+        if len(encoded) != len(cycles):
+            raise ValueError(f"{len(encoded)} encoded phases for {len(cycles)} cycles")
+        errors = errors + 100 * (np.asarray(encoded, dtype=float) - phis)
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a TAU error is not finite")
+    order = np.argsort(phis)
+    return [(float(phi), float(error)) for phi, error in zip(phis[order], errors[order] - errors.mean())]
+
+
+def sweep_cycles(edges, phis, vdd):
+    """Cycle of every phi that the TAU converted cleanly, and the indices of those it did not.
+
+    A cycle is unclean when EARLY or LATE is captured at the next FREF edge, or when a comparator edge is
+    missing. Such a cycle has no valid output, as in the loop.
+    """
+    fref = edges["fref"]
+    if len(fref) != len(phis) + 1:
+        raise BlockError(f"{len(fref)} FREF edges at the pin for {len(phis) + 1} placed")
+    flagged = tau_bench.flags(edges, fref, vdd)
+    kept, dropped = [], []
+    for index, phi in enumerate(phis):
+        start, stop = fref[index], fref[index + 1]
+        cmp_p = edges["cmp_p"][(edges["cmp_p"] > start) & (edges["cmp_p"] < stop)]
+        cmp_n = edges["cmp_n"][(edges["cmp_n"] > start) & (edges["cmp_n"] < stop)]
+        if any(flagged[index]) or cmp_p.size == 0 or cmp_n.size == 0:
+            dropped.append(index)
+            continue
+        kept += tau_error.cycles([start], edges["ckv_fall"], cmp_p[:1], cmp_n[:1], [phi])
+    return kept, dropped
+
+
+def tau_table(corner, frequency_hz, folder):
+    """Error table of the nominal TAU at one frequency from the tau bench's sweep deck, with LEAD at its preset.
+    Returns the table, its mean (the static offset, in % of T_CKV) and the cycles left out."""
+    leaves = tau_bench.leaf_text(corner.netlist)
+    parent = (ROOT / "circuits" / "tau.sp").read_text()
+    nominal = tau_bench.mismatched(leaves, parent, 0, 0.0, 0.0)
+    phis = tau_bench.phases()
+    text, _, _ = tau_bench.sweep_deck(corner, frequency_hz, 0, phis, nominal, tau_preset.lead(corner))
+    name = f"tau_{frequency_hz / 1e9:.0f}g"
+    spice.run(text, Path(folder) / name, name, minutes=120)
+    edges = tau_bench.waves(Path(folder) / name / "edges.txt", corner.vdd)
+    kept, dropped = sweep_cycles(edges, phis, corner.vdd)
+    if len(kept) < MINIMUM_POINTS:
+        raise BlockError(f"{len(dropped)} of {len(phis)} TAU cycles went EARLY or LATE or gave no output, fewer"
+                         f" than {MINIMUM_POINTS} points are left for the error table")
+    mean = float(np.mean([item.error_pct for item in kept]))
+    return error_table(kept, realized([item.phi for item in kept])), mean, dropped
+
+
+def write_table(table, path):
+    """The error table as the model's TAU reads it: a count, then one phi and error a line."""
+    path = Path(path)
+    lines = [str(len(table))] + [f"{phi:.9f} {error:.6f}" for phi, error in table]
+    path.write_text("\n".join(lines) + "\n")
+    return path

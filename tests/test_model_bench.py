@@ -1,0 +1,195 @@
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nutap import model_blocks, tau_error
+from nutap.benches import model
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# the dco at tt as dco_tune reads it at 4.0 GHz
+OSCILLATOR = {"band": 51, "fine": 516, "freq_hz": 4.0007e9, "fine_lsb_hz": 640.3e3, "fine_period_s": 4.0005e-14,
+              "band_period_s": 9.004e-12}
+
+
+def test_oscillator_centred_on_the_channel():
+    fitted = model.oscillator_at(OSCILLATOR, 12.0, True)
+    assert fitted["base"] * (1 + fitted["pitch"]) ** fitted["band"] == pytest.approx(3.0e9, rel=1e-12)
+    assert fitted["lsb"] == pytest.approx(4.0005e-14 * 3.0e9)
+    assert fitted["pitch"] == pytest.approx(9.004e-12 * 3.0e9)
+    assert fitted["band"] < OSCILLATOR["band"]
+
+
+def test_oscillator_keeps_the_measured_layout():
+    fitted = model.oscillator_at(OSCILLATOR, 16 + 3 / 1024, False)
+    centre = fitted["base"] * (1 + fitted["pitch"]) ** OSCILLATOR["band"]
+    assert centre * (1 + fitted["lsb"] * (OSCILLATOR["fine"] - 512)) == pytest.approx(4.0007e9, rel=1e-4)
+
+
+def test_oscillator_band_stays_inside_the_range():
+    fitted = model.oscillator_at(dict(OSCILLATOR, band=62), 20.0, True)
+    assert fitted["band"] == 62
+    assert fitted["base"] * (1 + fitted["pitch"]) ** 62 == pytest.approx(5.0e9, rel=1e-12)
+    with pytest.raises(model.BenchError):
+        model.oscillator_at(dict(OSCILLATOR, band=63), 16.0, False)
+
+
+def test_events_read_times_and_calibration():
+    times, calibrations = model.events(
+        "event channel release 0.016000\nevent fcw20_up step 2.844394\n"
+        "calibration channel status 5379 scale 4539 alpha 2542 rho 580 band 51 fine 516\n")
+    assert times == {("channel", "release"): 0.016, ("fcw20_up", "step"): 2.844394}
+    assert calibrations["channel"]["alpha"] == 2542 and calibrations["channel"]["rho"] == 580
+
+
+@pytest.mark.parametrize("text", ["event channel release soon\n", "calibration channel status 1 scale 2\n"])
+def test_events_reject_a_garbled_line(text):
+    with pytest.raises(model.BenchError):
+        model.events(text)
+
+
+def test_phase_record_must_be_whole_and_locked(tmp_path):
+    path = tmp_path / "phase.txt"
+    np.savetxt(path, np.column_stack((np.zeros(model.RECORD_CYCLES), np.ones(model.RECORD_CYCLES))))
+    assert model.phase_record(path).shape == (model.RECORD_CYCLES,)
+    np.savetxt(path, np.column_stack((np.zeros(100), np.ones(100))))
+    with pytest.raises(model.BenchError):
+        model.phase_record(path)
+    flags = np.ones(model.RECORD_CYCLES)
+    flags[7] = 0
+    np.savetxt(path, np.column_stack((np.zeros(model.RECORD_CYCLES), flags)))
+    with pytest.raises(model.BenchError):
+        model.phase_record(path)
+
+
+def test_transfer_scales_with_the_calibrated_gains():
+    calibration = {"alpha": 2294, "rho": 524}
+    # 1.6e-4 of f a FINE code and a 20.48 ps TDC LSB give a loop gain of 0.25, the logic's design value
+    bandwidth, peak, gain = model.transfer(calibration, 1.6e-4, 20.48)
+    assert gain == pytest.approx(0.25)
+    assert bandwidth == pytest.approx(8.0e6, rel=0.03)
+    assert peak < 1.0
+    doubled, _, _ = model.transfer(calibration, 3.2e-4, 20.48)
+    assert doubled > 1.5 * bandwidth
+
+
+def quantized(dt, lsb, offset):
+    return np.clip(np.floor((dt + offset) / lsb) + 8, 0, 15).astype(int)
+
+
+@pytest.mark.parametrize("lsb", [18.0, 21.6, 25.0])
+def test_tdc_lsb_of_an_ideal_quantizer(lsb):
+    dt = model_blocks.TDC_SWEEP_PS
+    assert model_blocks.lsb_fit(dt, quantized(dt, lsb, 3.0)) == pytest.approx(lsb, rel=0.03)
+
+
+@pytest.mark.parametrize("codes", [lambda dt: 15 - quantized(dt, 21.6, 0.0), lambda dt: np.full(dt.size, 15),
+                                   lambda dt: quantized(dt, 21.6, 0.0)[:-1]])
+def test_tdc_lsb_rejects_a_bad_sweep(codes):
+    dt = model_blocks.TDC_SWEEP_PS
+    with pytest.raises(ValueError):
+        model_blocks.lsb_fit(dt, codes(dt))
+
+
+def test_error_table_is_sorted_and_centred(tmp_path):
+    cycles = [tau_error.Cycle(phi, 250e-12, 0.0, 0.0, error) for phi, error in ((0.5, 1.0), (0.125, 3.0), (0.9, 2.0))]
+    table = model_blocks.error_table(cycles)
+    assert [phi for phi, _ in table] == [0.125, 0.5, 0.9]
+    assert [error for _, error in table] == pytest.approx([1.0, -1.0, 0.0])
+    path = model_blocks.write_table(table, tmp_path / "table.txt")
+    assert path.read_text().split("\n")[:2] == ["3", "0.125000000 1.000000"]
+
+
+def test_error_table_rejects_a_bad_run():
+    with pytest.raises(ValueError):
+        model_blocks.error_table([])
+    with pytest.raises(ValueError):
+        model_blocks.error_table([tau_error.Cycle(0.1, 250e-12, 0.0, 0.0, math.nan)])
+
+
+def run_tau_table(folder, table_file, phis):
+    """The tau model's interpolation of table_file at each phi, read through a small top in Icarus."""
+    top = folder / "table_top.sv"
+    probes = "\n".join(f'    $display("table %.6f", tau.table_at({phi}));' for phi in phis)
+    top.write_text("`timescale 1ps/1fs\nmodule table_top;\n  logic [14:0] t;\n  logic range, done, early, late;\n"
+                   f'  nutap_tau_model #(.ERROR_FILE("{table_file}")) tau (.rstn(1\'b0), .ckv(1\'b0), .fref(1\'b0),'
+                   " .nr(3'd0), .nc(8'd0), .seldly(1'b0), .lead(6'd0), .t(t), .range(range), .done(done),"
+                   " .early(early), .late(late));\n  initial begin\n    #1;\n" + probes + "\n    $finish;\n  end\n"
+                   "endmodule\n")
+    image = folder / "table_top.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "table_top", "-o", str(image), str(top), str(ROOT / "model" / "tau.sv")],
+                   check=True, capture_output=True)
+    return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+
+
+def test_tau_model_interpolates_the_table(tmp_path):
+    run = run_tau_table(tmp_path, CASES / "model_tau_table.txt", (0.1, 0.25, 0.5, 0.95, 0.02))
+    assert run.returncode == 0
+    values = [float(line.split()[1]) for line in run.stdout.splitlines() if line.startswith("table ")]
+    # points (0.1, 1.0), (0.5, -1.0), (0.9, 0.5); the last segment wraps from 0.9 to 1.1
+    assert values == pytest.approx([1.0, 0.25, -1.0, 0.625, 0.8], abs=1e-6)
+
+
+def test_tau_model_stops_on_a_garbled_table(tmp_path):
+    table = tmp_path / "garbled.txt"
+    table.write_text("3\n0.1 1.0\n0.05 2.0\n0.9 0.5\n")
+    run = run_tau_table(tmp_path, table, (0.2,))
+    assert run.returncode != 0 or "table " not in run.stdout
+
+
+def test_error_table_takes_out_the_encoder_share():
+    cycles = [tau_error.Cycle(phi, 250e-12, 0.0, 0.0, error) for phi, error in ((0.1, 0.4), (0.6, 0.3))]
+    table = model_blocks.error_table(cycles, [0.099, 0.6])
+    assert [error for _, error in table] == pytest.approx([-0.0, 0.0], abs=1e-9)
+    with pytest.raises(ValueError):
+        model_blocks.error_table(cycles, [0.1])
+
+
+def test_realized_phi_of_the_encoder():
+    low, high = model_blocks.realized([1 / 1024, 127 / 1024])
+    assert low == pytest.approx(1 / 1024, abs=2e-5)
+    assert high == pytest.approx(127 / 1024 - 0.001487, abs=2e-5)
+
+
+def test_cycle_jitter_of_a_white_phase_noise():
+    # L(f) = -90 dBc/Hz at 1 MHz from a 4 GHz ring
+    white = 10 ** (-90 / 10) * 1e6 ** 2
+    assert model.cycle_jitter(white, 4e9) == pytest.approx(math.sqrt(1e3 / 4e9 ** 3))
+    assert model.cycle_jitter(4 * white, 4e9) == pytest.approx(2 * model.cycle_jitter(white, 4e9))
+    with pytest.raises(ValueError):
+        model.cycle_jitter(0.0)
+
+
+def sweep_edges(outputs, late=()):
+    """Edges of a TAU sweep at 4 GHz with FREF every 4 ns; outputs holds (CMP_P, CMP_N) after FREF in ps,
+    or None for a cycle without output."""
+    period = 250e-12
+    fref = np.arange(len(outputs) + 1) * 4e-9 + 1e-9
+    t = np.linspace(0, fref[-1] + 1e-9, 20001)
+    late_level = np.zeros_like(t)
+    for index in late:
+        late_level[(t > fref[index] + 2e-9) & (t < fref[index + 1] + 0.1e-9)] = 0.7
+    cmp_p = [start + p * 1e-12 for start, item in zip(fref, outputs) if item for p in item[:1]]
+    cmp_n = [start + n * 1e-12 for start, item in zip(fref, outputs) if item for n in item[1:]]
+    return {"t": t, "ckv_fall": np.arange(0.1e-9, fref[-1] + 1e-9, period), "fref": fref, "cmp_p": np.array(cmp_p),
+            "cmp_n": np.array(cmp_n), "done": np.array([]), "early": np.zeros_like(t), "late": late_level}
+
+
+def test_sweep_drops_cycles_without_output_or_flagged():
+    # every FREF edge sits 0.4 T before a CKV fall, which is the snapshot of phi = 11/8 - 0.4
+    phis = [0.975] * 4
+    edges = sweep_edges([(2000, 2010), None, (2000, 2020), (2000, 2030)], late=(3,))
+    kept, dropped = model_blocks.sweep_cycles(edges, phis, 0.7)
+    assert dropped == [1, 3]
+    assert len(kept) == 2
+    assert kept[1].output - kept[0].output == pytest.approx(10e-12)
+
+
+def test_sweep_with_a_missing_fref_edge_fails():
+    edges = sweep_edges([(2000, 2010), (2000, 2020)])
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.sweep_cycles(edges, [0.975] * 3, 0.7)
