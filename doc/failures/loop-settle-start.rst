@@ -15,6 +15,8 @@ transients of the tau's dynamic nodes and the logic drivers, and Newton can't re
 
 Fix
 ---
-The settling run keeps a 5 ps maximum step like the transistor run. FINE is read by adc bridges and
-weighted by dac bridges, so the oscillator's control is a plain sum with no discontinuity, and the
-oscillator is held low for the first 0.5 ns.
+The settling run keeps a 5 ps maximum step. FINE is read by adc bridges and weighted by dac bridges,
+so the oscillator's control is a plain sum with no discontinuity. The oscillator is held low for the
+first 0.5 ns, and its control holds the preset code until then, so that its phase from time zero does
+not depend on how the pins come up. Its starting phase is then set from two short runs up to the first
+FREF edge, because that edge at the tau moves by about 2 ps with the CKV phase.

@@ -1,25 +1,54 @@
+import json
+import os
 import resource
 import shutil
 import sys
 from pathlib import Path
 
 from nutap import corner as corners
-from nutap import cosim, dco_tune, loop_checks, loop_trace, spice, tau_preset
+from nutap import cosim, dco_tune, loop_checks, loop_deck, loop_trace, measure, spice, tau_preset
 
-ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_HZ = 250e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
 FCW = 16 + 3 / 1024
 TDC_LSB_INPUT = 2.5e-12
 ALPHA_L, RHO_L = 0.14, 0.002
+INTEGRATOR_FRACTION = 64
 
-# the whole loop on transistors takes about 26 s of CPU per ns at tt, so it runs in two parts:
-# settling with a behavioural oscillator and counter, and about ten cycles on transistors alone once the
-# sequencer has released the tau and tdc
-SETTLE_CYCLES = 90
-TRANSISTOR_CYCLES = 18
-TRANSISTOR_POWER_CYCLES = 10
+# run lengths in reference cycles
+SETTLE_CYCLES = 56
+HELD_CYCLES = 8
+TRANSISTOR_CYCLES = 10
+POWER_SKIP_CYCLES = 2
+
+# phase errors in TDC LSB, positive with CKV early
+SETTLE_START_LSB = 12
+TRANSISTOR_START_LSB = 4
+
+# maximum time steps, each checked by a run at half of it (NUTAP_LOOP_STEP_SCALE=0.5); the ring on
+# transistors stops with "timestep too small" at 5 ps
+SETTLE_STEP = 5e-12
+TRANSISTOR_STEP = 4e-12
+
+SETTLE_FREF = 1e-9
+SETTLE_POR = 2e-9
+OSCILLATOR_START = 0.5e-9
 OSCILLATOR_POINTS = 9
-START = ".param fref_delay=1n por_release=2n time_step=5p"
+PLACEMENT_RUNS = 2
+
+# the ring runs this long from its .ic kick before the first FREF edge
+WARM_UP = 1.5e-9
+POR_AFTER_WARM_UP = 1.2e-9
+
+# the trace line of a cycle is written when CKR falls, about 2 ns after its FREF edge
+ROW_MARGIN = 2.6e-9
+
+# the transistor run starts in lock: no LEAD search, and the tau released after one cycle
+STARTED_IN_LOCK = {"LEAD_SEARCH": 0, "START_HOLD_CYCLES": 1}
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def loop_gain(fine_lsb_hz, frequency_hz):
@@ -27,97 +56,260 @@ def loop_gain(fine_lsb_hz, frequency_hz):
     return fine_lsb_hz / frequency_hz / (REFERENCE_HZ * TDC_LSB_INPUT)
 
 
-def oscillator_model(tuning):
-    """d_osc table from the dco bench's fit: the period is linear in FINE within a band."""
+def fitted_frequency(tuning, code):
+    """Frequency of the dco bench's fit at a FINE code: the period is linear in FINE within a band."""
     period, slope = 1 / tuning["freq_hz"], tuning["fine_lsb_hz"] / tuning["freq_hz"] ** 2
+    return 1 / (period - (code - tuning["fine"]) * slope)
+
+
+def oscillator_model(tuning, phase_degrees):
+    """d_osc from the dco bench's fit."""
     codes = [round(index * 1023 / (OSCILLATOR_POINTS - 1)) for index in range(OSCILLATOR_POINTS)]
-    frequencies = [1 / (period - (code - tuning["fine"]) * slope) for code in codes]
+    frequencies = [fitted_frequency(tuning, code) for code in codes]
     return (".model oscillator d_osc(cntl_array=[" + " ".join(map(str, codes)) + "] freq_array=["
-            + " ".join(f"{value:.9e}" for value in frequencies) + "] duty_cycle=0.5 init_phase=0"
+            + " ".join(f"{value:.9e}" for value in frequencies) + f"] duty_cycle=0.5 init_phase={phase_degrees:.6f}"
             + " rise_delay=1e-12 fall_delay=1e-12)")
 
 
-def setup(corner, extra):
-    lines = [spice.includes(corner).rstrip()]
-    lines += [f'.include "{ROOT / "circuits" / "tau.sp"}"', f'.include "{ROOT / "circuits" / "nutap_top.sp"}"',
-              f'.include "{ROOT / "benches" / "logic_cosim.sp"}"']
-    return "\n".join(lines + extra) + "\n"
+def step_scale():
+    scale = float(os.environ.get("NUTAP_LOOP_STEP_SCALE", "1"))
+    if not 0.1 <= scale <= 1:
+        raise BenchError(f"NUTAP_LOOP_STEP_SCALE {scale} is outside 0.1 to 1")
+    return scale
 
 
-def run_folder(folder, library):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(library, folder / library.name)
+class Run:
+    """ngspice runs of one deck with its logic library, each in its own folder."""
+
+    def __init__(self, corner, folder, deck):
+        self.corner, self.folder, self.deck = corner, Path(folder), deck
+        netlist = Path(corner.netlist).read_text()
+        self.includes, self.cells = loop_deck.resolve(deck, netlist)
+        reached = loop_deck.needed(deck, self.cells)
+        kit = loop_deck.kit_cells(self.cells, reached)
+        if kit:
+            raise BenchError(f"the loop deck reaches kit or undefined cells: {', '.join(kit)}")
+        self.devices = loop_deck.block_counts(deck, self.cells)
+
+    def simulate(self, name, library, setup, minutes):
+        """Run the deck in the folder name; returns the log, the CPU seconds and the folder."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(library, folder / Path(library).name)
+        for stale in ("logic_trace.csv", "loop_edges.txt"):
+            if (folder / stale).exists():
+                (folder / stale).unlink()
+        lines = [spice.includes(self.corner).rstrip()]
+        lines += [f'.include "{path}"' for path in self.includes]
+        (folder / "loop_setup.sp").write_text("\n".join(lines + setup) + "\n")
+        before = cpu_seconds()
+        log = spice.run(self.deck, folder, "loop_" + name, minutes=minutes)
+        return log, cpu_seconds() - before, folder
 
 
-def settle(corner, folder, tuning, library):
-    run_folder(folder, library)
-    stop = SETTLE_CYCLES / REFERENCE_HZ
-    (folder / "loop_setup.sp").write_text(setup(corner, [
-        oscillator_model(tuning), START + " oscillator_start=0.5n", f".param stop_time={stop:.6g}"]))
-    spice.run((ROOT / "benches" / "loop_settle.sp").read_text(), folder, "loop_settle", minutes=55)
+def edge_table(folder, columns=3):
+    """Time, CKV and FREF at the tau's pins, and the supply current where the deck writes it."""
+    table = spice.read_table(Path(folder) / "loop_edges.txt")
+    if table.shape[1] != columns:
+        raise BenchError(f"{Path(folder) / 'loop_edges.txt'} has {table.shape[1]} columns, not {columns}")
+    return table
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def parameters(line):
+    return ".param " + " ".join(f"{name}={value:.9g}" for name, value in line.items())
+
+
+def settle(corner, tuning, library, step):
+    """Settling run from a phase error of SETTLE_START_LSB, to lock held HELD_CYCLES cycles."""
+    run = Run(corner, corner.folder / "settle", loop_deck.settle_deck())
+    fixed = {"fref_delay": SETTLE_FREF, "por_release": SETTLE_POR, "oscillator_start": OSCILLATOR_START,
+             "fine_preset": tuning["fine_preset"], "time_step": step}
+
+    # placement: the oscillator's phase is set from a short run with the phase at zero, and then
+    # corrected once from a second short run, because the FREF edge at the tau moves by a few ps with
+    # the CKV phase
+    degrees, cpu = 0.0, 0.0
+    for attempt in range(PLACEMENT_RUNS):
+        _, used, folder = run.simulate(f"place{attempt}", library, [
+            oscillator_model(tuning, degrees), parameters({**fixed, "stop_time": SETTLE_FREF + 0.8e-9})], minutes=10)
+        cpu += used
+        table = edge_table(folder)
+        edge = loop_checks.reference_edges(table[:, 0], table[:, 1], table[:, 2], corner.vdd)[0]
+        error = loop_checks.residuals([edge], FCW)[0] + SETTLE_START_LSB * TDC_LSB_INPUT
+        degrees = (degrees + error / edge[2] * 360) % 360
+
+    stop = SETTLE_FREF + (SETTLE_CYCLES - 1) * REFERENCE_PERIOD + ROW_MARGIN
+    log, used, folder = run.simulate("run", library, [
+        oscillator_model(tuning, degrees), parameters({**fixed, "stop_time": stop})], minutes=45)
     rows = loop_trace.read(folder / "logic_trace.csv")
-    if any(row["band"] != tuning["band"] for row in rows):
-        raise ValueError("BAND left its preset, which the settling run's oscillator does not model")
-    return rows
+    table = edge_table(folder)
+    figures = loop_trace.lock_figures(rows, HELD_CYCLES)
+    if table[-1, 0] < stop - 0.1e-9 and "condition met" not in log:
+        raise BenchError(f"the settling run stopped at {table[-1, 0] * 1e9:.2f} ns; see {folder}")
+    if any(row.get("band", tuning["band"]) != tuning["band"] for row in rows):
+        raise BenchError("BAND left its preset, which the behavioural oscillator does not model")
+    edges = loop_checks.reference_edges(table[:, 0], table[:, 1], table[:, 2], corner.vdd)
+    rising = measure.crossings(table[:, 0], table[:, 2], corner.vdd / 2, edge="rise")
+    delay = sum(when - SETTLE_FREF - index * REFERENCE_PERIOD for index, when in enumerate(rising)) / len(rising)
+    return {"run": run, "folder": folder, "rows": rows, "edges": edges, "figures": figures, "cpu": cpu + used,
+            "refbuf_delay": delay}
 
 
-def transistors(corner, folder, library):
-    run_folder(folder, library)
-    stop = TRANSISTOR_CYCLES / REFERENCE_HZ
-    start = (TRANSISTOR_CYCLES - TRANSISTOR_POWER_CYCLES) / REFERENCE_HZ
-    (folder / "loop_setup.sp").write_text(setup(corner, [
-        START, f".param stop_time={stop:.6g} power_from={start:.6g}"]))
-    log = spice.run((ROOT / "benches" / "loop.sp").read_text(), folder, "loop", minutes=55)
-    return loop_trace.read(folder / "logic_trace.csv"), spice.measures(log, ["supply_current"])
+def lock_point(settled):
+    """Residual at lock from the held cycles; row c of the trace reads the code of reference cycle c - 1."""
+    rows, edges = settled["rows"], settled["edges"]
+    residual = loop_checks.residuals(edges, FCW)
+    held = settled["figures"]["lock_cycle"]
+    if held is None:
+        held = rows[-1]["cycle"] - HELD_CYCLES + 1
+    pairs = [(residual[row["cycle"] - 2], None if row["range"] else row["d"] - loop_checks.MID_SCALE)
+             for row in rows if row["cycle"] >= held and 2 <= row["cycle"] <= len(residual) + 1 and row["valid"]]
+    return loop_checks.lock_point([value for value, _ in pairs], [code for _, code in pairs], TDC_LSB_INPUT)
 
 
-def prepare(corner):
-    tuning = dco_tune.tune(corner, FCW * REFERENCE_HZ, corner.folder / "tune")
+def transistor(corner, settled, tuning, presets, step):
+    """Ten reference cycles on transistors, started in lock with a phase offset of TRANSISTOR_START_LSB."""
+    run = Run(corner, corner.folder / "transistor", loop_deck.transistor_deck())
+    target = FCW * REFERENCE_HZ
+    fine = settled["figures"]["state"]["integrator"] / INTEGRATOR_FRACTION
+    warm = {"fref_delay": 1.0, "por_release": WARM_UP + POR_AFTER_WARM_UP, "time_step": step,
+            "stop_time": WARM_UP}
+
+    # The ring with its loads in the loop runs off the dco bench's fit that the settling run locked
+    # with, so FINE and the integrator are moved to the ring's own lock value, read from a warm-up
+    # run. A second warm-up at that value gives the ring's phase for the first FREF edge.
+    cpu, offsets, codes = 0.0, [], []
+    for attempt in range(2):
+        code = min(max(round(fine), 0), 1023)
+        library = prepare(corner, corner.folder / "logic_transistor", {
+            **presets, "FINE_PRESET": code, "INTEG_PRESET": round(fine * INTEGRATOR_FRACTION)})
+        _, used, folder = run.simulate(f"warm{attempt}", library, [parameters(warm)], minutes=10)
+        cpu += used
+        falls = spice_falls(edge_table(folder, 4), corner.vdd, WARM_UP / 2)
+        # an even count of periods, because the period alternates by about 0.1 ps with the counter's load
+        intervals = (len(falls) - 1) // 2 * 2
+        period = (falls[-1] - falls[-1 - intervals]) / intervals
+        offsets.append((period * fitted_frequency(tuning, code) - 1) * -1e6)
+        codes.append(code)
+        if attempt == 0:
+            fine = code + (target - 1 / period) / tuning["fine_lsb_hz"]
+    print(f"loop: ring {offsets[0]:+.0f} ppm off the fit at FINE {codes[0]}; FINE {fine:.2f} on transistors "
+          f"against {settled['figures']['state']['integrator'] / INTEGRATOR_FRACTION:.2f} in the settling run",
+          file=sys.stderr)
+
+    # without enough cycles in range at the settling run's end the offset is taken from zero TAU error
+    try:
+        point = lock_point(settled)
+    except ValueError:
+        point = 0.0
+    offset = (0.375 - loop_checks.phases([1], FCW)[0]) * period + point - TRANSISTOR_START_LSB * TDC_LSB_INPUT
+    fref_pin = falls[-1] - offset
+    while fref_pin - settled["refbuf_delay"] < WARM_UP:
+        fref_pin += period
+    fref_delay = fref_pin - settled["refbuf_delay"]
+
+    stop = fref_delay + (TRANSISTOR_CYCLES - 1) * REFERENCE_PERIOD + ROW_MARGIN
+    _, used, folder = run.simulate("run", library, [parameters({
+        **warm, "fref_delay": fref_delay, "stop_time": stop})], minutes=20)
+    rows = loop_trace.read(folder / "logic_trace.csv")
+    if len(rows) < TRANSISTOR_CYCLES:
+        raise BenchError(f"the transistor run traced {len(rows)} cycles, not {TRANSISTOR_CYCLES}")
+    table = edge_table(folder, 4)
+    if table[-1, 0] < stop - 0.1e-9:
+        raise BenchError(f"the transistor run stopped at {table[-1, 0] * 1e9:.2f} ns; see {folder}")
+    edges = loop_checks.reference_edges(table[:, 0], table[:, 1], table[:, 2], corner.vdd)
+
+    # mean over whole reference cycles, from the third FREF edge to the last
+    power = measure.mean_power(table[:, 0], -table[:, 3], corner.vdd,
+                               fref_delay + POWER_SKIP_CYCLES * REFERENCE_PERIOD,
+                               fref_delay + (TRANSISTOR_CYCLES - 1) * REFERENCE_PERIOD)
+    return {"run": run, "folder": folder, "rows": rows[:TRANSISTOR_CYCLES], "edges": edges, "cpu": cpu + used,
+            "power_mw": power * 1e3, "ring_offset_ppm": offsets[0], "fine": fine}
+
+
+def spice_falls(table, vdd, after):
+    falls = [when for when in measure.crossings(table[:, 0], table[:, 1], vdd / 2, edge="fall") if when > after]
+    if len(falls) < 3:
+        raise BenchError(f"CKV fell {len(falls)} times in the warm-up after {after * 1e9:.1f} ns; the ring is not running")
+    return falls
+
+
+def prepare(corner, folder, presets):
+    """The logic's library with the FCW, the loop gains at this corner and presets."""
+    return cosim.build(folder, {"FCW": round(FCW * 65536), **presets})
+
+
+def start_residual(edges, rows):
+    """Phase error in TDC LSB, positive with CKV early, at the first cycle with the tau released and the
+    LEAD search over, or at the first cycle if there is none."""
+    residual = loop_checks.residuals(edges, FCW)
+    first = next((row["cycle"] for row in rows if row["rstn"] and not row.get("searching", 0)), 2)
+    return -residual[min(max(first - 2, 0), len(residual) - 1)] / TDC_LSB_INPUT
+
+
+def main():
+    corner = corners.from_env()
+    scale = step_scale()
+    target = FCW * REFERENCE_HZ
+    tuning = dco_tune.tune(corner, target, corner.folder / "tune")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    (corner.folder / "tuning.json").write_text(json.dumps(tuning) + "\n")
+    exact = tuning["fine"] + (target - tuning["freq_hz"]) / tuning["fine_lsb_hz"]
+    tuning["fine_preset"] = min(max(round(exact), 0), 1023)
     gain = loop_gain(tuning["fine_lsb_hz"], tuning["freq_hz"])
-    library = cosim.build(corner.folder / "logic", {
-        "FCW": round(FCW * 65536), "BAND_PRESET": tuning["band"], "FINE_PRESET": tuning["fine"],
-        "LEAD_PRESET": tau_preset.lead(corner), **cosim.gains(ALPHA_L / gain, RHO_L / gain)})
-    spice.emit("loop.loop_gain", gain)
-    return tuning, library
+    loop_gains = cosim.gains(ALPHA_L / gain, RHO_L / gain)
 
+    # settling run from the dco fit: the integrator starts at the fitted fraction, so the open loop
+    # holds its phase while the LEAD search runs
+    library = prepare(corner, corner.folder / "logic_settle", {
+        "BAND_PRESET": tuning["band"], "FINE_PRESET": tuning["fine_preset"],
+        "INTEG_PRESET": round(exact * INTEGRATOR_FRACTION), "LEAD_PRESET": tau_preset.lead(corner), **loop_gains})
+    settled = settle(corner, tuning, library, SETTLE_STEP * scale)
+    state = settled["figures"]["state"]
 
-def short_run(corner):
-    """The ten reference cycles on transistors: count, correction sign and power."""
-    tuning, library = prepare(corner)
-    rows, values = transistors(corner, corner.folder / "transistor", library)
-    counted, steps = loop_checks.count_errors(rows, FCW)
-    wrong, checked = loop_checks.sign_errors(rows, tuning["fine"])
-    spice.emit("loop.power_mw", -values["supply_current"] * corner.vdd * 1e3)
+    # transistor run from the state at the end of the held cycles, LEAD search skipped
+    presets = {"BAND_PRESET": tuning["band"], "LEAD_PRESET": loop_trace.lead_base(state), **STARTED_IN_LOCK,
+               **loop_gains}
+    short = transistor(corner, settled, tuning, presets, TRANSISTOR_STEP * scale)
+
+    # the first CKR edge comes while the logic is still in reset, so its COUNT is the reset value
+    counted, steps = loop_checks.count_errors(short["rows"][1:], FCW)
+    trend = loop_checks.code_trend(short["rows"])
+    locked = settled["figures"]["locked"] and counted == 0 and trend["falls"]
+    lock_cycle = settled["figures"]["lock_cycle"]
+
+    spice.emit("loop.locked", int(bool(locked)))
+    # mean over the run's cycles after the first two; a ten-cycle run has no last 16 cycles
+    spice.emit("loop.power_mw", short["power_mw"])
+    spice.emit("loop.lock_cycle", lock_cycle if lock_cycle is not None else -1)
     spice.emit("loop.count_errors", counted)
     spice.emit("loop.count_steps", steps)
-    spice.emit("loop.sign_errors", wrong)
-    spice.emit("loop.sign_checks", checked)
-    spice.emit("loop.valid_cycles", sum(row["valid"] for row in rows))
-
-
-def settling_run(corner):
-    """The settling run with the behavioural oscillator and counter: lock."""
-    tuning, library = prepare(corner)
-    figures = loop_trace.lock_figures(settle(corner, corner.folder / "settle", tuning, library))
-    spice.emit("settle.locked", figures["locked"])
-    spice.emit("settle.lock_cycle", figures["lock_cycle"] if figures["lock_cycle"] is not None else -1)
-
-
-def main(arguments):
-    corner = corners.from_env()
-    if arguments == ["settle"]:
-        settling_run(corner)
-    elif not arguments:
-        short_run(corner)
-    else:
-        raise ValueError(f"unknown arguments {arguments}: none, or settle")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (corner.folder / "cpu_seconds.txt").write_text(f"{used.ru_utime + used.ru_stime:.0f}\n")
+    spice.emit("loop.valid_cycles", trend["valid_cycles"])
+    if trend["valid_cycles"]:
+        spice.emit("loop.code_start", trend["code_start"])
+        spice.emit("loop.code_end", trend["code_end"])
+    spice.emit("loop.ring_offset_ppm", short["ring_offset_ppm"])
+    spice.emit("loop.settle_start_lsb", start_residual(settled["edges"], settled["rows"]))
+    spice.emit("loop.devices_settle", sum(settled["run"].devices.values()))
+    spice.emit("loop.devices_transistor", sum(short["run"].devices.values()))
+    spice.emit("loop.cpu_s_settle", settled["cpu"])
+    spice.emit("loop.cpu_s_transistor", short["cpu"])
+    for name, run in (("settle", settled["run"]), ("transistor", short["run"])):
+        listing = ", ".join(f"{instance} {count}" for instance, count in run.devices.items() if count)
+        print(f"loop: {name} run transistors by instance: {listing}", file=sys.stderr)
+    print(f"loop: band {tuning['band']}, FINE {state['fine']}, integrator {state['integrator']}, "
+          f"LEAD {loop_trace.lead_base(state)}, maximum steps {SETTLE_STEP * scale * 1e12:g} and "
+          f"{TRANSISTOR_STEP * scale * 1e12:g} ps", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1:])
-    except (spice.SimulationError, ValueError, RuntimeError) as error:
+        main()
+    except (spice.SimulationError, cosim.BuildError, dco_tune.TuningError, BenchError, ValueError, RuntimeError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
