@@ -190,25 +190,26 @@ Nmxc FSEL SELDLY fs VSS nmos_rvt l=21n nfin=2
 Nmxd FSEL seldlyb fs VDD pmos_rvt l=21n nfin=2
 
 * lead-in from S5: one ramp through two rc sections ends the coarse part at xc and the fine part at
-* xf, and LEAD adds binary steps of capacitance at xf, each a few ps of fine lead-in
+* xf, and LEAD adds binary steps of capacitance at xf, each 5 to 9 ps of fine lead-in at tt. A ps of
+* coarse lead-in moves the first firing by 20 to 40 ps, so Clc is the sensitive value
 Nlrp lr leb VDD VDD pmos_rvt l=21n nfin=2
 Nlrn lr leb VSS VSS nmos_rvt l=21n nfin=2
 Rlc lr xc {22k*res_scale}
-Clc xc VSS {2f*cap_scale}
+Clc xc VSS {2.6f*cap_scale} $ coarse part about 0.15 ns at tt, for RU at 125k and the slicer at 0.4 VDD
 Rlf xc xf {30k*res_scale}
 Clf xf VSS {1f*cap_scale}
 Nlk0 kl0 LEAD0 xf VSS nmos_rvt l=21n nfin=1
-Clk0 kl0 VSS {0.108f*cap_scale}
+Clk0 kl0 VSS {0.205f*cap_scale} $ 1.9 times the first sizing, about 44 ps of first firing a step at tt 4.0 GHz
 Nlk1 kl1 LEAD1 xf VSS nmos_rvt l=21n nfin=1
-Clk1 kl1 VSS {0.216f*cap_scale}
+Clk1 kl1 VSS {0.41f*cap_scale}
 Nlk2 kl2 LEAD2 xf VSS nmos_rvt l=21n nfin=1
-Clk2 kl2 VSS {0.431f*cap_scale}
+Clk2 kl2 VSS {0.819f*cap_scale}
 Nlk3 kl3 LEAD3 xf VSS nmos_rvt l=21n nfin=1
-Clk3 kl3 VSS {0.862f*cap_scale}
+Clk3 kl3 VSS {1.638f*cap_scale}
 Nlk4 kl4 LEAD4 xf VSS nmos_rvt l=21n nfin=1
-Clk4 kl4 VSS {1.72f*cap_scale}
+Clk4 kl4 VSS {3.268f*cap_scale}
 Nlk5 kl5 LEAD5 xf VSS nmos_rvt l=21n nfin=2
-Clk5 kl5 VSS {3.45f*cap_scale}
+Clk5 kl5 VSS {6.555f*cap_scale}
 Nlca ldc_u leb VDD VDD pmos_rvt l=21n nfin=8 $ 4-fin pull-down, 8 in the stack, for the 16-fin switches of both registers
 Nlcb LDC xc ldc_u VDD pmos_rvt l=21n nfin=8
 Nlcc LDC leb VSS VSS nmos_rvt l=21n nfin=4

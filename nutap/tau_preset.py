@@ -1,4 +1,6 @@
-LEAD = {"tt": 30, "ss": 30, "ff": 30}
+# tt is the middle of the window found at 4.0 GHz with phi near 0 (about 34 to 42); ss and ff have
+# no window inside the LEAD range yet, so they keep the old preset
+LEAD = {"tt": 38, "ss": 30, "ff": 30}
 
 
 def lead(corner):
