@@ -16,9 +16,7 @@ ALPHA_L, RHO_L = 0.14, 0.002
 INTEGRATOR_FRACTION = 64
 
 # run lengths in reference cycles
-# Reset, LEAD search, leaving RANGE, 32 cycles for the lock detector and 8 held need about 66, so the
-# settling run is allowed 72 rather than the 56 of its first budget; it stops once lock has been held.
-SETTLE_CYCLES = 72
+SETTLE_CYCLES = 56
 HELD_CYCLES = 8
 TRANSISTOR_CYCLES = 10
 POWER_SKIP_CYCLES = 2
