@@ -30,8 +30,8 @@ Every figure below is from the schematic (hand-written SPICE on the kit's models
 | model.peaking_db | at most 1.5 | 0.66 | 0.66 | 0.66 | as bw_mhz |
 | model.cold_lock_us | at most 3 | 1.99 | 2.45 | 3.06 | model bench, CI run; not recorded |
 | model.relock_us | at most 1 | none | 3.03 | 3.69 | model bench, CI run: at tt the step from FCW 19.61 to 20.0 never relocked |
-| loop.locked | 1 | 0 | not recorded | not recorded | loop bench at tt (`make loop`); at ss and ff the CI run's settling run timed out and stopped with "timestep too small" |
-| loop.power_mw | at most 32 | 0.78 | | | loop bench transistor run at tt (`make loop`), mean over its cycles after the first two (0.78 in the transistor run before the lead-in was recentred) |
+| loop.locked | 1 | 0 | not recorded | not recorded | loop bench at tt (`make loop`, settling run 56 cycles, transistor run with 4 valid cycles of 10, code 1 to 6 LSB, one count error); at ss and ff the CI run's settling run timed out and stopped with "timestep too small" |
+| loop.power_mw | at most 32 | 0.79 | | | loop bench transistor run at tt (`make loop`), mean over its cycles after the first two |
 | logic.failures | 0 | 0 | | | logic bench (Icarus), CI run |
 | logic.unknown_outputs | 0 | 0 | | | logic reset test (Icarus), CI run |
 
