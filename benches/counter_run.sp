@@ -32,8 +32,8 @@ ccount5 count5 0 1f
 ccount6 count6 0 1f
 ccount7 count7 0 1f
 
-* count ${count} at time zero, so that the ripple from the edge that launches the second CKR fall
-* carries through every bit just before that capture
+* count ${count} at time zero, so that the ripple from the edge that launches the second CKR fall, or from
+* the edge after it, carries through every bit while that capture is taken
 .ic ${state}
 
 .options method=trap

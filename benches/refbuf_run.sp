@@ -33,6 +33,6 @@ Nstroben strobe ckr 0 0 nmos_rvt l=21n nfin=1
 .tran 1p ${stop} 0 ${step} uic
 .control
 run
-wrdata refbuf_run.txt v(fref_in) v(fref) v(ckr) i(vdd)
+wrdata refbuf_run.txt v(fref_in) v(fref) v(ckr) i(vdd) v(ckv)
 .endc
 .end

@@ -22,7 +22,6 @@ module tau_lead (
     logic seen;
     logic finished;
     logic [5:0] base;
-    logic [5:0] lead_next;
     logic [5:0] lead;
 
     assign {rst_n, fref, done, early, late} = inputs;
@@ -43,19 +42,16 @@ module tau_lead (
             valid_seen <= done;
             early_seen <= early;
             late_seen <= late;
-            lead <= lead_next;
+            lead <= base;
         end
     end
 
-    // the encoder's LEAD register (at SEARCH_PHI its feed-forward adds nothing), and the start one CKR
-    // edge after the release
+    // at SEARCH_PHI the encoder's feed-forward adds nothing; the search starts one CKR edge after the release
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
-            lead_next <= 6'd32;
             started <= 1'b0;
             seen <= 1'b0;
         end else begin
-            lead_next <= base;
             started <= 1'b1;
             seen <= seen || searching;
         end
@@ -67,8 +63,6 @@ module tau_lead (
         .load(1'b0),
         .start(!started),
         .reading(reading),
-        .early(early_seen),
-        .late(late_seen),
         .step(step),
         .searching(searching)
     );
@@ -78,6 +72,7 @@ module tau_lead (
         .rst_n(rst_n),
         .load(1'b0),
         .preset(6'd0),
+        .margin(4'd4),
         .start(!started),
         .searching(searching),
         .step(step),

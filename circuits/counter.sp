@@ -116,9 +116,12 @@ Ns3d r3 r2 VSS VSS nmos_rvt l=21n nfin=2
 Ns4p ena enab VDD VDD pmos_rvt l=21n nfin=2
 Ns4n ena enab VSS VSS nmos_rvt l=21n nfin=2
 
-* late strobe for bits 4 to 7
-* they settle about four stage delays after bits 0 to 3, so their latches close later. r4 falls
-* through a 700 nm pull-down, whose delay grows at ss about as much as the ripple to bit 7 does
+* late strobes for bits 4 and 5 and for bits 6 and 7
+* they settle two to four stage delays after bits 0 to 3, so their latches close later. r4 falls
+* through a 700 nm pull-down, whose delay grows at ss about as much as the ripple to bit 5 does.
+* Bits 6 and 7 close two l=42n inverter delays after bits 4 and 5, which track the ripple: one strobe
+* for all four bits closed 20 ps after bit 7 switched at ss and -40 C, before a 1-fin latch is written,
+* and delaying it whole let the next edge's carry into bit 4 reach the latch at 8 GHz, ff and 125 C
 Ns5p r4 r1 VDD VDD pmos_rvt l=21n nfin=1
 Ns5n r4 r1 VSS VSS nmos_rvt l=700n nfin=1
 Ns6a enbb r1 VDD VDD pmos_rvt l=21n nfin=2
@@ -127,6 +130,12 @@ Ns6c enbb r1 r5 VSS nmos_rvt l=21n nfin=2
 Ns6d r5 r4 VSS VSS nmos_rvt l=21n nfin=2
 Ns7p enb enbb VDD VDD pmos_rvt l=21n nfin=2
 Ns7n enb enbb VSS VSS nmos_rvt l=21n nfin=2
+Ns8p r7 enbb VDD VDD pmos_rvt l=42n nfin=1
+Ns8n r7 enbb VSS VSS nmos_rvt l=42n nfin=1
+Ns9p encb r7 VDD VDD pmos_rvt l=42n nfin=1
+Ns9n encb r7 VSS VSS nmos_rvt l=42n nfin=1
+Nsap enc encb VDD VDD pmos_rvt l=21n nfin=1
+Nsan enc encb VSS VSS nmos_rvt l=21n nfin=1
 
 * count latches
 * dynamic, each holding for one reference period (about 15 mV of leakage droop at ss and 125 C).
@@ -155,12 +164,12 @@ Nl5n m5 enb qb5 VSS nmos_rvt l=21n nfin=1
 Nl5p m5 enbb qb5 VDD pmos_rvt l=21n nfin=1
 Nl5op COUNT5 m5 VDD VDD pmos_rvt l=21n nfin=1
 Nl5on COUNT5 m5 VSS VSS nmos_rvt l=21n nfin=1
-Nl6n m6 enb qb6 VSS nmos_rvt l=21n nfin=1
-Nl6p m6 enbb qb6 VDD pmos_rvt l=21n nfin=1
+Nl6n m6 enc qb6 VSS nmos_rvt l=21n nfin=1
+Nl6p m6 encb qb6 VDD pmos_rvt l=21n nfin=1
 Nl6op COUNT6 m6 VDD VDD pmos_rvt l=21n nfin=1
 Nl6on COUNT6 m6 VSS VSS nmos_rvt l=21n nfin=1
-Nl7n m7 enb qb7 VSS nmos_rvt l=21n nfin=1
-Nl7p m7 enbb qb7 VDD pmos_rvt l=21n nfin=1
+Nl7n m7 enc qb7 VSS nmos_rvt l=21n nfin=1
+Nl7p m7 encb qb7 VDD pmos_rvt l=21n nfin=1
 Nl7op COUNT7 m7 VDD VDD pmos_rvt l=21n nfin=1
 Nl7on COUNT7 m7 VSS VSS nmos_rvt l=21n nfin=1
 
@@ -232,6 +241,9 @@ Cwr4 r4 VSS {wire_cap}
 Cwenbb enbb VSS {wire_cap}
 Cwr5 r5 VSS {wire_cap}
 Cwenb enb VSS {wire_cap}
+Cwr7 r7 VSS {wire_cap}
+Cwencb encb VSS {wire_cap}
+Cwenc enc VSS {wire_cap}
 Cwm0 m0 VSS {wire_cap}
 Cwm1 m1 VSS {wire_cap}
 Cwm2 m2 VSS {wire_cap}

@@ -3,11 +3,11 @@
 + SEL2 SEL3 CTB0 CTB1 CTB2 CTB3 CTB4 CTB5 CTB6 CTB7 LDC LDF EARLY LATE
 
 * reset: DONE rising (for the rc of dd), an FREF edge during the pulse pairs, or RSTN low pull ys
-* down; ys recovers through Rys, which sets the reset at about 0.2 ns
+* down; ys recovers through Rys, and the reset lasts about 0.33 ns at tt
 Nddp ddi DONE VDD VDD pmos_rvt l=21n nfin=1
 Nddn ddi DONE VSS VSS nmos_rvt l=21n nfin=1
 Rdd ddi dd {10k*res_scale}
-Cdd dd VSS {4f*cap_scale}
+Cdd dd VSS {7f*cap_scale} $ holds ys low until RST is at VDD, so the slicers settle within 0.3 mV as after a long reset
 Nrnp rstnb RSTN VDD VDD pmos_rvt l=21n nfin=1
 Nrnn rstnb RSTN VSS VSS nmos_rvt l=21n nfin=1
 Nys1 ys DONE ys_1 VSS nmos_rvt l=21n nfin=4
@@ -191,7 +191,9 @@ Nmxd FSEL seldlyb fs VDD pmos_rvt l=21n nfin=2
 
 * lead-in from S5: one ramp through two rc sections ends the coarse part at xc and the fine part at
 * xf, and LEAD adds binary steps of capacitance at xf, each 5 to 9 ps of fine lead-in at tt. A ps of
-* coarse lead-in moves the first firing by 20 to 40 ps, so Clc is the sensitive value
+* coarse lead-in moves the first firing by 20 to 40 ps, so Clc is the sensitive value. Nxr empties xf
+* and the LEAD capacitors outside S5: through the ramp's own resistors they stayed partly charged at ss
+* with LEAD near 60, and each lead-in ended up to 0.13 ns earlier than the one after a long reset
 Nlrp lr leb VDD VDD pmos_rvt l=21n nfin=2
 Nlrn lr leb VSS VSS nmos_rvt l=21n nfin=2
 Rlc lr xc {22k*res_scale}
@@ -199,7 +201,7 @@ Clc xc VSS {2.6f*cap_scale} $ coarse part about 0.15 ns at tt, for RU at 125k an
 Rlf xc xf {30k*res_scale}
 Clf xf VSS {1f*cap_scale}
 Nlk0 kl0 LEAD0 xf VSS nmos_rvt l=21n nfin=1
-Clk0 kl0 VSS {0.205f*cap_scale} $ 1.9 times the first sizing, about 44 ps of first firing a step at tt 4.0 GHz
+Clk0 kl0 VSS {0.205f*cap_scale} $ 1.9 times the first sizing; a step moves the first firing 60 to 150 ps at tt 4.0 GHz
 Nlk1 kl1 LEAD1 xf VSS nmos_rvt l=21n nfin=1
 Clk1 kl1 VSS {0.41f*cap_scale}
 Nlk2 kl2 LEAD2 xf VSS nmos_rvt l=21n nfin=1
@@ -218,16 +220,17 @@ Nlfa ldf_u leb VDD VDD pmos_rvt l=21n nfin=6
 Nlfb LDF xf ldf_u VDD pmos_rvt l=21n nfin=6
 Nlfc LDF leb VSS VSS nmos_rvt l=21n nfin=3
 Nlfd LDF xf VSS VSS nmos_rvt l=21n nfin=3
-Nxfp xfb xf VDD VDD pmos_rvt l=21n nfin=1
-Nxfn xfb xf VSS VSS nmos_rvt l=21n nfin=1
+Nxr xf leb VSS VSS nmos_rvt l=21n nfin=1
 Nama amp_u leb VDD VDD pmos_rvt l=21n nfin=4 $ AMP drives both set gates and the clock gate
-Namb AMP xfb amp_u VDD pmos_rvt l=21n nfin=4
+Namb AMP LDF amp_u VDD pmos_rvt l=21n nfin=4 $ S5 and not LDF, which is S5 and xf high
 Namc AMP leb VSS VSS nmos_rvt l=21n nfin=2
-Namd AMP xfb VSS VSS nmos_rvt l=21n nfin=2
+Namd AMP LDF VSS VSS nmos_rvt l=21n nfin=2
 
-* EARLY and LATE: windows from AMP through two rc sections, about 0.1 ns at xe and 0.45 ns at xl. Both flags
-* are set during the lead-in, which follows the FREF edge that captured the last ones, and a slicer
-* firing while a window is open clears its flag; the footer is shared
+* EARLY and LATE: windows from AMP through two rc sections, about 0.1 ns at xe and 0.45 ns at xl. eb is
+* precharged while AMP and DONE are low, which starts when the TDC clears DONE after the capturing FREF
+* edge, and lasts through a reset by RSTN. lt is set in the lead-in only and cleared while RSTN is low, so
+* neither flag is up in reset or in the cycle in which RSTN rises. A slicer firing while a window is open
+* discharges its node; the footer is shared
 Nwrp wr AMP VDD VDD pmos_rvt l=21n nfin=1
 Nwrn wr AMP VSS VSS nmos_rvt l=21n nfin=1
 Rwe wr xe {20k*res_scale}
@@ -235,7 +238,7 @@ Cwe xe VSS {4f*cap_scale}
 Rwl xe xl {60k*res_scale}
 Cwl xl VSS {6f*cap_scale}
 Nea1 ea_1 AMP VDD VDD pmos_rvt l=21n nfin=1
-Nea2 eb leb ea_1 VDD pmos_rvt l=21n nfin=1
+Nea2 eb DONE ea_1 VDD pmos_rvt l=21n nfin=1
 Nea3 eb CMP_P ea_2 VSS nmos_rvt l=21n nfin=1
 Nea4 eb CMP_N ea_2 VSS nmos_rvt l=21n nfin=1
 Nea5 ea_2 xe fl_f VSS nmos_rvt l=21n nfin=1
@@ -244,6 +247,7 @@ Nla2 lt leb la_1 VDD pmos_rvt l=21n nfin=1
 Nla3 lt CMP_P la_2 VSS nmos_rvt l=21n nfin=1
 Nla4 lt CMP_N la_2 VSS nmos_rvt l=21n nfin=1
 Nla5 la_2 xl fl_f VSS nmos_rvt l=21n nfin=1
+Nla6 lt rstnb VSS VSS nmos_rvt l=21n nfin=1
 Nfl1 fl_f AMP VSS VSS nmos_rvt l=21n nfin=2
 Neop EARLY eb VDD VDD pmos_rvt l=21n nfin=1
 Neon EARLY eb VSS VSS nmos_rvt l=21n nfin=1
@@ -333,7 +337,6 @@ Cw_x2_u x2_u VSS {wire_cap}
 Cw_xc xc VSS {wire_cap}
 Cw_xe xe VSS {wire_cap}
 Cw_xf xf VSS {wire_cap}
-Cw_xfb xfb VSS {wire_cap}
 Cw_xl xl VSS {wire_cap}
 Cw_ys ys VSS {wire_cap}
 Cw_ys_1 ys_1 VSS {wire_cap}

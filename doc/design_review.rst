@@ -70,7 +70,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R12
      - Started with LEAD at zero, the amplify phase outlasted the transistor run.
      - medium
-     - LEAD is a register with a preset, found by a binary search at cold start.
+     - LEAD is a register with a preset. At cold start a binary search brackets the lowest code that goes EARLY and places the base a margin below it.
      - loop bench from the LEAD preset; pending: model cold start from LEAD = 0
    * - R13
      - A lost DONE stalled the TAU and lock stayed asserted on an open loop.
@@ -150,5 +150,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R23
      - In the settling run at tt with LEAD at its preset, EARLY was set on every cycle from cycle 26, each taken as a full-scale error, so the integrator ramped and the loop never closed on the code.
      - high
-     - An EARLY cycle is invalid. It steps the LEAD base down and never reaches the filter, and the LEAD search runs before acquisition.
+     - An EARLY cycle is invalid. It steps the LEAD base down and never reaches the filter, also during the LEAD search, in which the loop already runs.
      - logic bench case with EARLY forced for 16 cycles; loop bench settling run at every corner

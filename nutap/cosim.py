@@ -28,6 +28,7 @@ PARAMETERS = {
     "LEAD_PRESET": 6,
     "LEAD_SLOPE": 8,
     "LEAD_SEARCH": 1,
+    "PHASE_PRESET": 16,
     "BAND_SEARCH": 1,
     "GAIN_CAL": 1,
     "START_HOLD_CYCLES": 3,

@@ -20,8 +20,20 @@ def count_errors(rows, fcw):
 
 
 def valid_codes(rows):
-    """(code less mid-scale, RANGE) of each valid cycle with the tau released."""
-    return [(row["d"] - MID_SCALE, row["range"]) for row in rows if row["valid"] and row.get("rstn", 1)]
+    """(code less mid-scale, RANGE) of each cycle that the logic takes: valid, not EARLY, with the tau
+    released, and not the first result (valid, EARLY or LATE) after the release, which the logic discards."""
+    codes, seen = [], False
+    for row in rows:
+        if not row.get("rstn", 1):
+            seen = False
+            continue
+        reading = row["valid"] or row.get("early", 0) or row.get("late", 0)
+        if reading and not seen:
+            seen = True
+            continue
+        if row["valid"] and not row.get("early", 0):
+            codes.append((row["d"] - MID_SCALE, row["range"]))
+    return codes
 
 
 def code_trend(rows, start=(2, 6), fall=2, least=3):
@@ -69,10 +81,11 @@ def phase_residual(fref_time, ckv_fall, period, phi):
     return (offset / period + 0.5) % 1.0 * period - period / 2
 
 
-def phases(cycles, fcw):
-    """Fractional phase of the accumulator at each reference cycle, counted from the first."""
+def phases(cycles, fcw, start=0.0):
+    """Fractional phase of the accumulator at each reference cycle, counted from the first, which is at
+    start."""
     fraction = fcw - math.floor(fcw)
-    return [((cycle - 1) * fraction) % 1.0 for cycle in cycles]
+    return [(start + (cycle - 1) * fraction) % 1.0 for cycle in cycles]
 
 
 def residuals(edges, fcw):

@@ -19,6 +19,9 @@ C0_CU = 1024
 
 # fewest valid points of the TAU sweep that make an error table
 MINIMUM_POINTS = 8
+# at ff the kit's models stopped the tau sweep at a 2 ps step ("timestep too small", at a different node each
+# time); it ran through at 1 ps
+TAU_STEPS = {"ff": 1e-12}
 
 
 class BlockError(RuntimeError):
@@ -105,12 +108,13 @@ def sweep_cycles(edges, phis, vdd):
     """Cycle of every phi that the TAU converted cleanly, and the indices of those it did not.
 
     A cycle is unclean when EARLY or LATE is captured at the next FREF edge, or when a comparator edge is
-    missing. Such a cycle has no valid output, as in the loop.
+    missing. Such a cycle has no valid output, as in the loop. A flag still between levels at the edge could
+    be captured either way, so it counts as set.
     """
     fref = edges["fref"]
     if len(fref) != len(phis) + 1:
         raise BlockError(f"{len(fref)} FREF edges at the pin for {len(phis) + 1} placed")
-    flagged = tau_bench.flags(edges, fref, vdd)
+    flagged = tau_bench.flags(edges, fref, vdd, strict=False)
     kept, dropped = [], []
     for index, phi in enumerate(phis):
         start, stop = fref[index], fref[index + 1]
@@ -130,8 +134,9 @@ def tau_table(corner, frequency_hz, folder):
     parent = (ROOT / "circuits" / "tau.sp").read_text()
     nominal = tau_bench.mismatched(leaves, parent, 0, 0.0, 0.0)
     phis = tau_bench.phases()
-    text, _, _ = tau_bench.sweep_deck(corner, frequency_hz, 0, phis, nominal, tau_preset.lead(corner))
     name = f"tau_{frequency_hz / 1e9:.0f}g"
+    step = TAU_STEPS.get(corner.name, tau_bench.STEP)
+    text, _, _ = tau_bench.sweep_deck(corner, frequency_hz, 0, phis, nominal, tau_preset.lead(corner), step)
     spice.run(text, Path(folder) / name, name, minutes=120)
     edges = tau_bench.waves(Path(folder) / name / "edges.txt", corner.vdd)
     kept, dropped = sweep_cycles(edges, phis, corner.vdd)

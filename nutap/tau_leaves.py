@@ -12,8 +12,10 @@ from string import Template
 
 import numpy as np
 
-from nutap import measure, spice
+from nutap import measure, spice, tau_preset
+from nutap.benches import tau as tau_bench
 from nutap.benches.tau import drawn
+from nutap.rc_codes import codes
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "taucore"
@@ -40,6 +42,13 @@ RELEASE = 100e-12
 # select-line drivers of the control, 4 to 12 fins by unit count, shared by the two registers
 SEL_FINS = (4, 6, 12, 4)
 SINGLES = (8, 7, 6, 5, 4, 3, 2, 1)
+# at ff a 2 ps step stopped the release run with "timestep too small" in the first whole cycle, at other
+# nodes each time and with the earlier netlists too; 1 ps runs through
+RELEASE_STEPS = {"ff": 1e-12}
+# pins and inner nets written by the release run
+RELEASE_NETS = ("ckv", "fref", "rstn", "cmp_p", "cmp_n", "done", "early", "late")
+RELEASE_INSIDE = ("vc_p", "vc_n", "rst", "amp", "s4", "xslicep.x", "xslicen.x", "xfsm.eb", "xfsm.lt", "ldc", "ldf",
+                  "xfsm.ys")
 
 
 @dataclass(frozen=True)
@@ -335,6 +344,135 @@ def slicer_figures(table, vdd, timing, skip=2):
     return result
 
 
+def release_deck(corner, step=STEP, frequency=4.0e9, phi=1 / 1024, lead=29, cycles=6, release=0.4e-9,
+                 circuits=ROOT / "circuits", leads=None):
+    """The TAU with the TDC's input stage over cycles reference periods at one phi and LEAD, RSTN low from the
+    start and released release after the second FREF edge; circuits is the folder of the TAU's netlists.
+    leads, if given, is the LEAD of each cycle from the third on, launched as the logic launches it."""
+    vdd = corner.vdd
+    if leads is not None:
+        leads = [int(value) for value in leads]
+        if not leads or any(not 0 <= value < 64 for value in leads):
+            raise ValueError("each LEAD must lie in 0..63")
+        cycles = len(leads) + 2
+    fref = tau_bench.fref_edges(frequency, [phi] * (cycles + 1))
+    code = codes([phi])[0]
+    stop = fref[-1] + 0.2e-9
+    sources = tau_bench.clocks(corner, frequency, fref, stop)
+    held = tau_bench.driven("rstn", [0.0, tau_bench.RELEASE, tau_bench.RELEASE + 20e-12], [0.0, 0.0, vdd], 200)
+    if held not in sources:
+        raise ValueError("the clocks of the tau bench no longer drive RSTN as expected")
+    start = fref[1] + release
+    sources[sources.index(held)] = tau_bench.driven("rstn", [0.0, start, start + 20e-12], [0.0, 0.0, vdd], 200)
+    bits = [(f"nr{bit}", (code.nr >> bit) & 1) for bit in range(3)] + \
+           [(f"nc{bit}", (code.nc >> bit) & 1) for bit in range(8)] + [("seldly", code.seldly)]
+    lines = [tau_bench.driven(name, [0.0], [vdd if value else 0.0], 200) for name, value in bits]
+    schedule = [lead] * cycles if leads is None else leads[:1] * 2 + leads
+    changes = [edge + tau_bench.CODE_DELAY for edge in fref[1:cycles]]
+    for bit in range(6):
+        lines.append(tau_bench.bit_source(f"lead{bit}", [(value >> bit) & 1 for value in schedule], changes, vdd))
+    nets = [name for name, _ in bits] + [f"lead{bit}" for bit in range(6)]
+    lines += [f"cw_{name} {name} 0 {{wire_cap}}" for name in nets]
+    probes = [f"v({net})" for net in RELEASE_NETS] + [f"v(xtau.{net})" for net in RELEASE_INSIDE]
+    text = Template((ROOT / "benches/tau_release.sp").read_text()).substitute(
+        header=header(corner), circuits=Path(circuits).resolve(), sources="\n".join(sources), codes="\n".join(lines),
+        step=f"{step:.3g}", stop=f"{stop:.6e}", table="release.txt", probes=" ".join(probes))
+    return text, {"fref": fref, "release": start, "probes": probes, "leads": schedule}
+
+
+def release_figures(table, vdd, timing, compare=True):
+    """Per reference cycle: the first firing after FREF and after AMP, the output t(CMP_N) - t(CMP_P), and EARLY
+    and LATE as the next FREF edge captures them; the highest EARLY and LATE while RSTN is low; and with
+    compare, the first whole cycle after the release against the mean of the later ones, all of which must fire."""
+    t = table[:, 0]
+    columns = probed(table, timing["probes"])
+    fref = measure.crossings(t, columns["v(fref)"], vdd / 2, "rise")
+    release = measure.crossings(t, columns["v(rstn)"], vdd / 2, "rise")
+    if fref.size != len(timing["fref"]):
+        raise ValueError(f"{fref.size} FREF edges at the pin for {len(timing['fref'])} placed")
+    if release.size != 1:
+        raise ValueError(f"RSTN rises {release.size} times, not once")
+    held = (t >= fref[0] - 1e-9) & (t < release[0])
+    if not np.any(held):
+        raise ValueError("RSTN is not low before the first FREF edge")
+    rises = {side: measure.crossings(t, columns[f"v(cmp_{side})"], vdd / 2, "rise") for side in "pn"}
+    amp = measure.crossings(t, columns["v(xtau.amp)"], vdd / 2, "rise") if "v(xtau.amp)" in columns else np.array([])
+    cycles = []
+    for index, start in enumerate(fref[:-1]):
+        stop = fref[index + 1]
+        fired = {side: times[(times > start) & (times < stop)] for side, times in rises.items()}
+        flags = [float(np.interp(stop - 10e-12, t, columns[f"v({name})"])) > vdd / 2 for name in ("early", "late")]
+        cycle = {"start": float(start), "early": flags[0], "late": flags[1], "first_ns": None, "output_ps": None,
+                 "after_amp_ns": None, "lead": timing["leads"][index] if "leads" in timing else None}
+        if fired["p"].size and fired["n"].size:
+            first = min(fired["p"][0], fired["n"][0])
+            cycle["first_ns"] = (first - start) * 1e9
+            cycle["output_ps"] = (fired["n"][0] - fired["p"][0]) * 1e12
+            amplify = amp[(amp > start) & (amp < stop)]
+            if amplify.size:
+                cycle["after_amp_ns"] = (first - amplify[0]) * 1e9
+        elif fired["p"].size or fired["n"].size:
+            if compare:
+                raise ValueError(f"only one slicer fires in the cycle of the FREF edge at {start:.4e} s")
+            cycle["first_ns"] = (np.concatenate([fired["p"], fired["n"]])[0] - start) * 1e9
+        cycles.append(cycle)
+    figures = {"cycles": cycles, "held_early_v": float(np.max(columns["v(early)"][held])),
+               "held_late_v": float(np.max(columns["v(late)"][held]))}
+    whole = [index for index, cycle in enumerate(cycles) if cycle["start"] > release[0]]
+    if not compare:
+        return figures
+    if len(whole) < 3:
+        raise ValueError(f"{len(whole)} whole cycles after the release, at least 3 needed")
+    missing = [index for index in whole if cycles[index]["output_ps"] is None]
+    if missing:
+        raise ValueError(f"cycles {missing} after the release have no firing")
+    first, steady = cycles[whole[0]], [cycles[index] for index in whole[1:]]
+    figures.update(first_cycle=whole[0],
+                   first_shift_ps=(first["first_ns"] - np.mean([item["first_ns"] for item in steady])) * 1e3,
+                   output_shift_ps=first["output_ps"] - float(np.mean([item["output_ps"] for item in steady])),
+                   steady_spread_ps=float(np.ptp([item["output_ps"] for item in steady])))
+    return figures
+
+
+def release_run(corner, step=STEP, tag="", folder=FOLDER, **options):
+    deck, timing = release_deck(corner, step, **options)
+    folder = Path(folder) / corner.name / f"release{tag}"
+    seconds = run(deck, folder, "release")
+    figures = release_figures(spice.read_table(folder / "release.txt"), corner.vdd, timing,
+                              compare=options.get("leads") is None)
+    figures["devices"] = transistors(expanded(deck))
+    figures["tau_devices"] = tau_transistors()
+    figures["cpu_s"] = seconds
+    return figures
+
+
+def tau_transistors():
+    """Transistors of the TAU alone, from its leaves under circuits/."""
+    leaves = "\n".join((ROOT / "circuits" / f"{leaf}.sp").read_text() for leaf in tau_bench.LEAVES)
+    return tau_bench.transistors(leaves + "\n" + (ROOT / "circuits" / "tau.sp").read_text())
+
+
+def report_release(corner, figures, stream=sys.stdout):
+    print(f"release {corner.name}: devices {figures['devices']} (tau {figures['tau_devices']}), "
+          f"analysis {figures['cpu_s']:.0f} s", file=stream)
+    for index, cycle in enumerate(figures["cycles"]):
+        if cycle["first_ns"] is None:
+            fired = "no firing"
+        elif cycle["output_ps"] is None:
+            fired = f"one slicer fires, at {cycle['first_ns']:.4f} ns"
+        else:
+            fired = f"first firing {cycle['first_ns']:.4f} ns, output {cycle['output_ps']:+.2f} ps"
+        if cycle["after_amp_ns"] is not None:
+            fired += f", {cycle['after_amp_ns']:+.3f} ns after AMP"
+        if cycle["lead"] is not None:
+            fired = f"LEAD {cycle['lead']}, " + fired
+        print(f"{corner.name} cycle {index}: {fired}, EARLY {int(cycle['early'])} LATE {int(cycle['late'])}"
+              + (" (first whole cycle)" if index == figures.get("first_cycle") else ""), file=stream)
+    for key in ("held_early_v", "held_late_v", "first_shift_ps", "output_shift_ps", "steady_spread_ps"):
+        if key in figures:
+            print(f"{corner.name}.release_{key} = {figures[key]:.4g}", file=stream)
+
+
 def transistors(text):
     """Transistors in the top level of a deck, its subcircuits expanded."""
     text = re.sub(r"\n\+", " ", text)
@@ -371,9 +509,9 @@ def run(deck, folder, name):
     return float(seconds[-1])
 
 
-def register_run(corner, step=STEP, tag="", common=COMMON):
+def register_run(corner, step=STEP, tag="", common=COMMON, folder=FOLDER):
     deck, timing = register_deck(corner, step, common)
-    folder = FOLDER / corner.name / f"register{tag}"
+    folder = Path(folder) / corner.name / f"register{tag}"
     seconds = run(deck, folder, "register")
     figures = register_figures(spice.read_table(folder / "register.txt"), corner.vdd, timing)
     figures["devices"] = transistors(expanded(deck))
@@ -381,9 +519,9 @@ def register_run(corner, step=STEP, tag="", common=COMMON):
     return figures
 
 
-def slicer_run(corner, seeds, step=STEP, tag="", **timing_options):
+def slicer_run(corner, seeds, step=STEP, tag="", folder=FOLDER, **timing_options):
     deck, timing = slicer_deck(corner, seeds, step, **timing_options)
-    folder = FOLDER / corner.name / f"slicer{tag}"
+    folder = Path(folder) / corner.name / f"slicer{tag}"
     seconds = run(deck, folder, "slicer")
     result = slicer_figures(spice.read_table(folder / "slicer.txt"), corner.vdd, timing)
     return result, transistors(expanded(deck)), seconds
@@ -412,35 +550,52 @@ def report_slicer(corner, result, devices, seconds, stream=sys.stdout):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("part", choices=["register", "slicer", "all"])
+    parser.add_argument("part", choices=["register", "slicer", "release", "all"])
     parser.add_argument("--corner", default="tt,ss,ff")
     parser.add_argument("--seeds", type=int, default=8)
     parser.add_argument("--half-step", action="store_true")
+    parser.add_argument("--folder", type=Path, default=FOLDER)
+    parser.add_argument("--frequency", type=float, default=4.0, help="GHz, release run")
+    parser.add_argument("--phi", type=float, default=1 / 1024, help="release run")
+    parser.add_argument("--lead", type=int, help="release run; the corner's preset if not given")
+    parser.add_argument("--leads", help="release run: the LEAD of each cycle from the first whole one on, comma-separated")
     options = parser.parse_args(argv)
     names = options.corner.split(",")
     unknown = [name for name in names if name not in CORNERS]
     if unknown or options.seeds < 1:
         parser.error(f"unknown corner {unknown} or no seed")
+    if (options.lead is not None and not 0 <= options.lead < 64) or not 0 <= options.phi < 1 \
+            or not 3.0 <= options.frequency <= 5.0:
+        parser.error("LEAD must lie in 0..63, phi in [0, 1) and the frequency in 3.0 to 5.0 GHz")
     step, tag = (STEP / 2, "_half") if options.half_step else (STEP, "")
     jobs = []
     for name in names:
-        if options.part in ("register", "all"):
-            jobs.append(("register", CORNERS[name]))
-        if options.part in ("slicer", "all"):
-            jobs.append(("slicer", CORNERS[name]))
+        for part in ("register", "slicer", "release"):
+            if options.part == part or (options.part == "all" and part != "release"):
+                jobs.append((part, CORNERS[name]))
 
     def work(job):
         part, corner = job
         if part == "register":
-            return register_run(corner, step, tag)
-        return slicer_run(corner, range(1, options.seeds + 1), step, tag)
+            return register_run(corner, step, tag, folder=options.folder)
+        if part == "slicer":
+            return slicer_run(corner, range(1, options.seeds + 1), step, tag, folder=options.folder)
+        lead = tau_preset.lead(corner) if options.lead is None else options.lead
+        leads = None if options.leads is None else [int(value) for value in options.leads.split(",")]
+        name = f"lead{lead}" if leads is None else f"leads{leads[0]}to{leads[-1]}"
+        suffix = f"_{options.frequency:g}g_{name}_phi{options.phi:.4f}{tag}"
+        release_step = RELEASE_STEPS.get(corner.name, STEP) * step / STEP
+        return release_run(corner, release_step, suffix, folder=options.folder, frequency=options.frequency * 1e9,
+                           phi=options.phi, lead=lead, leads=leads)
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(work, jobs))
     for (part, corner), result in zip(jobs, results):
         if part == "register":
             report_register(corner, result)
-        else:
+        elif part == "slicer":
             report_slicer(corner, *result)
+        else:
+            report_release(corner, result)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu {used.ru_utime + used.ru_stime:.0f} s")
 

@@ -5,14 +5,12 @@ module lead_search (
     input  logic       load,
     input  logic       start,
     input  logic       reading,
-    input  logic       early,
-    input  logic       late,
 
     output logic [4:0] step,
     output logic       searching
 );
 
-    // binary search: halve the step after every reading, stop inside the window
+    // successive approximation over five readings, steps 16 to 1
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step <= 5'd1;
@@ -24,12 +22,10 @@ module lead_search (
             step <= 5'd1;
             searching <= 1'b0;
         end else if (reading && searching) begin
-            if ((!early && !late) || step == 5'd1) begin
+            if (step == 5'd1)
                 searching <= 1'b0;
-                step <= 5'd1;
-            end else begin
+            else
                 step <= step >> 1;
-            end
         end
     end
 

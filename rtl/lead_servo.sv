@@ -6,6 +6,7 @@ module lead_servo #(
 
     input  logic              load,
     input  logic [5:0]        preset,
+    input  logic [3:0]        margin,
     input  logic              start,
     input  logic              searching,
     input  logic [4:0]        step,
@@ -19,52 +20,69 @@ module lead_servo #(
     output logic              reading
 );
 
-    // A base changed at ckr k reaches the encoder's LEAD register at ckr k+1, is launched at fref k+2 and
-    // used by cycle k+2, whose flags are captured at fref k+3 and read at ckr k+3. The readings at ckr k+1
-    // and k+2 still belong to the old LEAD, so the first two readings after every change are skipped.
-    localparam logic [1:0] SKIP = 2'd2;
+    // A base changed at ckr k is launched at fref k+1 for cycle k+1, whose flags are captured at fref k+2
+    // and read at ckr k+2. The reading at ckr k+1 still belongs to the old LEAD, so it is skipped.
+    // The search starts as the tau is released, and the cycle that began in reset is not read. After a load
+    // the servo leaves the first whole cycle alone too, so that the presets of a run started in lock hold
+    // over it.
+    localparam logic [1:0] SKIP = 2'd1;
+    localparam logic [1:0] SKIP_LOAD = 2'd2;
 
     logic [1:0] stale;
+    logic fresh;
+    logic [6:0] edge_code;
+    logic [6:0] edge_next;
     logic [6:0] raised;
     logic signed [7:0] lowered;
+    logic signed [7:0] placed;
     logic move;
-    logic [5:0] servo_step;
+    logic [5:0] down_step;
     logic [6:0] servo_up;
     logic signed [7:0] servo_down;
 
+    // The search brackets the lowest code that goes EARLY and ends a margin below it. A large phase error
+    // fires the first slicer early, so the margin sits on the LATE side, where a cycle still converts.
+    assign edge_next = move && early && {1'b0, base} < edge_code ? {1'b0, base} : edge_code;
     assign raised = {1'b0, base} + {2'b0, step};
     assign lowered = $signed({2'b0, base}) - $signed({3'b0, step});
+    assign placed = $signed({1'b0, edge_next}) - $signed({4'b0, margin});
 
-    // While acquiring, an EARLY cycle hides the phase error from the filter, so the base falls fast; a LATE
-    // cycle still converts, so it rises slowly.
-    assign servo_step = !fast ? 6'd1 : early ? 6'd8 : 6'd2;
-    assign servo_up = {1'b0, base} + {1'b0, servo_step};
-    assign servo_down = $signed({2'b0, base}) - $signed({2'b0, servo_step});
+    // An EARLY cycle hides the phase error from the filter, so the base falls faster than it rises.
+    assign down_step = fast ? 6'd4 : 6'd2;
+    assign servo_up = {1'b0, base} + 7'd1;
+    assign servo_down = $signed({2'b0, base}) - $signed({2'b0, down_step});
 
-    assign move = result && stale == 2'd0 && (searching || track);
+    assign move = result && stale == 2'd0 && !fresh && (searching || track);
     assign reading = move && !start && !load;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             base <= 6'(LEAD_PRESET);
+            edge_code <= 7'd64;
             stale <= 2'd0;
+            fresh <= 1'b0;
         end else if (start) begin
             base <= 6'd32;
-            stale <= SKIP;
+            edge_code <= 7'd64;
+            stale <= 2'd0;
+            fresh <= 1'b1;
+        end else if (fresh) begin
+            fresh <= 1'b0;
         end else if (load) begin
             base <= preset;
-            stale <= SKIP;
+            stale <= SKIP_LOAD;
         end else if (result && stale != 2'd0) begin
             stale <= stale - 2'd1;
         end else if (move && searching) begin
-            // search step
-            if (early)
+            edge_code <= edge_next;
+            stale <= SKIP;
+            if (step == 5'd1)
+                base <= placed < 0 ? 6'd0 : placed > 8'sd63 ? 6'd63 : 6'(placed);
+            else if (early)
                 base <= lowered < 0 ? 6'd0 : 6'(lowered);
-            else if (late)
+            else
                 base <= raised > 7'd63 ? 6'd63 : 6'(raised);
-            stale <= early || late ? SKIP : 2'd0;
         end else if (move) begin
-            // servo
             if (early && base != 6'd0) begin
                 base <= servo_down < 0 ? 6'd0 : 6'(servo_down);
                 stale <= SKIP;

@@ -4,7 +4,9 @@ module nutap_logic #(
     parameter int unsigned FINE_PRESET = 512,
     parameter int unsigned INTEG_PRESET = FINE_PRESET * 64,
     parameter int unsigned LEAD_PRESET = 32,
-    parameter int LEAD_SLOPE = 0,
+    parameter int LEAD_SLOPE = -16,
+    parameter int unsigned LEAD_MARGIN = 4,
+    parameter int unsigned PHASE_PRESET = 0,
     parameter int unsigned LEAD_SEARCH = 1,
     parameter int unsigned BAND_SEARCH = 1,
     parameter int unsigned GAIN_CAL = 1,
@@ -57,6 +59,7 @@ module nutap_logic #(
     logic [15:0] integ_preset;
     logic [5:0] lead_preset;
     logic signed [7:0] lead_slope;
+    logic [3:0] lead_margin;
     logic [15:0] alpha;
     logic [15:0] rho;
     logic [15:0] c0_cu;
@@ -142,6 +145,7 @@ module nutap_logic #(
         .INTEG_PRESET(INTEG_PRESET),
         .LEAD_PRESET(LEAD_PRESET),
         .LEAD_SLOPE(LEAD_SLOPE),
+        .LEAD_MARGIN(LEAD_MARGIN),
         .LEAD_SEARCH(LEAD_SEARCH),
         .BAND_SEARCH(BAND_SEARCH),
         .GAIN_CAL(GAIN_CAL),
@@ -170,6 +174,7 @@ module nutap_logic #(
         .integ_preset(integ_preset),
         .lead_preset(lead_preset),
         .lead_slope(lead_slope),
+        .lead_margin(lead_margin),
         .alpha(alpha),
         .rho(rho),
         .c0_cu(c0_cu),
@@ -236,6 +241,7 @@ module nutap_logic #(
         .steady(steady),
         .count_error(count_error),
         .lead_preset(lead_preset),
+        .lead_margin(lead_margin),
         .band_busy(band_busy),
         .band_stepped(band_stepped),
         .cal_done(cal_done),
@@ -355,7 +361,7 @@ module nutap_logic #(
     );
 
     rc_encoder #(
-        .LEAD_PRESET(LEAD_PRESET)
+        .PHASE_PRESET(16'(PHASE_PRESET))
     ) encoder (
         .clk(ckr),
         .rst_n(rst_n),

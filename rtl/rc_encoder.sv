@@ -1,5 +1,5 @@
 module rc_encoder #(
-    parameter int unsigned LEAD_PRESET = 32
+    parameter logic [15:0] PHASE_PRESET = 16'd0
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -25,6 +25,7 @@ module rc_encoder #(
     logic [13:0] nc_taylor;
     logic signed [14:0] nc_corrected;
     logic signed [14:0] slope_term;
+    logic signed [8:0] slope_held;
     logic signed [8:0] lead_sum;
 
     // Cycle k is the snapshot at fref k, and ckr k follows fref k by one to two ckv periods.
@@ -33,7 +34,8 @@ module rc_encoder #(
     //            before fref k
     //   seldly   phi(k), registered at ckr k-1 and driven straight to the tau, so it holds from ckr k-1
     //            to ckr k, over fref k and fref'
-    //   lead     phi(k), registered at ckr k-1, launched at fref k, used in the lead-in of cycle k
+    //   lead     feed-forward of phi(k) registered at ckr k-1 and added to the base without a register,
+    //            launched at fref k, used in the lead-in of cycle k
     assign phase_next = phase + fcw_frac;
 
     // (r + r^2) * c0_cu with r = phi - nr / 8, rounded
@@ -48,22 +50,23 @@ module rc_encoder #(
 
     // lead feed-forward, slope in codes over one full phi
     assign slope_term = (lead_slope * $signed({1'b0, phase[15:10]})) >>> 6;
-    assign lead_sum = $signed({3'd0, lead_base}) + 9'(slope_term);
+    assign lead_sum = $signed({3'd0, lead_base}) + slope_held;
+    assign lead = lead_sum < 9'sd0 ? 6'd0 : lead_sum > 9'sd63 ? 6'd63 : lead_sum[5:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase <= 16'd0;
+            phase <= PHASE_PRESET;
             nr <= 3'd0;
             nc <= 8'd0;
             seldly <= 1'b1;
-            lead <= 6'(LEAD_PRESET);
+            slope_held <= 9'sd0;
         end else begin
             phase <= phase_next;
             nr <= phase_next[15:13];
             nc <= nc_corrected < 15'sd0 ? 8'd0 : nc_corrected > 15'sd255 ? 8'd255 : nc_corrected[7:0];
             // keep the captured ckv falling edge at least T/8 away from fref'
             seldly <= phase[15:13] < 3'd5;
-            lead <= lead_sum < 9'sd0 ? 6'd0 : lead_sum > 9'sd63 ? 6'd63 : lead_sum[5:0];
+            slope_held <= 9'(slope_term);
         end
     end
 

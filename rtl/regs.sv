@@ -4,7 +4,8 @@ module regs #(
     parameter int unsigned FINE_PRESET = 512,
     parameter int unsigned INTEG_PRESET = FINE_PRESET * 64,
     parameter int unsigned LEAD_PRESET = 32,
-    parameter int LEAD_SLOPE = 0,
+    parameter int LEAD_SLOPE = -16,
+    parameter int unsigned LEAD_MARGIN = 4,
     parameter int unsigned LEAD_SEARCH = 1,
     parameter int unsigned BAND_SEARCH = 1,
     parameter int unsigned GAIN_CAL = 1,
@@ -35,6 +36,7 @@ module regs #(
     output logic [15:0]            integ_preset,
     output logic [5:0]             lead_preset,
     output logic signed [7:0]      lead_slope,
+    output logic [3:0]             lead_margin,
     output logic [15:0]            alpha,
     output logic [15:0]            rho,
     output logic [15:0]            c0_cu,
@@ -81,6 +83,7 @@ module regs #(
     localparam logic [5:0] ADDR_RHO_USED = 6'd38;
     localparam logic [5:0] ADDR_BAND = 6'd39;
     localparam logic [5:0] ADDR_LEAD_BASE = 6'd40;
+    localparam logic [5:0] ADDR_LEAD_MARGIN = 6'd41;
 
     logic table_selected;
 
@@ -101,6 +104,7 @@ module regs #(
             integ_preset <= 16'(INTEG_PRESET);
             lead_preset <= 6'(LEAD_PRESET);
             lead_slope <= 8'(LEAD_SLOPE);
+            lead_margin <= 4'(LEAD_MARGIN);
             alpha <= 16'(ALPHA);
             rho <= 16'(RHO);
             c0_cu <= 16'(C0_CU);
@@ -129,6 +133,7 @@ module regs #(
                         ADDR_INTEG_PRESET: integ_preset <= wdata;
                         ADDR_LEAD_PRESET: lead_preset <= wdata[5:0];
                         ADDR_LEAD_SLOPE: lead_slope <= wdata[7:0];
+                        ADDR_LEAD_MARGIN: lead_margin <= wdata[3:0];
                         ADDR_ALPHA: alpha <= wdata;
                         ADDR_RHO: rho <= wdata;
                         ADDR_C0_CU: c0_cu <= wdata;
@@ -180,6 +185,7 @@ module regs #(
             ADDR_RHO_USED: register_value = rho_used;
             ADDR_BAND: register_value = {10'd0, band};
             ADDR_LEAD_BASE: register_value = {10'd0, lead_base};
+            ADDR_LEAD_MARGIN: register_value = {12'd0, lead_margin};
             default: register_value = 16'd0;
         endcase
     end

@@ -18,6 +18,7 @@ module sequencer #(
     input  logic        steady,
     input  logic        count_error,
     input  logic [5:0]  lead_preset,
+    input  logic [3:0]  lead_margin,
     input  logic        band_busy,
     input  logic        band_stepped,
     input  logic        cal_done,
@@ -68,15 +69,18 @@ module sequencer #(
     logic lead_reading;
     logic [4:0] lead_step;
 
-    assign running = state == STATE_ACQUIRE || state == STATE_TRACK || state == STATE_CALIBRATE;
+    // the loop runs during the LEAD search, whose EARLY cycles never reach the filter
+    assign running = state == STATE_SEARCH || state == STATE_ACQUIRE || state == STATE_TRACK
+                     || state == STATE_CALIBRATE;
     assign acquire = state == STATE_ACQUIRE;
     assign calibrating = state == STATE_CALIBRATE;
     assign rstn_tau = state != STATE_HOLD && state != STATE_BAND;
     assign load_presets = state == STATE_HOLD && reload;
     assign state_code = state == STATE_BAND ? 2'd0 : state == STATE_CALIBRATE ? 2'd1 : state[1:0];
 
-    // An early cycle is invalid: it only moves the LEAD base.
-    assign accept = running && valid && !early;
+    // An early cycle is invalid: it only moves the LEAD base. The first conversion after the tau's release is
+    // discarded too, because the tau starts it from its reset state.
+    assign accept = running && valid && !early && seen_valid;
 
     // A late cycle without DONE still shows a live tau, so only a cycle with no flag at all is missing.
     // The first result after a release may take an extra cycle or two.
@@ -110,8 +114,6 @@ module sequencer #(
         .load(load_presets),
         .start(search_start),
         .reading(lead_reading),
-        .early(early),
-        .late(late),
         .step(lead_step),
         .searching(searching)
     );
@@ -123,6 +125,7 @@ module sequencer #(
         .rst_n(rst_n),
         .load(load_presets),
         .preset(lead_preset),
+        .margin(lead_margin),
         .start(search_start),
         .searching(searching),
         .step(lead_step),

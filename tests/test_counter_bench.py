@@ -76,6 +76,10 @@ def test_initial_count_wraps_at_the_second_launch():
     assert counter.initial_count(3.0e9) != counter.initial_count(5.0e9)
 
 
+def test_initial_count_ahead_wraps_one_edge_later():
+    assert counter.initial_count(8.0e9, ahead=1) == 256 - 58
+
+
 def test_state_sets_each_stage_by_its_clock():
     text = counter.state(0b10000101)
     levels = dict(item.split("=") for item in text.replace("+", " ").split())

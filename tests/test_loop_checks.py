@@ -8,14 +8,25 @@ PERIOD = 1 / (FCW * 250e6)
 LSB = 2.5e-12
 
 
-def rows(counts=None, codes=None, ranges=None, valid=None):
+def rows(counts=None, codes=None, ranges=None, valid=None, early=None):
     length = len(counts or codes)
     counts = counts or [16 * index % 256 for index in range(length)]
     codes = codes or [8] * length
     ranges = ranges or [0] * length
     valid = valid or [1] * length
-    return [{"cycle": index + 1, "count": count, "d": code, "range": flag, "valid": good, "rstn": 1}
-            for index, (count, code, flag, good) in enumerate(zip(counts, codes, ranges, valid))]
+    early = early or [0] * length
+    return [{"cycle": index + 1, "count": count, "d": code, "range": flag, "valid": good, "early": soon, "rstn": 1}
+            for index, (count, code, flag, good, soon) in enumerate(zip(counts, codes, ranges, valid, early))]
+
+
+def released(**columns):
+    """Rows after a reset row and the tau's first conversion, which reads RANGE and which the logic discards."""
+    reset = {"cycle": 1, "count": 0, "d": 8, "range": 0, "valid": 0, "early": 0, "rstn": 0}
+    first = {"cycle": 2, "count": 16, "d": 15, "range": 1, "valid": 1, "early": 0, "rstn": 1}
+    following = rows(**columns)
+    for row in following:
+        row["cycle"] += 2
+    return [reset, first] + following
 
 
 def test_right_count_wraps_at_256():
@@ -45,36 +56,36 @@ def test_too_short_a_run_fails():
 
 
 def test_code_falling_from_four_passes():
-    trend = loop_checks.code_trend(rows(codes=[12, 12, 11, 11, 10, 10, 10, 9, 9, 9]))
+    trend = loop_checks.code_trend(released(codes=[12, 12, 11, 11, 10, 10, 10, 9, 9, 9]))
     assert trend == {"code_start": 4, "code_end": 1, "falls": 1, "valid_cycles": 10}
 
 
 def test_inverted_or_dead_loop_fails():
-    assert loop_checks.code_trend(rows(codes=[12, 12, 13, 13, 14, 14]))["falls"] == 0
-    assert loop_checks.code_trend(rows(codes=[12, 12, 12, 12, 12, 12]))["falls"] == 0
+    assert loop_checks.code_trend(released(codes=[12, 12, 13, 13, 14, 14]))["falls"] == 0
+    assert loop_checks.code_trend(released(codes=[12, 12, 12, 12, 12, 12]))["falls"] == 0
 
 
 def test_code_below_mid_scale_is_judged_by_its_sign():
     # from -4 upward is the right correction for the other sign, but the run starts at +4
-    assert loop_checks.code_trend(rows(codes=[4, 4, 5, 6, 7, 7]))["falls"] == 0
+    assert loop_checks.code_trend(released(codes=[4, 4, 5, 6, 7, 7]))["falls"] == 0
     # overshoot to -3 from +4 is lower but not nearer mid-scale
-    assert loop_checks.code_trend(rows(codes=[12, 11, 9, 7, 6, 4]))["falls"] == 0
+    assert loop_checks.code_trend(released(codes=[12, 11, 9, 7, 6, 4]))["falls"] == 0
 
 
 def test_range_in_the_run_fails():
-    trend = loop_checks.code_trend(rows(codes=[12, 15, 11, 10, 9, 9], ranges=[0, 1, 0, 0, 0, 0]))
+    trend = loop_checks.code_trend(released(codes=[12, 15, 11, 10, 9, 9], ranges=[0, 1, 0, 0, 0, 0]))
     assert trend["falls"] == 0
 
 
 def test_invalid_cycles_are_skipped():
-    trend = loop_checks.code_trend(rows(codes=[3, 12, 11, 10, 9, 9], valid=[0, 1, 1, 1, 1, 1]))
+    trend = loop_checks.code_trend(released(codes=[3, 12, 11, 10, 9, 9], valid=[0, 1, 1, 1, 1, 1]))
     assert trend["code_start"] == 4 and trend["falls"] == 1
 
 
 def test_too_few_valid_cycles_do_not_fall():
-    trend = loop_checks.code_trend(rows(codes=[12, 11, 10, 9], valid=[0, 0, 1, 1]))
+    trend = loop_checks.code_trend(released(codes=[12, 11, 10, 9], valid=[0, 0, 1, 1]))
     assert trend == {"code_start": 2, "code_end": 1, "falls": 0, "valid_cycles": 2}
-    trend = loop_checks.code_trend(rows(codes=[12, 11, 9, 7], valid=[0, 0, 0, 0]))
+    trend = loop_checks.code_trend(released(codes=[12, 11, 9, 7], valid=[0, 0, 0, 0]))
     assert trend["code_start"] is None and trend["falls"] == 0
 
 
@@ -182,3 +193,21 @@ def test_undefined_or_recursive_cell_fails():
 def test_kit_cells_are_reported():
     cells = loop_deck.subcircuits(NETLIST)
     assert loop_deck.kit_cells(cells, ["top", "INVx2_ASAP7_75t_R".lower(), "absent"]) == ["absent", "invx2_asap7_75t_r"]
+
+
+def test_code_trend_skips_early_cycles():
+    trend = loop_checks.code_trend(released(codes=[8, 12, 11, 10, 9, 9], early=[1, 0, 0, 0, 0, 0]))
+    assert trend == {"code_start": 4, "code_end": 1, "falls": 1, "valid_cycles": 5}
+    trend = loop_checks.code_trend(released(codes=[12, 11, 10, 9, 13, 14], early=[0, 0, 0, 0, 1, 1]))
+    assert trend["code_end"] == 1 and trend["valid_cycles"] == 4
+
+
+def test_first_conversion_after_each_release_is_discarded():
+    trend = loop_checks.code_trend(released(codes=[12, 11, 10, 9, 9]))
+    assert trend == {"code_start": 4, "code_end": 1, "falls": 1, "valid_cycles": 5}
+    again = released(codes=[12, 11, 10, 9, 9])
+    again[4]["rstn"] = 0
+    trend = loop_checks.code_trend(again)
+    assert (trend["valid_cycles"], trend["code_start"], trend["code_end"]) == (3, 4, 1)
+    # without a reset row the first conversion of the run is the one discarded
+    assert loop_checks.code_trend(rows(codes=[15, 12, 11, 10, 9, 9]))["code_start"] == 4

@@ -212,3 +212,73 @@ def test_leaf_text_needs_every_leaf_and_the_tdc_input(tmp_path):
     netlist.write_text(blocks.replace("tau_fsm", "tau_other"))
     with pytest.raises(spice.SimulationError, match="tau_fsm"):
         tau.leaf_text(netlist)
+
+
+def recorded_runs(monkeypatch, outcomes):
+    steps = []
+
+    def run(deck, folder, name, minutes=30):
+        steps.append(float(deck))
+        outcome = outcomes[len(steps) - 1]
+        if outcome != "ok":
+            raise spice.SimulationError(f"{name}: ngspice exit 1: {outcome}; see {name}.log")
+        return f"log at {deck}"
+    monkeypatch.setattr(tau.spice, "run", run)
+    return steps
+
+
+def test_transient_reruns_once_at_half_the_step(monkeypatch):
+    steps = recorded_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 9.6e-09", "ok"])
+    assert tau.transient(lambda step: f"{step:.3e}", "folder", "tau_5g_lead", 2e-12) == "log at 1.000e-12"
+    assert steps == [2e-12, 1e-12]
+
+
+def test_transient_fails_on_a_second_stop_or_another_error(monkeypatch):
+    steps = recorded_runs(monkeypatch, ["Timestep too small", "Timestep too small"])
+    with pytest.raises(spice.SimulationError, match="too small"):
+        tau.transient(lambda step: f"{step:.3e}", "folder", "tau_5g_seed1", 2e-12)
+    assert steps == [2e-12, 1e-12]
+    steps = recorded_runs(monkeypatch, ["unknown subckt tau_fsm", "ok"])
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        tau.transient(lambda step: f"{step:.3e}", "folder", "tau_5g_seed1", 2e-12)
+    assert steps == [2e-12]
+
+
+def test_analysis_seconds_from_the_log():
+    log = "No. of Data Rows : 5065\nTotal analysis time (seconds) = 412.5\n\nTransient timepoints = 40817\n"
+    assert tau.analysis_seconds(log) == pytest.approx(412.5)
+    with pytest.raises(spice.SimulationError):
+        tau.analysis_seconds("No. of Data Rows : 5065\nTransient timepoints = 40817\n")
+    with pytest.raises(spice.SimulationError):
+        tau.analysis_seconds("Total analysis time (seconds) = \n")
+
+
+def test_search_stops_after_the_base_has_settled():
+    corner = SimpleNamespace(vdd=0.7, header="h.sp", netlist="n.sp")
+    text, fref = tau.search_deck(corner, 5.0e9, "", "/lib/tau_lead.so")
+    assert len(fref) == tau.SEARCH_CYCLES
+    assert "afinished out_finished finished_late finished_delay" in text
+    assert re.search(r"d_buffer\(rise_delay=100p", text)
+    bridge = re.search(r"(?m)^asearch_out \[(\S+) (\S+) .*\] \[(\S+) (\S+) ", text).groups()
+    assert bridge == ("finished_late", "out_base5", "finished", "base5")
+    assert "stop when v(finished) > 0.35" in text and "rusage time tranpoints" in text
+
+
+def test_marks_name_each_cycle():
+    assert tau.marks([(True, False), (False, True), (False, False), (True, True)]) == "EL-E"
+    assert tau.marks([]) == ""
+
+
+def test_gathered_keeps_every_run_and_its_error():
+    from concurrent.futures import Future
+    futures = {key: Future() for key in ("seed1", "seed2", "seed3")}
+    futures["seed1"].set_result(1.5)
+    futures["seed2"].set_exception(ValueError("the cycle of the FREF edge at 1e-08 s has no CMP_P edge"))
+    futures["seed3"].set_result(2.5)
+    results, failures = tau.gathered(futures)
+    assert results == {"seed1": 1.5, "seed3": 2.5}
+    assert list(failures) == ["seed2"] and "CMP_P" in str(failures["seed2"])
+    other = {"seed1": Future()}
+    other["seed1"].set_exception(KeyError("base"))
+    with pytest.raises(KeyError):
+        tau.gathered(other)

@@ -192,3 +192,93 @@ Ntop n 0 0 0 nmos_rvt l=21n nfin=1
     assert tau_leaves.transistors(deck) == 7
     with pytest.raises(ValueError):
         tau_leaves.transistors("title\nx1 a b missing\n")
+
+
+def release_table(fires, outputs_ps, early=(), late=(), held_flag=0.0, single=None):
+    """Seven FREF edges 4 ns apart, RSTN rising 0.4 ns after the second; in cycle k CMP_P rises fires[k] after
+    FREF and CMP_N outputs_ps[k] later (None: no firing); EARLY and LATE set over the cycles listed."""
+    t = np.arange(0, 27.6e-9, 2e-12)
+    fref = [3.4e-9 + 4e-9 * index for index in range(7)]
+    release = fref[1] + 0.4e-9
+    columns = {"v(fref)": ramp(t, [edge for start in fref for edge in ((start, 1), (start + 2e-9, 0))], 0),
+               "v(rstn)": ramp(t, [(release, 1)], 0)}
+    cmp = {"p": [], "n": []}
+    for index, (fire, output) in enumerate(zip(fires, outputs_ps)):
+        if fire is None:
+            continue
+        start = fref[index]
+        cmp["p"] += [(start + fire, 1), (start + 3e-9, 0)]
+        if single != index:
+            cmp["n"] += [(start + fire + output * 1e-12, 1), (start + 3e-9, 0)]
+    columns["v(xtau.amp)"] = ramp(t, sorted([edge for index, fire in enumerate(fires) if fire is not None
+                                            for edge in ((fref[index] + 0.85e-9, 1), (fref[index] + 3e-9, 0))]), 0)
+    columns["v(cmp_p)"] = ramp(t, cmp["p"], 0)
+    columns["v(cmp_n)"] = ramp(t, cmp["n"], 0)
+    for name, chosen in (("early", early), ("late", late)):
+        edges = [(fref[index] + 1.5e-9, 1) for index in chosen] + [(fref[index + 1] + 0.5e-9, 0) for index in chosen]
+        columns[f"v({name})"] = np.maximum(ramp(t, sorted(edges), 0), held_flag * VDD * (t < release))
+    probes = [f"v({net})" for net in tau_leaves.RELEASE_NETS] + [f"v(xtau.{net})" for net in tau_leaves.RELEASE_INSIDE]
+    table = np.column_stack([array for name in probes for array in (t, columns.get(name, np.zeros_like(t)))])
+    return table, {"fref": fref, "release": release, "probes": probes}
+
+
+def test_release_figures_of_a_first_cycle_early_and_off():
+    fires = [None, None, 0.9e-9, 1.05e-9, 1.06e-9, 1.04e-9]
+    table, timing = release_table(fires, [None, None, -10.0, -40.0, -36.0, -38.0], early=[2])
+    figures = tau_leaves.release_figures(table, VDD, timing)
+    assert figures["first_cycle"] == 2
+    assert figures["first_shift_ps"] == pytest.approx(-122.0, abs=1.0)
+    assert figures["output_shift_ps"] == pytest.approx(28.0, abs=1.0)
+    assert figures["steady_spread_ps"] == pytest.approx(4.0, abs=1.0)
+    assert [cycle["early"] for cycle in figures["cycles"]] == [False, False, True, False, False, False]
+    assert not any(cycle["late"] for cycle in figures["cycles"])
+    assert figures["held_early_v"] < 0.01 and figures["held_late_v"] < 0.01
+    assert figures["cycles"][2]["after_amp_ns"] == pytest.approx(0.04, abs=0.002)
+    assert figures["cycles"][3]["after_amp_ns"] == pytest.approx(0.16, abs=0.002)
+
+
+def test_release_sweep_reports_cycles_without_a_firing():
+    fires = [None, None, 1.0e-9, None, 1.1e-9, 1.0e-9]
+    table, timing = release_table(fires, [None, None, -40.0, None, -30.0, -40.0], late=[3])
+    timing["leads"] = [20, 20, 20, 30, 40, 50]
+    figures = tau_leaves.release_figures(table, VDD, timing, compare=False)
+    assert [cycle["lead"] for cycle in figures["cycles"]] == [20, 20, 20, 30, 40, 50]
+    assert figures["cycles"][3]["output_ps"] is None and figures["cycles"][3]["late"]
+    assert figures["cycles"][4]["output_ps"] == pytest.approx(-30.0, abs=0.5)
+    assert "first_shift_ps" not in figures
+    with pytest.raises(ValueError):
+        tau_leaves.release_figures(table, VDD, timing)
+
+
+def test_release_figures_sign_of_a_late_first_cycle_and_held_flags():
+    fires = [None, None, 1.25e-9, 1.05e-9, 1.05e-9, 1.05e-9]
+    table, timing = release_table(fires, [None, None, -60.0, -40.0, -40.0, -40.0], late=[2], held_flag=1.0)
+    figures = tau_leaves.release_figures(table, VDD, timing)
+    assert figures["first_shift_ps"] == pytest.approx(180.0, abs=1.0)
+    assert figures["output_shift_ps"] == pytest.approx(-20.0, abs=1.0)
+    assert figures["cycles"][2]["late"] and not figures["cycles"][3]["late"]
+    assert figures["held_early_v"] == pytest.approx(VDD, abs=0.01)
+
+
+def test_release_sweep_reports_a_lone_firing():
+    fires = [None, None, 1.0e-9, 1.2e-9, 1.0e-9, 1.0e-9]
+    table, timing = release_table(fires, [None, None, -40.0, -40.0, -40.0, -40.0], single=3)
+    figures = tau_leaves.release_figures(table, VDD, timing, compare=False)
+    assert figures["cycles"][3]["first_ns"] == pytest.approx(1.2, abs=0.002)
+    assert figures["cycles"][3]["output_ps"] is None
+
+
+def test_release_figures_reject_a_lone_firing_a_missing_cycle_and_a_short_table():
+    fires = [None, None, 1.0e-9, 1.0e-9, 1.0e-9, 1.0e-9]
+    outputs = [None, None, -40.0, -40.0, -40.0, -40.0]
+    table, timing = release_table(fires, outputs, single=3)
+    with pytest.raises(ValueError):
+        tau_leaves.release_figures(table, VDD, timing)
+    table, timing = release_table(fires[:4] + [None, 1.0e-9], outputs)
+    with pytest.raises(ValueError):
+        tau_leaves.release_figures(table, VDD, timing)
+    table, timing = release_table(fires, outputs)
+    with pytest.raises(ValueError):
+        tau_leaves.release_figures(table[: table.shape[0] // 2], VDD, timing)
+    with pytest.raises(ValueError):
+        tau_leaves.release_figures(table[:, :-2], VDD, timing)

@@ -23,3 +23,7 @@ In the same sweep at half the step, T8 of that conversion still changed 10.5 ps 
 makes a late change shorter but does not exclude it: a stage can always be caught closer to its threshold.
 The logic captures T at the next FREF edge, at least 0.5 ns after the later comparator edge, so the code it
 reads is settled.
+
+At ff transistors with 125 C and 0.665 V (a crossing run outside CI) the same conversion, with its input
+0.3 ps above the code 8 to 9 edge, raised T8 23 ps after DONE, and T8 was settled 3.3 ns before the
+capturing FREF edge. The bench reports it as one hold error, and the captured code (9) is right.

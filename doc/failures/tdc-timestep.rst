@@ -26,3 +26,9 @@ The TAU reset inverter on DONE carries 1 fF on its output. FREF comes from a sou
 a copy of the reference buffer's output stage, as it does on the chip. The deck integrates with Gear of
 second order and ``itl4=100``, at a 5 ps maximum step at tt and ss and 2 ps below 0 C. A deck that still
 stops is rerun once at half its step, and a second stop fails the bench.
+
+At the crossings run outside CI, ss transistors at -40 C and ff transistors with passives at +20% (also
+-40 C), the third refinement stopped at the FREF edge at 16 ns at 2 ps and again at 1 ps. At ss and -40 C a
+run started at 1 ps (``NUTAP_TDC_STEP_SCALE=0.5``) went through the coarse sweep and three refinements and
+stopped in the fourth at 1 ps and at 0.5 ps. Both crossings were run at a 1.5 ps step
+(``NUTAP_TDC_STEP_SCALE=0.75``).

@@ -13,21 +13,23 @@ CYCLES = 7
 REFERENCE = 4e-9
 FREQUENCIES = (3.0e9, 5.0e9, 8.0e9)
 POWER_FREQUENCY = 4.0e9
+NEXT_CARRY = 8.0e9
 # maximum time step, checked by a run at half of it (NUTAP_COUNTER_STEP_SCALE=0.5)
 STEP = 2e-12
 # COUNT must hold from well before to well after each CKR rising edge, since the logic captures it there
 AROUND = (-1.5e-9, -40e-12, 0.0, 30e-12, 1.5e-9)
 
 
-def initial_count(frequency):
+def initial_count(frequency, ahead=0):
     """Count at time zero that brings the count to a multiple of 256 at the CKV edge launching the second
-    CKR fall, so that edge carries through all eight bits. The edge is estimated from the sources: the
-    second CKV rising edge after FREF falls, with about 40 ps for the reference buffer and flop setup."""
+    CKR fall, so that edge carries through all eight bits; with ahead = 1 the edge after it does, while the
+    latches are closing. The edge is estimated from the sources: the second CKV rising edge after FREF
+    falls, with about 40 ps for the reference buffer and flop setup."""
     period = 1 / frequency
     edges = 0.2e-9 + 0.075 * period + period * np.arange(int(2 * CYCLES * REFERENCE * frequency) + 2)
     fref_fall = 1e-9 + 50e-12 + 1.95e-9 + 25e-12 + REFERENCE
     launch = np.searchsorted(edges, fref_fall + 40e-12) + 1
-    return int(-(launch + 1) % 256)
+    return int(-(launch + 1 + ahead) % 256)
 
 
 def state(count):
@@ -48,16 +50,17 @@ def step_scale():
     return float(os.environ.get("NUTAP_COUNTER_STEP_SCALE", "1"))
 
 
-def deck(corner, frequency, name):
+def deck(corner, frequency, name, ahead=0):
     period = 1 / frequency
+    count = initial_count(frequency, ahead)
     return Template(Path("benches/counter_run.sp").read_text()).substitute(
         includes=spice.includes(corner), edge=f"{0.15 * period:.4g}", width=f"{0.35 * period:.4g}",
         period=f"{period:.6g}", stop=f"{1e-9 + CYCLES * REFERENCE:.6g}", step=f"{STEP * step_scale():.4g}", name=name,
-        count=initial_count(frequency), state=state(initial_count(frequency)))
+        count=count, state=state(count))
 
 
-def simulate(corner, frequency, name):
-    spice.run(deck(corner, frequency, name), corner.folder, name, minutes=30)
+def simulate(corner, frequency, name, ahead=0):
+    spice.run(deck(corner, frequency, name, ahead), corner.folder, name, minutes=30)
     table = spice.read_table(corner.folder / f"{name}.txt")
     if table.shape[1] != 22:
         raise spice.SimulationError(f"{name}: {table.shape[1]} columns in the table, 22 expected")
@@ -109,6 +112,11 @@ def main():
         spice.emit(f"counter.errors_{frequency / 1e9:.0f}ghz", wrong)
         total += wrong
 
+    # the edge after the launching one carries into bit 4 while the late latches close; kept out of the
+    # total, because at ss the ripple outlasts the 8 GHz period, which that corner's oscillator never reaches
+    t, (ckv, ckr, *bits, supply) = simulate(corner, NEXT_CARRY, "counter_8ghz_next", ahead=1)
+    next_wrong, _ = count_errors(t, ckv, ckr, bits, corner.vdd)
+
     name = "counter_4ghz"
     t, (ckv, ckr, *bits, supply) = simulate(corner, POWER_FREQUENCY, name)
     wrong, _ = count_errors(t, ckv, ckr, bits, corner.vdd)
@@ -118,6 +126,7 @@ def main():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     spice.emit("counter.errors", total)
+    spice.emit("counter.errors_8ghz_next", next_wrong)
     spice.emit("counter.power_mw", power * 1e3)
     spice.emit("counter.devices", devices.transistors(deck(corner, POWER_FREQUENCY, name), corner.netlist))
     spice.emit("counter.cpu_s", used.ru_utime + used.ru_stime)

@@ -61,6 +61,32 @@ def power_point(frequency, band, target):
     return band, min(max(fine, 0), FINES - 1)
 
 
+def ckout_edges(time, wave, vdd, start, stop):
+    """Mean 20-80% rise and fall times and mean duty cycle of CKOUT for the edges between start and stop."""
+    def transition(first, second, edge):
+        begins = measure.crossings(time, wave, first * vdd, edge)
+        ends = measure.crossings(time, wave, second * vdd, edge)
+        ends = ends[(ends > start) & (ends < stop)]
+        widths = [end - begins[begins < end][-1] for end in ends if np.any(begins < end)]
+        if not widths or len(widths) != ends.size:
+            raise TuningError(f"no whole {edge} edge of CKOUT between {start:.4g} and {stop:.4g} s")
+        return float(np.mean(widths))
+
+    rise, fall = transition(0.2, 0.8, "rise"), transition(0.8, 0.2, "fall")
+    rises = measure.crossings(time, wave, vdd / 2, "rise")
+    falls = measure.crossings(time, wave, vdd / 2, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    duties = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        high = falls[(falls > first) & (falls < second)]
+        if high.size != 1:
+            raise TuningError(f"{high.size} CKOUT falls in the period from {first:.4g} s")
+        duties.append((high[0] - first) / (second - first))
+    if not duties:
+        raise TuningError(f"no whole CKOUT period between {start:.4g} and {stop:.4g} s")
+    return rise, fall, 100 * float(np.mean(duties))
+
+
 def supply_power(corner, band, fine, folder, scale):
     """dco and outbuf power at one code, over POWER_PERIODS periods after the first two CKOUT crossings."""
     name = "power"
@@ -79,7 +105,8 @@ def supply_power(corner, band, fine, folder, scale):
     # wrdata gives the current into the source's positive node, so supplied power is its negative
     dco = measure.mean_power(time, -table[:, 2], corner.vdd, start, stop)
     outbuf = measure.mean_power(time, -table[:, 3], corner.vdd, start, stop)
-    return dco, outbuf, POWER_PERIODS / (stop - start), deck
+    edges = ckout_edges(time, table[:, 1], corner.vdd, start, stop)
+    return dco, outbuf, POWER_PERIODS / (stop - start), edges, deck
 
 
 def main():
@@ -101,7 +128,7 @@ def main():
     ranges = fine_ranges(frequency)
     overlap = overlaps_pct(ranges)
     band = nearest_band(ranges, TARGET_HZ)
-    dco_power, outbuf_power, power_hz, power_deck = supply_power(corner, *power_point(frequency, band, TARGET_HZ), folder, scale)
+    dco_power, outbuf_power, power_hz, (rise, fall, duty), power_deck = supply_power(corner, *power_point(frequency, band, TARGET_HZ), folder, scale)
 
     table = folder / "dco_tuning.csv"
     table.write_text("band,fine,frequency_hz\n" + "".join(f"{b},{f},{value:.6e}\n" for (b, f), value in sorted(frequency.items())))
@@ -118,6 +145,9 @@ def main():
     spice.emit("dco.fine_range_pct_min", min(range_pct(*value) for value in ranges.values()))
     spice.emit("dco.power_mw", dco_power * 1e3)
     spice.emit("dco.outbuf_power_mw", outbuf_power * 1e3)
+    spice.emit("dco.ckout_rise_ps", rise * 1e12)
+    spice.emit("dco.ckout_fall_ps", fall * 1e12)
+    spice.emit("dco.ckout_duty_pct", duty)
     spice.emit("dco.devices", devices.transistors(power_deck, corner.netlist))
     spice.emit("dco.cpu_s", used.ru_utime + used.ru_stime)
 

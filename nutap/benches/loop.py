@@ -31,7 +31,7 @@ SETTLE_STEP = 5e-12
 TRANSISTOR_STEP = 4e-12
 
 SETTLE_FREF = 1e-9
-SETTLE_POR = 2e-9
+SETTLE_POR = 0.6e-9
 OSCILLATOR_START = 0.5e-9
 OSCILLATOR_POINTS = 9
 PLACEMENT_RUNS = 2
@@ -39,12 +39,18 @@ PLACEMENT_RUNS = 2
 # the ring runs this long from its .ic kick before the first FREF edge
 WARM_UP = 1.5e-9
 POR_AFTER_WARM_UP = 1.2e-9
+WARM_UP_RUNS = 3
+FINE_SETTLED = 0.25
+
+# the logic leaves reset before the first FREF edge, so its first CKR edge counts
+POR_BEFORE_FREF = 0.3e-9
 
 # the trace line of a cycle is written when CKR falls, about 2 ns after its FREF edge
 ROW_MARGIN = 2.6e-9
 
 # the transistor run starts in lock: no LEAD search, and the tau released after one cycle
 STARTED_IN_LOCK = {"LEAD_SEARCH": 0, "START_HOLD_CYCLES": 1}
+SETTLE_HOLD = {"START_HOLD_CYCLES": 1}
 
 
 class BenchError(RuntimeError):
@@ -181,10 +187,12 @@ def transistor(corner, settled, tuning, presets, step):
             "stop_time": WARM_UP}
 
     # The ring with its loads in the loop runs off the dco bench's fit that the settling run locked
-    # with, so FINE and the integrator are moved to the ring's own lock value, read from a warm-up
-    # run. A second warm-up at that value gives the ring's phase for the first FREF edge.
-    cpu, offsets, codes = 0.0, [], []
-    for attempt in range(2):
+    # with, so FINE and the integrator are moved to the ring's own lock value, read from warm-up runs.
+    # The step after the first comes from the ring's own two readings, because the fitted FINE step
+    # differs from the ring's at this time step. The last warm-up gives the ring's phase for the first
+    # FREF edge.
+    cpu, offsets, codes, frequencies = 0.0, [], [], []
+    for attempt in range(WARM_UP_RUNS):
         code = min(max(round(fine), 0), 1023)
         library = prepare(corner, corner.folder / "logic_transistor", {
             **presets, "FINE_PRESET": code, "INTEG_PRESET": round(fine * INTEGRATOR_FRACTION)})
@@ -196,8 +204,15 @@ def transistor(corner, settled, tuning, presets, step):
         period = (falls[-1] - falls[-1 - intervals]) / intervals
         offsets.append((period * fitted_frequency(tuning, code) - 1) * -1e6)
         codes.append(code)
-        if attempt == 0:
-            fine = code + (target - 1 / period) / tuning["fine_lsb_hz"]
+        frequencies.append(1 / period)
+        step = tuning["fine_lsb_hz"]
+        if attempt and codes[-1] != codes[-2]:
+            step = (frequencies[-1] - frequencies[-2]) / (codes[-1] - codes[-2])
+            if step <= 0:
+                raise BenchError(f"the ring's frequency fell from FINE {codes[-2]} to {codes[-1]}")
+        fine = code + (target - frequencies[-1]) / step
+        if attempt and abs(fine - code) < FINE_SETTLED:
+            break
     print(f"loop: ring {offsets[0]:+.0f} ppm off the fit at FINE {codes[0]}; FINE {fine:.2f} on transistors "
           f"against {settled['figures']['state']['integrator'] / INTEGRATOR_FRACTION:.2f} in the settling run",
           file=sys.stderr)
@@ -207,7 +222,8 @@ def transistor(corner, settled, tuning, presets, step):
         point = lock_point(settled)
     except ValueError:
         point = 0.0
-    offset = (0.375 - loop_checks.phases([1], FCW)[0]) * period + point - TRANSISTOR_START_LSB * TDC_LSB_INPUT
+    offset = ((0.375 - loop_checks.phases([1], FCW, presets["PHASE_PRESET"] / 65536)[0]) * period + point
+              - TRANSISTOR_START_LSB * TDC_LSB_INPUT)
     fref_pin = falls[-1] - offset
     while fref_pin - settled["refbuf_delay"] < WARM_UP:
         fref_pin += period
@@ -215,7 +231,8 @@ def transistor(corner, settled, tuning, presets, step):
 
     stop = fref_delay + (TRANSISTOR_CYCLES - 1) * REFERENCE_PERIOD + ROW_MARGIN
     _, used, folder = run.simulate("run", library, [parameters({
-        **warm, "fref_delay": fref_delay, "stop_time": stop})], minutes=20)
+        **warm, "fref_delay": fref_delay, "por_release": fref_delay - POR_BEFORE_FREF, "stop_time": stop})],
+        minutes=20)
     rows = loop_trace.read(folder / "logic_trace.csv")
     if len(rows) < TRANSISTOR_CYCLES:
         raise BenchError(f"the transistor run traced {len(rows)} cycles, not {TRANSISTOR_CYCLES}")
@@ -245,10 +262,10 @@ def prepare(corner, folder, presets):
 
 
 def start_residual(edges, rows):
-    """Phase error in TDC LSB, positive with CKV early, at the first cycle with the tau released and the
-    LEAD search over, or at the first cycle if there is none."""
+    """Phase error in TDC LSB, positive with CKV early, at the first cycle with the tau released, from which
+    the loop runs, or at the first cycle if there is none."""
     residual = loop_checks.residuals(edges, FCW)
-    first = next((row["cycle"] for row in rows if row["rstn"] and not row.get("searching", 0)), 2)
+    first = next((row["cycle"] for row in rows if row["rstn"]), 2)
     return -residual[min(max(first - 2, 0), len(residual) - 1)] / TDC_LSB_INPUT
 
 
@@ -268,17 +285,23 @@ def main():
     # holds its phase while the LEAD search runs
     library = prepare(corner, corner.folder / "logic_settle", {
         "BAND_PRESET": tuning["band"], "FINE_PRESET": tuning["fine_preset"],
-        "INTEG_PRESET": round(exact * INTEGRATOR_FRACTION), "LEAD_PRESET": tau_preset.lead(corner), **loop_gains})
+        "INTEG_PRESET": round(exact * INTEGRATOR_FRACTION), "LEAD_PRESET": tau_preset.lead(corner), **SETTLE_HOLD,
+        **loop_gains})
     settled = settle(corner, tuning, library, SETTLE_STEP * scale)
     state = settled["figures"]["state"]
 
-    # transistor run from the state at the end of the held cycles, LEAD search skipped
-    presets = {"BAND_PRESET": tuning["band"], "LEAD_PRESET": loop_trace.lead_base(state), **STARTED_IN_LOCK,
-               **loop_gains}
+    # Transistor run from the state at the end of the held cycles, LEAD search skipped. Its phase accumulator
+    # starts at the phase of the first held cycle, because the tau's lock point moves with phi, and the lock
+    # point is read over the held cycles.
+    held = settled["figures"]["lock_cycle"] or settled["rows"][-1]["cycle"] - HELD_CYCLES + 1
+    start = round(loop_checks.phases([held], FCW)[0] * 65536) % 65536
+    presets = {"BAND_PRESET": tuning["band"], "LEAD_PRESET": loop_trace.lead_base(state), "PHASE_PRESET": start,
+               **STARTED_IN_LOCK, **loop_gains}
     short = transistor(corner, settled, tuning, presets, TRANSISTOR_STEP * scale)
 
-    # the first CKR edge comes while the logic is still in reset, so its COUNT is the reset value
-    counted, steps = loop_checks.count_errors(short["rows"][1:], FCW)
+    # The counter's latch captures first at the first CKR falling edge, so the first two rows still show its
+    # state from time zero.
+    counted, steps = loop_checks.count_errors(short["rows"][2:], FCW)
     trend = loop_checks.code_trend(short["rows"])
     locked = settled["figures"]["locked"] and counted == 0 and trend["falls"]
     lock_cycle = settled["figures"]["lock_cycle"]

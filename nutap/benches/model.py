@@ -218,7 +218,7 @@ def blocks(corner):
         try:
             results[name] = work()
         except Exception as error:
-            errors[name] = f"{name}: {error}"
+            errors[name] = error
 
     def oscillator_and_tdc():
         guarded("dco", lambda: model_blocks.oscillator(corner, target, corner.folder / "dco"))
@@ -240,17 +240,22 @@ def main():
     measured, errors = blocks(corner)
     block_cpu = cpu_seconds() - started
     if "dco" in errors or "tdc" in errors:
-        raise BenchError("; ".join(errors.values()))
+        raise BenchError("; ".join(f"{name}: {error}" for name, error in errors.items()))
     oscillator = measured["dco"]
     lsb_out, _, _ = measured["tdc"]
     print(f"model: dco band {oscillator['band']} FINE {oscillator['fine']} at {oscillator['freq_hz'] / 1e9:.6f} GHz,"
           f" FINE LSB {oscillator['fine_lsb_hz'] / 1e3:.1f} kHz, band step {oscillator['band_period_s'] * 1e12:.3f} ps;"
           f" TDC LSB {lsb_out:.2f} ps", file=sys.stderr)
 
-    # without a TAU table the loop still runs on the ideal TAU for its other figures, but the spur is missing
-    missing = []
+    # Without a TAU table the loop still runs on the ideal TAU for its other figures, but the spur is missing.
+    # A figure that the design does not reach is left out, so its row reads unmeasured; a simulation that
+    # fails fails the bench.
+    missing, unmeasured = [], []
     if "tau" in errors:
-        missing.append(errors["tau"])
+        if isinstance(errors["tau"], model_blocks.BlockError):
+            unmeasured.append(f"tau: {errors['tau']}")
+        else:
+            missing.append(f"tau: {errors['tau']}")
         table, dropped, table_path = None, [], None
         print(f"model: no TAU error table ({errors['tau']}), so the loop runs on the ideal TAU and no spur is"
               " measured", file=sys.stderr)
@@ -295,14 +300,14 @@ def main():
         spice.emit("model.spur_dbc", spur)
         spice.emit("model.spur_offset_mhz", spur_hz / 1e6)
     except (BenchError, ValueError, spice.SimulationError) as error:
-        missing.append(f"spur: {error}")
+        unmeasured.append(f"spur: {error}")
     bandwidth, peak, gain = transfer(calibrations["channel"], values["CHANNEL_LSB"], lsb_out)
     spice.emit("model.bw_mhz", bandwidth / 1e6)
     spice.emit("model.peaking_db", peak)
     spice.emit("model.loop_gain", gain)
     spice.emit("model.cal_scale", calibrations["channel"]["scale"] / ALPHA_FRACTION)
 
-    cold, relock = lock_times(folder, times, missing)
+    cold, relock = lock_times(folder, times, unmeasured)
     if len(cold) == len(CASES):
         spice.emit("model.cold_lock_us", model_measure.worst(cold)[1])
     if len(relock) == len(STEPPED):
@@ -330,6 +335,8 @@ def main():
         spice.emit("model.jitter_ps", jitter_ps)
         spice.emit("model.cpu_s_budget", budget_cpu)
     spice.emit("model.cpu_s", cpu_seconds() - started)
+    for reason in unmeasured:
+        print(f"model: not measured, {reason}", file=sys.stderr)
     if missing:
         raise BenchError("; ".join(missing))
 

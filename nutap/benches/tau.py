@@ -37,8 +37,8 @@ DONE_HOLD = 60e-12
 # LEAD search at one phase where the feed-forward adds nothing; the sweeps add the feed-forward, in codes over
 # one full phi, that offsets the earlier first firing of the higher coarse segments
 SEARCH_PHI = 1 / 1024
-SEARCH_CYCLES = 26
-LEAD_SLOPE = -8
+SEARCH_CYCLES = 16
+LEAD_SLOPE = -16  # the logic's register default
 
 
 def phases():
@@ -219,7 +219,8 @@ def sweep_deck(corner, frequency, seed, phis, leaves, base, step=STEP):
                  f" lead4 lead5 done cmp_p cmp_n early late tau_{seed}")
     lines += [".options method=trap klu", ".save v(ckv) v(fref) v(cmp_p) v(cmp_n) v(done) v(early) v(late)",
               f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", ".control", "set xtrtol=7", "run",
-              "wrdata edges.txt v(ckv) v(fref) v(cmp_p) v(cmp_n) v(done) v(early) v(late)", ".endc", ".end"]
+              "wrdata edges.txt v(ckv) v(fref) v(cmp_p) v(cmp_n) v(done) v(early) v(late)", "rusage time tranpoints",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n", fref, encoded
 
 
@@ -254,28 +255,69 @@ def flags(edges, fref, vdd, strict=True):
     return result
 
 
+def transient(deck, folder, name, step):
+    """Run the deck that deck(step) returns and return its log."""
+    try:
+        return spice.run(deck(step), folder, name, minutes=120)
+    except spice.SimulationError as error:
+        # the kit's models stop the tau now and then with timestep too small (at ff at a 2 ps step); one
+        # rerun at half the step is allowed, and a second stop fails the bench
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{name}: {error}; rerun at {step / 2:.3g} s", file=sys.stderr)
+        return spice.run(deck(step / 2), folder, name, minutes=120)
+
+
+def analysis_seconds(log):
+    """Time of the transient analysis as the deck's rusage prints it (elapsed, so above the CPU on a busy machine)."""
+    match = re.search(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise spice.SimulationError("the log holds no analysis time")
+    return float(match.group(1))
+
+
 def simulate(corner, frequency, seed, leaves, base, step=STEP):
     """One sweep transient; returns its Cycle list, the longest FREF-to-DONE time and the flagged cycles."""
     phis = phases()
-    text, _, _ = sweep_deck(corner, frequency, seed, phis, leaves, base, step)
     name = f"tau_{frequency / 1e9:.0f}g_seed{seed}"
     folder = corner.folder / name
-    spice.run(text, folder, name, minutes=120)
+    log = transient(lambda size: sweep_deck(corner, frequency, seed, phis, leaves, base, size)[0], folder, name, step)
+    print(f"{name}: {analysis_seconds(log):.0f} s of analysis", file=sys.stderr)
     edges = waves(folder / "edges.txt", corner.vdd)
     fref = edges["fref"]
     if len(fref) != len(phis) + 1:
         raise spice.SimulationError(f"{name}: {len(fref)} FREF edges at the pin for {len(phis) + 1} placed")
-    cycles = tau_error.cycles(fref[:-1], edges["ckv_fall"], edges["cmp_p"][edges["cmp_p"] < fref[-1]],
-                              edges["cmp_n"][edges["cmp_n"] < fref[-1]], phis)
+    read = flags(edges, fref, corner.vdd, strict=False)
+    flagged = [index for index, (early, late) in enumerate(read) if early or late]
+    print(f"{name}: flags {marks(read)}", file=sys.stderr)
+    try:
+        cycles = tau_error.cycles(fref[:-1], edges["ckv_fall"], edges["cmp_p"][edges["cmp_p"] < fref[-1]],
+                                  edges["cmp_n"][edges["cmp_n"] < fref[-1]], phis)
+    except ValueError as error:
+        raise spice.SimulationError(f"{name}: {error} (flags {marks(read)})") from None
     longest = 0.0
     for index, start in enumerate(fref[:-1]):
         after = edges["done"][(edges["done"] > start) & (edges["done"] < fref[index + 1])]
         if after.size == 0:
             raise spice.SimulationError(f"{name}: no DONE in the cycle of FREF edge {index}")
         longest = max(longest, after[0] - start)
-    read = flags(edges, fref, corner.vdd, strict=False)
-    flagged = [index for index, (early, late) in enumerate(read) if early or late]
     return cycles, longest, flagged
+
+
+def marks(read):
+    """E, L or - for each cycle's flags, EARLY first where both are set."""
+    return "".join("E" if early else "L" if late else "-" for early, late in read)
+
+
+def gathered(futures):
+    """Results of the futures that ended, and the error of each that raised one, by key."""
+    results, failures = {}, {}
+    for key, future in futures.items():
+        try:
+            results[key] = future.result()
+        except (spice.SimulationError, ValueError) as error:
+            failures[key] = error
+    return results, failures
 
 
 def lead_library(folder):
@@ -312,7 +354,9 @@ def search_deck(corner, frequency, leaves, library, step=STEP):
                        [(f"nc{bit}", (code.nc >> bit) & 1) for bit in range(8)] + [("seldly", code.seldly)]:
         lines.append(driven(name, [0.0], [vdd if value else 0.0], 200))
 
-    # the search starts at the first FREF falling edge after its reset, released with the TAU
+    # the search starts at the first FREF falling edge after its reset, released with the TAU. FINISHED
+    # reaches its bridge 100 ps after the base, which changes on the same CKR edge, so that the run stops
+    # with the base bits settled.
     lines += [driven("search_rstn", [0.0, fref[0] - 1e-9, fref[0] - 1e-9 + 20e-12], [0.0, 0.0, vdd], 200),
               "asearch_in [search_rstn fref done early late] [in_rstn in_fref in_done in_early in_late] search_adc",
               f".model search_adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
@@ -320,7 +364,9 @@ def search_deck(corner, frequency, leaves, library, step=STEP):
               " out_base2 out_base1 out_base0 out_lead5 out_lead4 out_lead3 out_lead2 out_lead1 out_lead0] null"
               " search_core",
               f'.model search_core d_cosim(simulation="{library}" delay=10p)',
-              "asearch_out [out_finished out_base5 out_base4 out_base3 out_base2 out_base1 out_base0 out_lead5"
+              "afinished out_finished finished_late finished_delay",
+              ".model finished_delay d_buffer(rise_delay=100p fall_delay=100p)",
+              "asearch_out [finished_late out_base5 out_base4 out_base3 out_base2 out_base1 out_base0 out_lead5"
               " out_lead4 out_lead3 out_lead2 out_lead1 out_lead0] [finished base5 base4 base3 base2 base1 base0"
               " lead_source5 lead_source4 lead_source3 lead_source2 lead_source1 lead_source0] search_dac",
               f".model search_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)"]
@@ -332,16 +378,17 @@ def search_deck(corner, frequency, leaves, library, step=STEP):
     lines += [".options method=trap klu", f".save v(fref) v(early) v(late) {nodes}",
               f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", ".control", "set xtrtol=7",
               f"stop when v(finished) > {vdd / 2}", "run", f"wrdata search.txt v(fref) v(early) v(late) {nodes}",
-              ".endc", ".end"]
+              "rusage time tranpoints", ".endc", ".end"]
     return "\n".join(lines) + "\n", fref
 
 
 def search(corner, frequency, leaves, library, step=STEP):
     """LEAD base found by the sequencer's search on the nominal TAU, and the readings it took."""
-    text, fref = search_deck(corner, frequency, leaves, library, step)
+    fref = search_deck(corner, frequency, leaves, library, step)[1]
     name = f"tau_{frequency / 1e9:.0f}g_lead"
     folder = corner.folder / name
-    spice.run(text, folder, name, minutes=120)
+    log = transient(lambda size: search_deck(corner, frequency, leaves, library, size)[0], folder, name, step)
+    print(f"{name}: {analysis_seconds(log):.0f} s of analysis", file=sys.stderr)
     return read_search(folder / "search.txt", fref, corner.vdd)
 
 
@@ -386,16 +433,24 @@ def main():
         for frequency, (base, readings) in found.items():
             print(f"lead search {frequency / 1e9:.1f} GHz: base {base}, readings {readings}", file=sys.stderr)
         jobs = [(NOMINAL_FREQUENCY, 0)] + [(SEEDED_FREQUENCY, seed) for seed in range(1, seeds + 1)]
-        runs = pool.map(lambda job: simulate(corner, job[0], job[1],
-                                             mismatched(leaves, parent, job[1], vt_sigma, res_sigma),
-                                             found[job[0]][0], step), jobs)
-        results = dict(zip(jobs, runs))
+
+        # every sweep runs to its end, so that one without a figure still reports its flags
+        futures = {job: pool.submit(simulate, corner, job[0], job[1],
+                                    mismatched(leaves, parent, job[1], vt_sigma, res_sigma), found[job[0]][0], step)
+                   for job in jobs}
+        results, failures = gathered(futures)
 
     spice.emit("tau.lead_base_3g", found[NOMINAL_FREQUENCY][0])
     spice.emit("tau.lead_base_5g", found[SEEDED_FREQUENCY][0])
     for (frequency, seed), (cycles, longest, flagged) in sorted(results.items()):
         print(f"{frequency / 1e9:.1f} GHz seed {seed}: longest cycle {longest * 1e9:.3f} ns, flagged cycles {flagged},"
               " error % " + " ".join(f"{item.error_pct:+.3f}" for item in cycles), file=sys.stderr)
+    if failures:
+        for _, error in sorted(failures.items()):
+            print(error, file=sys.stderr)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spice.emit("tau.cpu_s", used.ru_utime + used.ru_stime)
+        raise spice.SimulationError(f"{len(failures)} of {len(jobs)} sweeps gave no figure")
     runs = {job: cycles for job, (cycles, _, _) in results.items()}
     error, offset = tau_error.summary({job: [item.error_pct for item in cycles] for job, cycles in runs.items()})
     spice.emit("tau.error_pct", error)

@@ -15,9 +15,9 @@ RELEASE = 0.7e-9
 CMP_EDGE = 20e-12
 FREF_EDGE = 50e-12
 # maximum time step, checked by a run at half of it (NUTAP_TDC_STEP_SCALE=0.5); the ff models at -40 C
-# stop the run with timestep too small at 4 and 5 ps
+# stop the run with timestep too small at 4 and 5 ps, and the model bench's short sweep at ff at 2 ps
 STEP = 5e-12
-COLD_STEP = 2e-12
+COLD_STEP = 1e-12
 # the conversions walk over the TAU's amplify window, 0.5 to 3.4 ns after FREF
 STARTS = (0.5e-9, 1.8e-9, 3.0e-9)
 # the refinements only place code edges, so they clock FREF faster to save time; hold and clear are
