@@ -8,7 +8,7 @@ corners := $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c 
 blocks := $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for f in ('$(CONFIG)', '$(SWEEPS)') for b in tomllib.load(open(f,'rb')).get('bench', []) if b['name'] not in ('loop', 'model', 'logic')))")
 sweep_blocks := $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('$(SWEEPS)','rb')).get('bench', [])))")
 
-.PHONY: all loop bench test pytest signoff cosim check-env check-corner check-block model budget wires2x datasheet clean
+.PHONY: all loop bench test pytest signoff cosim check-env check-corner check-block model budget wires2x datasheet flow clean
 
 all: test
 
@@ -36,10 +36,7 @@ signoff: check-env
 
 test: pytest signoff
 
-include mk/model.mk mk/budget.mk
-
-wires2x datasheet:
-	@echo "make $@ is not built yet; it stands in signoff/pending"; exit 2
+include mk/model.mk mk/budget.mk mk/datasheet.mk mk/flow.mk mk/wires2x.mk
 
 clean:
 	rm -rf build

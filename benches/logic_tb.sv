@@ -857,8 +857,8 @@ endmodule
 module case_cal_fails ();
   import logic_tb_pkg::*;
 
-  // a TDC gain of 0.35 of nominal, far below the window of 0.5 to 2
-  localparam real GAIN = 0.35;
+  // a TDC gain of 0.25 of nominal, far below the window of 1/3 to 2
+  localparam real GAIN = 0.25;
 
   loop_fixture #(.NAME("cal_fails"), .TDC_LSB_IN(LSB_IN / GAIN), .GAIN_CAL(1)) fixture ();
 
@@ -880,7 +880,7 @@ module case_cal_fails ();
 
     fixture.check(status[0] === 1'b1 && status[1] === 1'b0 && status[2] === 1'b1,
                   $sformatf("calibration status 0x%04h, not finished and out of window", status));
-    fixture.check(scale > 8192, $sformatf("reported scale %0d is not below the window", scale));
+    fixture.check(scale > 12288, $sformatf("reported scale %0d is not below the window", scale));
     fixture.check(alpha_used == alpha_code() && rho_used == rho_code(),
                   $sformatf("gains in use %0d and %0d, not the defaults %0d and %0d", alpha_used, rho_used,
                             alpha_code(), rho_code()));

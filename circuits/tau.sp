@@ -3,7 +3,7 @@
 
 xfsm VDD VSS CKV FREF frb RSTN DONE CMP_P CMP_N NR0 NR1 NR2 NC0 NC1 NC2 NC3 NC4 NC5 NC6 NC7 SELDLY
 + LEAD0 LEAD1 LEAD2 LEAD3 LEAD4 LEAD5 cj pulse_f pulse_s pairs go s3 s3b s4 armed fsel amp rst pren
-+ sel0 sel1 sel2 sel3 ctb0 ctb1 ctb2 ctb3 ctb4 ctb5 ctb6 ctb7 ldc ldf EARLY LATE tau_fsm
++ sel0 sel1 sel2 sel3 ctb0 ctb1 ctb2 ctb3 ctb4 ctb5 ctb6 ctb7 ldc ldf EARLY LATE vc_p vc_n tau_fsm
 
 xpfd VDD VSS CKV FREF pairs go s3 s3b s4 armed fsel amp rst swd_p swd_n cj pulse_f pulse_s frb tau_pfd
 

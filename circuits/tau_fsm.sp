@@ -1,6 +1,6 @@
 .subckt tau_fsm VDD VSS CKV FREF FRB RSTN DONE CMP_P CMP_N NR0 NR1 NR2 NC0 NC1 NC2 NC3 NC4 NC5 NC6 NC7 SELDLY
 + LEAD0 LEAD1 LEAD2 LEAD3 LEAD4 LEAD5 CJ PULSE_F PULSE_S PAIRS GO S3 S3B S4 ARMED FSEL AMP RST PREN SEL0 SEL1
-+ SEL2 SEL3 CTB0 CTB1 CTB2 CTB3 CTB4 CTB5 CTB6 CTB7 LDC LDF EARLY LATE
++ SEL2 SEL3 CTB0 CTB1 CTB2 CTB3 CTB4 CTB5 CTB6 CTB7 LDC LDF EARLY LATE VCP VCN
 
 * reset: DONE rising (for the rc of dd), an FREF edge during the pulse pairs, or RSTN low pull ys
 * down; ys recovers through Rys, and the reset lasts about 0.33 ns at tt
@@ -17,8 +17,8 @@ Nys4 ys_2 PAIRS VSS VSS nmos_rvt l=21n nfin=4
 Nys5 ys rstnb VSS VSS nmos_rvt l=21n nfin=2
 Rys VDD ys {65k*res_scale}
 Cys ys VSS {4f*cap_scale}
-Nrsp RST ys VDD VDD pmos_rvt l=21n nfin=3
-Nrsn RST ys VSS VSS nmos_rvt l=21n nfin=3
+Nrsp RST ys VDD VDD pmos_rvt l=21n nfin=4 $ RST switches both slicers and the lead-in detector
+Nrsn RST ys VSS VSS nmos_rvt l=21n nfin=4
 Nprp PREN RST VDD VDD pmos_rvt l=21n nfin=12 $ 12 fins drive both 80-fin precharge gates
 Nprn PREN RST VSS VSS nmos_rvt l=21n nfin=12
 
@@ -189,44 +189,57 @@ Nmxb FSEL SELDLY FREF VDD pmos_rvt l=21n nfin=2
 Nmxc FSEL SELDLY fs VSS nmos_rvt l=21n nfin=2
 Nmxd FSEL seldlyb fs VDD pmos_rvt l=21n nfin=2
 
-* lead-in from S5: one ramp through two rc sections ends the coarse part at xc and the fine part at
-* xf, and LEAD adds binary steps of capacitance at xf, each 5 to 9 ps of fine lead-in at tt. A ps of
-* coarse lead-in moves the first firing by 20 to 40 ps, so Clc is the sensitive value. Nxr empties xf
-* and the LEAD capacitors outside S5: through the ramp's own resistors they stayed partly charged at ss
-* with LEAD near 60, and each lead-in ended up to 0.13 ns earlier than the one after a long reset
-Nlrp lr leb VDD VDD pmos_rvt l=21n nfin=2
-Nlrn lr leb VSS VSS nmos_rvt l=21n nfin=2
-Rlc lr xc {22k*res_scale}
-Clc xc VSS {2.6f*cap_scale} $ coarse part about 0.15 ns at tt, for RU at 125k and the slicer at 0.4 VDD
-Rlf xc xf {30k*res_scale}
+* lead-in from S5: the coarse part runs until the mean of the two registers has fallen to the detector's
+* level, so it ends at one level whatever the corner and phi have consumed before it. The fine part then
+* runs on for the ramp at xf, where LEAD adds binary steps of capacitance. The detector is a copy of the
+* slicer, auto-zeroed in the same reset, with its level at 0.54 VDD by Cdr against Cdp and Cdn. Its delay
+* and LDC's turn-off let VC fall on by about 0.15 of ln(VC) at the coarse rate, which the level allows for.
+* Nxr empties xf and the LEAD capacitors outside S5
+Ndzp dzb RST VDD VDD pmos_rvt l=21n nfin=4
+Ndzn dzb RST VSS VSS nmos_rvt l=21n nfin=4
+Cdp VCP xd {4f*cap_scale}
+Cdn VCN xd {4f*cap_scale}
+Cdr xd dzb {3.66f*cap_scale}
+Nd1p od1 xd VDD VDD pmos_rvt l=21n nfin=8
+Nd1n od1 xd VSS VSS nmos_rvt l=21n nfin=8
+Nds1 xd RST od1 VSS nmos_rvt l=21n nfin=16
+Cdc od1 xd2 {2f*cap_scale}
+Nd2p od2 xd2 VDD VDD pmos_rvt l=21n nfin=4
+Nd2n od2 xd2 VSS VSS nmos_rvt l=21n nfin=4 $ not skewed as in the slicer: od2 must fall fast, because its delay sets the overshoot
+Nds2 xd2 RST od2 VSS nmos_rvt l=21n nfin=4
+Nlrp lr od2 VDD VDD pmos_rvt l=21n nfin=4 $ drives the LDC gate and the fine ramp
+Nlrn lr od2 VSS VSS nmos_rvt l=21n nfin=4
+Rlf lr xf {20k*res_scale}
 Clf xf VSS {1f*cap_scale}
 Nlk0 kl0 LEAD0 xf VSS nmos_rvt l=21n nfin=1
-Clk0 kl0 VSS {0.205f*cap_scale} $ 1.9 times the first sizing; a step moves the first firing 60 to 150 ps at tt 4.0 GHz
+Clk0 kl0 VSS {0.1025f*cap_scale} $ a step removes about 0.0017 of ln(VC), 15 to 30 ps of first firing at tt
 Nlk1 kl1 LEAD1 xf VSS nmos_rvt l=21n nfin=1
-Clk1 kl1 VSS {0.41f*cap_scale}
+Clk1 kl1 VSS {0.205f*cap_scale}
 Nlk2 kl2 LEAD2 xf VSS nmos_rvt l=21n nfin=1
-Clk2 kl2 VSS {0.819f*cap_scale}
+Clk2 kl2 VSS {0.41f*cap_scale}
 Nlk3 kl3 LEAD3 xf VSS nmos_rvt l=21n nfin=1
-Clk3 kl3 VSS {1.638f*cap_scale}
+Clk3 kl3 VSS {0.819f*cap_scale}
 Nlk4 kl4 LEAD4 xf VSS nmos_rvt l=21n nfin=1
-Clk4 kl4 VSS {3.268f*cap_scale}
+Clk4 kl4 VSS {1.634f*cap_scale}
 Nlk5 kl5 LEAD5 xf VSS nmos_rvt l=21n nfin=2
-Clk5 kl5 VSS {6.555f*cap_scale}
+Clk5 kl5 VSS {3.278f*cap_scale}
 Nlca ldc_u leb VDD VDD pmos_rvt l=21n nfin=8 $ 4-fin pull-down, 8 in the stack, for the 16-fin switches of both registers
-Nlcb LDC xc ldc_u VDD pmos_rvt l=21n nfin=8
+Nlcb LDC lr ldc_u VDD pmos_rvt l=21n nfin=8
 Nlcc LDC leb VSS VSS nmos_rvt l=21n nfin=4
-Nlcd LDC xc VSS VSS nmos_rvt l=21n nfin=4
-Nlfa ldf_u leb VDD VDD pmos_rvt l=21n nfin=6
-Nlfb LDF xf ldf_u VDD pmos_rvt l=21n nfin=6
-Nlfc LDF leb VSS VSS nmos_rvt l=21n nfin=3
-Nlfd LDF xf VSS VSS nmos_rvt l=21n nfin=3
+Nlcd LDC lr VSS VSS nmos_rvt l=21n nfin=4
+Nlfa ldf_u leb VDD VDD pmos_rvt l=21n nfin=12 $ 6-fin pull-down, 12 in the stack, for the 16-fin switches of both registers
+Nlfb LDF xf ldf_u VDD pmos_rvt l=21n nfin=12
+Nlfc LDF leb VSS VSS nmos_rvt l=21n nfin=6
+Nlfd LDF xf VSS VSS nmos_rvt l=21n nfin=6
 Nxr xf leb VSS VSS nmos_rvt l=21n nfin=1
 Nama amp_u leb VDD VDD pmos_rvt l=21n nfin=4 $ AMP drives both set gates and the clock gate
 Namb AMP LDF amp_u VDD pmos_rvt l=21n nfin=4 $ S5 and not LDF, which is S5 and xf high
 Namc AMP leb VSS VSS nmos_rvt l=21n nfin=2
 Namd AMP LDF VSS VSS nmos_rvt l=21n nfin=2
 
-* EARLY and LATE: windows from AMP through two rc sections, about 0.1 ns at xe and 0.45 ns at xl. eb is
+* EARLY and LATE: windows from AMP through two rc sections, about 0.15 ns at xe and 0.45 ns at xl at tt. A
+* slicer that fires within about 0.15 ns of AMP crossed its level while the fine lead-in was still falling,
+* and its output reads up to 40 ps short, so such a cycle counts as EARLY. eb is
 * precharged while AMP and DONE are low, which starts when the TDC clears DONE after the capturing FREF
 * edge, and lasts through a reset by RSTN. lt is set in the lead-in only and cleared while RSTN is low, so
 * neither flag is up in reset or in the cycle in which RSTN rises. A slicer firing while a window is open
@@ -234,8 +247,8 @@ Namd AMP LDF VSS VSS nmos_rvt l=21n nfin=2
 Nwrp wr AMP VDD VDD pmos_rvt l=21n nfin=1
 Nwrn wr AMP VSS VSS nmos_rvt l=21n nfin=1
 Rwe wr xe {20k*res_scale}
-Cwe xe VSS {4f*cap_scale}
-Rwl xe xl {60k*res_scale}
+Cwe xe VSS {8f*cap_scale}
+Rwl xe xl {43k*res_scale}
 Cwl xl VSS {6f*cap_scale}
 Nea1 ea_1 AMP VDD VDD pmos_rvt l=21n nfin=1
 Nea2 eb DONE ea_1 VDD pmos_rvt l=21n nfin=1
@@ -334,7 +347,11 @@ Cw_x1 x1 VSS {wire_cap}
 Cw_x1_u x1_u VSS {wire_cap}
 Cw_x2 x2 VSS {wire_cap}
 Cw_x2_u x2_u VSS {wire_cap}
-Cw_xc xc VSS {wire_cap}
+Cw_xd xd VSS {wire_cap}
+Cw_xd2 xd2 VSS {wire_cap}
+Cw_od1 od1 VSS {wire_cap}
+Cw_od2 od2 VSS {wire_cap}
+Cw_dzb dzb VSS {wire_cap}
 Cw_xe xe VSS {wire_cap}
 Cw_xf xf VSS {wire_cap}
 Cw_xl xl VSS {wire_cap}

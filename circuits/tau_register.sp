@@ -1,8 +1,9 @@
 .subckt tau_register VDD VSS VC SWD PREN SEL0 SEL1 SEL2 SEL3 CT0 CT1 CT2 CT3 CT4 CT5 CT6 CT7 CTB0 CTB1 CTB2
 + CTB3 CTB4 CTB5 CTB6 CTB7 LDC LDF
 
-* hold capacitor: 128 fF on VC at RT = 8 with the unit nodes, bank switches, slicer input and wire
-C0 VC VSS {118f*cap_scale}
+* hold capacitor: 128 fF on VC at RT = 8 with the unit nodes, bank switches, slicer and lead-in detector
+* inputs and wire
+C0 VC VSS {116.5f*cap_scale}
 
 * precharge, 80 fins settle C0 and the bank to 1e-4 within 0.15 ns
 Npre VC PREN VDD VDD pmos_rvt l=21n nfin=80
@@ -62,11 +63,12 @@ Ncx1 a1 gb1 a1 VDD pmos_rvt l=21n nfin=28
 Ncx2 a2 gb2 a2 VDD pmos_rvt l=21n nfin=56
 Ncx3 a3 gb3 a3 VDD pmos_rvt l=21n nfin=14
 
-* lead-in: coarse part at RU/32, fine part at RU/8
+* lead-in: coarse part at RU/32, fine part at RU/16, which halves the fine part's length at ss, where a
+* firing later than about 1.55 ns after FREF leaves the next pulse pairs past the next FREF at 4.0 GHz
 Rlc VC lc {3.906k*res_scale}
 Nlc lc LDC VSS VSS nmos_rvt l=21n nfin=16
-Rlf VC lf {15.625k*res_scale}
-Nlf lf LDF VSS VSS nmos_rvt l=21n nfin=8
+Rlf VC lf {7.8125k*res_scale}
+Nlf lf LDF VSS VSS nmos_rvt l=21n nfin=16
 
 * binary bank, CU = C0/1024, bottom plates to VDD; each bit less its switch and wire parasitics, and
 * 4.6% less again for the switch channel, as fitted to the phase sweep at tt

@@ -45,13 +45,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R7
      - The calibration step filled the TDC range at ff and the held phase wandered out of range, so L read low.
      - medium
-     - Half-step bias, hold only for each step, re-centre between repeats, reads with RANGE dropped.
-     - logic bench cases ``calibration_tt``, ``calibration_ff`` and ``cal_fails``; pending: model calibration at ff with budget noise
+     - Half-step bias, hold only for each step, re-centre between repeats, reads with RANGE dropped. The calibration starts once the 16-code mean is within 1 LSB of mid-scale, and its window reaches three times the default gains, because the model at ff reads 2.1 to 2.3.
+     - logic bench cases ``calibration_tt``, ``calibration_ff`` and ``cal_fails``; model bench calibrations at tt, ss and ff (``doc/failures/logic-relock-limit-cycle.rst``)
    * - R8
      - 64 consecutive codes within +-2 LSB almost never occur at the budgeted noise, so lock took about 1 ms.
      - high
-     - Lock on 32 valid cycles with RANGE clear and the 16-cycle mean within +-1 LSB.
-     - logic bench lock case; pending: model cold start over ten seeds
+     - Lock on 32 valid cycles with RANGE clear and the 16-cycle mean within +-1 LSB. A cycle without a measurement (an isolated EARLY from the LEAD servo) holds the count instead of restarting it, and four in a row clear it.
+     - logic bench lock case; model bench cold start and relock at tt, ss and ff with ring noise; pending: model cold start over ten seeds
    * - R9
      - alpha L = 0.2 and rho L = 0.01 gave 15.1 MHz with one cycle of latency.
      - high

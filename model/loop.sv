@@ -24,6 +24,7 @@ module nutap_loop_model #(
   parameter int unsigned LEAD_PRESET = 32,
   parameter int LEAD_SLOPE = 0,
   parameter int unsigned LEAD_SEARCH = 1,
+  parameter int unsigned START_HOLD_CYCLES = 4,
   parameter int unsigned BAND_SEARCH = 0,
   parameter int unsigned GAIN_CAL = 0,
   parameter int unsigned ALPHA = 2294,
@@ -81,7 +82,8 @@ module nutap_loop_model #(
   nutap_logic #(
     .FCW(FCW), .BAND_PRESET(BAND_PRESET), .FINE_PRESET(FINE_PRESET), .INTEG_PRESET(INTEG_PRESET),
     .LEAD_PRESET(LEAD_PRESET), .LEAD_SLOPE(LEAD_SLOPE), .LEAD_SEARCH(LEAD_SEARCH), .BAND_SEARCH(BAND_SEARCH),
-    .GAIN_CAL(GAIN_CAL), .ALPHA(ALPHA), .RHO(RHO), .CAL_STEP(CAL_STEP), .CAL_EXPECT(CAL_EXPECT)
+    .START_HOLD_CYCLES(START_HOLD_CYCLES), .GAIN_CAL(GAIN_CAL), .ALPHA(ALPHA), .RHO(RHO), .CAL_STEP(CAL_STEP),
+    .CAL_EXPECT(CAL_EXPECT)
   ) logic_core (
     .ckr(ckr), .fref(fref), .por_n(por_n), .t(t), .range(range_tdc), .done(done), .early(early_tau),
     .late(late_tau), .count(count), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),

@@ -19,10 +19,10 @@ def count_errors(rows, fcw):
     return sum(step not in allowed for step in steps), len(steps)
 
 
-def valid_codes(rows):
-    """(code less mid-scale, RANGE) of each cycle that the logic takes: valid, not EARLY, with the tau
-    released, and not the first result (valid, EARLY or LATE) after the release, which the logic discards."""
-    codes, seen = [], False
+def taken(rows):
+    """Rows of the cycles that the logic takes: valid, not EARLY, with the tau released, and not the first
+    result (valid, EARLY or LATE) after the release, which the logic discards."""
+    kept, seen = [], False
     for row in rows:
         if not row.get("rstn", 1):
             seen = False
@@ -32,8 +32,13 @@ def valid_codes(rows):
             seen = True
             continue
         if row["valid"] and not row.get("early", 0):
-            codes.append((row["d"] - MID_SCALE, row["range"]))
-    return codes
+            kept.append(row)
+    return kept
+
+
+def valid_codes(rows):
+    """(code less mid-scale, RANGE) of each cycle that the logic takes."""
+    return [(row["d"] - MID_SCALE, row["range"]) for row in taken(rows)]
 
 
 def code_trend(rows, start=(2, 6), fall=2, least=3):

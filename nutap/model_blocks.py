@@ -1,17 +1,20 @@
 """Block simulations that set the loop model's parameters at one corner."""
 import dataclasses
+import os
 from pathlib import Path
 
 import numpy as np
 
-from nutap import dco_tune, rc_codes, spice, tau_error, tau_preset
+from nutap import dco_tune, rc_codes, tau_error, tau_preset
 from nutap.benches import tau as tau_bench
 from nutap.benches import tdc as tdc_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# short TDC sweep: one conversion a cycle at the fast reference of the TDC bench's refinements
-TDC_SWEEP_PS = np.arange(-153.0, 154.0, 17.0)
+# short TDC sweep: one conversion a cycle at the fast reference of the TDC bench's refinements. Of an earlier
+# sweep to +-153 ps, the points beyond +-119 ps moved the fitted LSB by less than 2% at every corner. A sparser
+# sweep of 12 points at 25 ps read 7% more at ff, where the codes' steps are uneven.
+TDC_SWEEP_PS = np.arange(-119.0, 120.0, 17.0)
 TDC_TOP = 15
 
 # C0/C_U of the tau bench's codes and of the model's TAU
@@ -19,9 +22,6 @@ C0_CU = 1024
 
 # fewest valid points of the TAU sweep that make an error table
 MINIMUM_POINTS = 8
-# at ff the kit's models stopped the tau sweep at a 2 ps step ("timestep too small", at a different node each
-# time); it ran through at 1 ps
-TAU_STEPS = {"ff": 1e-12}
 
 
 class BlockError(RuntimeError):
@@ -135,9 +135,13 @@ def tau_table(corner, frequency_hz, folder):
     nominal = tau_bench.mismatched(leaves, parent, 0, 0.0, 0.0)
     phis = tau_bench.phases()
     name = f"tau_{frequency_hz / 1e9:.0f}g"
-    step = TAU_STEPS.get(corner.name, tau_bench.STEP)
-    text, _, _ = tau_bench.sweep_deck(corner, frequency_hz, 0, phis, nominal, tau_preset.lead(corner), step)
-    spice.run(text, Path(folder) / name, name, minutes=120)
+    lead = tau_preset.lead(corner)
+
+    def deck(step):
+        return tau_bench.sweep_deck(corner, frequency_hz, 0, phis, nominal, lead, step)[0]
+
+    step = tau_bench.CORNER_STEPS.get(corner.name, tau_bench.STEP) * float(os.environ.get("NUTAP_TAU_STEP_SCALE", "1"))
+    tau_bench.transient(deck, Path(folder) / name, name, step)
     edges = tau_bench.waves(Path(folder) / name / "edges.txt", corner.vdd)
     kept, dropped = sweep_cycles(edges, phis, corner.vdd)
     if len(kept) < MINIMUM_POINTS:

@@ -1,4 +1,4 @@
-"""Development runs of the TAU register and slicer outside sign-off, with the kit models at each corner."""
+"""Development runs of the TAU, its register and its slicer outside sign-off, with the kit models at each corner."""
 import argparse
 import math
 import os
@@ -12,10 +12,10 @@ from string import Template
 
 import numpy as np
 
-from nutap import measure, spice, tau_preset
+from nutap import measure, spice, tau_error, tau_preset
 from nutap.benches import tau as tau_bench
 from nutap.benches.tau import drawn
-from nutap.rc_codes import codes
+from nutap.rc_codes import codes, phase_code
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "taucore"
@@ -42,9 +42,6 @@ RELEASE = 100e-12
 # select-line drivers of the control, 4 to 12 fins by unit count, shared by the two registers
 SEL_FINS = (4, 6, 12, 4)
 SINGLES = (8, 7, 6, 5, 4, 3, 2, 1)
-# at ff a 2 ps step stopped the release run with "timestep too small" in the first whole cycle, at other
-# nodes each time and with the earlier netlists too; 1 ps runs through
-RELEASE_STEPS = {"ff": 1e-12}
 # pins and inner nets written by the release run
 RELEASE_NETS = ("ckv", "fref", "rstn", "cmp_p", "cmp_n", "done", "early", "late")
 RELEASE_INSIDE = ("vc_p", "vc_n", "rst", "amp", "s4", "xslicep.x", "xslicen.x", "xfsm.eb", "xfsm.lt", "ldc", "ldf",
@@ -434,6 +431,113 @@ def release_figures(table, vdd, timing, compare=True):
     return figures
 
 
+def sweep_netlist(circuits, folder):
+    """The TAU leaves and the TDC's input stage from circuits, as one netlist file in folder, and the nominal TAU."""
+    circuits = Path(circuits)
+    leaves = "\n".join((circuits / f"{leaf}.sp").read_text() for leaf in tau_bench.LEAVES + [tau_bench.LOAD])
+    netlist = Path(folder) / "netlist.sp"
+    netlist.write_text(leaves + "\n")
+    parent = (circuits / "tau.sp").read_text()
+    return netlist, tau_bench.mismatched(tau_bench.leaf_text(netlist), parent, 0, 0.0, 0.0)
+
+
+@dataclass(frozen=True)
+class SweepCorner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+
+
+def sweep_figures(edges, phis, vdd):
+    """Flags of each cycle, and the error (% of T_CKV) of each converted cycle with the mean of those removed,
+    as the model bench reads the nominal sweep. A cycle with a flag or a missing comparator edge is dropped."""
+    fref = edges["fref"]
+    if len(fref) != len(phis) + 1:
+        raise ValueError(f"{len(fref)} FREF edges at the pin for {len(phis) + 1} placed")
+    read = tau_bench.flags(edges, fref, vdd, strict=False)
+    kept, dropped = [], []
+    for index, phi in enumerate(phis):
+        start, stop = fref[index], fref[index + 1]
+        cmp_p = edges["cmp_p"][(edges["cmp_p"] > start) & (edges["cmp_p"] < stop)]
+        cmp_n = edges["cmp_n"][(edges["cmp_n"] > start) & (edges["cmp_n"] < stop)]
+        if any(read[index]) or cmp_p.size == 0 or cmp_n.size == 0:
+            dropped.append(index)
+            continue
+        kept += tau_error.cycles([start], edges["ckv_fall"], cmp_p[:1], cmp_n[:1], [phi])
+    figures = {"marks": tau_bench.marks(read), "dropped": dropped, "phis": [item.phi for item in kept],
+               "errors_pct": [], "error_pct": None, "offset_pct": None}
+    if kept:
+        values = np.array([item.error_pct for item in kept])
+        mean = float(values.mean())
+        figures.update(errors_pct=list(values - mean), error_pct=float(np.max(np.abs(values - mean))),
+                       offset_pct=mean, outputs_ps=[item.output * 1e12 for item in kept])
+    return figures
+
+
+def segment_leads(phis, base, slope, segment):
+    """LEAD with a second feed-forward term over each coarse segment: base, plus slope codes over one full phi
+    from the top six bits of phi as the encoder takes them, plus segment codes over one segment from the three
+    bits of phi below NR, each term rounded down and the sum clamped to 0..63."""
+    result = []
+    for phi in phis:
+        phase = phase_code(phi)
+        value = base + (slope * (phase >> 10)) // 64 + (segment * ((phase >> 10) & 7)) // 8
+        result.append(min(63, max(0, value)))
+    return result
+
+
+def relaunched(text, frequency, phis, old, new, vdd):
+    """The sweep deck with its LEAD sources carrying new in place of old, launched at the same edges."""
+    fref = tau_bench.fref_edges(frequency, list(phis) + [phis[-1]])
+    changes = [edge + tau_bench.CODE_DELAY for edge in fref[:-1]][1:]
+    for bit in range(6):
+        before = tau_bench.bit_source(f"lead{bit}", [(value >> bit) & 1 for value in old], changes, vdd)
+        if before not in text:
+            raise ValueError(f"the sweep deck does not hold the source of lead{bit} as expected")
+        text = text.replace(before, tau_bench.bit_source(f"lead{bit}", [(value >> bit) & 1 for value in new], changes, vdd))
+    return text
+
+
+def sweep_run(corner, base, step=STEP, tag="", folder=FOLDER, frequency=4.0e9, circuits=ROOT / "circuits",
+              segment=None, slope=tau_bench.LEAD_SLOPE):
+    """The model bench's nominal 16-point sweep: seed 0, LEAD from base and the logic's slope, or with segment
+    given, from segment_leads with slope and segment."""
+    folder = Path(folder).resolve() / corner.name / f"sweep{tag}"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist, nominal = sweep_netlist(circuits, folder)
+    head = folder / "header.sp"
+    head.write_text(header(corner) + "\n")
+    phis = tau_bench.phases()
+    target = SweepCorner(corner.name, corner.vdd, head, netlist)
+    text, _, encoded = tau_bench.sweep_deck(target, frequency, 0, phis, nominal, base, step)
+    leads = [code.lead for code in encoded]
+    if segment is not None:
+        chosen = segment_leads(phis, base, slope, segment)
+        text = relaunched(text, frequency, phis, leads, chosen, corner.vdd)
+        leads = chosen
+    seconds = run(text, folder, "sweep")
+    figures = sweep_figures(tau_bench.waves(folder / "edges.txt", corner.vdd), phis, corner.vdd)
+    figures.update(cpu_s=seconds, leads=leads, base=base,
+                   tau_devices=tau_bench.transistors(tau_bench.leaf_text(netlist) + "\n" + (Path(circuits) / "tau.sp").read_text()))
+    return figures
+
+
+def report_sweep(corner, figures, stream=sys.stdout):
+    print(f"sweep {corner.name}: tau devices {figures['tau_devices']}, base {figures['base']}, "
+          f"analysis {figures['cpu_s']:.0f} s", file=stream)
+    print(f"{corner.name} LEAD by cycle: " + " ".join(str(value) for value in figures["leads"]), file=stream)
+    print(f"{corner.name} flags: {figures['marks']}, dropped {len(figures['dropped'])}", file=stream)
+    if figures["error_pct"] is None:
+        print(f"{corner.name}: no converted cycle", file=stream)
+        return
+    print(f"{corner.name} error % by phi: " + " ".join(f"{phi:.3f}:{value:+.2f}" for phi, value
+                                                     in zip(figures["phis"], figures["errors_pct"])), file=stream)
+    print(f"{corner.name} output ps: " + " ".join(f"{value:+.1f}" for value in figures["outputs_ps"]), file=stream)
+    print(f"{corner.name}.sweep_error_pct = {figures['error_pct']:.4g}", file=stream)
+    print(f"{corner.name}.sweep_offset_pct = {figures['offset_pct']:.4g}", file=stream)
+
+
 def release_run(corner, step=STEP, tag="", folder=FOLDER, **options):
     deck, timing = release_deck(corner, step, **options)
     folder = Path(folder) / corner.name / f"release{tag}"
@@ -441,15 +545,16 @@ def release_run(corner, step=STEP, tag="", folder=FOLDER, **options):
     figures = release_figures(spice.read_table(folder / "release.txt"), corner.vdd, timing,
                               compare=options.get("leads") is None)
     figures["devices"] = transistors(expanded(deck))
-    figures["tau_devices"] = tau_transistors()
+    figures["tau_devices"] = tau_transistors(options.get("circuits", ROOT / "circuits"))
     figures["cpu_s"] = seconds
     return figures
 
 
-def tau_transistors():
-    """Transistors of the TAU alone, from its leaves under circuits/."""
-    leaves = "\n".join((ROOT / "circuits" / f"{leaf}.sp").read_text() for leaf in tau_bench.LEAVES)
-    return tau_bench.transistors(leaves + "\n" + (ROOT / "circuits" / "tau.sp").read_text())
+def tau_transistors(circuits=ROOT / "circuits"):
+    """Transistors of the TAU alone, from its leaves in circuits."""
+    circuits = Path(circuits)
+    leaves = "\n".join((circuits / f"{leaf}.sp").read_text() for leaf in tau_bench.LEAVES)
+    return tau_bench.transistors(leaves + "\n" + (circuits / "tau.sp").read_text())
 
 
 def report_release(corner, figures, stream=sys.stdout):
@@ -550,7 +655,7 @@ def report_slicer(corner, result, devices, seconds, stream=sys.stdout):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("part", choices=["register", "slicer", "release", "all"])
+    parser.add_argument("part", choices=["register", "slicer", "release", "sweep", "all"])
     parser.add_argument("--corner", default="tt,ss,ff")
     parser.add_argument("--seeds", type=int, default=8)
     parser.add_argument("--half-step", action="store_true")
@@ -559,6 +664,11 @@ def main(argv=None):
     parser.add_argument("--phi", type=float, default=1 / 1024, help="release run")
     parser.add_argument("--lead", type=int, help="release run; the corner's preset if not given")
     parser.add_argument("--leads", help="release run: the LEAD of each cycle from the first whole one on, comma-separated")
+    parser.add_argument("--base", type=int, help="sweep run: the LEAD base; the corner's preset if not given")
+    parser.add_argument("--slope", type=int, default=tau_bench.LEAD_SLOPE, help="sweep run with --segment: LEAD codes over phi")
+    parser.add_argument("--segment", type=int, help="sweep run: LEAD codes over one coarse segment, added to the slope")
+    parser.add_argument("--circuits", type=Path, default=ROOT / "circuits", help="release and sweep runs: the TAU netlists")
+    parser.add_argument("--tag", default="", help="added to the run folder's name")
     options = parser.parse_args(argv)
     names = options.corner.split(",")
     unknown = [name for name in names if name not in CORNERS]
@@ -570,8 +680,8 @@ def main(argv=None):
     step, tag = (STEP / 2, "_half") if options.half_step else (STEP, "")
     jobs = []
     for name in names:
-        for part in ("register", "slicer", "release"):
-            if options.part == part or (options.part == "all" and part != "release"):
+        for part in ("register", "slicer", "release", "sweep"):
+            if options.part == part or (options.part == "all" and part in ("register", "slicer")):
                 jobs.append((part, CORNERS[name]))
 
     def work(job):
@@ -580,13 +690,19 @@ def main(argv=None):
             return register_run(corner, step, tag, folder=options.folder)
         if part == "slicer":
             return slicer_run(corner, range(1, options.seeds + 1), step, tag, folder=options.folder)
+        release_step = tau_bench.CORNER_STEPS.get(corner.name, STEP) * step / STEP
+        if part == "sweep":
+            base = tau_preset.lead(corner) if options.base is None else options.base
+            shape = "" if options.segment is None else f"_slope{options.slope}_segment{options.segment}"
+            return sweep_run(corner, base, release_step, f"_{options.frequency:g}g_base{base}{shape}{options.tag}{tag}",
+                             folder=options.folder, frequency=options.frequency * 1e9, circuits=options.circuits,
+                             segment=options.segment, slope=options.slope)
         lead = tau_preset.lead(corner) if options.lead is None else options.lead
         leads = None if options.leads is None else [int(value) for value in options.leads.split(",")]
         name = f"lead{lead}" if leads is None else f"leads{leads[0]}to{leads[-1]}"
-        suffix = f"_{options.frequency:g}g_{name}_phi{options.phi:.4f}{tag}"
-        release_step = RELEASE_STEPS.get(corner.name, STEP) * step / STEP
+        suffix = f"_{options.frequency:g}g_{name}_phi{options.phi:.4f}{options.tag}{tag}"
         return release_run(corner, release_step, suffix, folder=options.folder, frequency=options.frequency * 1e9,
-                           phi=options.phi, lead=lead, leads=leads)
+                           phi=options.phi, lead=lead, leads=leads, circuits=options.circuits)
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(work, jobs))
     for (part, corner), result in zip(jobs, results):
@@ -594,6 +710,8 @@ def main(argv=None):
             report_register(corner, result)
         elif part == "slicer":
             report_slicer(corner, *result)
+        elif part == "sweep":
+            report_sweep(corner, result)
         else:
             report_release(corner, result)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

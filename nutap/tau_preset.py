@@ -1,7 +1,9 @@
-# middle of the window of LEAD codes without EARLY or LATE, from release decks at 4.0 GHz with phi near 0
-# (tt 27 to 31, ss 42 to 44, ff 2 to 4). At ss a firing later than about 1.55 ns after FREF costs the next
-# cycle, so only 43 and 44 convert cycle after cycle
-LEAD = {"tt": 29, "ss": 43, "ff": 3}
+# LEAD base inside the window of codes without EARLY or LATE at 4.0 GHz, from release decks at phi = 1/1024
+# (tt 22 to 44, ss 46 to 53, ff about 6 to 13). The coarse lead-in ends on the registers' level, so the window holds
+# over phi with a feed-forward slope of 0. At tt the base sits 11 codes below the EARLY edge, where the output
+# is no longer short (tau-output-near-amplify); at ss a firing later than about 1.55 ns after FREF costs the
+# next cycle, which bounds the window from below
+LEAD = {"tt": 33, "ss": 50, "ff": 10}
 
 
 def lead(corner):

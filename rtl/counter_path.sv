@@ -60,6 +60,7 @@ module counter_path (
     logic signed [23:0] drift_change;
     logic last_in_range;
     logic slipped;
+    logic opposed;
 
     // In lock the captured ckv falling edge lies (11/8 - phi) T after fref, so fref sits at phi + 1/8
     // of a ckv period past a rising edge. The reference takes that fraction less half a period, which
@@ -73,7 +74,11 @@ module counter_path (
     assign drift = $signed({count, 16'd0} - expected);
     assign outside = drift >= ONE_PERIOD || drift <= -ONE_PERIOD;
     assign count_error = initialized && (drift >= TWO_PERIODS || drift <= -TWO_PERIODS);
-    assign far = initialized && outside;
+    // Within two periods, a saturated tdc on the other side from the drift wins: the reference can sit up to
+    // a period off the tdc's lock point after a frequency step, and the two errors would then hold the loop
+    // between them.
+    assign opposed = accept && range && (d[3] ? drift < 24'sd0 : drift > 24'sd0);
+    assign far = initialized && outside && !opposed;
     assign coarse = count_error || (accept && range && far);
 
     // drift in tdc lsb, 4 fraction bits

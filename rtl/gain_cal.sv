@@ -27,7 +27,7 @@ module gain_cal (
     localparam logic [2:0] LAST_POSITION = 3'd7;
     localparam logic [5:0] MINIMUM_READS = 6'd16;
     localparam logic [15:0] SCALE_LOW = 16'd2048;
-    localparam logic [15:0] SCALE_HIGH = 16'd8192;
+    localparam logic [15:0] SCALE_HIGH = 16'd12288;
     localparam logic [15:0] SCALE_ONE = 16'd4096;
     localparam int unsigned NUMERATOR_BITS = 22;
 

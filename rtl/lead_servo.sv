@@ -12,6 +12,7 @@ module lead_servo #(
     input  logic [4:0]        step,
     input  logic              track,
     input  logic              fast,
+    input  logic              gentle,
     input  logic              result,
     input  logic              early,
     input  logic              late,
@@ -48,7 +49,7 @@ module lead_servo #(
     assign placed = $signed({1'b0, edge_next}) - $signed({4'b0, margin});
 
     // An EARLY cycle hides the phase error from the filter, so the base falls faster than it rises.
-    assign down_step = fast ? 6'd4 : 6'd2;
+    assign down_step = gentle ? 6'd1 : fast ? 6'd4 : 6'd2;
     assign servo_up = {1'b0, base} + 7'd1;
     assign servo_down = $signed({2'b0, base}) - $signed({2'b0, down_step});
 

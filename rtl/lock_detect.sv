@@ -32,7 +32,7 @@ module lock_detect (
     assign good = measured && !range && !count_error;
     assign bad = !measured || range;
     assign acquired = !locked && good && good_run >= 6'(LOCK_CYCLES - 1) && centred;
-    assign steady = good && good_run >= 6'(LOCK_CYCLES / 2 - 1);
+    assign steady = good && good_run >= 6'(LOCK_CYCLES / 2 - 1) && centred;
 
     // mean of the last 16 accepted codes within +-1 lsb of mid-scale
     assign sum_next = sum + 9'(code) - 9'($signed(history[15]));
@@ -61,7 +61,14 @@ module lock_detect (
             bad_run <= 3'd0;
             locked <= 1'b0;
         end else begin
-            good_run <= !good ? 6'd0 : good_run == 6'(LOCK_CYCLES) ? good_run : good_run + 6'd1;
+            // A cycle that was not measured (EARLY, or no result) holds the run, so the LEAD servo's
+            // occasional EARLY cycle does not restart it; a run of them unlocks below.
+            if (measured && !good)
+                good_run <= 6'd0;
+            else if (!measured && bad_run == 3'(UNLOCK_CYCLES - 1))
+                good_run <= 6'd0;
+            else if (good && good_run != 6'(LOCK_CYCLES))
+                good_run <= good_run + 6'd1;
             bad_run <= !bad ? 3'd0 : bad_run == 3'(UNLOCK_CYCLES) ? bad_run : bad_run + 3'd1;
             if (count_error || (bad && bad_run == 3'(UNLOCK_CYCLES - 1)))
                 locked <= 1'b0;

@@ -4,7 +4,7 @@ module nutap_cosim #(
     parameter int unsigned FINE_PRESET = 512,
     parameter int unsigned INTEG_PRESET = FINE_PRESET * 64,
     parameter int unsigned LEAD_PRESET = 32,
-    parameter int LEAD_SLOPE = -16,
+    parameter int LEAD_SLOPE = 0,
     parameter int unsigned LEAD_MARGIN = 4,
     parameter int unsigned PHASE_PRESET = 0,
     parameter int unsigned LEAD_SEARCH = 1,

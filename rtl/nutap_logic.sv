@@ -4,7 +4,7 @@ module nutap_logic #(
     parameter int unsigned FINE_PRESET = 512,
     parameter int unsigned INTEG_PRESET = FINE_PRESET * 64,
     parameter int unsigned LEAD_PRESET = 32,
-    parameter int LEAD_SLOPE = -16,
+    parameter int LEAD_SLOPE = 0,
     parameter int unsigned LEAD_MARGIN = 4,
     parameter int unsigned PHASE_PRESET = 0,
     parameter int unsigned LEAD_SEARCH = 1,
@@ -100,6 +100,7 @@ module nutap_logic #(
     logic lock_shown;
     logic lock_found;
     logic steady;
+    logic pulling;
     logic [15:0] alpha_used;
     logic [15:0] rho_used;
     logic [15:0] cal_result;
@@ -239,6 +240,7 @@ module nutap_logic #(
         .late(late_captured),
         .locked(lock_found),
         .steady(steady),
+        .pulling(pulling),
         .count_error(count_error),
         .lead_preset(lead_preset),
         .lead_margin(lead_margin),
@@ -342,6 +344,7 @@ module nutap_logic #(
         .hold(hold),
         .alpha(alpha_used),
         .rho(rho_used),
+        .acquire(acquire),
         .centre(centre),
         .cal_active(calibrating),
         .cal_hold(cal_hold),
@@ -357,7 +360,8 @@ module nutap_logic #(
         .step(step),
         .frequency_step(frequency_step),
         .fine(fine_code),
-        .integ_code(integ_code)
+        .integ_code(integ_code),
+        .pulling(pulling)
     );
 
     rc_encoder #(

@@ -82,6 +82,14 @@ def test_invalid_cycles_are_skipped():
     assert trend["code_start"] == 4 and trend["falls"] == 1
 
 
+def test_taken_cycles_skip_the_first_reading_and_early():
+    rows = released(codes=[12, 11, 10, 9, 9], early=[0, 1, 0, 0, 0])
+    assert [row["cycle"] for row in loop_checks.taken(rows)] == [3, 5, 6, 7]
+    # a reset in cycle 3 makes the EARLY of cycle 4 the first reading after the release
+    rows[2]["rstn"] = 0
+    assert [row["cycle"] for row in loop_checks.taken(rows)] == [5, 6, 7]
+
+
 def test_too_few_valid_cycles_do_not_fall():
     trend = loop_checks.code_trend(released(codes=[12, 11, 10, 9], valid=[0, 0, 1, 1]))
     assert trend == {"code_start": 2, "code_end": 1, "falls": 0, "valid_cycles": 2}

@@ -1,5 +1,6 @@
 import math
 import subprocess
+import types
 from pathlib import Path
 
 import numpy as np
@@ -193,3 +194,61 @@ def test_sweep_with_a_missing_fref_edge_fails():
     edges = sweep_edges([(2000, 2010), (2000, 2020)])
     with pytest.raises(model_blocks.BlockError):
         model_blocks.sweep_cycles(edges, [0.975] * 3, 0.7)
+
+
+def stub_blocks(monkeypatch, failing=()):
+    calls = []
+
+    def block(name, value):
+        def run(*args):
+            calls.append(name)
+            if name in failing:
+                raise model_blocks.BlockError(f"{name} failed")
+            return value
+        return run
+
+    monkeypatch.setattr(model_blocks, "oscillator", block("dco", OSCILLATOR))
+    monkeypatch.setattr(model_blocks, "tdc_lsb", block("tdc", (21.7, [], [])))
+    monkeypatch.setattr(model_blocks, "tau_table", block("tau", ([], 0.0, [])))
+    return calls
+
+
+def test_blocks_in_turn_run_every_block(monkeypatch, tmp_path):
+    calls = stub_blocks(monkeypatch)
+    results, errors = model.blocks(types.SimpleNamespace(folder=tmp_path), workers=1)
+    assert calls == ["dco", "tdc", "tau"]
+    assert set(results) == {"dco", "tdc", "tau"} and not errors
+
+
+def test_blocks_in_turn_skip_the_tau_after_a_failed_dco(monkeypatch, tmp_path):
+    calls = stub_blocks(monkeypatch, failing=("dco",))
+    results, errors = model.blocks(types.SimpleNamespace(folder=tmp_path), workers=1)
+    assert calls == ["dco", "tdc"]
+    assert set(errors) == {"dco"} and set(results) == {"tdc"}
+
+
+def test_blocks_in_two_threads_keep_a_tau_failure_apart(monkeypatch, tmp_path):
+    calls = stub_blocks(monkeypatch, failing=("tau",))
+    results, errors = model.blocks(types.SimpleNamespace(folder=tmp_path), workers=2)
+    assert sorted(calls) == ["dco", "tau", "tdc"]
+    assert set(errors) == {"tau"} and set(results) == {"dco", "tdc"}
+
+
+@pytest.mark.parametrize("text", ["0", "two"])
+def test_blocks_reject_a_bad_worker_count(monkeypatch, tmp_path, text):
+    stub_blocks(monkeypatch)
+    monkeypatch.setenv("NUTAP_WORKERS", text)
+    with pytest.raises((model.BenchError, ValueError)):
+        model.blocks(types.SimpleNamespace(folder=tmp_path))
+
+
+def test_deck_devices_count_each_block_written(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt inv a y\nNp y a vdd vdd pmos_rvt l=21n nfin=1\nNn y a 0 0 nmos_rvt l=21n nfin=1\n.ends\n")
+    deck = tmp_path / "run" / "tau" / "tau_4g" / "tau_4g.sp"
+    deck.parent.mkdir(parents=True)
+    deck.write_text("tau sweep\nx1 a b inv\nx2 b c inv\nNload c c 0 0 nmos_rvt l=21n nfin=1\n.end\n")
+    assert model.deck_devices(tmp_path / "run", netlist) == {"tau": 5}
+    deck.write_text("tau sweep\nx1 a b buffer\n.end\n")
+    with pytest.raises(ValueError):
+        model.deck_devices(tmp_path / "run", netlist)

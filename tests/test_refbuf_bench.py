@@ -20,22 +20,18 @@ def steps(edges, width=1.9e-9):
     return wave
 
 
-def test_second_edge_launches_ckr():
-    # CKV rises at 30 ps + k 250 ps; after FREF at 1.1 ns come the edges at 1.28 and 1.53 ns
+# CKV rises at 30 ps + k 250 ps; after FREF at 1.1 ns come the edges at 1.28 and 1.53 ns
+@pytest.mark.parametrize("second_ckr, launches_expected", [
+    (3.53e-9, [430e-12, 430e-12]),
+    (3.78e-9, [430e-12, 680e-12]),
+], ids=["second_edge_launches_ckr", "later_edge_reads_a_period_later"])
+def test_launch_edge(second_ckr, launches_expected):
     fref = steps([1.1e-9, 3.1e-9])
-    ckr = steps([1.53e-9 + 40e-12, 3.53e-9 + 40e-12])
+    ckr = steps([1.53e-9 + 40e-12, second_ckr + 40e-12])
     launches, delays, period = retiming(TIME, fref, ckr, clock(), VDD)
-    assert launches == pytest.approx([430e-12, 430e-12], abs=2 * STEP)
+    assert launches == pytest.approx(launches_expected, abs=2 * STEP)
     assert delays == pytest.approx([40e-12, 40e-12], abs=2 * STEP)
     assert period == pytest.approx(250e-12, abs=STEP)
-
-
-def test_a_later_edge_reads_a_period_later():
-    fref = steps([1.1e-9, 3.1e-9])
-    ckr = steps([1.53e-9 + 40e-12, 3.78e-9 + 40e-12])
-    launches, delays, _ = retiming(TIME, fref, ckr, clock(), VDD)
-    assert launches == pytest.approx([430e-12, 680e-12], abs=2 * STEP)
-    assert delays == pytest.approx([40e-12, 40e-12], abs=2 * STEP)
 
 
 def test_launch_delay_is_from_the_last_edge():

@@ -282,3 +282,86 @@ def test_release_figures_reject_a_lone_firing_a_missing_cycle_and_a_short_table(
         tau_leaves.release_figures(table[: table.shape[0] // 2], VDD, timing)
     with pytest.raises(ValueError):
         tau_leaves.release_figures(table[:, :-2], VDD, timing)
+
+
+def sweep_edges(errors, early=(), late=(), swap=False, period=PERIOD):
+    """Pin edges of a nominal sweep with FREF placed for each phi, so that the ideal output is zero, and an
+    output of 8 error % of T in each cycle; early and late list the cycles whose flag is set at the capture."""
+    phis = [segment / 8 + 1 / 1024 for segment in range(len(errors))]
+    falls = 0.1e-9 + period / 2 + period * np.arange(200)
+    fref = []
+    for index, phi in enumerate(phis + [phis[-1]]):
+        edge = falls[20 + 16 * index]
+        fref.append(edge - (11 / 8 - phi) * period)
+    t = np.arange(0.0, fref[-1] + 0.3e-9, 1e-12)
+    cmp_p, cmp_n = [], []
+    for index, error in enumerate(errors):
+        first = fref[index] + 1.2e-9
+        cmp_p.append(first)
+        cmp_n.append(first + 8 * error / 100 * period)
+    if swap:
+        cmp_p, cmp_n = cmp_n, cmp_p
+    flag = {"early": np.zeros_like(t), "late": np.zeros_like(t)}
+    for name, cycles in (("early", early), ("late", late)):
+        for index in cycles:
+            inside = (t > fref[index] + 1.5e-9) & (t < fref[index + 1] + 50e-12)
+            flag[name][inside] = VDD
+    edges = {"t": t, "ckv_fall": falls, "fref": np.array(fref), "cmp_p": np.array(cmp_p), "cmp_n": np.array(cmp_n),
+             "done": np.array(cmp_p) + 0.3e-9, **flag}
+    return edges, phis
+
+
+def test_sweep_figures_known_errors_mean_and_sign():
+    errors = [0.5, -0.3, 0.1, 0.9]
+    edges, phis = sweep_edges(errors)
+    figures = tau_leaves.sweep_figures(edges, phis, VDD)
+    mean = np.mean(errors)
+    assert figures["marks"] == "----" and figures["dropped"] == []
+    assert figures["offset_pct"] == pytest.approx(mean, abs=1e-3)
+    assert figures["errors_pct"] == pytest.approx([value - mean for value in errors], abs=1e-3)
+    assert figures["error_pct"] == pytest.approx(0.9 - mean, abs=1e-3)
+    swapped = tau_leaves.sweep_figures(*sweep_edges(errors, swap=True)[:1], phis, VDD)
+    assert swapped["offset_pct"] == pytest.approx(-mean, abs=1e-3)
+    assert swapped["error_pct"] == pytest.approx(0.9 - mean, abs=1e-3)
+
+
+def test_sweep_figures_worst_in_either_order():
+    for errors in ([0.0, 2.0, -1.0], [-1.0, 2.0, 0.0], [2.0, -1.0, 0.0]):
+        figures = tau_leaves.sweep_figures(*sweep_edges(errors), VDD)
+        assert figures["error_pct"] == pytest.approx(2.0 - 1 / 3, abs=1e-3)
+
+
+def test_sweep_figures_drop_flagged_cycles():
+    edges, phis = sweep_edges([0.4, 5.0, -0.4, 7.0], early=[1], late=[3])
+    figures = tau_leaves.sweep_figures(edges, phis, VDD)
+    assert figures["marks"] == "-E-L"
+    assert figures["dropped"] == [1, 3]
+    assert figures["error_pct"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["offset_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_sweep_figures_with_no_converted_cycle_give_no_error():
+    edges, phis = sweep_edges([0.1, 0.2], late=[0, 1])
+    figures = tau_leaves.sweep_figures(edges, phis, VDD)
+    assert figures["error_pct"] is None and figures["dropped"] == [0, 1]
+
+
+def test_sweep_figures_reject_a_missing_fref_edge():
+    edges, phis = sweep_edges([0.1, 0.2, 0.3])
+    edges["fref"] = edges["fref"][:-1]
+    with pytest.raises(ValueError):
+        tau_leaves.sweep_figures(edges, phis, VDD)
+
+
+def test_segment_leads_known_values():
+    phis = [1 / 1024, 127 / 1024, 1 / 8 + 1 / 1024, 7 / 8 + 127 / 1024]
+    assert tau_leaves.segment_leads(phis, 30, -16, 0) == [30, 28, 28, 14]
+    assert tau_leaves.segment_leads(phis, 30, -16, 8) == [30, 35, 28, 21]
+    assert tau_leaves.segment_leads(phis, 30, 16, -8) == [30, 24, 32, 38]
+
+
+def test_segment_leads_clamp_and_reject_a_phase_out_of_range():
+    assert tau_leaves.segment_leads([1 / 1024, 0.99], 60, 16, 8) == [60, 63]
+    assert tau_leaves.segment_leads([0.99], 2, -16, 0) == [0]
+    with pytest.raises(ValueError):
+        tau_leaves.segment_leads([1.0], 30, -16, 0)

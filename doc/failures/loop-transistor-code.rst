@@ -31,3 +31,8 @@ The transistor run now starts its phase accumulator at the phase of the first he
 ``PHASE_PRESET``) with the servo's base, the logic discards the first conversion after the tau's release,
 the servo leaves LEAD alone over it, and the ring's FINE is read from up to three warm-ups until it moves
 by less than a quarter LSB. The code falls once the tau's error over phi is within its limit.
+
+With the present TAU (coarse lead-in ending on the registers' level, LEAD_SLOPE 0) and the logic's faster
+acquisition, the settling run at tt locked at cycle 45 and the transistor run read +6, +6, +5, +5 and +5 LSB
+with LEAD steady at 34 and every count right. The code now falls without hunting, but by 1 LSB where the check
+asks for 2, and it starts 2 LSB above the +4 aimed for; the cause of that start error was not found.

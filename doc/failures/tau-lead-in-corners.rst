@@ -41,9 +41,56 @@ after FREF at 4.0 GHz), which leaves no room for a late firing before the next p
 
 Fix
 ---
-Not fixed. A lead-in whose fixed part ends on the registers' own level, or whose ramp current follows
-the transistors, would remove more at ss and less at ff. A first try of the second kind, the ramp's
-PMOS at one fin and Rlc at 16k, moved the ss window at phi = 1/1024 down to about 33 to 39 and widened
-the ff one to about 2 to 10, with tt at about 25 to 31; it is not in the netlist. Halving the LEAD
-capacitors would give 6-code windows only once the corners line up within a few codes, and the lead-in
-at ss must also get shorter for the window there to convert cycle after cycle.
+A ramp that follows the transistors was tried first (release decks at phi = 1/1024, tt and ss; ff also for
+the second form). With the ramp's PMOS at one fin and 84 nm long, and the fine ramp fed from the coarse
+one, the LEAD capacitors loaded the coarse ramp, whose length then ran from 0.31 to 0.66 ns over LEAD at ss,
+and the ss window fell from 43 to about 12 while tt moved only to about 19. With the two ramps apart, the
+ss window sat 5 codes above tt, but ff fired inside the lead-in down to LEAD 8, about 30 codes below tt.
+Transistors at ff are only about 10% faster against the passives than at tt, while the fixed pulse pairs
+consume half as much again of ln(VDD/V_th), so no ramp of transistors and passives can follow that.
+
+The coarse part now ends on the registers' own level. A detector built as a copy of the slicer watches the
+mean of VC_P and VC_N through two 4 fF capacitors, is auto-zeroed in the reset with the slicers, and ends
+LDC when the mean falls to 0.54 VDD. The fine part then runs for the LEAD ramp, fed from the detector's
+output through 20 kOhm, with the LEAD capacitors halved (0.1025 fF to 3.28 fF) and the register's fine path
+at RU/16, so that a step removes about 0.0017 of ln(VC). The coarse part ends at 0.453 VDD at tt and 0.461
+VDD at ss, because the detector and LDC let VC fall on for about 40 ps. Release decks at 4.0 GHz
+(``python3 -m nutap.tau_leaves release --circuits ... --leads``, schematic) gave:
+
++--------+--------------------+---------------------------------------------+
+| corner | window (LEAD)      | note                                        |
++========+====================+=============================================+
+| tt     | about 22 to 44     | 14 to 28 ps of first firing a code          |
++--------+--------------------+---------------------------------------------+
+| ss     | about 46 to 53     | firings later than 1.55 ns after FREF cost  |
+|        |                    | the next cycle, which sets the LATE side    |
++--------+--------------------+---------------------------------------------+
+| ff     | about 6 to 13      | LATE side from the sweep below, EARLY side  |
+|        |                    | from the firing time after AMP              |
++--------+--------------------+---------------------------------------------+
+
+These edges are read from the firing time after AMP against the EARLY and LATE windows of
+tau-output-near-amplify, and hold at phi = 1/1024. The nominal 16-point sweep at 4.0 GHz with LEAD fixed
+(``python3 -m nutap.tau_leaves sweep --base N --slope 0 --segment 0``, seed 0, schematic) then gave:
+
++--------+------+-------------------------------------------+
+| corner | LEAD | cycles flagged                            |
++========+======+===========================================+
+| tt     | 33   | none of 16                                |
++--------+------+-------------------------------------------+
+| ss     | 50   | none of 16                                |
++--------+------+-------------------------------------------+
+| ff     | 6    | 6 of 16, all LATE, all at NR of 4 or more |
++--------+------+-------------------------------------------+
+| ff     | 10   | 5 of 16, all LATE, all at NR of 4 or more |
++--------+------+-------------------------------------------+
+
+The consumption before the lead-in no longer reaches the first firing, so the window holds over phi
+(tau-lead-in-segment) and the LEAD feed-forward slope is 0. The detector adds 8 transistors, so the TAU
+holds 408.
+
+At ff the cycles at NR of 4 or more read LATE at both LEAD 6 and 10, so their flag barely follows LEAD. Their
+firing times and the LATE node were not probed, and the cause is open. At ss the
+lead-in still lasts about 0.45 ns, and AMP comes about 1.0 ns after FREF at 4.0 GHz, which leaves
+only the 0.55 ns up to the cycle limit for the EARLY and LATE windows. At ff the detector's delay and the
+fine part's gates weigh about 10% more against the passives than at tt, which puts the ff window lower.

@@ -1,11 +1,9 @@
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from nutap import spice
+from nutap import icarus, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ("preset_lock", "latency", "valid_loss", "integer_step", "phase_outside_ahead", "phase_outside_behind",
@@ -28,29 +26,10 @@ class BenchError(RuntimeError):
 def simulate(top, sources, folder, library=None, minutes=30):
     """Compile top with Icarus and run it; the run's output is returned and kept in folder/top.log.
     Modules not in sources are taken from library, one module a file named after it."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
-    if library is not None:
-        command += ["-y", str(library), "-Y", ".sv"]
-    command += [str(path) for path in sources]
-    built = subprocess.run(command, capture_output=True, text=True)
-    (folder / f"{top}.compile.log").write_text(" ".join(command) + "\n" + built.stdout + built.stderr)
-    if built.returncode != 0 or not image.exists():
-        raise BenchError(f"iverilog failed on {top}; see {folder / (top + '.compile.log')}")
     try:
-        run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder,
-                             timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{top} had not finished after {minutes} minutes") from None
-    (folder / f"{top}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise BenchError(f"vvp exit {run.returncode} on {top}; see {folder / (top + '.log')}")
-    return run.stdout
+        return icarus.run(top, sources, folder, library, minutes=minutes)
+    except icarus.IcarusError as error:
+        raise BenchError(str(error)) from None
 
 
 def bench_result(text, cases=CASES):

@@ -5,13 +5,16 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from nutap import corner as corners
-from nutap import cosim, dco_tune, loop_checks, loop_deck, loop_trace, measure, spice, tau_preset
+from nutap import cosim, dco_tune, loop_checks, loop_deck, loop_trace, measure, spice, step_agreement, tau_preset
 
 REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 FCW = 16 + 3 / 1024
 TDC_LSB_INPUT = 2.5e-12
+TAU_GAIN = 8
 ALPHA_L, RHO_L = 0.14, 0.002
 INTEGRATOR_FRACTION = 64
 
@@ -52,6 +55,11 @@ ROW_MARGIN = 2.6e-9
 STARTED_IN_LOCK = {"LEAD_SEARCH": 0, "START_HOLD_CYCLES": 1}
 SETTLE_HOLD = {"START_HOLD_CYCLES": 1}
 
+# the model's POR falls 0.4 ns before its first FREF edge at 2 ns, as in the settling run
+MODEL_POR_RELEASE = 1.6e-9
+MODEL_START_TOLERANCE = 0.05
+LINE_CYCLES = 8
+
 
 class BenchError(RuntimeError):
     pass
@@ -68,10 +76,15 @@ def fitted_frequency(tuning, code):
     return 1 / (period - (code - tuning["fine"]) * slope)
 
 
+def oscillator_points(tuning):
+    """FINE codes and frequencies between which the d_osc interpolates."""
+    codes = [round(index * 1023 / (OSCILLATOR_POINTS - 1)) for index in range(OSCILLATOR_POINTS)]
+    return codes, [fitted_frequency(tuning, code) for code in codes]
+
+
 def oscillator_model(tuning, phase_degrees):
     """d_osc from the dco bench's fit."""
-    codes = [round(index * 1023 / (OSCILLATOR_POINTS - 1)) for index in range(OSCILLATOR_POINTS)]
-    frequencies = [fitted_frequency(tuning, code) for code in codes]
+    codes, frequencies = oscillator_points(tuning)
     return (".model oscillator d_osc(cntl_array=[" + " ".join(map(str, codes)) + "] freq_array=["
             + " ".join(f"{value:.9e}" for value in frequencies) + f"] duty_cycle=0.5 init_phase={phase_degrees:.6f}"
             + " rise_delay=1e-12 fall_delay=1e-12)")
@@ -108,8 +121,9 @@ class Run:
         lines = [spice.includes(self.corner).rstrip()]
         lines += [f'.include "{path}"' for path in self.includes]
         (folder / "loop_setup.sp").write_text("\n".join(lines + setup) + "\n")
+        # the time-out follows the step count
         before = cpu_seconds()
-        log = spice.run(self.deck, folder, "loop_" + name, minutes=minutes)
+        log = spice.run(self.deck, folder, "loop_" + name, minutes=minutes / step_scale())
         return log, cpu_seconds() - before, folder
 
 
@@ -166,16 +180,165 @@ def settle(corner, tuning, library, step):
             "refbuf_delay": delay}
 
 
+def held_start(settled):
+    """First held cycle: the lock cycle, or without lock the first of the last HELD_CYCLES rows."""
+    lock_cycle = settled["figures"]["lock_cycle"]
+    return lock_cycle if lock_cycle is not None else settled["rows"][-1]["cycle"] - HELD_CYCLES + 1
+
+
 def lock_point(settled):
     """Residual at lock from the held cycles; row c of the trace reads the code of reference cycle c - 1."""
     rows, edges = settled["rows"], settled["edges"]
     residual = loop_checks.residuals(edges, FCW)
-    held = settled["figures"]["lock_cycle"]
-    if held is None:
-        held = rows[-1]["cycle"] - HELD_CYCLES + 1
+    held = held_start(settled)
     pairs = [(residual[row["cycle"] - 2], None if row["range"] else row["d"] - loop_checks.MID_SCALE)
              for row in rows if row["cycle"] >= held and 2 <= row["cycle"] <= len(residual) + 1 and row["valid"]]
     return loop_checks.lock_point([value for value, _ in pairs], [code for _, code in pairs], TDC_LSB_INPUT)
+
+
+def first_released(rows):
+    return next((row["cycle"] for row in rows if row["rstn"]), None)
+
+
+def flagged(rows, name):
+    """Cycles of the settling window that read the tau flag name."""
+    return sum(1 for row in rows if row["cycle"] <= step_agreement.WINDOW_CYCLES + 1 and row[name])
+
+
+def tau_errors(settled, lock):
+    """The transistor tau's lock point in each coarse segment of the settling run against lock, in % of T_CKV.
+
+    A cycle gives its residual plus its code where the logic takes the code. A straight line over phi is fitted
+    in each segment with LINE_CYCLES cycles or more, and the median is held in one with fewer. Either is read
+    at the first and last phi of the run in the segment, because the run covers a few hundredths of phi.
+    """
+    rows, residual = settled["rows"], loop_checks.residuals(settled["edges"], FCW)
+    period = float(np.mean([edge[2] for edge in settled["edges"]]))
+    segments = {}
+    for row in loop_checks.taken(rows):
+        cycle = row["cycle"]
+        if row["range"] or not 2 <= cycle <= len(residual) + 1:
+            continue
+        phi = loop_checks.phases([cycle - 1], FCW)[0]
+        value = residual[cycle - 2] + (row["d"] - loop_checks.MID_SCALE) * TDC_LSB_INPUT
+        segments.setdefault(int(phi * 8), []).append((phi, value))
+    table = []
+    for segment, points in sorted(segments.items()):
+        phis, values = np.array(points).T
+        line = np.polyfit(phis, values, 1) if len(points) >= LINE_CYCLES else (0.0, float(np.median(values)))
+        for phi in (phis.min(), max(phis.max(), phis.min() + 1 / 1024)):
+            table.append((float(phi), (float(np.polyval(line, phi)) - lock) / period * 100))
+    return table
+
+
+def model_step(corner, tuning, presets, settled):
+    """The settling run repeated on the real-number model with the RTL, from the same presets and start."""
+    folder = corner.folder / "model_step"
+    residual = loop_checks.residuals(settled["edges"], FCW)
+    notes = []
+    try:
+        lock = lock_point(settled)
+    except ValueError as error:
+        lock = 0.0
+        notes.append(f"the transistors' lock point is taken at zero TAU error ({error})")
+
+    # The model's oscillator is linear in FINE, so it takes the d_osc's own segment around the FINE preset.
+    codes, frequencies = oscillator_points(tuning)
+    fine = presets["FINE_PRESET"]
+    segment = min(int(np.searchsorted(codes, fine, side="right")) - 1, len(codes) - 2)
+    slope = (frequencies[segment + 1] - frequencies[segment]) / (codes[segment + 1] - codes[segment])
+    base = float(np.interp(fine, codes, frequencies)) - slope * (fine - 512)
+
+    # any band pitch will do, because the band stays at its preset
+    pitch = 0.0216
+
+    values = {"F_BAND0": base / (1 + pitch) ** presets["BAND_PRESET"], "BAND_PITCH": pitch, "FINE_LSB": slope / base,
+              "START_PHASE": 0.0, "LSB_OUT": TAU_GAIN * TDC_LSB_INPUT * 1e12, "TAU_OFFSET": TAU_GAIN * lock * 1e12,
+              "LEAD_CENTRE": loop_trace.lead_base(settled["figures"]["state"]), "FCW": round(FCW * 65536),
+              **presets, "CYCLES": SETTLE_CYCLES, "POR_RELEASE": MODEL_POR_RELEASE * 1e12}
+    table = tau_errors(settled, lock)
+    if table:
+        values["ERROR_FILE"] = step_agreement.write_table(table, folder / "tau_error.txt")
+    else:
+        notes.append("no coarse segment of the settling run read enough codes in range for a TAU error table")
+
+    # Placement: a first run gives the phase of the first FREF edge, the cycle that releases the tau and the
+    # model's lock point. The second starts at the transistors' residual, releases the tau in the same cycle,
+    # and its tau offset is moved so that it locks where the transistors did. The model's TAU does not lock
+    # exactly at zero TAU error as the residual counts it, so the transistors' offset alone does not place it.
+    before = cpu_seconds()
+    rows, edges = step_agreement.simulate(folder / "place", values)
+    values["START_PHASE"] = (loop_checks.residuals(edges[:1], FCW)[0] - residual[0]) / edges[0][2] % 1.0
+    released = first_released(settled["rows"]), first_released(rows)
+    if None in released:
+        raise BenchError(f"the tau was never released (transistors, model: {released})")
+    shifted = values["POR_RELEASE"] + (released[0] - released[1]) * REFERENCE_PERIOD * 1e12
+    if shifted > 0:
+        values["POR_RELEASE"] = shifted
+    try:
+        placed = lock_point({"rows": rows, "edges": edges, "figures": loop_trace.lock_figures(rows, HELD_CYCLES)})
+        values["TAU_OFFSET"] += TAU_GAIN * (lock - placed) * 1e12
+    except ValueError as error:
+        notes.append(f"the model's tau offset is the transistors' alone ({error})")
+    rows, edges = step_agreement.simulate(folder / "run", values)
+    cpu = cpu_seconds() - before
+
+    start = (residual[0] - loop_checks.residuals(edges[:1], FCW)[0]) / TDC_LSB_INPUT
+    if abs(start) > MODEL_START_TOLERANCE:
+        raise BenchError(f"the model starts {start:+.3f} TDC LSB off the transistors' start")
+    figures = loop_trace.lock_figures(rows, HELD_CYCLES)
+    model = {"rows": rows, "edges": edges, "figures": figures}
+    try:
+        model_lock = lock_point(model)
+    except ValueError as error:
+        model_lock = 0.0
+        notes.append(f"the model's lock point is taken at zero TAU error ({error})")
+    return {"transistor": step_agreement.response(settled["edges"], FCW, lock, TDC_LSB_INPUT),
+            "model": step_agreement.response(edges, FCW, model_lock, TDC_LSB_INPUT), "rows": rows,
+            "figures": figures, "lock_lsb": (-lock / TDC_LSB_INPUT, -model_lock / TDC_LSB_INPUT),
+            "released": (released[0], first_released(rows)), "cpu": cpu, "notes": notes, "table": table}
+
+
+def agreement(settled, model):
+    """Print the step figures and the model's differences from the settling run; returns what failed."""
+    failures = []
+    try:
+        result = step_agreement.agreement(model["transistor"], model["model"], model["transistor"][0])
+        spice.emit("loop.step_error_pct", result["error_pct"])
+        spice.emit("loop.step_rms_error_pct", result["rms_pct"])
+        spice.emit("loop.step_settle_error_pct", result["settle_pct"])
+        for name, cycles in zip(("transistor", "model"), result["settle"]):
+            spice.emit(f"loop.step_settle_cycles_{name}", cycles)
+    except ValueError as error:
+        failures.append(f"step agreement: {error}")
+    for name, values in (("transistor", model["transistor"]), ("model", model["model"])):
+        try:
+            spice.emit(f"loop.step_rms_lsb_{name}", step_agreement.rms(values, name))
+        except ValueError as error:
+            failures.append(f"step agreement: {error}")
+    spice.emit("loop.step_lsb", model["transistor"][0])
+    spice.emit("loop.cpu_s_model", model["cpu"])
+
+    rows = settled["rows"], model["rows"]
+    notes = model["notes"] + [
+        "the model's TAU takes the transistors' lock point in each coarse segment, "
+        + " ".join(f"{phi:.3f}:{error:+.2f}%" for phi, error in model["table"])
+        + f", and is offset to lock where they did ({model['lock_lsb'][0]:+.2f} LSB from zero TAU error, the model at "
+        f"{model['lock_lsb'][1]:+.2f})",
+        f"EARLY in {flagged(rows[0], 'early')} and LATE in {flagged(rows[0], 'late')} cycles of the window on "
+        f"transistors, against {flagged(rows[1], 'early')} and {flagged(rows[1], 'late')} in the model, whose tau "
+        f"window is centred on the transistors' last LEAD base",
+        f"tau released in cycle {model['released'][0]} on transistors and {model['released'][1]} in the model",
+        f"lock in cycle {settled['figures']['lock_cycle']} on transistors and {model['figures']['lock_cycle']} in "
+        "the model"]
+    if not settled["figures"]["locked"]:
+        notes.append("the settling run did not lock, so the figure is taken from the cycles it ran")
+    for note in notes:
+        print(f"loop: step agreement, {note}", file=sys.stderr)
+    print("loop: step response in TDC LSB from the lock point, transistors then model: "
+          + " ".join(f"{first:.1f}/{second:.1f}" for first, second in zip(model["transistor"], model["model"])),
+          file=sys.stderr)
+    return failures
 
 
 def transistor(corner, settled, tuning, presets, step):
@@ -283,18 +446,24 @@ def main():
 
     # settling run from the dco fit: the integrator starts at the fitted fraction, so the open loop
     # holds its phase while the LEAD search runs
-    library = prepare(corner, corner.folder / "logic_settle", {
-        "BAND_PRESET": tuning["band"], "FINE_PRESET": tuning["fine_preset"],
-        "INTEG_PRESET": round(exact * INTEGRATOR_FRACTION), "LEAD_PRESET": tau_preset.lead(corner), **SETTLE_HOLD,
-        **loop_gains})
+    settle_presets = {"BAND_PRESET": tuning["band"], "FINE_PRESET": tuning["fine_preset"],
+                      "INTEG_PRESET": round(exact * INTEGRATOR_FRACTION), "LEAD_PRESET": tau_preset.lead(corner),
+                      **SETTLE_HOLD, **loop_gains}
+    library = prepare(corner, corner.folder / "logic_settle", settle_presets)
     settled = settle(corner, tuning, library, SETTLE_STEP * scale)
     state = settled["figures"]["state"]
+
+    # A failed model run leaves step_error_pct unprinted, and fails the bench after the other figures.
+    model, failures = None, []
+    try:
+        model = model_step(corner, tuning, settle_presets, settled)
+    except (BenchError, ValueError, RuntimeError, spice.SimulationError) as error:
+        failures.append(f"model step: {error}")
 
     # Transistor run from the state at the end of the held cycles, LEAD search skipped. Its phase accumulator
     # starts at the phase of the first held cycle, because the tau's lock point moves with phi, and the lock
     # point is read over the held cycles.
-    held = settled["figures"]["lock_cycle"] or settled["rows"][-1]["cycle"] - HELD_CYCLES + 1
-    start = round(loop_checks.phases([held], FCW)[0] * 65536) % 65536
+    start = round(loop_checks.phases([held_start(settled)], FCW)[0] * 65536) % 65536
     presets = {"BAND_PRESET": tuning["band"], "LEAD_PRESET": loop_trace.lead_base(state), "PHASE_PRESET": start,
                **STARTED_IN_LOCK, **loop_gains}
     short = transistor(corner, settled, tuning, presets, TRANSISTOR_STEP * scale)
@@ -322,12 +491,16 @@ def main():
     spice.emit("loop.devices_transistor", sum(short["run"].devices.values()))
     spice.emit("loop.cpu_s_settle", settled["cpu"])
     spice.emit("loop.cpu_s_transistor", short["cpu"])
+    if model is not None:
+        failures += agreement(settled, model)
     for name, run in (("settle", settled["run"]), ("transistor", short["run"])):
         listing = ", ".join(f"{instance} {count}" for instance, count in run.devices.items() if count)
         print(f"loop: {name} run transistors by instance: {listing}", file=sys.stderr)
     print(f"loop: band {tuning['band']}, FINE {state['fine']}, integrator {state['integrator']}, "
           f"LEAD {loop_trace.lead_base(state)}, maximum steps {SETTLE_STEP * scale * 1e12:g} and "
           f"{TRANSISTOR_STEP * scale * 1e12:g} ps", file=sys.stderr)
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 if __name__ == "__main__":

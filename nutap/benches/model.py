@@ -1,9 +1,8 @@
 import importlib
 import math
+import os
 import re
 import resource
-import shutil
-import subprocess
 import sys
 import threading
 from pathlib import Path
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from nutap import corner as corners
-from nutap import dco_tune, model_blocks, model_measure, spice
+from nutap import dco_tune, devices, icarus, model_blocks, model_measure, spice
 from nutap.benches import logic
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -91,27 +90,14 @@ def bench_parameters(oscillator, lsb_out_ps, table_path, ring_jitter_s=0.0):
 
 def simulate(folder, options, minutes=20):
     """Compile the model bench with the RTL and run it in folder; returns its output."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} is not on PATH")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "model_bench.vvp"
-    command = ["iverilog", "-g2012", "-s", "model_bench", "-o", str(image), *options, "-y", str(ROOT / "rtl"),
-               "-Y", ".sv", *[str(path) for path in sorted((ROOT / "model").glob("*.sv"))]]
-    built = subprocess.run(command, capture_output=True, text=True)
-    (folder / "model_bench.compile.log").write_text(" ".join(command) + "\n" + built.stdout + built.stderr)
-    if built.returncode != 0 or not image.exists():
-        raise BenchError(f"iverilog failed on the model bench; see {folder / 'model_bench.compile.log'}")
     try:
-        run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder,
-                             timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"the model bench had not finished after {minutes} minutes") from None
-    (folder / "model_bench.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "fatal" in run.stdout.lower() or "fatal" in run.stderr.lower():
-        raise BenchError(f"vvp exit {run.returncode} on the model bench; see {folder / 'model_bench.log'}")
-    return run.stdout
+        text = icarus.run("model_bench", sorted((ROOT / "model").glob("*.sv")), folder, ROOT / "rtl", options,
+                          minutes)
+    except icarus.IcarusError as error:
+        raise BenchError(str(error)) from None
+    if "fatal" in (Path(folder) / "model_bench.log").read_text().lower():
+        raise BenchError(f"the model bench stopped on a fatal error; see {Path(folder) / 'model_bench.log'}")
+    return text
 
 
 def events(text):
@@ -208,9 +194,27 @@ def cycle_jitter(white, frequency_hz=BUDGET_HZ):
     return math.sqrt(white / frequency_hz ** 3)
 
 
-def blocks(corner):
-    """DCO and TDC in one thread and the TAU in another, so that two ngspice runs go at most at once. Returns
-    the results and the error of every block that failed."""
+# the deck of every block run that the CPU goes to, under the corner's folder
+DECKS = {"tau": "tau/tau_4g/tau_4g.sp", "tdc": "tdc/model_tdc.sp", "dco": "dco/tune_probe/tune_probe.sp",
+         "ring": "budget/ring/kicks/kicks.sp"}
+
+
+def deck_devices(folder, netlist):
+    """Transistors of each block deck written under folder; a block that wrote no deck is left out."""
+    counts = {}
+    for name, relative in DECKS.items():
+        deck = Path(folder) / relative
+        if deck.exists():
+            counts[name] = devices.transistors(deck.read_text(), netlist)
+    return counts
+
+
+def blocks(corner, workers=None):
+    """DCO and TDC in one thread and the TAU in another, so that two ngspice runs go at most at once, or all in
+    turn with one worker (NUTAP_WORKERS=1). Returns the results and the error of every block that failed."""
+    workers = int(os.environ.get("NUTAP_WORKERS", "2")) if workers is None else workers
+    if workers < 1:
+        raise BenchError(f"{workers} workers")
     results, errors = {}, {}
     target = CHANNEL_FCW * REFERENCE_HZ
 
@@ -224,9 +228,16 @@ def blocks(corner):
         guarded("dco", lambda: model_blocks.oscillator(corner, target, corner.folder / "dco"))
         guarded("tdc", lambda: model_blocks.tdc_lsb(corner, corner.folder / "tdc"))
 
-    threads = [threading.Thread(target=oscillator_and_tdc),
-               threading.Thread(target=guarded, args=("tau", lambda: model_blocks.tau_table(
-                   corner, target, corner.folder / "tau")))]
+    def tau():
+        guarded("tau", lambda: model_blocks.tau_table(corner, target, corner.folder / "tau"))
+
+    # in turn, the TAU is skipped once the dco or the TDC has failed the bench
+    if workers == 1:
+        oscillator_and_tdc()
+        if not errors:
+            tau()
+        return results, errors
+    threads = [threading.Thread(target=oscillator_and_tdc), threading.Thread(target=tau)]
     for thread in threads:
         thread.start()
     for thread in threads:
@@ -324,6 +335,8 @@ def main():
     if table is not None:
         spice.emit("model.tau_table_pct", max(abs(error) for _, error in table))
         spice.emit("model.tau_dropped_cycles", len(dropped))
+    for name, count in deck_devices(corner.folder, corner.netlist).items():
+        spice.emit(f"model.devices_{name}", count)
     spice.emit("model.cpu_s_blocks", block_cpu)
     spice.emit("model.cpu_s_model", model_cpu)
     print(f"model: spur from {RECORD_CYCLES} reference cycles in lock without ring noise; bandwidth and peaking from"

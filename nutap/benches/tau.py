@@ -23,6 +23,9 @@ REFERENCE = 4e-9
 FIRST_EDGE = 3.5e-9
 RELEASE = 0.5e-9
 STEP = 2e-12
+# at ff a 2 ps step stopped the TAU's transients with "timestep too small" in the first whole cycle, at other
+# nodes each time and with earlier netlists too; 1 ps runs through
+CORNER_STEPS = {"ff": 1e-12}
 WORKERS = int(os.environ.get("NUTAP_WORKERS", "4"))
 
 # hand-over at the sources: NR, NC and LEAD change 100 ps after FREF (about 75 ps after it at the TAU's pin),
@@ -38,7 +41,7 @@ DONE_HOLD = 60e-12
 # one full phi, that offsets the earlier first firing of the higher coarse segments
 SEARCH_PHI = 1 / 1024
 SEARCH_CYCLES = 16
-LEAD_SLOPE = -16  # the logic's register default
+LEAD_SLOPE = 0  # the logic's register default
 
 
 def phases():
@@ -417,7 +420,7 @@ def read_search(path, fref, vdd):
 
 def main():
     corner = corners.from_env()
-    step = STEP * float(os.environ.get("NUTAP_TAU_STEP_SCALE", "1"))
+    step = CORNER_STEPS.get(corner.name, STEP) * float(os.environ.get("NUTAP_TAU_STEP_SCALE", "1"))
     seeds = int(corner.params["mismatch_seeds"])
     if seeds < 1:
         raise spice.SimulationError("the corner gives no mismatch seed")
