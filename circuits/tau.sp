@@ -7,10 +7,9 @@ xfsm VDD VSS CKV FREF frb RSTN DONE CMP_P CMP_N NR0 NR1 NR2 NC0 NC1 NC2 NC3 NC4 
 
 xpfd VDD VSS CKV FREF pairs go s3 s3b s4 armed fsel amp rst swd_p swd_n cj pulse_f pulse_s frb tau_pfd
 
-* the bank's nmos switches are held off: VC stays near VDD while the bank is connected
-xregp VDD VSS vc_p swd_p pren sel0 sel1 sel2 sel3 VSS VSS VSS VSS VSS VSS VSS VSS
+xregp VDD VSS vc_p swd_p pren sel0 sel1 sel2 sel3
 + ctb0 ctb1 ctb2 ctb3 ctb4 ctb5 ctb6 ctb7 ldc ldf tau_register
-xregn VDD VSS vc_n swd_n pren sel0 sel1 sel2 sel3 VSS VSS VSS VSS VSS VSS VSS VSS
+xregn VDD VSS vc_n swd_n pren sel0 sel1 sel2 sel3
 + ctb0 ctb1 ctb2 ctb3 ctb4 ctb5 ctb6 ctb7 ldc ldf tau_register
 
 * slicers auto-zero during the reset

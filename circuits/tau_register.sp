@@ -1,5 +1,4 @@
-.subckt tau_register VDD VSS VC SWD PREN SEL0 SEL1 SEL2 SEL3 CT0 CT1 CT2 CT3 CT4 CT5 CT6 CT7 CTB0 CTB1 CTB2
-+ CTB3 CTB4 CTB5 CTB6 CTB7 LDC LDF
+.subckt tau_register VDD VSS VC SWD PREN SEL0 SEL1 SEL2 SEL3 CTB0 CTB1 CTB2 CTB3 CTB4 CTB5 CTB6 CTB7 LDC LDF
 
 * hold capacitor: 128 fF on VC at RT = 8 with the unit nodes, bank switches, slicer and lead-in detector
 * inputs and wire
@@ -70,29 +69,22 @@ Nlc lc LDC VSS VSS nmos_rvt l=21n nfin=16
 Rlf VC lf {7.8125k*res_scale}
 Nlf lf LDF VSS VSS nmos_rvt l=21n nfin=16
 
-* binary bank, CU = C0/1024, bottom plates to VDD; each bit less its switch and wire parasitics, and
-* 4.6% less again for the switch channel, as fitted to the phase sweep at tt
-Nctn0 VC CT0 k0 VSS nmos_rvt l=21n nfin=1
+* binary bank, CU = C0/1024, bottom plates to VDD, pmos switches only because VC stays near VDD while the
+* bank is connected; each bit less its switch and wire parasitics, and 4.6% less again for the switch
+* channel, as fitted to the phase sweep at tt
 Nctp0 VC CTB0 k0 VDD pmos_rvt l=21n nfin=1
-Nctn1 VC CT1 k1 VSS nmos_rvt l=21n nfin=1
 Nctp1 VC CTB1 k1 VDD pmos_rvt l=21n nfin=1
 Cb1 k1 VDD {0.0665f*cap_scale}
-Nctn2 VC CT2 k2 VSS nmos_rvt l=21n nfin=1
 Nctp2 VC CTB2 k2 VDD pmos_rvt l=21n nfin=1
 Cb2 k2 VDD {0.305f*cap_scale}
-Nctn3 VC CT3 k3 VSS nmos_rvt l=21n nfin=1
 Nctp3 VC CTB3 k3 VDD pmos_rvt l=21n nfin=1
 Cb3 k3 VDD {0.782f*cap_scale}
-Nctn4 VC CT4 k4 VSS nmos_rvt l=21n nfin=1
 Nctp4 VC CTB4 k4 VDD pmos_rvt l=21n nfin=1
 Cb4 k4 VDD {1.736f*cap_scale}
-Nctn5 VC CT5 k5 VSS nmos_rvt l=21n nfin=2
 Nctp5 VC CTB5 k5 VDD pmos_rvt l=21n nfin=2
 Cb5 k5 VDD {3.622f*cap_scale}
-Nctn6 VC CT6 k6 VSS nmos_rvt l=21n nfin=4
 Nctp6 VC CTB6 k6 VDD pmos_rvt l=21n nfin=4
 Cb6 k6 VDD {7.394f*cap_scale}
-Nctn7 VC CT7 k7 VSS nmos_rvt l=21n nfin=8
 Nctp7 VC CTB7 k7 VDD pmos_rvt l=21n nfin=8
 Cb7 k7 VDD {14.94f*cap_scale}
 

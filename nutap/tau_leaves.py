@@ -108,7 +108,7 @@ def control(name, vdd, start, changes, first, fins):
 def register(name, vc, swd, selects, loaded=True, slicer="tau_slicer", cmp=None):
     """A register instance with its bank precharged in reset and off after it, the lead-in off, its slicer
     and the slicer's load."""
-    lines = [f"x{name} vdd 0 {vc} {swd} pren {' '.join(selects)} {' '.join(['ct'] * 8)} {' '.join(['ctb'] * 8)} lo lo"
+    lines = [f"x{name} vdd 0 {vc} {swd} pren {' '.join(selects)} {' '.join(['ctb'] * 8)} lo lo"
              " tau_register", f"cw_{vc} {vc} 0 {{wire_cap}}"]
     if loaded:
         cmp = cmp or f"cmp_{vc}"
