@@ -78,6 +78,7 @@ module tau_lead (
         .step(step),
         .track(1'b0),
         .fast(1'b0),
+        .gentle(1'b0),
         .result(valid_seen || early_seen || late_seen),
         .early(early_seen),
         .late(late_seen),

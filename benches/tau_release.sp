@@ -16,8 +16,8 @@ ${codes}
 xtau vdd 0 rstn ckv fref nr0 nr1 nr2 nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 seldly lead0 lead1 lead2 lead3
 + lead4 lead5 done cmp_p cmp_n early late tau
 
-* both flags start set, as a reset that follows an EARLY and a LATE cycle finds them
-.ic v(xtau.xfsm.eb)=0 v(xtau.xfsm.lt)={vdd}
+* EARLY starts set, as a reset that follows an EARLY cycle finds it
+.ic v(xtau.xfsm.eb)=0
 
 .options method=trap klu
 .save ${probes}

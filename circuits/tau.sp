@@ -2,10 +2,10 @@
 + LEAD0 LEAD1 LEAD2 LEAD3 LEAD4 LEAD5 DONE CMP_P CMP_N EARLY LATE
 
 xfsm VDD VSS CKV FREF frb RSTN DONE CMP_P CMP_N NR0 NR1 NR2 NC0 NC1 NC2 NC3 NC4 NC5 NC6 NC7 SELDLY
-+ LEAD0 LEAD1 LEAD2 LEAD3 LEAD4 LEAD5 cj pulse_f pulse_s pairs go s3 s3b s4 armed fsel amp rst pren
++ LEAD0 LEAD1 LEAD2 LEAD3 LEAD4 LEAD5 cj pulse_f pulse_s pairs go gob s3 s3b s4 armed fsel amp rst pren
 + sel0 sel1 sel2 sel3 ctb0 ctb1 ctb2 ctb3 ctb4 ctb5 ctb6 ctb7 ldc ldf EARLY LATE vc_p vc_n tau_fsm
 
-xpfd VDD VSS CKV FREF pairs go s3 s3b s4 armed fsel amp rst swd_p swd_n cj pulse_f pulse_s frb tau_pfd
+xpfd VDD VSS CKV FREF pairs go gob s3 s3b s4 armed fsel amp rst swd_p swd_n cj pulse_f pulse_s frb tau_pfd
 
 xregp VDD VSS vc_p swd_p pren sel0 sel1 sel2 sel3
 + ctb0 ctb1 ctb2 ctb3 ctb4 ctb5 ctb6 ctb7 ldc ldf tau_register
@@ -23,6 +23,7 @@ Cw_pulse_f pulse_f VSS {wire_cap}
 Cw_pulse_s pulse_s VSS {wire_cap}
 Cw_pairs pairs VSS {wire_cap}
 Cw_go go VSS {wire_cap}
+Cw_gob gob VSS {wire_cap}
 Cw_s3 s3 VSS {wire_cap}
 Cw_s3b s3b VSS {wire_cap}
 Cw_s4 s4 VSS {wire_cap}

@@ -1,34 +1,34 @@
 .subckt tau_fsm VDD VSS CKV FREF FRB RSTN DONE CMP_P CMP_N NR0 NR1 NR2 NC0 NC1 NC2 NC3 NC4 NC5 NC6 NC7 SELDLY
-+ LEAD0 LEAD1 LEAD2 LEAD3 LEAD4 LEAD5 CJ PULSE_F PULSE_S PAIRS GO S3 S3B S4 ARMED FSEL AMP RST PREN SEL0 SEL1
++ LEAD0 LEAD1 LEAD2 LEAD3 LEAD4 LEAD5 CJ PULSE_F PULSE_S PAIRS GO GOB S3 S3B S4 ARMED FSEL AMP RST PREN SEL0 SEL1
 + SEL2 SEL3 CTB0 CTB1 CTB2 CTB3 CTB4 CTB5 CTB6 CTB7 LDC LDF EARLY LATE VCP VCN
 
-* reset: DONE rising (for the rc of dd), an FREF edge during the pulse pairs, or RSTN low pull ys
-* down; ys recovers through Rys, and the reset lasts about 0.33 ns at tt
-Nddp ddi DONE VDD VDD pmos_rvt l=21n nfin=1
-Nddn ddi DONE VSS VSS nmos_rvt l=21n nfin=1
-Rdd ddi dd {10k*res_scale}
-Cdd dd VSS {7f*cap_scale} $ holds ys low until RST is at VDD, so the slicers settle within 0.3 mV as after a long reset
+* reset: DONE in the amplify phase, an FREF edge during the pulse pairs, or RSTN low pull ys down. RST and
+* GO then hold it down until PREN has cleared GO, and DONE and AMP until the cleared state has dropped AMP,
+* both well after RST is at VDD, so the slicers settle as after a long reset. ys then recovers through Rys
+* into the gates of RST's driver, whose capacitance is larger at the fast corner, where Rys is smaller, so the
+* reset varies little over the corners
 Nrnp rstnb RSTN VDD VDD pmos_rvt l=21n nfin=1
 Nrnn rstnb RSTN VSS VSS nmos_rvt l=21n nfin=1
 Nys1 ys DONE ys_1 VSS nmos_rvt l=21n nfin=4
-Nys2 ys_1 dd VSS VSS nmos_rvt l=21n nfin=4
+Nys2 ys_1 AMP VSS VSS nmos_rvt l=21n nfin=4
 Nys3 ys PULSE_S ys_2 VSS nmos_rvt l=21n nfin=4
 Nys4 ys_2 PAIRS VSS VSS nmos_rvt l=21n nfin=4
 Nys5 ys rstnb VSS VSS nmos_rvt l=21n nfin=2
+Nys6 ys RST ys_3 VSS nmos_rvt l=21n nfin=2
+Nys7 ys_3 GO VSS VSS nmos_rvt l=21n nfin=2
 Rys VDD ys {65k*res_scale}
-Cys ys VSS {4f*cap_scale}
-Nrsp RST ys VDD VDD pmos_rvt l=21n nfin=4 $ RST switches both slicers and the lead-in detector
-Nrsn RST ys VSS VSS nmos_rvt l=21n nfin=4
-Nprp PREN RST VDD VDD pmos_rvt l=21n nfin=12 $ 12 fins drive both 80-fin precharge gates
-Nprn PREN RST VSS VSS nmos_rvt l=21n nfin=12
+Nrsp RST ys VDD VDD pmos_rvt l=21n nfin=64 $ both slicers, the detector and PREN's driver, about 1300 fins of gate
+Nrsn RST ys VSS VSS nmos_rvt l=21n nfin=64
+Nprp PREN RST VDD VDD pmos_rvt l=21n nfin=96 $ 96 fins drive both 720-fin precharge gates
+Nprn PREN RST VSS VSS nmos_rvt l=21n nfin=96
 
 * start: the first pair waits for a CKV falling edge after the reset, so its arm is settled half a
 * period before the rising edge that launches it
-Ngo1 gob PREN VDD VDD pmos_rvt l=21n nfin=1
-Ngo2 gob PULSE_F go_1 VSS nmos_rvt l=21n nfin=1
+Ngo1 GOB PREN VDD VDD pmos_rvt l=21n nfin=1
+Ngo2 GOB PULSE_F go_1 VSS nmos_rvt l=21n nfin=1
 Ngo3 go_1 PREN VSS VSS nmos_rvt l=21n nfin=1
-Ngop GO gob VDD VDD pmos_rvt l=21n nfin=1
-Ngon GO gob VSS VSS nmos_rvt l=21n nfin=1
+Ngop GO GOB VDD VDD pmos_rvt l=21n nfin=1
+Ngon GO GOB VSS VSS nmos_rvt l=21n nfin=1
 
 * johnson counter of tspc flops, one step per completed pair; the outputs are j0, j1b and j2
 * (S1 000, S2 001, S3 011, S4 111, S5 110) and hold dynamically between steps, a few ns at most
@@ -194,12 +194,11 @@ Nmxd FSEL seldlyb fs VDD pmos_rvt l=21n nfin=2
 * runs on for the ramp at xf, where LEAD adds binary steps of capacitance. The detector is a copy of the
 * slicer, auto-zeroed in the same reset, with its level at 0.54 VDD by Cdr against Cdp and Cdn. Its delay
 * and LDC's turn-off let VC fall on by about 0.15 of ln(VC) at the coarse rate, which the level allows for.
-* Nxr empties xf and the LEAD capacitors outside S5
-Ndzp dzb RST VDD VDD pmos_rvt l=21n nfin=4
-Ndzn dzb RST VSS VSS nmos_rvt l=21n nfin=4
+* Nxr empties xf and the LEAD capacitors outside S5. PREN, the inverse of RST, lifts the level as the
+* reset ends
 Cdp VCP xd {4f*cap_scale}
 Cdn VCN xd {4f*cap_scale}
-Cdr xd dzb {3.66f*cap_scale}
+Cdr xd PREN {3.66f*cap_scale}
 Nd1p od1 xd VDD VDD pmos_rvt l=21n nfin=8
 Nd1n od1 xd VSS VSS nmos_rvt l=21n nfin=8
 Nds1 xd RST od1 VSS nmos_rvt l=21n nfin=16
@@ -223,51 +222,49 @@ Nlk4 kl4 LEAD4 xf VSS nmos_rvt l=21n nfin=1
 Clk4 kl4 VSS {1.634f*cap_scale}
 Nlk5 kl5 LEAD5 xf VSS nmos_rvt l=21n nfin=2
 Clk5 kl5 VSS {3.278f*cap_scale}
-Nlca ldc_u leb VDD VDD pmos_rvt l=21n nfin=8 $ 4-fin pull-down, 8 in the stack, for the 16-fin switches of both registers
-Nlcb LDC lr ldc_u VDD pmos_rvt l=21n nfin=8
-Nlcc LDC leb VSS VSS nmos_rvt l=21n nfin=4
-Nlcd LDC lr VSS VSS nmos_rvt l=21n nfin=4
-Nlfa ldf_u leb VDD VDD pmos_rvt l=21n nfin=12 $ 6-fin pull-down, 12 in the stack, for the 16-fin switches of both registers
-Nlfb LDF xf ldf_u VDD pmos_rvt l=21n nfin=12
-Nlfc LDF leb VSS VSS nmos_rvt l=21n nfin=6
-Nlfd LDF xf VSS VSS nmos_rvt l=21n nfin=6
+Nlca ldc_u leb VDD VDD pmos_rvt l=21n nfin=16 $ 8-fin pull-down, 16 in the stack, for the 128-fin switches of both registers;
+Nlcb LDC lr ldc_u VDD pmos_rvt l=21n nfin=16 $ its edges are slower than the first cut's, and common to both registers
+Nlcc LDC leb VSS VSS nmos_rvt l=21n nfin=8
+Nlcd LDC lr VSS VSS nmos_rvt l=21n nfin=8
+Nlfa ldf_u leb VDD VDD pmos_rvt l=21n nfin=12 $ the nor keeps its first-cut size, which the ramp at xf is timed with,
+Nlfb ldf_n xf ldf_u VDD pmos_rvt l=21n nfin=12 $ and two inverters drive the 128-fin switches of both registers
+Nlfc ldf_n leb VSS VSS nmos_rvt l=21n nfin=6
+Nlfd ldf_n xf VSS VSS nmos_rvt l=21n nfin=6
+Nlfe ldf_b ldf_n VDD VDD pmos_rvt l=21n nfin=16
+Nlff ldf_b ldf_n VSS VSS nmos_rvt l=21n nfin=12
+Nlfg LDF ldf_b VDD VDD pmos_rvt l=21n nfin=96
+Nlfh LDF ldf_b VSS VSS nmos_rvt l=21n nfin=64
 Nxr xf leb VSS VSS nmos_rvt l=21n nfin=1
 Nama amp_u leb VDD VDD pmos_rvt l=21n nfin=4 $ AMP drives both set gates and the clock gate
 Namb AMP LDF amp_u VDD pmos_rvt l=21n nfin=4 $ S5 and not LDF, which is S5 and xf high
 Namc AMP leb VSS VSS nmos_rvt l=21n nfin=2
 Namd AMP LDF VSS VSS nmos_rvt l=21n nfin=2
 
-* EARLY and LATE: windows from AMP through two rc sections, about 0.15 ns at xe and 0.45 ns at xl at tt. A
-* slicer that fires within about 0.15 ns of AMP crossed its level while the fine lead-in was still falling,
-* and its output reads up to 40 ps short, so such a cycle counts as EARLY. eb is
-* precharged while AMP and DONE are low, which starts when the TDC clears DONE after the capturing FREF
-* edge, and lasts through a reset by RSTN. lt is set in the lead-in only and cleared while RSTN is low, so
-* neither flag is up in reset or in the cycle in which RSTN rises. A slicer firing while a window is open
-* discharges its node; the footer is shared
+* EARLY: a slicer that fires before AMP or within about 0.15 ns of it at tt crossed its level while the
+* fine lead-in was still falling, and its output reads up to 40 ps short. The window is an rc from AMP
+* because that error follows the amplify slope, which scales with the passives. eb is precharged while AMP
+* and DONE are low, which starts when the TDC clears DONE after the capturing FREF edge and lasts through a
+* reset by RSTN. A firing in the lead-in contends with that precharge until AMP rises, and eb then falls
 Nwrp wr AMP VDD VDD pmos_rvt l=21n nfin=1
 Nwrn wr AMP VSS VSS nmos_rvt l=21n nfin=1
 Rwe wr xe {20k*res_scale}
-Cwe xe VSS {8f*cap_scale}
-Rwl xe xl {43k*res_scale}
-Cwl xl VSS {6f*cap_scale}
+Cwe xe VSS {10.4f*cap_scale}
 Nea1 ea_1 AMP VDD VDD pmos_rvt l=21n nfin=1
 Nea2 eb DONE ea_1 VDD pmos_rvt l=21n nfin=1
 Nea3 eb CMP_P ea_2 VSS nmos_rvt l=21n nfin=1
 Nea4 eb CMP_N ea_2 VSS nmos_rvt l=21n nfin=1
-Nea5 ea_2 xe fl_f VSS nmos_rvt l=21n nfin=1
-Nla1 la_1 AMP VDD VDD pmos_rvt l=21n nfin=1
-Nla2 lt leb la_1 VDD pmos_rvt l=21n nfin=1
-Nla3 lt CMP_P la_2 VSS nmos_rvt l=21n nfin=1
-Nla4 lt CMP_N la_2 VSS nmos_rvt l=21n nfin=1
-Nla5 la_2 xl fl_f VSS nmos_rvt l=21n nfin=1
-Nla6 lt rstnb VSS VSS nmos_rvt l=21n nfin=1
-Nfl1 fl_f AMP VSS VSS nmos_rvt l=21n nfin=2
+Nea5 ea_2 xe VSS VSS nmos_rvt l=21n nfin=1
 Neop EARLY eb VDD VDD pmos_rvt l=21n nfin=1
 Neon EARLY eb VSS VSS nmos_rvt l=21n nfin=1
-Nlbp ltb lt VDD VDD pmos_rvt l=21n nfin=1
-Nlbn ltb lt VSS VSS nmos_rvt l=21n nfin=1
-Nlop LATE ltb VDD VDD pmos_rvt l=21n nfin=1
-Nlon LATE ltb VSS VSS nmos_rvt l=21n nfin=1
+
+* LATE: the snapshot is not armed, so the pulse pairs that follow the last firing have not ended before the
+* FREF edge that captures the flag, and that edge restarts the reset. The flag therefore marks exactly the
+* cycles that cost the next one, at any corner and frequency, and a cycle without a firing. It is low in
+* reset, and ARMED holds it low past the capturing edge until the snapshot ends
+Nltp lt_u ARMED VDD VDD pmos_rvt l=21n nfin=2
+Nltq LATE rstnb lt_u VDD pmos_rvt l=21n nfin=2
+Nltm LATE ARMED VSS VSS nmos_rvt l=21n nfin=1
+Nltn LATE rstnb VSS VSS nmos_rvt l=21n nfin=1
 
 * wire load
 Cw_S1 S1 VSS {wire_cap}
@@ -277,14 +274,11 @@ Cw_amp_u amp_u VSS {wire_cap}
 Cw_ar_1 ar_1 VSS {wire_cap}
 Cw_armb armb VSS {wire_cap}
 Cw_bank_f bank_f VSS {wire_cap}
-Cw_dd dd VSS {wire_cap}
-Cw_ddi ddi VSS {wire_cap}
 Cw_ea_1 ea_1 VSS {wire_cap}
 Cw_ea_2 ea_2 VSS {wire_cap}
 Cw_eb eb VSS {wire_cap}
 Cw_fa_1 fa_1 VSS {wire_cap}
 Cw_fab fab VSS {wire_cap}
-Cw_fl_f fl_f VSS {wire_cap}
 Cw_fs fs VSS {wire_cap}
 Cw_fs_a fs_a VSS {wire_cap}
 Cw_fs_b fs_b VSS {wire_cap}
@@ -292,7 +286,6 @@ Cw_fs_d fs_d VSS {wire_cap}
 Cw_fs_e fs_e VSS {wire_cap}
 Cw_fs_u fs_u VSS {wire_cap}
 Cw_go_1 go_1 VSS {wire_cap}
-Cw_gob gob VSS {wire_cap}
 Cw_j0 j0 VSS {wire_cap}
 Cw_j0_a j0_a VSS {wire_cap}
 Cw_j0_b j0_b VSS {wire_cap}
@@ -323,14 +316,12 @@ Cw_l1_u l1_u VSS {wire_cap}
 Cw_l2_u1 l2_u1 VSS {wire_cap}
 Cw_l2_u2 l2_u2 VSS {wire_cap}
 Cw_l3_u l3_u VSS {wire_cap}
-Cw_la_1 la_1 VSS {wire_cap}
-Cw_la_2 la_2 VSS {wire_cap}
 Cw_ldc_u ldc_u VSS {wire_cap}
 Cw_ldf_u ldf_u VSS {wire_cap}
+Cw_ldf_n ldf_n VSS {wire_cap}
+Cw_ldf_b ldf_b VSS {wire_cap}
 Cw_leb leb VSS {wire_cap}
 Cw_lr lr VSS {wire_cap}
-Cw_lt lt VSS {wire_cap}
-Cw_ltb ltb VSS {wire_cap}
 Cw_rstnb rstnb VSS {wire_cap}
 Cw_s1_u s1_u VSS {wire_cap}
 Cw_s23 s23 VSS {wire_cap}
@@ -351,11 +342,11 @@ Cw_xd xd VSS {wire_cap}
 Cw_xd2 xd2 VSS {wire_cap}
 Cw_od1 od1 VSS {wire_cap}
 Cw_od2 od2 VSS {wire_cap}
-Cw_dzb dzb VSS {wire_cap}
 Cw_xe xe VSS {wire_cap}
 Cw_xf xf VSS {wire_cap}
-Cw_xl xl VSS {wire_cap}
 Cw_ys ys VSS {wire_cap}
 Cw_ys_1 ys_1 VSS {wire_cap}
 Cw_ys_2 ys_2 VSS {wire_cap}
+Cw_lt_u lt_u VSS {wire_cap}
+Cw_ys_3 ys_3 VSS {wire_cap}
 .ends tau_fsm

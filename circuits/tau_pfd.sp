@@ -1,4 +1,4 @@
-.subckt tau_pfd VDD VSS CKV FREF PAIRS GO S3 S3B S4 ARMED FSEL AMP RST SWD_P SWD_N CJ PULSE_F PULSE_S FRB
+.subckt tau_pfd VDD VSS CKV FREF PAIRS GO GOB S3 S3B S4 ARMED FSEL AMP RST SWD_P SWD_N CJ PULSE_F PULSE_S FRB
 
 * edge pulses: the edge NORed with its own inverse through an rc, about 30 ps wide at tt; CKV rising
 * only during the pulse pairs and after the start edge
@@ -18,11 +18,17 @@ Nrpc pulse_r ckg VSS VSS nmos_rvt l=21n nfin=2
 Nrpd pulse_r rdl VSS VSS nmos_rvt l=21n nfin=2
 
 * CKV falling straight from the pin and FREF rising through one 4-fin inverter, the shortest path for
-* each polarity, which keeps the snapshot skew to a few ps
+* each polarity, which keeps the snapshot skew to a few ps. CKV falling pulses only at the start (GOB) and
+* from FREF in the armed wait: fdl is pulled low while CKV is high and enabled, so an enable never makes a
+* pulse of its own, and it is otherwise left high, so nothing but the gates on CKV switches. FREF rather
+* than FREF' enables it, because FREF' can come too late in the high phase before its edge at ss
 Nfdp fdi CKV VDD VDD pmos_rvt l=21n nfin=1
-Nfdn fdi CKV VSS VSS nmos_rvt l=21n nfin=1
 Rfd fdi fdl {10k*res_scale}
 Cfd fdl VSS {2.5f*cap_scale}
+Nfe1 fdl CKV fe_1 VSS nmos_rvt l=21n nfin=2 $ 2 fins settle fdl within 0.375 T_CKV of FREF at 5 GHz
+Nfe2 fe_1 FREF fe_2 VSS nmos_rvt l=21n nfin=2
+Nfe3 fe_2 ARMED VSS VSS nmos_rvt l=21n nfin=2
+Nfe4 fe_1 GOB VSS VSS nmos_rvt l=21n nfin=2
 Nfpa fp_1 CKV VDD VDD pmos_rvt l=21n nfin=4
 Nfpb PULSE_F fdl fp_1 VDD pmos_rvt l=21n nfin=4
 Nfpc PULSE_F CKV VSS VSS nmos_rvt l=21n nfin=2
@@ -38,20 +44,21 @@ Nsqb PULSE_S sdl sp_1 VDD pmos_rvt l=21n nfin=4
 Nsqc PULSE_S FRB VSS VSS nmos_rvt l=21n nfin=2
 Nsqd PULSE_S sdl VSS VSS nmos_rvt l=21n nfin=2
 
-* trailing-side arms: the other side's set, seen while CKV is low, so a trailer waits one full period
-Nckp ckb CKV VDD VDD pmos_rvt l=21n nfin=1
-Nckn ckb CKV VSS VSS nmos_rvt l=21n nfin=1
-Nlpt lpm ckb SWD_P VSS nmos_rvt l=21n nfin=1
+* trailing-side arms: the other side's set, seen while CKV is low, so a trailer waits one full period.
+* ckg stands in for the inverse of CKV; it stays high outside the pairs, where the arms are not read
+Nlpt lpm ckg SWD_P VSS nmos_rvt l=21n nfin=1
 Nlpu lpm CKV SWD_P VDD pmos_rvt l=21n nfin=1
 Nlpp lp lpm VDD VDD pmos_rvt l=21n nfin=1
 Nlpn lp lpm VSS VSS nmos_rvt l=21n nfin=1
-Nlnt lnm ckb SWD_N VSS nmos_rvt l=21n nfin=1
+Nlnt lnm ckg SWD_N VSS nmos_rvt l=21n nfin=1
 Nlnu lnm CKV SWD_N VDD pmos_rvt l=21n nfin=1
 Nlnp ln lnm VDD VDD pmos_rvt l=21n nfin=1
 Nlnn ln lnm VSS VSS nmos_rvt l=21n nfin=1
 
 * set gates of one form on both sides, 2 fins: CKV rising in the pairs (P leads in S1 and S2, N in S3),
-* the snapshot (P on CKV falling after FREF', N on FREF), and the amplify level
+* the snapshot (P on CKV falling after FREF', N on FREF), and the amplify level. The pull-up opens for any
+* pulse, so a pulse meant for the other side leaves the node floating high for its 30 ps. The pulses sit
+* on top, so the node carries the same load on both sides in every state
 Nsetp1 setp pulse_r spd_1 VSS nmos_rvt l=21n nfin=2
 Nsetp2 spd_1 S3B VSS VSS nmos_rvt l=21n nfin=2
 Nsetp3 spd_1 ln VSS VSS nmos_rvt l=21n nfin=2
@@ -61,11 +68,7 @@ Nsetp6 spd_3 ARMED VSS VSS nmos_rvt l=21n nfin=2
 Nsetp7 setp AMP VSS VSS nmos_rvt l=21n nfin=2
 Nsetp8 spu_1 AMP VDD VDD pmos_rvt l=21n nfin=2
 Nsetp9 spu_2 PULSE_F spu_1 VDD pmos_rvt l=21n nfin=2
-Nsetpa spu_2 FSEL spu_1 VDD pmos_rvt l=21n nfin=2
-Nsetpb spu_2 ARMED spu_1 VDD pmos_rvt l=21n nfin=2
-Nsetpc setp pulse_r spu_2 VDD pmos_rvt l=21n nfin=2
-Nsetpd spu_3 S3B spu_2 VDD pmos_rvt l=21n nfin=2
-Nsetpe setp ln spu_3 VDD pmos_rvt l=21n nfin=2
+Nsetpa setp pulse_r spu_2 VDD pmos_rvt l=21n nfin=2
 Nsetn1 setn pulse_r snd_1 VSS nmos_rvt l=21n nfin=2
 Nsetn2 snd_1 S3 VSS VSS nmos_rvt l=21n nfin=2
 Nsetn3 snd_1 lp VSS VSS nmos_rvt l=21n nfin=2
@@ -75,11 +78,7 @@ Nsetn6 snd_3 ARMED VSS VSS nmos_rvt l=21n nfin=2
 Nsetn7 setn AMP VSS VSS nmos_rvt l=21n nfin=2
 Nsetn8 snu_1 AMP VDD VDD pmos_rvt l=21n nfin=2
 Nsetn9 snu_2 PULSE_S snu_1 VDD pmos_rvt l=21n nfin=2
-Nsetna snu_2 S4 snu_1 VDD pmos_rvt l=21n nfin=2
-Nsetnb snu_2 ARMED snu_1 VDD pmos_rvt l=21n nfin=2
-Nsetnc setn pulse_r snu_2 VDD pmos_rvt l=21n nfin=2
-Nsetnd snu_3 S3 snu_2 VDD pmos_rvt l=21n nfin=2
-Nsetne setn lp snu_3 VDD pmos_rvt l=21n nfin=2
+Nsetna setn pulse_r snu_2 VDD pmos_rvt l=21n nfin=2
 
 * set latches; SWD low while set, 4-fin nands drive the unit drivers of a register
 Nqpa qp setp VDD VDD pmos_rvt l=21n nfin=2
@@ -120,10 +119,11 @@ Cw_bd1 bd1 VSS {wire_cap}
 Cw_bd2 bd2 VSS {wire_cap}
 Cw_cj_1 cj_1 VSS {wire_cap}
 Cw_cj_2 cj_2 VSS {wire_cap}
-Cw_ckb ckb VSS {wire_cap}
 Cw_ckg ckg VSS {wire_cap}
 Cw_fdi fdi VSS {wire_cap}
 Cw_fdl fdl VSS {wire_cap}
+Cw_fe_1 fe_1 VSS {wire_cap}
+Cw_fe_2 fe_2 VSS {wire_cap}
 Cw_fp_1 fp_1 VSS {wire_cap}
 Cw_ln ln VSS {wire_cap}
 Cw_lnm lnm VSS {wire_cap}
@@ -150,14 +150,12 @@ Cw_snd_2 snd_2 VSS {wire_cap}
 Cw_snd_3 snd_3 VSS {wire_cap}
 Cw_snu_1 snu_1 VSS {wire_cap}
 Cw_snu_2 snu_2 VSS {wire_cap}
-Cw_snu_3 snu_3 VSS {wire_cap}
 Cw_sp_1 sp_1 VSS {wire_cap}
 Cw_spd_1 spd_1 VSS {wire_cap}
 Cw_spd_2 spd_2 VSS {wire_cap}
 Cw_spd_3 spd_3 VSS {wire_cap}
 Cw_spu_1 spu_1 VSS {wire_cap}
 Cw_spu_2 spu_2 VSS {wire_cap}
-Cw_spu_3 spu_3 VSS {wire_cap}
 Cw_wn_1 wn_1 VSS {wire_cap}
 Cw_wp_1 wp_1 VSS {wire_cap}
 .ends tau_pfd

@@ -9,7 +9,8 @@ import numpy as np
 from nutap import corner as corners, dco_tune, noise_loop, noise_ring, noise_tau, spice
 
 NOTE = ("estimate from simulated sensitivities and device noise (ring ISF from charge kicks, device noise from "
-        ".noise at the ring's bias points, kT/C and slicer noise, quantization); the reference noise is excluded")
+        ".noise at the ring's bias points, the registers' kT/C with tau_S and capacitance from the register deck, "
+        "every slicer stage, quantization); the reference noise is excluded")
 SOURCES = ("ring", "tau", "tdc", "dco_quantization")
 LABELS = {"ring": "ring, through the loop high-pass", "tau": "TAU input (kT/C and slicers)",
           "tdc": "TDC quantization", "dco_quantization": "DCO fine quantization"}
@@ -21,9 +22,10 @@ def estimate(corner, folder, tuning=None, tdc_lsb_s=None):
     This is an estimate from simulated sensitivities and device noise, and the reference noise is
     excluded. The ring's impulse sensitivity comes from charge kicks in one transient at the band and
     fine code that dco_tune finds for 4 GHz at the corner (or tuning, a result of dco_tune.tune), its
-    device noise from .noise at bias points along the cycle, the TAU's from kT/C on C0 and the slicers'
-    auto-zero noise, the TDC's from its LSB at the TAU input (tdc_lsb_s, or 20 ps over the TAU gain), and
-    the DCO's from the fine LSB with first-order shaping. Each source is shaped by the loop of the
+    device noise from .noise at bias points along the cycle, the TAU's from kT/C on the registers (tau_S and
+    capacitance from a register deck) and every slicer stage (noise_tau.estimate), the TDC's from its LSB at
+    the TAU input (tdc_lsb_s, or 20 ps over the TAU gain), and the DCO's from the fine LSB with first-order
+    shaping. Each source is shaped by the loop of the
     architecture (alpha 0.14, rho 0.002, one cycle of latency at 250 MHz).
 
     Returns a dict with jitter_ps, sources (per source: frequency_hz, dbc_hz, jitter_ps), ring (white and
@@ -83,8 +85,12 @@ def report(result, stream=sys.stdout):
           f"flicker corner {ring['flicker_corner_hz'] / 1e3:.3g} kHz, ISF rms {ring['isf_rms_rad_per_fc']:.4g} rad/fC, "
           f"mean {ring['isf_mean_rad_per_fc']:.3g} rad/fC", file=stream)
     tau = result["tau"]
-    print(f"TAU input: kT/C {tau['ktc_s'] * 1e12:.3g} ps, slicers {tau['slicer_s'] * 1e12:.3g} ps, "
-          f"TDC quantization {tau['tdc_sigma_s'] * 1e12:.3g} ps rms a reference cycle", file=stream)
+    print(f"TAU input a conversion: {tau['sigma_s'] * 1e12:.3g} ps rms, of which registers' kT/C "
+          f"{tau['ktc_s'] * 1e12:.3g} ps, slicers {tau['slicer_s'] * 1e12:.3g} ps (stored on x "
+          f"{tau['stored_x_s'] * 1e12:.3g} ps, on x2 {tau['stored_x2_s'] * 1e12:.3g} ps, at the crossing "
+          f"{tau['hold_s'] * 1e12:.3g} ps); tau_S {tau['tau_s'] * 1e9:.4g} ns and {tau['capacitance'] * 1e12:.4g} pF "
+          f"from the register deck, threshold {tau['threshold']:.4g} V; TDC quantization "
+          f"{tau['tdc_sigma_s'] * 1e12:.3g} ps rms", file=stream)
     print(f"loop: bandwidth {result['loop']['bandwidth_hz'] / 1e6:.2f} MHz, peaking {result['loop']['peaking_db']:.2f} dB",
           file=stream)
     for name in SOURCES:

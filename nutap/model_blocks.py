@@ -1,6 +1,5 @@
 """Block simulations that set the loop model's parameters at one corner."""
 import dataclasses
-import os
 from pathlib import Path
 
 import numpy as np
@@ -137,11 +136,8 @@ def tau_table(corner, frequency_hz, folder):
     name = f"tau_{frequency_hz / 1e9:.0f}g"
     lead = tau_preset.lead(corner)
 
-    def deck(step):
-        return tau_bench.sweep_deck(corner, frequency_hz, 0, phis, nominal, lead, step)[0]
-
-    step = tau_bench.CORNER_STEPS.get(corner.name, tau_bench.STEP) * float(os.environ.get("NUTAP_TAU_STEP_SCALE", "1"))
-    tau_bench.transient(deck, Path(folder) / name, name, step)
+    deck = tau_bench.sweep_deck(corner, frequency_hz, 0, phis, nominal, lead, tau_bench.tolerance_scale())[0]
+    tau_bench.transient(deck, Path(folder) / name, name)
     edges = tau_bench.waves(Path(folder) / name / "edges.txt", corner.vdd)
     kept, dropped = sweep_cycles(edges, phis, corner.vdd)
     if len(kept) < MINIMUM_POINTS:

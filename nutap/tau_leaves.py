@@ -44,8 +44,41 @@ SEL_FINS = (4, 6, 12, 4)
 SINGLES = (8, 7, 6, 5, 4, 3, 2, 1)
 # pins and inner nets written by the release run
 RELEASE_NETS = ("ckv", "fref", "rstn", "cmp_p", "cmp_n", "done", "early", "late")
-RELEASE_INSIDE = ("vc_p", "vc_n", "rst", "amp", "s4", "xslicep.x", "xslicen.x", "xfsm.eb", "xfsm.lt", "ldc", "ldf",
-                  "xfsm.ys")
+RELEASE_INSIDE = ("vc_p", "vc_n", "rst", "amp", "s4", "xslicep.x", "xslicen.x", "xfsm.eb", "armed", "ldc", "ldf",
+                  "xfsm.ys", "pulse_f")
+
+
+# register-pair deck: TAU reset width, NR of the two pairs, the wide spacing and the readout timing
+PAIR_RESET_WIDTH = 65e-12
+PAIR_UNITS = (3, 4)
+SPACINGS = ("tau", "wide")
+WIDE_SPACING = 1.5e-9
+# each register pair has its own reset drivers (first and last stage fins): a shared PREN, CTB or AZ line
+# with every pair on it was slow enough to leave the precharge on into pair 1, and a late AZ edge kicks VC
+# through the slicer's input capacitor, so AZ also ends well inside the precharge
+PAIR_AZ_END = 0.5e-9
+PAIR_PRECHARGE = 0.8e-9
+PAIR_FIRST = 1.0e-9
+AZ_DRIVE = (8, 64)
+PREN_DRIVE = (16, 128)
+CTB_DRIVE = (8, 64)
+SELECT_DELAY = 40e-12
+READOUT_WAIT = 0.3e-9
+# the RT = 1 readout starts with the leading register this far above the slicer's threshold
+LEAD_MARGIN = 1.3
+# charge per switch edge: SWD edges, the VC levels in VDD, and the windows around the edges
+CHARGE_EDGES = (1.0e-9, 3.0e-9, 5.0e-9, 7.0e-9)
+CHARGE_HOLD = 2.0e-9
+CHARGE_LEVELS = (("high", 1.0), ("half", 0.5))
+CHARGE_LEAD = 0.1e-9
+CHARGE_QUIET = 0.2e-9
+# bank trim: the codes, the nominal C0/C_U of the encoder, the period of pair 1 and the hold after it
+BANK_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 147)
+BANK_RATIO = 1024
+BANK_PERIOD = 200e-12
+BANK_HOLD = 1.0e-9
+# S1 ends at CJ, when the trailing side of pair 1 sets, one flop and the state decode later
+BANK_OFF = 50e-12
 
 
 @dataclass(frozen=True)
@@ -105,14 +138,14 @@ def control(name, vdd, start, changes, first, fins):
             f"x{name} vdd 0 {name}_in {name} drive first={first} fins={fins}\ncw_{name} {name} 0 {{wire_cap}}")
 
 
-def register(name, vc, swd, selects, loaded=True, slicer="tau_slicer", cmp=None):
-    """A register instance with its bank precharged in reset and off after it, the lead-in off, its slicer
-    and the slicer's load."""
-    lines = [f"x{name} vdd 0 {vc} {swd} pren {' '.join(selects)} {' '.join(['ctb'] * 8)} lo lo"
+def register(name, vc, swd, selects, loaded=True, slicer="tau_slicer", cmp=None, bank=None, az="az", pren="pren"):
+    """A register instance with its bank precharged in reset and off after it (or on the eight lines of
+    bank), the lead-in off, its slicer and the slicer's load."""
+    lines = [f"x{name} vdd 0 {vc} {swd} {pren} {' '.join(selects)} {' '.join(bank or ['ctb'] * 8)} lo lo"
              " tau_register", f"cw_{vc} {vc} 0 {{wire_cap}}"]
     if loaded:
         cmp = cmp or f"cmp_{vc}"
-        lines += [f"xs{name} vdd 0 {vc} az {cmp} {slicer}", f"xl{name} vdd 0 {cmp} cmp_load"]
+        lines += [f"xs{name} vdd 0 {vc} {az} {cmp} {slicer}", f"xl{name} vdd 0 {cmp} cmp_load"]
     return "\n".join(lines)
 
 
@@ -134,38 +167,35 @@ def register_deck(corner, step=STEP, common=COMMON, gap=GAP):
     """The unit-node sweep (NR = 0 to 8) and the time constants at RT = 1 to 8, in one transient."""
     vdd = corner.vdd
     tau8, tau1 = estimates(corner)
-    fall_az, rise_pren, first = 0.35e-9, 0.4e-9, 0.5e-9
+    first = PAIR_FIRST
     ends = first + PERIOD + common
     readout = ends + gap
     stop = max(readout + 1.3 * tau8 * math.log(1 / READOUT_LEVEL),
                first + 1.15 * tau1 * math.log(1 / TAU_LEVELS[1]) + 0.3e-9)
-    controls = [
-        control("pren", vdd, 0, [(rise_pren, 1)], 8, 48),
-        control("az", vdd, 1, [(fall_az, 0)], 2, 8),
-        control("ct", vdd, 1, [(fall_az - 0.05e-9, 0)], 4, 16),
-        control("ctb", vdd, 0, [(fall_az - 0.05e-9, 1)], 4, 16),
-        control("lo", vdd, 0, [], 1, 4),
-        control("hi", vdd, 1, [], 1, 4),
-    ]
+    controls = [control("lo", vdd, 0, [], 1, 4), control("hi", vdd, 1, [], 1, 4)]
     pairs, probes = [], ["v(swd_p0)", "v(swd_n0)"]
     for units in range(9):
+        pairs += reset_controls(units, vdd)
         pairs.append(control(f"swd_p{units}", vdd, 1, [(first, 0), (ends, 1), (readout, 0)], 2, 8))
         pairs.append(control(f"swd_n{units}", vdd, 1, [(first + PERIOD, 0), (ends, 1), (readout, 0)], 2, 8))
         selects = []
         for line, on in enumerate(selection(units)):
             selects.append(f"sel{line}_{units}")
             pairs.append(control(selects[-1], vdd, 1 if on else 0, [] if on else [(ends + gap / 2, 1)], 2, SEL_FINS[line]))
-        pairs.append(register(f"p{units}", f"vcp{units}", f"swd_p{units}", selects))
-        pairs.append(register(f"n{units}", f"vcn{units}", f"swd_n{units}", selects))
+        for side in "pn":
+            pairs.append(register(f"{side}{units}", f"vc{side}{units}", f"swd_{side}{units}", selects,
+                                  bank=[f"ctb_{units}"] * 8, az=f"az_{units}", pren=f"pren_{units}"))
         probes += [f"v(vcp{units})", f"v(vcn{units})"]
     singles = []
     for units in SINGLES:
+        singles += reset_controls(f"t{units}", vdd)
         singles.append(control(f"swd_t{units}", vdd, 1, [(first, 0)], 2, 8))
         selects = []
         for line, on in enumerate(selection(units)):
             selects.append(f"sel{line}_t{units}")
             singles.append(control(selects[-1], vdd, 1 if on else 0, [], 1, SEL_FINS[line] // 2))
-        singles.append(register(f"t{units}", f"vct{units}", f"swd_t{units}", selects))
+        singles.append(register(f"t{units}", f"vct{units}", f"swd_t{units}", selects, bank=[f"ctb_t{units}"] * 8,
+                                az=f"az_t{units}", pren=f"pren_t{units}"))
         probes.append(f"v(vct{units})")
     text = Template((ROOT / "benches/tau_register_run.sp").read_text()).substitute(
         header=header(corner), root=ROOT, bench_cells=BENCH_CELLS, controls="\n".join(controls),
@@ -249,9 +279,400 @@ def headroom(tau8, excess=0.0, ratio=REFERENCE_RATIO, period=SLOWEST_PERIOD, res
     return tau8 * math.log(1 / ratio) / (11 / 8 * period + 26 / 8 * (reset + excess))
 
 
-def slicer_deck(corner, seeds, step=STEP, cycles=4, az_delay=0.0, az_width=0.2e-9, az_early=0.02e-9):
-    """Pairs of nominal registers with mismatched slicers, one pair a seed, over several TAU cycles."""
+def reset_controls(name, vdd):
+    """PREN, CTB (bank precharged with VC, then off) and AZ of one register pair."""
+    return [control(f"pren_{name}", vdd, 0, [(PAIR_PRECHARGE, 1)], *PREN_DRIVE),
+            control(f"ctb_{name}", vdd, 0, [(PAIR_PRECHARGE - 0.1e-9, 1)], *CTB_DRIVE),
+            control(f"az_{name}", vdd, 1, [(PAIR_AZ_END, 0)], *AZ_DRIVE)]
+
+
+def pair_plan(period, spacing, units, readout_units=8, tau8=2.0e-9, vdd=0.7):
+    """SWD_P, SWD_N and SEL0..SEL3 changes of one register pair driven as the TAU drives it: pair 1 at RT = 8
+    and pair 2 at RT = 3 with P leading by a period, pair 3 at RT = units with N leading, the next pair two
+    periods after the last (spacing "tau") or WIDE_SPACING after it, then the readout of both registers."""
+    if spacing not in SPACINGS or readout_units not in (1, 8) or not 1 <= units <= 7:
+        raise ValueError(f"no pair plan for spacing {spacing}, NR = {units} and readout RT = {readout_units}")
+    gap = 2 * period if spacing == "tau" else WIDE_SPACING
+    starts = [PAIR_FIRST + index * gap for index in range(3)]
+    swd = {"p": [], "n": []}
+    selects = [[] for _ in range(4)]
+    for start, leader, after in zip(starts, "ppn", (3, units, 8)):
+        trailer = "n" if leader == "p" else "p"
+        end = start + period + PAIR_RESET_WIDTH
+        swd[leader] += [(start, 0), (end, 1)]
+        swd[trailer] += [(start + period, 0), (end, 1)]
+        for line, on in enumerate(selection(after)):
+            selects[line].append((end + SELECT_DELAY, int(on)))
+    readout = starts[-1] + period + PAIR_RESET_WIDTH + READOUT_WAIT
+    plan = {"starts": starts, "readout": readout, "amplify": readout}
+
+    # the leading register of the readout is P; its level sets the lead-in before an RT = 1 readout
+    width_p = (period + PAIR_RESET_WIDTH) * (1 + 3 / 8) + PAIR_RESET_WIDTH * units / 8
+    level_p = vdd * math.exp(-width_p / tau8)
+    if readout_units == 8:
+        for side in "pn":
+            swd[side].append((readout, 0))
+        plan["stop"] = readout + 2 * tau8 * math.log(1 / READOUT_LEVEL) + 1.3 * period + 0.3e-9
+    else:
+        lead_in = tau8 * math.log(level_p / (LEAD_MARGIN * READOUT_LEVEL * vdd))
+        amplify = readout + lead_in + 0.06e-9
+        for side in "pn":
+            swd[side] += [(readout, 0), (readout + lead_in, 1), (amplify, 0)]
+        for line, on in enumerate(selection(1)):
+            selects[line].append((readout + lead_in + 0.03e-9, int(on)))
+        plan["amplify"] = amplify
+        plan["stop"] = amplify + 1.5 * GAIN * tau8 * math.log(LEAD_MARGIN) + 1.3 * GAIN * period + 0.3e-9
+    plan.update(swd=swd, selects=selects)
+    return plan
+
+
+def pair_deck(corner, period, readout_units=8, step=STEP, circuits=ROOT / "circuits"):
+    """Register pairs at NR = 3 and 4, each at the TAU's spacing and at WIDE_SPACING, in one transient."""
     vdd = corner.vdd
+    tau8, _ = estimates(corner)
+    controls = [control("lo", vdd, 0, [], 1, 4)]
+    pairs, probes, copies = [], [], {}
+    for spacing in SPACINGS:
+        for units in PAIR_UNITS:
+            name = f"{spacing}{units}"
+            plan = pair_plan(period, spacing, units, readout_units, tau8, vdd)
+            copies[name] = plan
+            pairs += reset_controls(name, vdd)
+            for side in "pn":
+                pairs.append(control(f"swd_{side}{name}", vdd, 1, plan["swd"][side], 2, 8))
+            selects = []
+            for line, changes in enumerate(plan["selects"]):
+                selects.append(f"sel{line}_{name}")
+                pairs.append(control(selects[-1], vdd, 1, changes, 2, SEL_FINS[line]))
+            for side in "pn":
+                pairs.append(register(f"{side}{name}", f"vc{side}{name}", f"swd_{side}{name}", selects,
+                                      cmp=f"cmp{side}{name}", bank=[f"ctb_{name}"] * 8, az=f"az_{name}",
+                                      pren=f"pren_{name}"))
+                probes += [f"v(vc{side}{name})", f"v(cmp{side}{name})"]
+    stop = max(plan["stop"] for plan in copies.values())
+    text = Template((ROOT / "benches/tau_pair_run.sp").read_text()).substitute(
+        header=header(corner), circuits=Path(circuits).resolve(), bench_cells=BENCH_CELLS,
+        controls="\n".join(controls), pairs="\n".join(pairs), step=f"{step:.3g}", stop=f"{stop:.6e}",
+        table="pair.txt", probes=" ".join(probes))
+    return text, {"period": period, "readout_units": readout_units, "copies": copies, "probes": probes,
+                  "az_fall": PAIR_AZ_END}
+
+
+def pair_figures(table, vdd, timing):
+    """Per register pair, the result t(CMP_N) - t(CMP_P) as time at RT = 8 in % of the period; per spacing,
+    the NR = 3 result less the NR = 4 one (due 12.5%) and its error. Each slicer must fire exactly once after
+    the auto-zero, and not before its readout (RT = 8) or its amplify phase (RT = 1). The same figures from
+    the VC crossings of READOUT_LEVEL carry the prefix level_ and hold whatever the slicers' thresholds."""
+    t = table[:, 0]
+    columns = probed(table, timing["probes"])
+    period, gain = timing["period"], 1 if timing["readout_units"] == 8 else GAIN
+    figures = {}
+    for name, plan in timing["copies"].items():
+        fired = {}
+        for side in "pn":
+            rises = measure.crossings(t, columns[f"v(cmp{side}{name})"], vdd / 2, "rise")
+            rises = rises[rises > timing["az_fall"] + RELEASE]
+            if rises.size != 1:
+                raise ValueError(f"{name} {side}: CMP rises {rises.size} times after the auto-zero, not once")
+            if rises[0] < plan["amplify"]:
+                raise ValueError(f"{name} {side}: the slicer fires at {rises[0]:.4e} s, before the readout")
+            fired[side] = rises[0]
+            crossed = measure.crossings(t, columns[f"v(vc{side}{name})"], READOUT_LEVEL * vdd, "fall")
+            crossed = crossed[crossed > plan["amplify"]]
+            if crossed.size != 1:
+                raise ValueError(f"{name} {side}: VC crosses {READOUT_LEVEL} VDD {crossed.size} times in the readout")
+            fired[f"level_{side}"] = crossed[0]
+        figures[f"result_{name}_pct"] = 100 * (fired["n"] - fired["p"]) / gain / period
+        figures[f"level_result_{name}_pct"] = 100 * (fired["level_n"] - fired["level_p"]) / gain / period
+    for prefix in ("", "level_"):
+        for spacing in SPACINGS:
+            results = [figures[f"{prefix}result_{spacing}{units}_pct"] for units in PAIR_UNITS]
+            difference = results[0] - results[1]
+            figures[f"{prefix}difference_{spacing}_pct"] = difference
+            figures[f"{prefix}error_{spacing}_pct"] = difference - 100 * (PAIR_UNITS[1] - PAIR_UNITS[0]) / 8
+    return figures
+
+
+def spice_value(text, scales):
+    """A SPICE value such as 125k, {15.625k*res_scale} or {0.3f*cap_scale} in SI units."""
+    suffixes = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    value = 1.0
+    for factor in text.strip().strip("{}").strip().lower().split("*"):
+        factor = factor.strip()
+        if factor in scales:
+            value *= scales[factor]
+            continue
+        match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", factor)
+        if not match:
+            raise ValueError(f"unreadable value {text!r}")
+        value *= float(match.group(1)) * suffixes.get(match.group(2) or "", 1.0)
+    return value
+
+
+def vc_resistors(netlist, scales, cell="tau_register"):
+    """(name, far node, ohms) of each resistor of cell with one end on VC."""
+    netlist = re.sub(r"\n\+", " ", netlist)
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\s[^\n]*\n(.*?)^\.ends", netlist)
+    if not match:
+        raise ValueError(f"no subcircuit {cell}")
+    found = []
+    for line in match.group(1).split("\n"):
+        words = line.split("$")[0].split()
+        if len(words) < 4 or words[0][0].lower() != "r":
+            continue
+        nodes = [word.lower() for word in words[1:3]]
+        if "vc" in nodes and nodes[0] != nodes[1]:
+            found.append((words[0], words[1] if nodes[1] == "vc" else words[2], spice_value(words[3], scales)))
+    if not found:
+        raise ValueError(f"{cell} has no resistor on VC")
+    return found
+
+
+def charge_deck(corner, step=STEP, circuits=ROOT / "circuits"):
+    """One register with VC held at VDD and one at VDD/2, all units selected, SWD toggled twice."""
+    vdd = corner.vdd
+    controls = [
+        control("pren", vdd, 1, [], 8, 48),
+        control("ctb", vdd, 0, [(0.3e-9, 1)], 4, 16),
+        control("lo", vdd, 0, [], 1, 4),
+        control("swd", vdd, 1, [(when, level) for when, level in zip(CHARGE_EDGES, (0, 1, 0, 1))], 2, 8),
+    ]
+    selects = []
+    for line in range(4):
+        selects.append(f"sel{line}")
+        controls.append(control(selects[-1], vdd, 1, [], 2, SEL_FINS[line]))
+    resistors = vc_resistors((Path(circuits) / "tau_register.sp").read_text(),
+                             {"res_scale": corner.res_scale, "cap_scale": corner.cap_scale})
+    registers, probes = [], ["v(swd)"]
+    for name, level in CHARGE_LEVELS:
+        registers += [f"vv{name} v{name} 0 {level * vdd:.6g}", register(name, f"v{name}", "swd", selects, loaded=False)]
+        probes += [f"i(vv{name})"] + [f"v(x{name}.{node})" for node in dict.fromkeys(node for _, node, _ in resistors)]
+    text = Template((ROOT / "benches/tau_charge_run.sp").read_text()).substitute(
+        header=header(corner), circuits=Path(circuits).resolve(), bench_cells=BENCH_CELLS,
+        controls="\n".join(controls), registers="\n".join(registers), step=f"{step:.3g}",
+        stop=f"{CHARGE_EDGES[-1] + CHARGE_HOLD:.6e}", table="charge.txt", probes=" ".join(probes))
+    return text, {"probes": probes, "resistors": resistors, "levels": [level * vdd for _, level in CHARGE_LEVELS]}
+
+
+def edge_charges(t, current, edges, stop, lead=CHARGE_LEAD, quiet=CHARGE_QUIET):
+    """Charge of current over each edge's window, from lead before the edge to lead before the next one (or
+    stop), less the steady current of the state before and after the edge, each taken as the mean over the
+    quiet span that ends the window before and the window itself."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.shape != current.shape or t.size < 2 or not np.all(np.isfinite(current)) or np.any(np.diff(t) <= 0):
+        raise ValueError("the current and its time axis must be finite, equal in length and increasing")
+    edges = np.asarray(edges, dtype=float)
+    bounds = list(edges - lead) + [stop]
+    if bounds[0] - quiet < t[0] or bounds[-1] > t[-1] or np.any(np.diff(bounds) <= quiet):
+        raise ValueError("the edges leave no quiet span before each window or run past the table")
+
+    # bounds snap to time points, because trap rings from point to point and an interpolated bound would
+    # take a part of one swing
+    def point(when):
+        return int(np.argmin(np.abs(t - when)))
+
+    def integral(first, last):
+        return float(np.sum((current[first + 1:last + 1] + current[first:last]) * np.diff(t[first:last + 1])) / 2)
+    charges = []
+    for index, edge in enumerate(edges):
+        start, end = point(bounds[index]), point(bounds[index + 1])
+        early, late = point(t[start] - quiet), point(t[end] - quiet)
+        before = integral(early, start) / (t[start] - t[early])
+        after = integral(late, end) / (t[end] - t[late])
+        charges.append(integral(start, end) - before * (edge - t[start]) - after * (t[end] - edge))
+    return charges
+
+
+def charge_figures(table, vdd, timing):
+    """Charge drawn from VC past the unit resistors at each SWD edge, in aC, at VC = VDD and VDD/2, and the
+    part not proportional to VC, Q(VDD) - 2 Q(VDD/2)."""
+    t = table[:, 0]
+    columns = probed(table, timing["probes"])
+    falls, rises = (measure.crossings(t, columns["v(swd)"], vdd / 2, edge) for edge in ("fall", "rise"))
+    # the driver settles from its zero initial condition first
+    falls, rises = falls[falls > CHARGE_EDGES[0] / 2], rises[rises > CHARGE_EDGES[0] / 2]
+    if falls.size != 2 or rises.size != 2 or not falls[0] < rises[0] < falls[1] < rises[1]:
+        raise ValueError(f"SWD falls {falls.size} and rises {rises.size} times, not twice each in turn")
+    edges = np.sort(np.concatenate([falls, rises]))
+    figures = {}
+    for (name, _), level in zip(CHARGE_LEVELS, timing["levels"]):
+        drawn = -columns[f"i(vv{name})"]
+        for _, node, ohms in timing["resistors"]:
+            drawn = drawn - (level - columns[f"v(x{name}.{node})"]) / ohms
+        charges = edge_charges(t, drawn, edges, t[-1])
+        figures[name] = {"on_ac": [charges[0] * 1e18, charges[2] * 1e18], "off_ac": [charges[1] * 1e18, charges[3] * 1e18]}
+    high, half = (figures[name] for name, _ in CHARGE_LEVELS)
+    for kind in ("on_ac", "off_ac"):
+        figures[f"excess_{kind}"] = [value - 2 * other for value, other in zip(high[kind], half[kind])]
+    return figures
+
+
+def charge_run(corner, step=STEP, tag="", folder=FOLDER, circuits=ROOT / "circuits"):
+    deck, timing = charge_deck(corner, step, circuits)
+    folder = Path(folder) / corner.name / f"charge{tag}"
+    seconds = run(deck, folder, "charge")
+    figures = charge_figures(spice.read_table(folder / "charge.txt"), corner.vdd, timing)
+    figures.update(devices=transistors(expanded(deck)), cpu_s=seconds)
+    return figures
+
+
+def report_charge(corner, figures, stream=sys.stdout):
+    print(f"charge {corner.name}: devices {figures['devices']}, analysis {figures['cpu_s']:.0f} s", file=stream)
+    for name, level in CHARGE_LEVELS:
+        for kind, label in (("on_ac", "turn-on"), ("off_ac", "turn-off")):
+            print(f"{corner.name} VC {level * corner.vdd:.4g} V {label} aC: "
+                  + " ".join(f"{value:+.2f}" for value in figures[name][kind]), file=stream)
+    # every unit is selected, so a SWD edge is eight unit edges
+    high = CHARGE_LEVELS[0][0]
+    for kind, label in (("on_ac", "on"), ("off_ac", "off")):
+        print(f"{corner.name}.charge_{label}_unit_ac = {figures[high][kind][-1] / 8:.4g}", file=stream)
+        print(f"{corner.name}.charge_{label}_unit_excess_ac = {figures[f'excess_{kind}'][-1] / 8:.4g}", file=stream)
+
+
+def bank_deck(corner, period=BANK_PERIOD, step=STEP, circuits=ROOT / "circuits"):
+    """Pair 1 alone (P leading by a period at RT = 8) on one register pair a bank code, the code's bits on
+    from the reset until S1 ends within the pair, VC held after it; and one register at RT = 8 for tau_S."""
+    vdd = corner.vdd
+    tau8, _ = estimates(corner)
+    end = PAIR_FIRST + period + PAIR_RESET_WIDTH
+    controls = [control("lo", vdd, 0, [], 1, 4), control("swd_t", vdd, 1, [(PAIR_FIRST, 0)], 2, 8)]
+    controls += reset_controls("t", vdd)
+    pairs, probes = [], ["v(vct)"]
+    for code in BANK_CODES:
+        selects, bank = [], []
+        pairs += reset_controls(code, vdd)
+        for line in range(4):
+            selects.append(f"sel{line}_{code}")
+            pairs.append(control(selects[-1], vdd, 1, [], 2, SEL_FINS[line]))
+        for bit in range(8):
+            if code >> bit & 1:
+                bank.append(f"ct{bit}_{code}")
+                pairs.append(control(bank[-1], vdd, 0, [(PAIR_FIRST + period + BANK_OFF, 1)], 1, 2 if bit >= 6 else 1))
+            else:
+                bank.append(f"ctb_{code}")
+        pairs.append(control(f"swd_p{code}", vdd, 1, [(PAIR_FIRST, 0), (end, 1)], 2, 8))
+        pairs.append(control(f"swd_n{code}", vdd, 1, [(PAIR_FIRST + period, 0), (end, 1)], 2, 8))
+        for side in "pn":
+            pairs.append(register(f"{side}{code}", f"vc{side}{code}", f"swd_{side}{code}", selects, bank=bank,
+                                  az=f"az_{code}", pren=f"pren_{code}"))
+            probes.append(f"v(vc{side}{code})")
+    selects = []
+    for line in range(4):
+        selects.append(f"sel{line}_t")
+        pairs.append(control(selects[-1], vdd, 1, [], 2, SEL_FINS[line]))
+    pairs.append(register("t", "vct", "swd_t", selects, bank=["ctb_t"] * 8, az="az_t", pren="pren_t"))
+    hold = end + BANK_HOLD
+    stop = max(hold + 0.05e-9, PAIR_FIRST + 2 * tau8 * math.log(1 / TAU_LEVELS[1]) + 0.1e-9)
+    text = Template((ROOT / "benches/tau_bank_run.sp").read_text()).substitute(
+        header=header(corner), circuits=Path(circuits).resolve(), bench_cells=BENCH_CELLS,
+        controls="\n".join(controls), pairs="\n".join(pairs), step=f"{step:.3g}", stop=f"{stop:.6e}",
+        table="bank.txt", probes=" ".join(probes))
+    return text, {"hold": hold, "probes": probes, "period": period}
+
+
+def bank_figures(table, vdd, timing):
+    """tau_S, and per bank code the weight of pair 1 against code 0 from ln(VC_N / VC_P) held after it, the
+    bank capacitance it implies in C0 (1/weight - 1) and the weight's departure from 1 / (1 + NC/1024) in %
+    of the period."""
+    t = table[:, 0]
+    columns = probed(table, timing["probes"])
+    high, low = (measure.crossings(t, columns["v(vct)"], level * vdd, "fall") for level in TAU_LEVELS)
+    if high.size != 1 or low.size != 1:
+        raise ValueError(f"RT = 8: VC crosses {TAU_LEVELS} {high.size} and {low.size} times, not once")
+    figures = {"tau8_ns": (low[0] - high[0]) / math.log(TAU_LEVELS[0] / TAU_LEVELS[1]) * 1e9, "weights": {},
+               "capacitance": {}, "residues_pct": {}}
+    logs = {}
+    for code in BANK_CODES:
+        held = [float(np.interp(timing["hold"], t, columns[f"v(vc{side}{code})"])) for side in "pn"]
+        if min(held) <= 0 or held[1] <= held[0]:
+            raise ValueError(f"NC = {code}: VC_P {held[0]:.4f} V is not below VC_N {held[1]:.4f} V after pair 1")
+        logs[code] = math.log(held[1] / held[0])
+    for code in BANK_CODES:
+        weight = logs[code] / logs[0]
+        figures["weights"][code] = weight
+        figures["capacitance"][code] = 1 / weight - 1
+        figures["residues_pct"][code] = 100 * (weight - 1 / (1 + code / BANK_RATIO))
+    return figures
+
+
+def bank_capacitors(netlist):
+    """Cb0..Cb7 of the register in F, before cap_scale; a bit without its own capacitor reads 0."""
+    netlist = re.sub(r"\n\+", " ", netlist)
+    values = [0.0] * 8
+    for bit, text in re.findall(r"(?im)^Cb([0-7])\s+\S+\s+\S+\s+(\S+)", netlist):
+        values[int(bit)] = spice_value(text, {"cap_scale": 1.0})
+    return values
+
+
+def bank_fit(results, old, unit_ohms):
+    """Bit capacitors (F, before cap_scale) that bring the single-bit weights closest to NC/1024 in the
+    least-squares sense over the corners together. results maps a Corner to its bank_figures; a bit's
+    capacitance in C0 moves by cap_scale / C0 a farad, with C0 = 8 tau_S / (R_U res_scale). Returns the new
+    values, none below zero, and per corner the residues (% of the period) the fit predicts for every code."""
+    if len(old) != 8 or not results:
+        raise ValueError("the fit needs eight bit capacitors and at least one corner")
+    slopes = {corner.name: corner.cap_scale * corner.res_scale * unit_ohms / (8 * figures["tau8_ns"] * 1e-9)
+              for corner, figures in results.items()}
+    new = []
+    for bit in range(8):
+        code = 1 << bit
+        target = code / BANK_RATIO
+        moves = [(slopes[corner.name], target - figures["capacitance"][code]) for corner, figures in results.items()]
+        # a bit whose switch and wire alone outweigh its share gets no capacitor
+        new.append(max(0.0, old[bit] + sum(slope * miss for slope, miss in moves) / sum(slope ** 2 for slope, _ in moves)))
+    predicted = {}
+    for corner, figures in results.items():
+        slope = slopes[corner.name]
+        predicted[corner.name] = {}
+        for code in BANK_CODES:
+            share = figures["capacitance"][code] + slope * sum(new[bit] - old[bit] for bit in range(8) if code >> bit & 1)
+            predicted[corner.name][code] = 100 * (1 / (1 + share) - 1 / (1 + code / BANK_RATIO))
+    return new, predicted
+
+
+def bank_run(corner, step=STEP, tag="", folder=FOLDER, circuits=ROOT / "circuits"):
+    deck, timing = bank_deck(corner, step=step, circuits=circuits)
+    folder = Path(folder) / corner.name / f"bank{tag}"
+    seconds = run(deck, folder, "bank")
+    figures = bank_figures(spice.read_table(folder / "bank.txt"), corner.vdd, timing)
+    figures.update(devices=transistors(expanded(deck)), cpu_s=seconds)
+    return figures
+
+
+def unit_resistance(netlist):
+    """R_U before res_scale: the value shared by most resistors on VC."""
+    values = [ohms for _, _, ohms in vc_resistors(netlist, {"res_scale": 1.0, "cap_scale": 1.0})]
+    return max(set(values), key=values.count)
+
+
+def report_bank(results, circuits=ROOT / "circuits", stream=sys.stdout):
+    netlist = (Path(circuits) / "tau_register.sp").read_text()
+    old = bank_capacitors(netlist)
+    for corner, figures in results.items():
+        print(f"bank {corner.name}: devices {figures['devices']}, analysis {figures['cpu_s']:.0f} s, "
+              f"tau_S {figures['tau8_ns']:.4f} ns", file=stream)
+        print(f"{corner.name} residue % of T by NC: " + " ".join(
+            f"{code}:{figures['residues_pct'][code]:+.4f}" for code in BANK_CODES), file=stream)
+        print(f"{corner.name}.bank_residue_pct = {max(abs(value) for value in figures['residues_pct'].values()):.4g}",
+              file=stream)
+    new, predicted = bank_fit(results, old, unit_resistance(netlist))
+    print("fitted bit capacitors fF before cap_scale: " + " ".join(
+        f"Cb{bit} {old[bit] * 1e15:.4g}->{new[bit] * 1e15:.4g}" for bit in range(8)), file=stream)
+    for name, residues in predicted.items():
+        print(f"{name} predicted residue % of T by NC: " + " ".join(
+            f"{code}:{value:+.4f}" for code, value in residues.items()), file=stream)
+        print(f"{name}.bank_predicted_residue_pct = {max(abs(value) for value in residues.values()):.4g}", file=stream)
+
+
+def slicer_deck(corner, seeds, step=STEP, cycles=4, az_delay=0.0, az_width=None, az_early=0.4e-9):
+    """Pairs of nominal registers with mismatched slicers, one pair a seed, over several TAU cycles. AZ lasts
+    az_width, by default the FSM's reset (0.33 ns at tt, scaled by its passives), and PREN is released
+    az_early after it, once the slicers' azb has settled at ss; the slicers of a seed draw from their own
+    supply."""
+    vdd = corner.vdd
+    if az_width is None:
+        az_width = 0.33e-9 * corner.res_scale * corner.cap_scale
     tau8, tau1 = estimates(corner)
     nominal = (ROOT / "circuits/tau_slicer.sp").read_text()
     slicers = []
@@ -261,9 +682,10 @@ def slicer_deck(corner, seeds, step=STEP, cycles=4, az_delay=0.0, az_width=0.2e-
             slicers.append(drawn(nominal, "tau_slicer", f"tau_slicer_{side}{seed}", generator, VT_SIGMA, RES_SIGMA))
 
     reset = az_delay + az_width + az_early
-    # RT = 8 down to 8% above the threshold, then RT = 1 through it
+    # RT = 8 down to 8% above the threshold, then RT = 1 through it, with room for the azb step's share of
+    # VC and the register's tau_S off the estimate
     predischarge = tau8 * math.log(1 / (1.08 * REFERENCE_RATIO))
-    amplify = 0.08 * tau1 + 0.4e-9
+    amplify = 0.15 * tau1 + 0.4e-9
     length = reset + 0.1e-9 + predischarge + 0.06e-9 + amplify + 0.1e-9
     pren, az, swd, amp = [], [], [], []
     starts = [0.1e-9 + index * length for index in range(cycles)]
@@ -274,13 +696,14 @@ def slicer_deck(corner, seeds, step=STEP, cycles=4, az_delay=0.0, az_width=0.2e-
         swd += [(begin, 0), (begin + predischarge, 1), (begin + predischarge + 0.06e-9, 0),
                 (begin + predischarge + 0.06e-9 + amplify, 1)]
         amp += [(start, 1), (begin + predischarge + 0.03e-9, 0)]
+    # AZ and PREN drivers sized for one pair, in parallel for all pairs
+    count = len(seeds)
     controls = [
-        control("pren", vdd, 1, pren, 8, 48),
-        control("az", vdd, 0, az, 2, 8),
+        control("pren", vdd, 1, pren, 24 * count, 96 * count),
+        control("az", vdd, 0, az, 6 * count, 24 * count),
         control("swd", vdd, 1, swd, 4, 16),
         control("sel_on", vdd, 1, [], 4, 16),
         control("sel_amp", vdd, 1, amp, 4, 16),
-        control("ct", vdd, 0, [(start + change, level) for start in starts for change, level in ((0.0, 1), (reset - 0.05e-9, 0))], 4, 16),
         control("ctb", vdd, 1, [(start + change, level) for start in starts for change, level in ((0.0, 0), (reset - 0.05e-9, 1))], 4, 16),
         control("lo", vdd, 0, [], 1, 4),
         control("hi", vdd, 1, [], 1, 4),
@@ -288,10 +711,13 @@ def slicer_deck(corner, seeds, step=STEP, cycles=4, az_delay=0.0, az_width=0.2e-
     pairs, probes = [], ["v(az)", "v(pren)"]
     for seed in seeds:
         selects = ["sel_on", "sel_amp", "sel_amp", "sel_amp"]
+        pairs.append(f"vs{seed} vdd vs{seed} 0")
         for side in "pn":
             pairs.append(register(f"{side}{seed}", f"vc{side}{seed}", "swd", selects,
-                                  slicer=f"tau_slicer_{side}{seed}", cmp=f"cmp{side}{seed}"))
+                                  slicer=f"tau_slicer_{side}{seed}", cmp=f"cmp{side}{seed}")
+                         .replace(f"xs{side}{seed} vdd ", f"xs{side}{seed} vs{seed} "))
             probes += [f"v(vc{side}{seed})", f"v(cmp{side}{seed})"]
+        probes.append(f"i(vs{seed})")
     stop = starts[-1] + length
     text = Template((ROOT / "benches/tau_slicer_run.sp").read_text()).substitute(
         header=header(corner), root=ROOT, slicers="\n".join(slicers), bench_cells=BENCH_CELLS,
@@ -338,6 +764,14 @@ def slicer_figures(table, vdd, timing, skip=2):
         result[seed] = {"offsets_ps": list(offsets * 1e12), "offset_ps": float(np.mean(offsets) * 1e12),
                         "spread_ps": float(np.ptp(offsets) * 1e12),
                         "level_v": float(np.mean(np.concatenate([fired["p"][1][skip:], fired["n"][1][skip:]])))}
+
+        # mean supply current of one slicer over the whole cycles after the first skip
+        if f"i(vs{seed})" in columns:
+            window = t >= az_rises[skip]
+            span = t[window][-1] - t[window][0]
+            if span <= 0:
+                raise ValueError(f"seed {seed}: no time after cycle {skip} for the supply current")
+            result[seed]["supply_ua"] = float(np.trapezoid(columns[f"i(vs{seed})"][window], t[window]) / span / 2 * 1e6)
     return result
 
 
@@ -378,9 +812,14 @@ def release_deck(corner, step=STEP, frequency=4.0e9, phi=1 / 1024, lead=29, cycl
 
 
 def release_figures(table, vdd, timing, compare=True):
-    """Per reference cycle: the first firing after FREF and after AMP, the output t(CMP_N) - t(CMP_P), and EARLY
-    and LATE as the next FREF edge captures them; the highest EARLY and LATE while RSTN is low; and with
-    compare, the first whole cycle after the release against the mean of the later ones, all of which must fire."""
+    """Per reference cycle: the first firing after FREF and after AMP, the output t(CMP_N) - t(CMP_P), EARLY and
+    LATE as the next FREF edge captures them and how long they hold past it, whether the next cycle converts, the
+    length of the reset that follows the firing, the PULSE_F pulses and how long before the capture the next
+    snapshot was armed; the highest EARLY and LATE while RSTN is
+    low; over the whole cycles that fire and have a next one, those whose LATE differs from the loss of the
+    next cycle, and the latest first firing that keeps the next; with LEAD per cycle, the codes without a flag;
+    and with compare, the first whole cycle after the release against the mean of the later ones, all of which
+    must fire."""
     t = table[:, 0]
     columns = probed(table, timing["probes"])
     fref = measure.crossings(t, columns["v(fref)"], vdd / 2, "rise")
@@ -394,13 +833,27 @@ def release_figures(table, vdd, timing, compare=True):
         raise ValueError("RSTN is not low before the first FREF edge")
     rises = {side: measure.crossings(t, columns[f"v(cmp_{side})"], vdd / 2, "rise") for side in "pn"}
     amp = measure.crossings(t, columns["v(xtau.amp)"], vdd / 2, "rise") if "v(xtau.amp)" in columns else np.array([])
+    resets = []
+    if "v(xtau.rst)" in columns:
+        falls = measure.crossings(t, columns["v(xtau.rst)"], vdd / 2, "fall")
+        resets = [(rise, falls[falls > rise][0]) for rise in measure.crossings(t, columns["v(xtau.rst)"], vdd / 2, "rise")
+                  if np.any(falls > rise)]
+    pulses = measure.crossings(t, columns["v(xtau.pulse_f)"], vdd / 2, "rise") if "v(xtau.pulse_f)" in columns else None
+    armed = measure.crossings(t, columns["v(xtau.armed)"], vdd / 2, "rise") if "v(xtau.armed)" in columns else None
+    changes = [np.concatenate([measure.crossings(t, columns[f"v({name})"], vdd / 2, edge) for edge in ("rise", "fall")])
+               for name in ("early", "late")]
     cycles = []
     for index, start in enumerate(fref[:-1]):
         stop = fref[index + 1]
         fired = {side: times[(times > start) & (times < stop)] for side, times in rises.items()}
         flags = [float(np.interp(stop - 10e-12, t, columns[f"v({name})"])) > vdd / 2 for name in ("early", "late")]
         cycle = {"start": float(start), "early": flags[0], "late": flags[1], "first_ns": None, "output_ps": None,
-                 "after_amp_ns": None, "lead": timing["leads"][index] if "leads" in timing else None}
+                 "after_amp_ns": None, "lead": timing["leads"][index] if "leads" in timing else None,
+                 "reset_ns": None, "pulses_f": None if pulses is None else int(np.sum((pulses > start) & (pulses < stop)))}
+        after = np.concatenate([times[times > stop - 10e-12] for times in changes])
+        cycle["hold_ps"] = float((after.min() - stop) * 1e12) if after.size else None
+        ready = None if armed is None else armed[(armed > start) & (armed < stop)]
+        cycle["slack_ps"] = float((stop - ready[-1]) * 1e12) if ready is not None and ready.size else None
         if fired["p"].size and fired["n"].size:
             first = min(fired["p"][0], fired["n"][0])
             cycle["first_ns"] = (first - start) * 1e9
@@ -412,10 +865,23 @@ def release_figures(table, vdd, timing, compare=True):
             if compare:
                 raise ValueError(f"only one slicer fires in the cycle of the FREF edge at {start:.4e} s")
             cycle["first_ns"] = (np.concatenate([fired["p"], fired["n"]])[0] - start) * 1e9
+        if cycle["first_ns"] is not None:
+            following = [fall - rise for rise, fall in resets if start + cycle["first_ns"] * 1e-9 < rise < stop]
+            cycle["reset_ns"] = following[0] * 1e9 if following else None
         cycles.append(cycle)
+    for cycle, following in zip(cycles, cycles[1:] + [None]):
+        cycle["costs_next"] = None if following is None or cycle["output_ps"] is None else following["output_ps"] is None
     figures = {"cycles": cycles, "held_early_v": float(np.max(columns["v(early)"][held])),
                "held_late_v": float(np.max(columns["v(late)"][held]))}
     whole = [index for index, cycle in enumerate(cycles) if cycle["start"] > release[0]]
+    judged = [index for index in whole if cycles[index]["costs_next"] is not None]
+    kept = [cycles[index]["first_ns"] for index in judged if not cycles[index]["costs_next"]]
+    figures.update(late_mismatch=[index for index in judged if cycles[index]["late"] != cycles[index]["costs_next"]],
+                   latest_free_ns=max(kept) if kept else None)
+    if "leads" in timing:
+        clean = [cycles[index]["lead"] for index in whole
+                 if cycles[index]["output_ps"] is not None and not (cycles[index]["early"] or cycles[index]["late"])]
+        figures["lead_window"] = (min(clean), max(clean)) if clean else None
     if not compare:
         return figures
     if len(whole) < 3:
@@ -499,10 +965,10 @@ def relaunched(text, frequency, phis, old, new, vdd):
     return text
 
 
-def sweep_run(corner, base, step=STEP, tag="", folder=FOLDER, frequency=4.0e9, circuits=ROOT / "circuits",
+def sweep_run(corner, base, scale=1.0, tag="", folder=FOLDER, frequency=4.0e9, circuits=ROOT / "circuits",
               segment=None, slope=tau_bench.LEAD_SLOPE):
     """The model bench's nominal 16-point sweep: seed 0, LEAD from base and the logic's slope, or with segment
-    given, from segment_leads with slope and segment."""
+    given, from segment_leads with slope and segment. scale multiplies the tolerances of the step control."""
     folder = Path(folder).resolve() / corner.name / f"sweep{tag}"
     folder.mkdir(parents=True, exist_ok=True)
     netlist, nominal = sweep_netlist(circuits, folder)
@@ -510,7 +976,7 @@ def sweep_run(corner, base, step=STEP, tag="", folder=FOLDER, frequency=4.0e9, c
     head.write_text(header(corner) + "\n")
     phis = tau_bench.phases()
     target = SweepCorner(corner.name, corner.vdd, head, netlist)
-    text, _, encoded = tau_bench.sweep_deck(target, frequency, 0, phis, nominal, base, step)
+    text, _, encoded = tau_bench.sweep_deck(target, frequency, 0, phis, nominal, base, scale)
     leads = [code.lead for code in encoded]
     if segment is not None:
         chosen = segment_leads(phis, base, slope, segment)
@@ -571,8 +1037,22 @@ def report_release(corner, figures, stream=sys.stdout):
             fired += f", {cycle['after_amp_ns']:+.3f} ns after AMP"
         if cycle["lead"] is not None:
             fired = f"LEAD {cycle['lead']}, " + fired
+        if cycle["costs_next"] is not None:
+            fired += ", costs the next cycle" if cycle["costs_next"] else ", next cycle converts"
+        if cycle["reset_ns"] is not None:
+            fired += f", reset {cycle['reset_ns']:.3f} ns"
+        if cycle["pulses_f"] is not None:
+            fired += f", {cycle['pulses_f']} PULSE_F"
         print(f"{corner.name} cycle {index}: {fired}, EARLY {int(cycle['early'])} LATE {int(cycle['late'])}"
+              + ("" if cycle["hold_ps"] is None else f" held {cycle['hold_ps']:.0f} ps")
+              + ("" if cycle["slack_ps"] is None else f", armed {cycle['slack_ps']:.0f} ps before the capture")
               + (" (first whole cycle)" if index == figures.get("first_cycle") else ""), file=stream)
+    print(f"{corner.name}: LATE differs from the loss of the next cycle in cycles {figures['late_mismatch'] or 'none'}",
+          file=stream)
+    if figures["latest_free_ns"] is not None:
+        print(f"{corner.name}.release_latest_free_ns = {figures['latest_free_ns']:.4g}", file=stream)
+    if figures.get("lead_window") is not None:
+        print(f"{corner.name}: LEAD without a flag {figures['lead_window'][0]} to {figures['lead_window'][1]}", file=stream)
     for key in ("held_early_v", "held_late_v", "first_shift_ps", "output_shift_ps", "steady_spread_ps"):
         if key in figures:
             print(f"{corner.name}.release_{key} = {figures[key]:.4g}", file=stream)
@@ -643,58 +1123,110 @@ def report_register(corner, figures, stream=sys.stdout):
         print(f"{corner.name} {label} error % by NR: " + " ".join(f"{value:+.3f}" for value in figures[key]), file=stream)
 
 
+def pair_run(corner, frequency, readout_units=8, step=STEP, tag="", folder=FOLDER, circuits=ROOT / "circuits"):
+    deck, timing = pair_deck(corner, 1 / frequency, readout_units, step, circuits)
+    folder = Path(folder) / corner.name / f"pair_{frequency / 1e9:g}g_rt{readout_units}{tag}"
+    seconds = run(deck, folder, "pair")
+    figures = pair_figures(spice.read_table(folder / "pair.txt"), corner.vdd, timing)
+    figures.update(devices=transistors(expanded(deck)), cpu_s=seconds, frequency=frequency, readout_units=readout_units)
+    return figures
+
+
+def report_pair(corner, figures, stream=sys.stdout):
+    label = f"{corner.name} {figures['frequency'] / 1e9:g} GHz"
+    print(f"pair {label}: readout at RT = {figures['readout_units']}, devices {figures['devices']}, "
+          f"analysis {figures['cpu_s']:.0f} s", file=stream)
+    due = 100 * (PAIR_UNITS[1] - PAIR_UNITS[0]) / 8
+    for spacing in SPACINGS:
+        results = " ".join(f"NR {units} {figures[f'result_{spacing}{units}_pct']:.3f}%" for units in PAIR_UNITS)
+        print(f"{label} {spacing} spacing: {results}, difference {figures[f'difference_{spacing}_pct']:.3f}% "
+              f"(due {due:g}%), error {figures[f'error_{spacing}_pct']:+.3f}%", file=stream)
+    for spacing in SPACINGS:
+        results = " ".join(f"NR {units} {figures[f'level_result_{spacing}{units}_pct']:.3f}%" for units in PAIR_UNITS)
+        print(f"{label} {spacing} spacing at VC = {READOUT_LEVEL} VDD: {results}, difference "
+              f"{figures[f'level_difference_{spacing}_pct']:.3f}%, error {figures[f'level_error_{spacing}_pct']:+.3f}%",
+              file=stream)
+    for spacing in SPACINGS:
+        for prefix in ("", "level_"):
+            print(f"{corner.name}.pair_{figures['frequency'] / 1e9:g}g_{spacing}_{prefix}error_pct = "
+                  f"{figures[f'{prefix}error_{spacing}_pct']:.4g}", file=stream)
+
+
 def report_slicer(corner, result, devices, seconds, stream=sys.stdout):
     print(f"slicer {corner.name}: devices {devices}, analysis {seconds:.0f} s", file=stream)
     for seed, item in sorted(result.items()):
         print(f"{corner.name} seed {seed}: offset {item['offset_ps']:+.3f} ps (cycles "
               + " ".join(f"{value:+.3f}" for value in item["offsets_ps"])
-              + f"), fires at VC = {item['level_v']:.4f} V", file=stream)
+              + f"), fires at VC = {item['level_v']:.4f} V"
+              + (f", {item['supply_ua']:.1f} uA a slicer" if "supply_ua" in item else ""), file=stream)
     worst = max(abs(item["offset_ps"]) for item in result.values())
     print(f"{corner.name}.slicer_offset_max_ps = {worst:.4g}", file=stream)
+    currents = [item["supply_ua"] for item in result.values() if "supply_ua" in item]
+    if currents:
+        print(f"{corner.name}.slicer_supply_ua = {np.mean(currents):.4g}", file=stream)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("part", choices=["register", "slicer", "release", "sweep", "all"])
+    parser.add_argument("part", choices=["register", "slicer", "release", "sweep", "pair", "charge", "bank", "all"])
     parser.add_argument("--corner", default="tt,ss,ff")
     parser.add_argument("--seeds", type=int, default=8)
     parser.add_argument("--half-step", action="store_true")
     parser.add_argument("--folder", type=Path, default=FOLDER)
-    parser.add_argument("--frequency", type=float, default=4.0, help="GHz, release run")
+    parser.add_argument("--frequency", help="GHz; pair runs take a comma-separated list (3.0,5.0 if not given), "
+                        "release and sweep runs one (4.0 if not given)")
+    parser.add_argument("--readout", type=int, choices=(1, 8), default=8, help="pair run: RT of the readout")
     parser.add_argument("--phi", type=float, default=1 / 1024, help="release run")
     parser.add_argument("--lead", type=int, help="release run; the corner's preset if not given")
     parser.add_argument("--leads", help="release run: the LEAD of each cycle from the first whole one on, comma-separated")
     parser.add_argument("--base", type=int, help="sweep run: the LEAD base; the corner's preset if not given")
     parser.add_argument("--slope", type=int, default=tau_bench.LEAD_SLOPE, help="sweep run with --segment: LEAD codes over phi")
     parser.add_argument("--segment", type=int, help="sweep run: LEAD codes over one coarse segment, added to the slope")
-    parser.add_argument("--circuits", type=Path, default=ROOT / "circuits", help="release and sweep runs: the TAU netlists")
+    parser.add_argument("--circuits", type=Path, default=ROOT / "circuits", help="the folder of the TAU netlists (release, sweep, pair, charge and bank runs)")
     parser.add_argument("--tag", default="", help="added to the run folder's name")
     options = parser.parse_args(argv)
     names = options.corner.split(",")
+    try:
+        frequencies = [float(value) for value in (options.frequency or ("3.0,5.0" if options.part == "pair" else "4.0")).split(",")]
+    except ValueError:
+        parser.error(f"unreadable frequency list {options.frequency}")
+    if options.part != "pair" and len(frequencies) != 1:
+        parser.error("only the pair run takes more than one frequency")
+    options.frequency = frequencies[0]
     unknown = [name for name in names if name not in CORNERS]
     if unknown or options.seeds < 1:
         parser.error(f"unknown corner {unknown} or no seed")
     if (options.lead is not None and not 0 <= options.lead < 64) or not 0 <= options.phi < 1 \
-            or not 3.0 <= options.frequency <= 5.0:
+            or not all(3.0 <= value <= 5.0 for value in frequencies):
         parser.error("LEAD must lie in 0..63, phi in [0, 1) and the frequency in 3.0 to 5.0 GHz")
     step, tag = (STEP / 2, "_half") if options.half_step else (STEP, "")
     jobs = []
     for name in names:
-        for part in ("register", "slicer", "release", "sweep"):
+        for part in ("register", "slicer", "release", "sweep", "charge", "bank"):
             if options.part == part or (options.part == "all" and part in ("register", "slicer")):
                 jobs.append((part, CORNERS[name]))
+        if options.part == "pair":
+            jobs += [("pair", CORNERS[name], value * 1e9) for value in frequencies]
 
     def work(job):
-        part, corner = job
+        part, corner = job[:2]
+        if part == "pair":
+            return pair_run(corner, job[2], options.readout, step, f"{options.tag}{tag}", options.folder, options.circuits)
+        if part == "charge":
+            return charge_run(corner, step, f"{options.tag}{tag}", options.folder, options.circuits)
+        if part == "bank":
+            return bank_run(corner, step, f"{options.tag}{tag}", options.folder, options.circuits)
         if part == "register":
             return register_run(corner, step, tag, folder=options.folder)
         if part == "slicer":
             return slicer_run(corner, range(1, options.seeds + 1), step, tag, folder=options.folder)
-        release_step = tau_bench.CORNER_STEPS.get(corner.name, STEP) * step / STEP
+        # the release deck keeps a forced step, which must be 1 ps at ff to run through
+        release_step = step / 2 if corner.name == "ff" else step
         if part == "sweep":
             base = tau_preset.lead(corner) if options.base is None else options.base
             shape = "" if options.segment is None else f"_slope{options.slope}_segment{options.segment}"
-            return sweep_run(corner, base, release_step, f"_{options.frequency:g}g_base{base}{shape}{options.tag}{tag}",
+            return sweep_run(corner, base, tau_bench.tolerance_scale(),
+                             f"_{options.frequency:g}g_base{base}{shape}{options.tag}{tag}",
                              folder=options.folder, frequency=options.frequency * 1e9, circuits=options.circuits,
                              segment=options.segment, slope=options.slope)
         lead = tau_preset.lead(corner) if options.lead is None else options.lead
@@ -705,8 +1237,15 @@ def main(argv=None):
                            phi=options.phi, lead=lead, leads=leads, circuits=options.circuits)
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(work, jobs))
-    for (part, corner), result in zip(jobs, results):
-        if part == "register":
+    for job, result in zip(jobs, results):
+        part, corner = job[:2]
+        if part == "pair":
+            report_pair(corner, result)
+        elif part == "charge":
+            report_charge(corner, result)
+        elif part == "bank":
+            continue
+        elif part == "register":
             report_register(corner, result)
         elif part == "slicer":
             report_slicer(corner, *result)
@@ -714,6 +1253,8 @@ def main(argv=None):
             report_sweep(corner, result)
         else:
             report_release(corner, result)
+    if options.part == "bank":
+        report_bank({job[1]: result for job, result in zip(jobs, results)}, options.circuits)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu {used.ru_utime + used.ru_stime:.0f} s")
 

@@ -203,17 +203,118 @@ def test_passive_values():
         noise_tau.value("{c0_value}", {})
 
 
-def test_register_without_c0_fails():
-    corner = SimpleNamespace(netlist=CASES / "budget_register_no_c0.sp", params={"cap_scale": 1, "res_scale": 1}, vdd=0.7)
+def test_register_without_a_unit_resistor_fails():
+    corner = SimpleNamespace(netlist=CASES / "budget_register_no_unit.sp", params={"cap_scale": 1, "res_scale": 1}, vdd=0.7)
     with pytest.raises(noise_tau.TauNoiseError):
-        noise_tau.register(corner)
+        noise_tau.unit_resistance(corner)
 
 
-def test_register_values_at_a_corner():
+def test_unit_resistance_at_a_corner():
     corner = SimpleNamespace(netlist=CASES / "budget_register.sp", params={"cap_scale": 1.2, "res_scale": 1.2}, vdd=0.665)
-    values = noise_tau.register(corner)
-    assert values["tau_s"] == pytest.approx(100e3 * 1.2 / 8 * 118e-15 * 1.2)
-    assert values["threshold"] == pytest.approx(0.665 * 0.4)
+    assert noise_tau.unit_resistance(corner) == pytest.approx(15.625e3 * 1.2)
+
+
+def test_register_pins_follow_the_ports():
+    ports = noise_tau._ports(CASES / "budget_register.sp", "tau_register")
+    pins = noise_tau.register_pins(ports)
+    assert pins[:5] == ["vdd", "0", "vc", "swd", "pren"]
+    assert pins[5:9] == ["vdd"] * 4 and pins[9:17] == ["vdd"] * 8 and pins[17:] == ["0", "0"]
+    with pytest.raises(noise_tau.TauNoiseError):
+        noise_tau.register_pins(noise_tau._ports(CASES / "budget_register_odd_port.sp", "tau_register"))
+
+
+def discharge_table(tau, vdd=0.7, start=1.4e-9, stop=8e-9, step=1e-12):
+    t = np.arange(0, stop, step)
+    vc = np.where(t < start, vdd, vdd * np.exp(-(t - start) / tau))
+    return np.column_stack([t, vc])
+
+
+def test_register_figures_of_a_known_discharge():
+    figures = noise_tau.register_figures(discharge_table(2.0e-9), 0.7, 1.4e-9, 15.625e3)
+    assert figures["tau_s"] == pytest.approx(2.0e-9, rel=1e-3)
+    assert figures["capacitance"] == pytest.approx(8 * 2.0e-9 / 15.625e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", ["nan", "column", "flat", "rise"])
+def test_garbled_register_tables_fail(change):
+    table = discharge_table(2.0e-9)
+    if change == "nan":
+        table[100, 1] = np.nan
+    elif change == "column":
+        table = np.column_stack([table, table[:, 1]])
+    elif change == "flat":
+        table[:, 1] = 0.7
+    else:
+        table[:, 1] = 0.7 - table[:, 1]
+    with pytest.raises(noise_tau.TauNoiseError):
+        noise_tau.register_figures(table, 0.7, 1.4e-9, 15.625e3)
+
+
+def crossing_table(vdd=0.7, threshold=0.28, slope=17.5e6, coupling=0.5, first=30.0, divider=0.9, second=20.0,
+                   invert=False, twice=False):
+    """A slicer crossing its threshold on the ramp of the crossing run: x follows VC by coupling, o1 and o2 are
+    linear stages about their trip points (0.35 V and 0.38 V) clipped at the rails, x2 follows o1 by divider."""
+    points, _, end = noise_tau.ramp_plan(vdd, threshold, slope)
+    t = np.arange(0, end, 1e-12)
+    vc = np.interp(t, [time for time, _ in points], [level for _, level in points])
+    x = 0.35 + coupling * (vc - threshold)
+    o1 = np.clip(0.35 - first * (x - 0.35), 0, vdd)
+    x2 = 0.38 + divider * (o1 - 0.35)
+    o2 = np.clip(0.38 - second * (x2 - 0.38), 0, vdd)
+    cmp = np.where(o2 < vdd / 2, vdd, 0.0)
+    if invert:
+        cmp = vdd - cmp
+    if twice:
+        cmp[-200:-100] = 0.0
+    columns = [t, vc, t, x, t, o1, t, x2, t, o2, t, cmp]
+    return np.column_stack(columns)
+
+
+def test_cross_figures_of_a_known_slicer():
+    figures = noise_tau.cross_figures(crossing_table(), 0.7, 0.28, 17.5e6, 0.35)
+    assert figures["coupling"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["gain_stage"] == pytest.approx(30, rel=1e-2)
+    assert figures["gain_x2"] == pytest.approx(0.5 * 30 * 0.9, rel=1e-2)
+    assert figures["gain_o2"] == pytest.approx(0.5 * 30 * 0.9 * 20, rel=1e-2)
+    # o2 reaches VDD / 2 where x2 is 0.38 + (0.38 - 0.35) / 20 above its trip point
+    assert figures["threshold"] == pytest.approx(0.28 - 0.0015 / (0.5 * 30 * 0.9), abs=2e-5)
+
+
+@pytest.mark.parametrize("change", [dict(invert=True), dict(twice=True)])
+def test_cross_figures_reject_a_wrong_firing(change):
+    with pytest.raises(noise_tau.TauNoiseError):
+        noise_tau.cross_figures(crossing_table(**change), 0.7, 0.28, 17.5e6, 0.35)
+
+
+def test_cross_figures_reject_a_garbled_table():
+    table = crossing_table()
+    with pytest.raises(noise_tau.TauNoiseError):
+        noise_tau.cross_figures(table[:, :10], 0.7, 0.28, 17.5e6, 0.35)
+    table[50, 3] = np.inf
+    with pytest.raises(noise_tau.TauNoiseError):
+        noise_tau.cross_figures(table, 0.7, 0.28, 17.5e6, 0.35)
+
+
+def test_held_slicer_holds_x_and_x2():
+    text = noise_tau.held_subcircuit(CASES / "budget_register.sp", 0.35, 0.38)
+    assert text.startswith(".subckt tau_slicer_held VDD VSS VC AZ CMP")
+    assert "Ghold_x x VSS x hold_x" in text and "Vhold_x2 hold_x2 VSS 0.38" in text
+    assert text.rstrip().endswith(".ends tau_slicer_held")
+
+
+def test_estimate_adds_the_parts_in_power(monkeypatch, tmp_path):
+    register = dict(tau_s=2.0e-9, capacitance=1.0e-12, unit_resistance=15.625e3)
+    stages = dict(threshold=0.28, stored_x_referred_v=100e-6, stored_x2_referred_v=20e-6, hold_referred_v=30e-6)
+    monkeypatch.setattr(noise_tau, "register", lambda corner, folder: dict(register))
+    monkeypatch.setattr(noise_tau, "slicer", lambda corner, folder, threshold, slope: dict(stages))
+    corner = SimpleNamespace(vdd=0.7, temp=25.0)
+    result = noise_tau.estimate(corner, tmp_path)
+    scale = math.sqrt(2) * 2.0e-9 / 0.28
+    assert result["stored_x_s"] == pytest.approx(100e-6 * scale)
+    assert result["ktc_s"] == pytest.approx(noise_tau.ktc_sigma(1.0e-12, 2.0e-9, 0.28, 25.0))
+    slicers = math.sqrt(100e-6 ** 2 + 20e-6 ** 2 + 30e-6 ** 2) * scale
+    assert result["slicer_s"] == pytest.approx(slicers)
+    assert result["sigma_s"] == pytest.approx(math.hypot(result["ktc_s"], slicers))
 
 
 def test_ktc_in_closed_form():

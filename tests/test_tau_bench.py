@@ -149,6 +149,8 @@ def test_sweep_deck_launches_codes_on_the_hand_over_schedule():
     seldly = re.search(r"vseldly seldly_source 0 pwl\((.*)\)", text).group(1).split()
     assert len(seldly) == 2
     assert "xload vdd 0 cmp_p cmp_n start stop tdc_input" in text
+    assert tau.stepping(fref[-1] + 0.2e-9)[0] in text
+    assert "reltol=1e-05" in tau.sweep_deck(corner, 5.0e9, 0, phis, "", 20, 0.1)[0]
 
 
 WRAPPER_TB = """`timescale 1ns / 1ps
@@ -214,34 +216,37 @@ def test_leaf_text_needs_every_leaf_and_the_tdc_input(tmp_path):
         tau.leaf_text(netlist)
 
 
-def recorded_runs(monkeypatch, outcomes):
-    steps = []
+def test_transient_fails_on_a_stopped_run_without_a_rerun(monkeypatch):
+    decks = []
 
     def run(deck, folder, name, minutes=30):
-        steps.append(float(deck))
-        outcome = outcomes[len(steps) - 1]
-        if outcome != "ok":
-            raise spice.SimulationError(f"{name}: ngspice exit 1: {outcome}; see {name}.log")
-        return f"log at {deck}"
+        decks.append(deck)
+        raise spice.SimulationError(f"{name}: ngspice exit 1: doAnalyses: TRAN:  Timestep too small; see {name}.log")
     monkeypatch.setattr(tau.spice, "run", run)
-    return steps
-
-
-def test_transient_reruns_once_at_half_the_step(monkeypatch):
-    steps = recorded_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 9.6e-09", "ok"])
-    assert tau.transient(lambda step: f"{step:.3e}", "folder", "tau_5g_lead", 2e-12) == "log at 1.000e-12"
-    assert steps == [2e-12, 1e-12]
-
-
-def test_transient_fails_on_a_second_stop_or_another_error(monkeypatch):
-    steps = recorded_runs(monkeypatch, ["Timestep too small", "Timestep too small"])
     with pytest.raises(spice.SimulationError, match="too small"):
-        tau.transient(lambda step: f"{step:.3e}", "folder", "tau_5g_seed1", 2e-12)
-    assert steps == [2e-12, 1e-12]
-    steps = recorded_runs(monkeypatch, ["unknown subckt tau_fsm", "ok"])
-    with pytest.raises(spice.SimulationError, match="unknown subckt"):
-        tau.transient(lambda step: f"{step:.3e}", "folder", "tau_5g_seed1", 2e-12)
-    assert steps == [2e-12]
+        tau.transient("deck", "folder", "tau_5g_seed1")
+    assert decks == ["deck"]
+
+
+def test_tolerance_scale_from_the_environment():
+    assert tau.tolerance_scale({}) == 1.0
+    assert tau.tolerance_scale({tau.SCALE_VARIABLE: "0.1"}) == pytest.approx(0.1)
+    for text in ("", "tenth", "0", "-0.1", "2", "nan"):
+        with pytest.raises(ValueError):
+            tau.tolerance_scale({tau.SCALE_VARIABLE: text})
+
+
+def test_stepping_scales_every_tolerance_and_frees_the_step():
+    options, tran = tau.stepping(20e-9)
+    values = dict(re.findall(r"(\w+)=(\S+)", options))
+    assert float(values["reltol"]) == pytest.approx(1e-4) and float(values["vntol"]) == pytest.approx(1e-7)
+    tenth = dict(re.findall(r"(\w+)=(\S+)", tau.stepping(20e-9, 0.1)[0]))
+    for name in tau.TOLERANCES:
+        assert float(tenth[name]) == pytest.approx(float(values[name]) / 10)
+    assert tenth["method"] == values["method"]
+    words = tran.split()
+    assert float(words[2]) == pytest.approx(20e-9) and float(words[4]) == pytest.approx(tau.MAX_STEP)
+    assert tau.MAX_STEP >= 10e-12 and words[-1] == "uic"
 
 
 def test_analysis_seconds_from_the_log():
@@ -262,6 +267,7 @@ def test_search_stops_after_the_base_has_settled():
     bridge = re.search(r"(?m)^asearch_out \[(\S+) (\S+) .*\] \[(\S+) (\S+) ", text).groups()
     assert bridge == ("finished_late", "out_base5", "finished", "base5")
     assert "stop when v(finished) > 0.35" in text and "rusage time tranpoints" in text
+    assert tau.stepping(fref[-1] + 0.2e-9)[1] in text
 
 
 def test_marks_name_each_cycle():
@@ -282,3 +288,88 @@ def test_gathered_keeps_every_run_and_its_error():
     other["seed1"].set_exception(KeyError("base"))
     with pytest.raises(KeyError):
         tau.gathered(other)
+
+
+def stub_bench(monkeypatch, tmp_path, errors, read=None, failing=()):
+    """main() with the searches and sweeps replaced: errors maps (frequency, seed) to each point's error."""
+    corner = SimpleNamespace(name="tt", vdd=0.7, folder=tmp_path, netlist=tmp_path / "netlist.sp",
+                             params={"mismatch_seeds": 2.0, "vt_sigma": 0.015, "res_sigma": 0.005})
+    monkeypatch.setattr(tau.corners, "from_env", lambda: corner)
+    monkeypatch.setattr(tau, "leaf_text", lambda netlist: LEAVES)
+    monkeypatch.setattr(tau, "lead_library", lambda folder: tmp_path / "tau_lead.so")
+    monkeypatch.setattr(tau, "ROOT", tmp_path)
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "tau.sp").write_text(PARENT)
+    monkeypatch.setattr(tau, "search", lambda corner, frequency, leaves, library, scale: (30, "L-"))
+    phis = tau.phases()
+
+    def simulate(corner, frequency, seed, leaves, base, scale):
+        if (frequency, seed) in failing:
+            raise spice.SimulationError(f"seed {seed}: no CMP_N edge")
+        cycles = [tau.tau_error.Cycle(phi, 1 / frequency, 0.0, 0.0, error)
+                  for phi, error in zip(phis, errors[(frequency, seed)])]
+        flags = (read or {}).get((frequency, seed), [(False, False)] * len(phis))
+        return cycles, 1.5e-9, flags
+    monkeypatch.setattr(tau, "simulate", simulate)
+
+
+def printed(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+def bench_errors():
+    flat = [0.0] * 16
+    return {(3.0e9, 0): [0.5] + [0.0] * 15, (5.0e9, 1): [1.0, -0.6] + [0.4] * 14, (5.0e9, 2): flat}
+
+
+def test_bench_takes_the_worst_seed_and_point(monkeypatch, tmp_path, capsys):
+    stub_bench(monkeypatch, tmp_path, bench_errors())
+    tau.main()
+    figures = printed(capsys.readouterr().out)
+    # seed 1: mean 0.375, so -0.975 at the second point; offsets 0.03125, 0.375 and 0
+    assert figures["error_pct"] == pytest.approx(0.975)
+    assert figures["offset_pct"] == pytest.approx(0.375)
+    assert figures["offset_5g_seed1_pct"] == pytest.approx(0.375)
+    assert figures["offset_3g_seed0_pct"] == pytest.approx(0.03125)
+    assert figures["segment0_error_pct"] == pytest.approx(0.975)
+    assert figures["segment1_error_pct"] == pytest.approx(0.03125)
+    assert figures["devices"] == 4 and figures["flagged_cycles"] == 0 and "cpu_s" in figures
+    assert figures["tolerance_scale"] == 1
+
+
+def test_bench_passes_the_tolerance_scale_to_every_run(monkeypatch, tmp_path, capsys):
+    stub_bench(monkeypatch, tmp_path, bench_errors())
+    scales = []
+    searched, simulated = tau.search, tau.simulate
+    monkeypatch.setattr(tau, "search", lambda *args: scales.append(args[-1]) or searched(*args))
+    monkeypatch.setattr(tau, "simulate", lambda *args: scales.append(args[-1]) or simulated(*args))
+    monkeypatch.setenv(tau.SCALE_VARIABLE, "0.1")
+    tau.main()
+    assert scales == [0.1] * 5 and printed(capsys.readouterr().out)["tolerance_scale"] == pytest.approx(0.1)
+
+
+def test_bench_worst_seed_in_the_other_order(monkeypatch, tmp_path, capsys):
+    errors = bench_errors()
+    errors[(5.0e9, 1)], errors[(5.0e9, 2)] = errors[(5.0e9, 2)], errors[(5.0e9, 1)]
+    stub_bench(monkeypatch, tmp_path, errors)
+    tau.main()
+    figures = printed(capsys.readouterr().out)
+    assert figures["error_pct"] == pytest.approx(0.975) and figures["offset_5g_seed2_pct"] == pytest.approx(0.375)
+
+
+def test_a_flagged_point_fails_the_bench_and_is_kept(monkeypatch, tmp_path, capsys):
+    # the worst point of seed 1 went EARLY; it stays in the figure
+    read = {(5.0e9, 1): [(False, False), (True, False)] + [(False, False)] * 14}
+    stub_bench(monkeypatch, tmp_path, bench_errors(), read)
+    with pytest.raises(spice.SimulationError, match="1 sweep cycles"):
+        tau.main()
+    figures = printed(capsys.readouterr().out)
+    assert figures["flagged_cycles"] == 1 and figures["error_pct"] == pytest.approx(0.975)
+
+
+def test_a_failed_sweep_fails_the_bench(monkeypatch, tmp_path, capsys):
+    stub_bench(monkeypatch, tmp_path, bench_errors(), failing=[(5.0e9, 1)])
+    with pytest.raises(spice.SimulationError, match="1 of"):
+        tau.main()
+    figures = printed(capsys.readouterr().out)
+    assert "error_pct" not in figures and "offset_5g_seed2_pct" in figures and "cpu_s" in figures

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -268,6 +269,36 @@ def test_release_sweep_reports_a_lone_firing():
     assert figures["cycles"][3]["output_ps"] is None
 
 
+def test_release_figures_tie_late_to_the_loss_of_the_next_cycle():
+    fires = [None, None, 1.0e-9, 1.6e-9, None, 1.2e-9]
+    outputs = [None, None, -40.0, -30.0, None, -40.0]
+    table, timing = release_table(fires, outputs, late=[3], early=[5])
+    timing["leads"] = [50, 50, 50, 40, 30, 20]
+    t, fref, probes = table[:, 0], timing["fref"], timing["probes"]
+    table[:, 2 * probes.index("v(xtau.rst)") + 1] = ramp(t, [(fref[2] + 1.2e-9, 1), (fref[2] + 1.7e-9, 0),
+                                                             (fref[3] + 1.8e-9, 1), (fref[3] + 2.15e-9, 0)], 0)
+    table[:, 2 * probes.index("v(xtau.pulse_f)") + 1] = ramp(t, [(fref[2] + 0.3e-9, 1), (fref[2] + 0.33e-9, 0),
+                                                                 (fref[2] + 2.3e-9, 1), (fref[2] + 2.33e-9, 0)], 0)
+    table[:, 2 * probes.index("v(xtau.armed)") + 1] = ramp(t, [(fref[2] + 2.0e-9, 1), (fref[2] + 2.1e-9, 0),
+                                                               (fref[2] + 3.75e-9, 1), (fref[3] + 0.2e-9, 0)], 0)
+    figures = tau_leaves.release_figures(table, VDD, timing, compare=False)
+    cycles = figures["cycles"]
+    assert [cycle["costs_next"] for cycle in cycles] == [None, None, False, True, None, None]
+    assert figures["late_mismatch"] == []
+    assert figures["latest_free_ns"] == pytest.approx(0.96, abs=0.002)
+    assert cycles[2]["reset_ns"] == pytest.approx(0.5, abs=0.005)
+    assert cycles[3]["reset_ns"] == pytest.approx(0.35, abs=0.005)
+    assert [cycles[2]["pulses_f"], cycles[3]["pulses_f"]] == [2, 0]
+    assert cycles[3]["hold_ps"] == pytest.approx(500.0, abs=2.0)
+    assert cycles[2]["hold_ps"] == pytest.approx(1500.0, abs=2.0)
+    assert figures["lead_window"] == (50, 50)
+    assert cycles[2]["slack_ps"] == pytest.approx(250.0, abs=2.0) and cycles[3]["slack_ps"] is None
+
+    # LATE on the cycle that keeps the next one and not on the one that costs it
+    table, timing = release_table(fires, outputs, late=[2])
+    assert tau_leaves.release_figures(table, VDD, timing, compare=False)["late_mismatch"] == [2, 3]
+
+
 def test_release_figures_reject_a_lone_firing_a_missing_cycle_and_a_short_table():
     fires = [None, None, 1.0e-9, 1.0e-9, 1.0e-9, 1.0e-9]
     outputs = [None, None, -40.0, -40.0, -40.0, -40.0]
@@ -365,3 +396,214 @@ def test_segment_leads_clamp_and_reject_a_phase_out_of_range():
     assert tau_leaves.segment_leads([0.99], 2, -16, 0) == [0]
     with pytest.raises(ValueError):
         tau_leaves.segment_leads([1.0], 30, -16, 0)
+
+
+def pair_table(results_pct, period=200e-12, readout_units=8, early=None, missing=None):
+    """CMP_P rising 1 ns after each copy's readout (or amplify start) and CMP_N the copy's result later, the
+    result given in % of the period at RT = 8 and stretched by the gain at RT = 1."""
+    t = np.arange(0, 12e-9, 1e-12)
+    copies = {f"{spacing}{units}": tau_leaves.pair_plan(period, spacing, units, readout_units)
+              for spacing in tau_leaves.SPACINGS for units in tau_leaves.PAIR_UNITS}
+    gain = 1 if readout_units == 8 else tau_leaves.GAIN
+    columns, probes = [t, ramp(t, [(0.35e-9, 0)], 1)], ["v(az)"]
+    for name, plan in copies.items():
+        fire = plan["amplify"] + 1e-9
+        for side, when in (("p", fire), ("n", fire + gain * results_pct[name] / 100 * period)):
+            if (name, side) == early:
+                when = plan["amplify"] - 0.2e-9
+            edges = [] if (name, side) == missing else [(when, 1)]
+            columns += [t, 0.4 * VDD * np.exp(-(t - when) / 5e-9), t, ramp(t, edges, 0)]
+            probes += [f"v(vc{side}{name})", f"v(cmp{side}{name})"]
+    return np.column_stack(columns), {"period": period, "readout_units": readout_units, "copies": copies,
+                                      "probes": probes, "az_fall": 0.35e-9}
+
+
+def read_pair(case):
+    table, timing = case
+    return tau_leaves.pair_figures(table, VDD, timing)
+
+
+PAIR_RESULTS = {"tau3": 96.0, "tau4": 75.0, "wide3": 95.0, "wide4": 82.5}
+
+
+def test_pair_plan_widths_and_spacing():
+    period = 200e-12
+    plan = tau_leaves.pair_plan(period, "tau", 4)
+    falls = {side: [when for when, level in plan["swd"][side] if level == 0] for side in "pn"}
+    rises = {side: [when for when, level in plan["swd"][side] if level == 1] for side in "pn"}
+    assert np.allclose(np.array(falls["n"][:3]) - np.array(falls["p"][:3]), [period, period, -period])
+    assert np.allclose(rises["p"], rises["n"])
+    assert rises["p"][0] - max(falls["p"][0], falls["n"][0]) == pytest.approx(65e-12)
+    assert plan["starts"][1] - plan["starts"][0] == pytest.approx(2 * period)
+    wide = tau_leaves.pair_plan(period, "wide", 3)
+    assert wide["starts"][2] - wide["starts"][1] == pytest.approx(1.5e-9)
+    # SEL2 off for pair 2 (RT = 3), on for pair 3 at NR = 4, on again for the readout
+    assert [level for _, level in plan["selects"][2]] == [0, 1, 1]
+    with pytest.raises(ValueError):
+        tau_leaves.pair_plan(period, "tight", 3)
+    with pytest.raises(ValueError):
+        tau_leaves.pair_plan(period, "tau", 3, readout_units=2)
+
+
+def test_pair_figures_known_difference_and_sign():
+    table, timing = pair_table(PAIR_RESULTS)
+    figures = tau_leaves.pair_figures(table, VDD, timing)
+    assert figures["result_tau3_pct"] == pytest.approx(96.0, abs=0.01)
+    assert figures["difference_tau_pct"] == pytest.approx(21.0, abs=0.01)
+    assert figures["error_tau_pct"] == pytest.approx(8.5, abs=0.01)
+    assert figures["error_wide_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["level_error_tau_pct"] == pytest.approx(8.5, abs=0.01)
+    swapped = {"tau3": 75.0, "tau4": 96.0, "wide3": 82.5, "wide4": 95.0}
+    figures = read_pair(pair_table(swapped))
+    assert figures["error_tau_pct"] == pytest.approx(-33.5, abs=0.01)
+
+
+def test_pair_figures_at_rt_1_refer_to_rt_8():
+    figures = read_pair(pair_table(PAIR_RESULTS, readout_units=1))
+    assert figures["difference_tau_pct"] == pytest.approx(21.0, abs=0.01)
+    assert figures["difference_wide_pct"] == pytest.approx(12.5, abs=0.01)
+
+
+def test_pair_figures_reject_a_missing_or_early_firing_and_a_missing_probe():
+    with pytest.raises(ValueError):
+        read_pair(pair_table(PAIR_RESULTS, missing=("wide4", "n")))
+    with pytest.raises(ValueError):
+        read_pair(pair_table(PAIR_RESULTS, early=("tau3", "p")))
+    table, timing = pair_table(PAIR_RESULTS)
+    with pytest.raises(ValueError):
+        tau_leaves.pair_figures(table[:, :-2], VDD, timing)
+
+
+def test_spice_values_and_garbled_ones():
+    scales = {"res_scale": 1.2, "cap_scale": 0.8}
+    assert tau_leaves.spice_value("125k", scales) == pytest.approx(125e3)
+    assert tau_leaves.spice_value("{15.625k*res_scale}", scales) == pytest.approx(18.75e3)
+    assert tau_leaves.spice_value("{0.3f*cap_scale}", scales) == pytest.approx(0.24e-15)
+    assert tau_leaves.spice_value("1meg", scales) == pytest.approx(1e6)
+    for text in ("{12k*vt_scale}", "abc", "{}"):
+        with pytest.raises(ValueError):
+            tau_leaves.spice_value(text, scales)
+
+
+def test_vc_resistors_bank_capacitors_and_unit_resistance():
+    netlist = (Path(__file__).parent / "cases/tau_register_units.sp").read_text()
+    found = tau_leaves.vc_resistors(netlist, {"res_scale": 2.0, "cap_scale": 1.0})
+    assert [(name, node) for name, node, _ in found] == [("Ru0", "a0"), ("Ru1", "a1"), ("Ru2", "a1"), ("Rlc", "lc")]
+    assert found[0][2] == pytest.approx(31.25e3)
+    assert tau_leaves.unit_resistance(netlist) == pytest.approx(15.625e3)
+    values = tau_leaves.bank_capacitors(netlist)
+    assert values[1] == pytest.approx(0.5e-15) and values[7] == pytest.approx(120e-15) and values[0] == 0.0
+    with pytest.raises(ValueError):
+        tau_leaves.vc_resistors(netlist.replace("tau_register", "tau_other"), {"res_scale": 1.0})
+
+
+def charge_table(edge_charges_ac, level, leak=20e-9, ring=1e-6):
+    """VC held at level; four SWD edges, each followed by a known charge drawn within 50 ps, on top of the
+    unit resistors' current, a steady leak and a trap-like ringing from point to point."""
+    t = np.arange(0, 9e-9, 2e-12)
+    swd = ramp(t, list(zip(tau_leaves.CHARGE_EDGES, (0, 1, 0, 1))), 1)
+    on = (swd < VDD / 2).astype(float)
+    node = level * (1 - on)
+    drawn = (level - node) / 125e3 + leak + ring * (-1.0) ** np.arange(t.size)
+    for edge, charge in zip(tau_leaves.CHARGE_EDGES, edge_charges_ac):
+        pulse = np.exp(-0.5 * ((t - edge - 20e-12) / 8e-12) ** 2)
+        drawn = drawn + charge * 1e-18 * pulse / (np.sum(pulse) * 2e-12)
+    return t, -drawn, node
+
+
+def charge_case(high, half, **options):
+    probes = ["v(swd)"]
+    columns = None
+    for name, level, charges in (("high", VDD, high), ("half", VDD / 2, half)):
+        t, current, node = charge_table(charges, level, **options)
+        if columns is None:
+            columns = [t, ramp(t, list(zip(tau_leaves.CHARGE_EDGES, (0, 1, 0, 1))), 1)]
+        columns += [t, current, t, node]
+        probes += [f"i(vv{name})", f"v(x{name}.a0)"]
+    return np.column_stack(columns), {"probes": probes, "resistors": [("Ru0", "a0", 125e3)], "levels": [VDD, VDD / 2]}
+
+
+def test_edge_charges_known_values_through_leak_and_ringing():
+    table, timing = charge_case([30, -10, 32, -12], [14, -6, 15, -7])
+    figures = tau_leaves.charge_figures(table, VDD, timing)
+    assert figures["high"]["on_ac"] == pytest.approx([30, 32], abs=0.2)
+    assert figures["high"]["off_ac"] == pytest.approx([-10, -12], abs=0.2)
+    assert figures["excess_on_ac"] == pytest.approx([2, 2], abs=0.3)
+    assert figures["excess_off_ac"] == pytest.approx([2, 2], abs=0.3)
+    swapped, timing = charge_case([14, -6, 15, -7], [30, -10, 32, -12])
+    figures = tau_leaves.charge_figures(swapped, VDD, timing)
+    assert figures["excess_on_ac"] == pytest.approx([-46, -49], abs=0.3)
+
+
+def test_edge_charges_reject_a_garbled_or_short_input():
+    t = np.arange(0, 9e-9, 2e-12)
+    current = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        tau_leaves.edge_charges(t, np.where(t > 4e-9, math.nan, current), tau_leaves.CHARGE_EDGES, t[-1])
+    with pytest.raises(ValueError):
+        tau_leaves.edge_charges(t[:1000], current[:1000], tau_leaves.CHARGE_EDGES, 9e-9)
+    table, timing = charge_case([30, -10, 32, -12], [14, -6, 15, -7])
+    with pytest.raises(ValueError):
+        tau_leaves.charge_figures(table[: table.shape[0] // 2], VDD, timing)
+
+
+def bank_table(shares, tau8=2.0e-9, period=200e-12, flip=None):
+    """Pair 1 on each code with a bank of shares[code] C0, held after it, and one register at RT = 8."""
+    t = np.arange(0, 3e-9, 1e-12)
+    columns, probes = [t, VDD * np.exp(-np.clip(t - 0.5e-9, 0, None) / tau8)], ["v(vct)"]
+    for code in tau_leaves.BANK_CODES:
+        rate = 1 / (tau8 * (1 + shares.get(code, code / 1024)))
+        levels = {"p": VDD * np.exp(-0.3 * rate * (period + 65e-12)), "n": VDD * np.exp(-0.3 * rate * 65e-12)}
+        if code == flip:
+            levels = {"p": levels["n"], "n": levels["p"]}
+        for side in "pn":
+            columns += [t, np.full(t.shape, levels[side])]
+            probes.append(f"v(vc{side}{code})")
+    return np.column_stack(columns), {"hold": 2e-9, "probes": probes, "period": period}
+
+
+def read_bank(case):
+    table, timing = case
+    return tau_leaves.bank_figures(table, VDD, timing)
+
+
+def test_bank_figures_known_weights_and_sign():
+    figures = read_bank(bank_table({}))
+    assert figures["tau8_ns"] == pytest.approx(2.0, rel=1e-3)
+    assert all(abs(value) < 1e-9 for value in figures["residues_pct"].values())
+    figures = read_bank(bank_table({128: 0.125 * 0.98}))
+    # 2% short on bit 7: weight 1/(1 + 0.1225) against 1/(1 + 0.125), +0.198% of the period
+    assert figures["residues_pct"][128] == pytest.approx(100 * (1 / 1.1225 - 1 / 1.125), abs=1e-6)
+    assert figures["residues_pct"][128] > 0.19
+    assert figures["capacitance"][128] == pytest.approx(0.1225, rel=1e-6)
+
+
+def test_bank_figures_reject_a_swapped_pair_and_a_missing_code():
+    with pytest.raises(ValueError):
+        read_bank(bank_table({}, flip=4))
+    table, timing = bank_table({})
+    with pytest.raises(ValueError):
+        tau_leaves.bank_figures(table[:, :-2], VDD, timing)
+
+
+def test_bank_fit_meets_the_nominal_ratio_over_corners():
+    ohms = 125e3
+    old = [0.0, 0.1e-15, 0.3e-15, 0.8e-15, 1.7e-15, 3.6e-15, 7.4e-15, 15e-15]
+    results = {}
+    for corner, tau8, miss in ((tau_leaves.CORNERS["tt"], 2.0e-9, 0.01), (tau_leaves.CORNERS["ss"], 2.9e-9, 0.03)):
+        c0 = 8 * tau8 / (ohms * corner.res_scale)
+        capacitance = {code: code / 1024 * (1 - miss) for code in tau_leaves.BANK_CODES}
+        results[corner] = {"tau8_ns": tau8 * 1e9, "capacitance": capacitance}
+        results[corner]["c0"] = c0
+    new, predicted = tau_leaves.bank_fit(results, old, ohms)
+    # each corner misses by a different share, so the fit lands between them and both sides keep a residue
+    for bit in range(8):
+        assert new[bit] > old[bit]
+    assert predicted["tt"][128] < 0 < predicted["ss"][128]
+    one = {corner: figures for corner, figures in results.items() if corner.name == "tt"}
+    new, predicted = tau_leaves.bank_fit(one, old, ohms)
+    assert max(abs(value) for value in predicted["tt"].values()) < 1e-9
+    c0 = results[tau_leaves.CORNERS["tt"]]["c0"]
+    assert new[7] - old[7] == pytest.approx(0.01 * 128 / 1024 * c0, rel=1e-9)
+    with pytest.raises(ValueError):
+        tau_leaves.bank_fit(results, old[:7], ohms)

@@ -20,7 +20,23 @@ turns the sqrt(kT/C0) of each register (187 uV) into the 1.74 ps.
 
 Fix
 ---
-Open. The allocation needs the threshold noise referred to VC below about 0.1 mV, which a larger
-stored node alone would reach only at about 80 times its capacitance. A shorter tau_S or a higher
-threshold helps in proportion, but tau_S is set by the registers' headroom rule. The budget reports
-the figure as it is until the TAU is changed.
+The slicer's sampling node is about a hundred times larger: Cin 0.9 pF and Cref 0.54 pF, which keep
+the threshold at 0.4 VDD, with the first stage, its switch and azb driver scaled to store the node
+in the reset, which needs a longer reset than the FSM gives (tau-slicer-reset-settling). The
+register is sized against this load. The noise budget's TAU term is an estimate from simulated
+sensitivities and device noise at each corner (noise_tau.estimate): tau_S and the register
+capacitance come from a register deck with its slicer, and each slicer stage is counted, which the
+first estimate did not do (it took C0 bare and left the second stage out).
+
+From the schematic with the scaled register (signoff sim benches/budget.toml tau_noise at each
+corner), the estimate per conversion is:
+
+====== ========= =========== ============ =============== =======
+corner registers slicers, x  slicers, x2  slicers, crossing total
+====== ========= =========== ============ =============== =======
+tt     0.64 ps   0.96 ps     0.46 ps      0.57 ps         1.37 ps
+ss     1.02 ps   1.44 ps     0.88 ps      1.07 ps         2.24 ps
+ff     0.39 ps   0.63 ps     0.34 ps      0.36 ps         0.89 ps
+====== ========= =========== ============ =============== =======
+
+The limit of 2.5 ps holds at all three corners, with least margin at ss (tau_S 2.84 ns, 1.21 pF).

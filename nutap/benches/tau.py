@@ -5,7 +5,7 @@ import resource
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -22,11 +22,16 @@ FREQUENCIES = (NOMINAL_FREQUENCY, SEEDED_FREQUENCY)
 REFERENCE = 4e-9
 FIRST_EDGE = 3.5e-9
 RELEASE = 0.5e-9
-STEP = 2e-12
-# at ff a 2 ps step stopped the TAU's transients with "timestep too small" in the first whole cycle, at other
-# nodes each time and with earlier netlists too; 1 ps runs through
-CORNER_STEPS = {"ff": 1e-12}
 WORKERS = int(os.environ.get("NUTAP_WORKERS", "4"))
+
+# step control. With chgtol at 1e-15 or 1e-14 Newton failed at the smallest step (timestep too small) with trap
+# and gear alike, and trap failed so at 1e-16 too in a 3.0 GHz sweep at tt, where gear of second order ran through.
+TOLERANCES = {"reltol": 1e-4, "vntol": 1e-7, "abstol": 1e-12, "chgtol": 1e-16}
+METHOD = "gear maxord=2"
+MAX_STEP = 20e-12
+PRINT_STEP = 1e-12
+SCALE_VARIABLE = "NUTAP_TAU_TOLERANCE_SCALE"
+RUN_MINUTES = 45
 
 # hand-over at the sources: NR, NC and LEAD change 100 ps after FREF (about 75 ps after it at the TAU's pin),
 # SELDLY from the CKR register 1.5 periods after
@@ -198,7 +203,26 @@ def clocks(corner, frequency, fref, stop):
     return lines
 
 
-def sweep_deck(corner, frequency, seed, phis, leaves, base, step=STEP):
+def tolerance_scale(environment=None):
+    """Factor on every tolerance of the step control, from NUTAP_TAU_TOLERANCE_SCALE (1 when unset)."""
+    environment = os.environ if environment is None else environment
+    text = environment.get(SCALE_VARIABLE, "1")
+    try:
+        scale = float(text)
+    except ValueError:
+        raise ValueError(f"{SCALE_VARIABLE}={text!r} is not a number") from None
+    if not 0 < scale <= 1:
+        raise ValueError(f"{SCALE_VARIABLE}={text!r} must lie in (0, 1]")
+    return scale
+
+
+def stepping(stop, scale=1.0):
+    """Options and .tran line of a TAU transient: the step follows the tolerances, times scale."""
+    tolerances = " ".join(f"{name}={value * scale:.3g}" for name, value in TOLERANCES.items())
+    return [f".options method={METHOD} klu {tolerances}", f".tran {PRINT_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic"]
+
+
+def sweep_deck(corner, frequency, seed, phis, leaves, base, scale=1.0):
     """One transient: one reference cycle per phi, and one more FREF edge that captures the last flags."""
     period = 1 / frequency
     fref = fref_edges(frequency, list(phis) + [phis[-1]])
@@ -220,8 +244,8 @@ def sweep_deck(corner, frequency, seed, phis, leaves, base, step=STEP):
                                 corner.vdd))
     lines.append("xtau vdd 0 rstn ckv fref nr0 nr1 nr2 nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 seldly lead0 lead1 lead2 lead3"
                  f" lead4 lead5 done cmp_p cmp_n early late tau_{seed}")
-    lines += [".options method=trap klu", ".save v(ckv) v(fref) v(cmp_p) v(cmp_n) v(done) v(early) v(late)",
-              f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", ".control", "set xtrtol=7", "run",
+    lines += [".save v(ckv) v(fref) v(cmp_p) v(cmp_n) v(done) v(early) v(late)", *stepping(stop, scale),
+              ".control", "set xtrtol=7", "run",
               "wrdata edges.txt v(ckv) v(fref) v(cmp_p) v(cmp_n) v(done) v(early) v(late)", "rusage time tranpoints",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", fref, encoded
@@ -258,17 +282,9 @@ def flags(edges, fref, vdd, strict=True):
     return result
 
 
-def transient(deck, folder, name, step):
-    """Run the deck that deck(step) returns and return its log."""
-    try:
-        return spice.run(deck(step), folder, name, minutes=120)
-    except spice.SimulationError as error:
-        # the kit's models stop the tau now and then with timestep too small (at ff at a 2 ps step); one
-        # rerun at half the step is allowed, and a second stop fails the bench
-        if "timestep too small" not in str(error).lower():
-            raise
-        print(f"{name}: {error}; rerun at {step / 2:.3g} s", file=sys.stderr)
-        return spice.run(deck(step / 2), folder, name, minutes=120)
+def transient(deck, folder, name):
+    """Run one TAU deck and return its log. A run that stops (timestep too small among others) fails."""
+    return spice.run(deck, folder, name, minutes=RUN_MINUTES)
 
 
 def analysis_seconds(log):
@@ -279,19 +295,18 @@ def analysis_seconds(log):
     return float(match.group(1))
 
 
-def simulate(corner, frequency, seed, leaves, base, step=STEP):
-    """One sweep transient; returns its Cycle list, the longest FREF-to-DONE time and the flagged cycles."""
+def simulate(corner, frequency, seed, leaves, base, scale=1.0):
+    """One sweep transient; returns its Cycle list, the longest FREF-to-DONE time and the flags of each cycle."""
     phis = phases()
     name = f"tau_{frequency / 1e9:.0f}g_seed{seed}"
     folder = corner.folder / name
-    log = transient(lambda size: sweep_deck(corner, frequency, seed, phis, leaves, base, size)[0], folder, name, step)
+    log = transient(sweep_deck(corner, frequency, seed, phis, leaves, base, scale)[0], folder, name)
     print(f"{name}: {analysis_seconds(log):.0f} s of analysis", file=sys.stderr)
     edges = waves(folder / "edges.txt", corner.vdd)
     fref = edges["fref"]
     if len(fref) != len(phis) + 1:
         raise spice.SimulationError(f"{name}: {len(fref)} FREF edges at the pin for {len(phis) + 1} placed")
     read = flags(edges, fref, corner.vdd, strict=False)
-    flagged = [index for index, (early, late) in enumerate(read) if early or late]
     print(f"{name}: flags {marks(read)}", file=sys.stderr)
     try:
         cycles = tau_error.cycles(fref[:-1], edges["ckv_fall"], edges["cmp_p"][edges["cmp_p"] < fref[-1]],
@@ -304,7 +319,7 @@ def simulate(corner, frequency, seed, leaves, base, step=STEP):
         if after.size == 0:
             raise spice.SimulationError(f"{name}: no DONE in the cycle of FREF edge {index}")
         longest = max(longest, after[0] - start)
-    return cycles, longest, flagged
+    return cycles, longest, read
 
 
 def marks(read):
@@ -345,7 +360,7 @@ def lead_library(folder):
     return library
 
 
-def search_deck(corner, frequency, leaves, library, step=STEP):
+def search_deck(corner, frequency, leaves, library, scale=1.0):
     """The nominal TAU at SEARCH_PHI with LEAD from lead_search through the wrapper benches/tau_lead.sv."""
     vdd = corner.vdd
     fref = fref_edges(frequency, [SEARCH_PHI] * SEARCH_CYCLES)
@@ -378,19 +393,18 @@ def search_deck(corner, frequency, leaves, library, step=STEP):
     lines.append("xtau vdd 0 rstn ckv fref nr0 nr1 nr2 nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 seldly lead0 lead1 lead2 lead3"
                  " lead4 lead5 done cmp_p cmp_n early late tau_0")
     nodes = "v(finished) " + " ".join(f"v(base{bit})" for bit in range(6))
-    lines += [".options method=trap klu", f".save v(fref) v(early) v(late) {nodes}",
-              f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", ".control", "set xtrtol=7",
+    lines += [f".save v(fref) v(early) v(late) {nodes}", *stepping(stop, scale), ".control", "set xtrtol=7",
               f"stop when v(finished) > {vdd / 2}", "run", f"wrdata search.txt v(fref) v(early) v(late) {nodes}",
               "rusage time tranpoints", ".endc", ".end"]
     return "\n".join(lines) + "\n", fref
 
 
-def search(corner, frequency, leaves, library, step=STEP):
+def search(corner, frequency, leaves, library, scale=1.0):
     """LEAD base found by the sequencer's search on the nominal TAU, and the readings it took."""
-    fref = search_deck(corner, frequency, leaves, library, step)[1]
+    deck, fref = search_deck(corner, frequency, leaves, library, scale)
     name = f"tau_{frequency / 1e9:.0f}g_lead"
     folder = corner.folder / name
-    log = transient(lambda size: search_deck(corner, frequency, leaves, library, size)[0], folder, name, step)
+    log = transient(deck, folder, name)
     print(f"{name}: {analysis_seconds(log):.0f} s of analysis", file=sys.stderr)
     return read_search(folder / "search.txt", fref, corner.vdd)
 
@@ -418,9 +432,14 @@ def read_search(path, fref, vdd):
     return base, "".join(readings)
 
 
+def child_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def main():
     corner = corners.from_env()
-    step = CORNER_STEPS.get(corner.name, STEP) * float(os.environ.get("NUTAP_TAU_STEP_SCALE", "1"))
+    scale = tolerance_scale()
     seeds = int(corner.params["mismatch_seeds"])
     if seeds < 1:
         raise spice.SimulationError("the corner gives no mismatch seed")
@@ -429,43 +448,58 @@ def main():
     vt_sigma, res_sigma = corner.params["vt_sigma"], corner.params["res_sigma"]
     nominal = mismatched(leaves, parent, 0, vt_sigma, res_sigma)
     library = lead_library(corner.folder / "lead_build")
-
-    with ThreadPoolExecutor(WORKERS) as pool:
-        found = dict(zip(FREQUENCIES, pool.map(lambda frequency: search(corner, frequency, nominal, library, step),
-                                               FREQUENCIES)))
-        for frequency, (base, readings) in found.items():
-            print(f"lead search {frequency / 1e9:.1f} GHz: base {base}, readings {readings}", file=sys.stderr)
-        jobs = [(NOMINAL_FREQUENCY, 0)] + [(SEEDED_FREQUENCY, seed) for seed in range(1, seeds + 1)]
-
-        # every sweep runs to its end, so that one without a figure still reports its flags
-        futures = {job: pool.submit(simulate, corner, job[0], job[1],
-                                    mismatched(leaves, parent, job[1], vt_sigma, res_sigma), found[job[0]][0], step)
-                   for job in jobs}
-        results, failures = gathered(futures)
-
-    spice.emit("tau.lead_base_3g", found[NOMINAL_FREQUENCY][0])
-    spice.emit("tau.lead_base_5g", found[SEEDED_FREQUENCY][0])
-    for (frequency, seed), (cycles, longest, flagged) in sorted(results.items()):
-        print(f"{frequency / 1e9:.1f} GHz seed {seed}: longest cycle {longest * 1e9:.3f} ns, flagged cycles {flagged},"
-              " error % " + " ".join(f"{item.error_pct:+.3f}" for item in cycles), file=sys.stderr)
-    if failures:
-        for _, error in sorted(failures.items()):
-            print(error, file=sys.stderr)
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spice.emit("tau.cpu_s", used.ru_utime + used.ru_stime)
-        raise spice.SimulationError(f"{len(failures)} of {len(jobs)} sweeps gave no figure")
-    runs = {job: cycles for job, (cycles, _, _) in results.items()}
-    error, offset = tau_error.summary({job: [item.error_pct for item in cycles] for job, cycles in runs.items()})
-    spice.emit("tau.error_pct", error)
-    spice.emit("tau.offset_pct", offset)
-    for segment, value in enumerate(tau_error.segments(runs)):
-        spice.emit(f"tau.segment{segment}_error_pct", value)
-    spice.emit("tau.cycle_ns_max", max(longest for _, longest, _ in results.values()) * 1e9)
-    flagged = sum(len(item) for _, _, item in results.values())
-    spice.emit("tau.flagged_cycles", flagged)
+    print(stepping(0.0, scale)[0], file=sys.stderr)
+    spice.emit("tau.tolerance_scale", scale)
     spice.emit("tau.devices", transistors(leaves + "\n" + parent))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.emit("tau.cpu_s", used.ru_utime + used.ru_stime)
+
+    # each frequency's sweeps start as soon as its own search has given the base, and every sweep runs to
+    # its end, so that one without a figure still reports its flags
+    seeded = {NOMINAL_FREQUENCY: [0], SEEDED_FREQUENCY: list(range(1, seeds + 1))}
+    found, futures, failures = {}, {}, {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        searches = {pool.submit(search, corner, frequency, nominal, library, scale): frequency
+                    for frequency in FREQUENCIES}
+        for future in as_completed(searches):
+            frequency = searches[future]
+            try:
+                found[frequency] = future.result()
+            except (spice.SimulationError, ValueError) as error:
+                failures[(frequency, "search")] = error
+                continue
+            base, readings = found[frequency]
+            print(f"lead search {frequency / 1e9:.1f} GHz: base {base}, readings {readings}", file=sys.stderr)
+            for seed in seeded[frequency]:
+                futures[(frequency, seed)] = pool.submit(simulate, corner, frequency, seed,
+                                                         mismatched(leaves, parent, seed, vt_sigma, res_sigma), base,
+                                                         scale)
+        results, failed = gathered(futures)
+    failures.update(failed)
+
+    for frequency, (base, _) in sorted(found.items()):
+        spice.emit(f"tau.lead_base_{frequency / 1e9:.0f}g", base)
+    for (frequency, seed), (cycles, longest, read) in sorted(results.items()):
+        print(f"{frequency / 1e9:.1f} GHz seed {seed}: flags {marks(read)}, longest cycle {longest * 1e9:.3f} ns,"
+              " error % " + " ".join(f"{item.error_pct:+.3f}" for item in cycles), file=sys.stderr)
+    runs = {job: cycles for job, (cycles, _, _) in results.items()}
+    flagged = sum(1 for _, _, read in results.values() for early, late in read if early or late)
+    for (frequency, seed), cycles in sorted(runs.items()):
+        offset = float(np.mean([item.error_pct for item in cycles]))
+        spice.emit(f"tau.offset_{frequency / 1e9:.0f}g_seed{seed}_pct", offset)
+    if runs:
+        spice.emit("tau.cycle_ns_max", max(longest for _, longest, _ in results.values()) * 1e9)
+        spice.emit("tau.flagged_cycles", flagged)
+    if not failures:
+        error, offset = tau_error.summary({job: [item.error_pct for item in cycles] for job, cycles in runs.items()})
+        spice.emit("tau.error_pct", error)
+        spice.emit("tau.offset_pct", offset)
+        for segment, value in enumerate(tau_error.segments(runs)):
+            spice.emit(f"tau.segment{segment}_error_pct", value)
+    spice.emit("tau.cpu_s", child_seconds())
+
+    if failures:
+        for _, error in sorted(failures.items(), key=lambda item: str(item[0])):
+            print(error, file=sys.stderr)
+        raise spice.SimulationError(f"{len(failures)} of {len(FREQUENCIES) + seeds + 1} runs gave no figure")
     if flagged:
         raise spice.SimulationError(f"{flagged} sweep cycles went EARLY or LATE")
 
