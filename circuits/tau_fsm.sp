@@ -19,8 +19,15 @@ Nys7 ys_3 GO VSS VSS nmos_rvt l=21n nfin=2
 Rys VDD ys {65k*res_scale}
 Nrsp RST ys VDD VDD pmos_rvt l=21n nfin=64 $ both slicers, the detector and PREN's driver, about 1300 fins of gate
 Nrsn RST ys VSS VSS nmos_rvt l=21n nfin=64
-Nprp PREN RST VDD VDD pmos_rvt l=21n nfin=96 $ 96 fins drive both 720-fin precharge gates
-Nprn PREN RST VSS VSS nmos_rvt l=21n nfin=96
+
+* precharge: on with RST, off only once rstd has fallen too, so that the slicers' azb has risen and its
+* step through Cin is absorbed by the precharge; the delay grows at ss, where azb rises slowest
+Rpd RST rstd {15k*res_scale}
+Cpd rstd VSS {10f*cap_scale}
+Nprp1 pr_u rstd VDD VDD pmos_rvt l=21n nfin=192 $ stacked pull-up for both 720-fin precharge gates
+Nprp2 PREN RST pr_u VDD pmos_rvt l=21n nfin=192
+Nprn1 PREN RST VSS VSS nmos_rvt l=21n nfin=96 $ precharge on as soon as RST rises
+Nprn2 PREN rstd VSS VSS nmos_rvt l=21n nfin=96
 
 * start: the first pair waits for a CKV falling edge after the reset, so its arm is settled half a
 * period before the rising edge that launches it
@@ -194,8 +201,7 @@ Nmxd FSEL seldlyb fs VDD pmos_rvt l=21n nfin=2
 * runs on for the ramp at xf, where LEAD adds binary steps of capacitance. The detector is a copy of the
 * slicer, auto-zeroed in the same reset, with its level at 0.54 VDD by Cdr against Cdp and Cdn. Its delay
 * and LDC's turn-off let VC fall on by about 0.15 of ln(VC) at the coarse rate, which the level allows for.
-* Nxr empties xf and the LEAD capacitors outside S5. PREN, the inverse of RST, lifts the level as the
-* reset ends
+* Nxr empties xf and the LEAD capacitors outside S5. PREN lifts the level as the precharge ends
 Cdp VCP xd {4f*cap_scale}
 Cdn VCN xd {4f*cap_scale}
 Cdr xd PREN {3.66f*cap_scale}
@@ -323,6 +329,8 @@ Cw_ldf_b ldf_b VSS {wire_cap}
 Cw_leb leb VSS {wire_cap}
 Cw_lr lr VSS {wire_cap}
 Cw_rstnb rstnb VSS {wire_cap}
+Cw_rstd rstd VSS {wire_cap}
+Cw_pr_u pr_u VSS {wire_cap}
 Cw_s1_u s1_u VSS {wire_cap}
 Cw_s23 s23 VSS {wire_cap}
 Cw_s2_u s2_u VSS {wire_cap}

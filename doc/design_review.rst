@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the specification and the plan by reading only. A second reading of the plan added findings S1 to S5, and the review of the first loop and of the revised plan added R14 to R23. Each finding below holds for the plan as it stood. The table gives the fix taken and the test or run that covers it, or "pending" where that run comes with a later part. Open parts stand in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the specification and the plan by reading only. A second reading of the plan added findings S1 to S5, the review of the first loop and of the revised plan added R14 to R23, and the review of the logic, model and corners added R24 to R42, of which the TAU's rows (R24 to R28, R38 and R39) are below. Each finding below holds for the plan as it stood. The table gives the fix taken and the test or run that covers it, or "pending" where that run comes with a later part. Open parts stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,38 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - high
      - An EARLY cycle is invalid. It steps the LEAD base down and never reaches the filter, also during the LEAD search, in which the loop already runs.
      - logic bench case with EARLY forced for 16 cycles; loop bench settling run at every corner
+   * - R24
+     - The TAU's error followed the units reused between pair 2 and pair 3 (2.96% of T_CKV at tt and 7.45% at ss in the nominal sweep at 4.0 GHz). A unit node floats after its pulse and refills from VC through R_U in 150 to 200 ps, while the next pair starts 110 to 190 ps later, so the two registers pay different shares.
+     - high
+     - Every unit node is tied to VC by a PMOS per select group while its switch is off, with its own break-before-make drive (R38). The register-pair deck (NR = 3 against NR = 4 after the TAU's three pulse pairs) reads within 0.02% of T_CKV at tt and ff and +0.15% at ss and 5.0 GHz, against +2 to +8.5% on the first-cut register.
+     - register-pair deck, ``python3 -m nutap.tau_leaves pair`` at tt, ss and ff, 3.0 and 5.0 GHz, TAU spacing and 1.5 ns; pending: tau bench (rows tau_error and tau_error_low_rc)
+   * - R25
+     - The TAU's input noise was 8.9 ps rms a conversion, mostly kT/C on the slicers' 14 fF sampling nodes, with which the loop model lost lock and the calibration scattered.
+     - high
+     - Register capacitance raised eight times (about 1 pF on VC, R_U = 15.625k, tau_S kept at 2.0 ns) and slicer sampling nodes of about 1.7 pF (Cin 0.9 pF, Cref 0.54 pF) with a first stage sized to settle within the reset.
+     - noise budget ``signoff sim benches/budget.toml tau_noise`` at tt, ss and ff (1.37, 2.24 and 0.89 ps, estimates); pending: the model's runs with the corner's TAU noise
+   * - R26
+     - The tau bench at a forced 2 ps step was neither converged (points moved by 0.43 to 0.52% of T_CKV at 2.5 ps) nor affordable (74 core-minutes at tt).
+     - high
+     - Tolerance-controlled steps (gear of second order, reltol 1e-4, vntol 1e-7, chgtol 1e-16, the step free up to 20 ps) with a switch for the run at a tenth of the tolerances; the half-step rerun is gone; the CKV falling-edge pulse fires only at the start and the snapshot; held-off bank switches removed.
+     - short sweeps of the previous TAU at tt agree within 0.08% of T_CKV at a tenth of the tolerances, while at ss one point took one of two outcomes (``doc/failures/tau-ss-lost-cycle.rst``); pending: the bench's CPU on the present TAU (52 ms of one core per transistor and ns at tt) keeps it outside CI
+   * - R27
+     - The auto-zeroed slicers left 10.1 ps of offset at ss and 6.3 ps at ff, over 3% of T_CKV at 5.0 GHz.
+     - high
+     - Larger sampling capacitance, a low-threshold first stage of 384 fins a side and a delayed end of the precharge, so that the azb step is absorbed.
+     - slicer deck, ``python3 -m nutap.tau_leaves slicer``; pending: within the present reset it reads 13.3 ps at tt and 8.6 ps at ff, and a reset about twice as long reads 1.6 and 2.5 ps at tt and ss (row tau_offset)
+   * - R28
+     - The EARLY and LATE windows were passives that stretch by 1.44 at ss, so a cycle that cost the next reference cycle was not flagged LATE.
+     - high
+     - LATE is the inverse of the snapshot's arm at the capturing FREF edge, so it is set exactly when the next cycle is lost, at every corner and frequency. EARLY keeps an rc window from AMP, because the short output that it marks follows the amplify slope.
+     - release decks over LEAD, ``python3 -m nutap.tau_leaves release --leads``, at tt, ss, ff and ss with passives at -20%, 3.0 and 5.0 GHz: LATE matched the loss of the next cycle in every cycle run
+   * - R38
+     - A unit-node tie sharing the switch's gate conducts with the switch through every edge and draws a charge from VC that grows steeply with VC (about 16.6 aC an edge at 0.7 V), worth -2.85% of T_CKV of offset at tt.
+     - high
+     - The ties' gate is nand(SWD, z), where z is high once every switch gate is below threshold: the ties turn off one stage after SWD falls, two stages before the switches turn on, and on only after the switches are off. The charge-return PMOS is resized for the part of the charge that does not scale with VC.
+     - charge deck, ``python3 -m nutap.tau_leaves charge``; register and register-pair decks at tt, ss and ff
+   * - R39
+     - Ten times the first cut's capacitance gives 3.1 ps at tt but 4.7 to 5.0 ps at ss, where tau_S/V_th is 1.5 times larger.
+     - high
+     - Sized at ss, and the estimate counts both registers from a register deck and every slicer stage (x, x2 through the first stage's gain, and the crossing).
+     - noise budget at tt, ss and ff (2.24 ps at ss, estimate)

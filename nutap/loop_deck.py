@@ -102,10 +102,11 @@ def oscillator_lines():
         latches="\n".join(latches), latched=bus("count_d", 8), count=bus("count", 8))
 
 
-# no .meas: in batch mode a deck with .meas runs its analysis a second time after the control block
+# no .meas: in batch mode a deck with .meas runs its analysis a second time after the control block. The
+# charge tolerance is the tau bench's: at the default 1e-14 the TAU stopped with timestep too small.
 def analysis(saved):
     return f"""
-.options klu method=gear maxord=2 abstol=1e-10 rshunt=1e12
+.options klu method=gear maxord=2 abstol=1e-10 rshunt=1e12 chgtol=1e-16
 .save {saved}
 .tran {{time_step}} {{stop_time}} 0 {{time_step}} uic
 

@@ -1,9 +1,8 @@
 # LEAD base inside the window of codes without EARLY or LATE at 4.0 GHz, from release decks at phi = 1/1024
-# (tt 22 to 44, ss 46 to 53, ff about 6 to 13). The coarse lead-in ends on the registers' level, so the window holds
-# over phi with a feed-forward slope of 0. At tt the base sits 11 codes below the EARLY edge, where the output
-# is no longer short (tau-output-near-amplify); at ss a firing later than about 1.55 ns after FREF costs the
-# next cycle, which bounds the window from below
-LEAD = {"tt": 33, "ss": 50, "ff": 10}
+# (python3 -m nutap.tau_leaves release --leads, schematic): tt 40 to 48, ff 0 to 24. At ss no code converts
+# cleanly (56 goes LATE and 63 EARLY), because the amplify phase there runs about 1.4 ns past AMP, so the ss
+# preset sits between the two and the search takes it from there
+LEAD = {"tt": 44, "ss": 60, "ff": 12}
 
 
 def lead(corner):

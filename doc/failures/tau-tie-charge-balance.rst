@@ -24,6 +24,6 @@ capacitances are not linear.
 Fix
 ---
 Ncx is 88 fins a unit. At 84 fins a unit the intercept was +0.41 fC at tt, +0.33 at ss and +0.29 at ff
-(about 50 aC a unit). The dummy Ndm is 181 fins a unit. The deck is build/taucore_r1/qfix/qfix.py
-(corner, register netlist). The register deck's held residue at tt fell from 0.21% to 0.04%. The
+(about 50 aC a unit). The dummy Ndm is 181 fins a unit. The intercepts come from a development deck that
+is not kept in the project. The register deck's held residue at tt fell from 0.21% to 0.04%. The
 register-pair deck's errors at tt are within 0.02% of T_CKV at 3.0 and 5.0 GHz, at both spacings.

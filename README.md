@@ -69,7 +69,7 @@ The logic's acquisition was reworked for relock (`doc/failures/logic-relock-limi
 
 | block | transistors | budget | notes |
 |---|---|---|---|
-| tau | 408 | 320 | two registers (43 each), two auto-zeroed slicers (10 each), PFD 94, FSM 208 with the level detector that ends the coarse lead-in |
+| tau | 438 | 440 | two registers (63 each) with unit-node ties and their break-before-make drive, two auto-zeroed slicers (10 each), PFD 87, FSM 205 with the level detector that ends the coarse lead-in |
 | tdc | 198 | 200 | two self-holding lines of 8 stages, input stage 8 |
 | counter | 148 | 150 | 8-stage TSPC ripple counter, latched after CKR falls, bits 6 and 7 on a later strobe |
 | dco | 110 | 120 | four pseudo-differential stages, 64 bands, 10-bit fine bank |
