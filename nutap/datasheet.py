@@ -52,7 +52,7 @@ TOP_PINS = {
     "DONE": ("out", "TDC conversion done"),
     "COUNT": ("out", "count of CKV edges, sampled after CKR"),
     "EARLY": ("out", "a TAU slicer fired within about 0.1 ns of the end of the lead-in"),
-    "LATE": ("out", "no TAU slicer fired within about 0.45 ns of the end of the lead-in"),
+    "LATE": ("out", "the next snapshot was not armed at the capturing FREF edge, so the next reference cycle is lost"),
     "RSTN": ("in", "reset of tau and tdc, active low"),
     "BAND": ("in", "dco coarse band"),
     "FINE": ("in", "dco fine code"),

@@ -54,7 +54,8 @@ small" at 65 ns of 68 ns. With second-order Gear it ran through in 20549 time po
 trapezoidal run its mean error moved by 1.2% of T_CKV, its per-point errors about that mean by up to 1.3%, and
 the LATE flag of one cycle cleared, so the step stays at 2 ps (1 ps at ff). At tt a sweep at 1 ps agreed
 with the 2 ps sweep within 0.18% of T_CKV at every point, with the same flags. A sweep that stops now and then
-is rerun once at half the step, as in the tau bench, instead of failing the bench.
+was rerun once at half the step, as in the tau bench, instead of failing the bench. Both reruns were later
+removed: the sweep now takes the tau bench's tolerance-controlled steps, and a stopped run fails the bench.
 
 After these changes the bench used 827 s of CPU at tt, of which 715 s in the block simulations, on a machine
 loaded with other runs. The TAU sweep's cost follows its device count and its time points, so the overrun

@@ -62,3 +62,7 @@ Not fixed. The step stays at 2 ps. The search deck holds 16 reference cycles in 
 bounds a search that does not finish but saves nothing on one that does. The 16 points, the six
 sweeps and the search at each frequency are set by the figure definitions, so the bench cannot reach
 30 core-minutes at tt without measuring less. It runs outside CI from ``benches/sweeps.toml``.
+
+The forced step was later replaced by tolerance-controlled steps (tau-bench-step-control), which cost
+33 ms of one core per transistor and ns on this TAU and 52 ms on the resized TAU of 438 transistors,
+so the bench still runs outside CI.

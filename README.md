@@ -22,8 +22,8 @@ Every figure below is from the schematic (hand-written SPICE on the kit's models
 | dco.f_low_ghz | at most 3.0 | 1.363 | 0.748 | 2.572 | dco bench, CI run |
 | dco.f_high_ghz | at least 5.0 | 8.052 | 5.586 | 11.32 | dco bench, CI run |
 | dco.overlap_min_pct | at least 20 | 79.3 | 80.2 | 76.0 | dco bench, CI run |
-| tau.error_pct | at most 0.8 | 2.96, open | 7.45, open | 1.36, open | nominal 16-point sweep at 4.0 GHz without mismatch (`python3 -m nutap.tau_leaves sweep`), mean removed; at ff over 11 points, 5 going LATE. The tau bench with its mismatch seeds (`make bench BLOCK=tau`, outside CI) was not rerun on the present TAU |
-| tau.offset_pct | at most 3.0 | -1.73 | +0.53 | -1.37 | same nominal sweeps, without mismatch |
+| tau.error_pct | at most 0.8 | open | open | open | the tau bench (`make bench BLOCK=tau`, outside CI for its CPU) was not run on the present TAU. The unit-node tails behind the first cut's 2.96% at tt and 7.45% at ss are gone in the register-pair deck (block figures below) |
+| tau.offset_pct | at most 3.0 | open | open | open | as tau.error_pct; the slicers' own offsets are in the block figures |
 | model.spur_dbc | at most -30 | -25.4 | open | -29.2 | model run; at ss the loop lost lock in 288 cycles of the record, so no spur |
 | model.jitter_ps | at most 5 | 2.87 | 4.52 | 1.79 | model run, from the noise budget (estimate from simulated sensitivities and device noise) |
 | model.bw_mhz | 6 to 10 | 8.30 | 8.05 | 8.16 | model run (z-domain loop with the calibrated gains) |
@@ -50,14 +50,20 @@ Block figures without a row of their own:
 | TDC DONE after the later CMP edge (ps) | 77 | 109 | 56 | tdc bench |
 | counter errors at 3, 5 and 8 GHz | 0 | 0 | 0 | counter bench |
 | refbuf FREF delay (ps) | 22.9 | 27.6 | 18.9 | refbuf bench |
-| TAU register time constant at RT = 8 (ns) | 2.00 | 2.86 | 1.31 | register deck, `python3 -m nutap.tau_leaves register` |
-| TAU unit-node residue of the form NR(8 - NR) (% of T_CKV) | 0.09 | 0.37 | 0.04 | register deck |
-| TAU slicer offset at the input, worst of 8 seeds (ps) | 3.2 | 10.1 | 6.3 | slicer deck, `python3 -m nutap.tau_leaves slicer` |
-| TAU first cycle after release against the steady ones: first firing, output (ps), previous TAU | +14.2, +0.8 | -29.9, +1.4 | +12.3, -1.8 | release deck, `python3 -m nutap.tau_leaves release --corner C --lead 29` (ss 43, ff 3 at a 1 ps step), 4.0 GHz, phi 1/1024 |
-| TAU lead-in window, LEAD codes without EARLY or LATE, at phi 1/1024 | about 22 to 44 | about 46 to 53 | about 6 to 13 | release decks with `--leads`, 4.0 GHz, on the netlist before the EARLY window's last change (so the EARLY edges are estimates); the nominal sweeps over all 16 phi points at LEAD 33, 50 and 10 flag no cycle at tt and ss and 5 LATE at ff |
-| jitter by source: ring, TAU input, TDC, DCO (ps rms, estimate) | 0.92, 2.74, 0.22, 0.16 | 1.48, 4.31, 0.22, 0.30 | 0.63, 1.68, 0.22, 0.08 | noise budget, `make budget` |
+| TAU register pair, NR = 3 against NR = 4 after the three pulse pairs, error at the TAU's spacing and at 1.5 ns (% of T_CKV), 3.0 GHz | -0.011, -0.008 | -0.015, -0.018 | -0.010, -0.010 | register-pair deck, `python3 -m nutap.tau_leaves pair --corner tt,ss,ff --frequency 3.0,5.0` |
+| same, 5.0 GHz | +0.020, -0.013 | +0.195, -0.032 | -0.002, -0.007 | same run; the first-cut register read +7.75, +8.52 and +6.43 at the TAU's spacing |
+| TAU charge drawn from VC per switch edge at VC = VDD, eight units, turn-on and turn-off (fC) | 20.6, 16.0 | 18.4, 13.0 | 22.6, 19.2 | charge deck, `python3 -m nutap.tau_leaves charge`; the turn-on part not proportional to VC is -49, -12 and -114 aC a unit, so no crowbar flows through the ties |
+| TAU register time constant at RT = 8 (ns) | 2.00 | not run | 1.30 | register deck, `python3 -m nutap.tau_leaves register` |
+| TAU bank weights against the encoder's C0/C_U = 1024, worst bit (% of T_CKV at 5.0 GHz) | 0.04 | 0.26 | 0.22 | bank deck, `python3 -m nutap.tau_leaves bank`, after the fit at all three corners |
+| TAU slicer offset at the input, worst of 8 seeds (ps) | 13.3 | not measured | 8.6 | slicer deck, `python3 -m nutap.tau_leaves slicer`; at ss the deck stops on a slow CMP edge |
+| TAU input noise a conversion (ps rms, estimate) | 1.37 | 2.24 | 0.89 | noise budget's TAU decks, `signoff sim benches/budget.toml tau_noise --corner C`: registers 0.64, 1.02, 0.39; slicers' sampling nodes 0.96, 1.44, 0.63; second stages 0.46, 0.88, 0.34; crossing 0.57, 1.07, 0.36 |
+| TAU first cycle after release against the steady ones: first firing, output (ps), first-cut TAU | +14.2, +0.8 | -29.9, +1.4 | +12.3, -1.8 | release deck, `python3 -m nutap.tau_leaves release --corner C --lead 29` (ss 43, ff 3 at a 1 ps step), 4.0 GHz, phi 1/1024 |
+| TAU lead-in window, LEAD codes without EARLY or LATE, at phi 1/1024 and 4.0 GHz | 40 to 48 | none (56 LATE, 63 EARLY) | 0 to 24 | release decks with `--leads` (tt and ff before the precharge's delayed release, ss after it); LATE matched the loss of the next cycle in every cycle run |
+| jitter by source: ring, TAU input, TDC, DCO (ps rms, estimate) | 0.92, 2.74, 0.22, 0.16 | 1.48, 4.31, 0.22, 0.30 | 0.63, 1.68, 0.22, 0.08 | noise budget, `make budget`, on the first-cut TAU, whose input noise was 8.9 ps |
 
 The DCO's tuning curves of the lowest, middle and highest bands at tt, ss and ff, at the specification's wire load and at twice it, are in `doc/dco_tuning.png` (dco bench runs of `make wires2x`), the phase noise by source at tt (noise budget, an estimate from simulated sensitivities and device noise, reference excluded) in `doc/phase_noise.png`, and the settling and transistor runs of the loop at tt in `doc/loop_lock.png`.
+
+The TAU's registers tie every unit node to VC through a PMOS per select group while its switch is off, so every pulse starts from VC in both registers. The ties' gate is nand(SWD, z), where z is high once every switch gate of the register is below threshold, so a tie turns off before its switch turns on and on only after the switch is off. Registers and slicers are scaled for the noise, with about 1 pF on VC, R_U of 15.625 kOhm and slicer sampling nodes of about 1.7 pF. LATE is the inverse of the snapshot's arm at the capturing FREF edge, so it is set exactly when the next reference cycle is lost, and EARLY keeps its rc window after the lead-in. The CKV falling-edge pulse fires only at the start and the snapshot. The register-pair deck no longer shows the unit-node tails, and the estimated input noise is within 2.5 ps at every corner. The slicer offset still misses 3% of T_CKV within the present reset, the registers start the cycle 0.15 to 0.2 V above VDD, and at ss no LEAD converts cleanly at 4.0 GHz (`signoff/pending`, key tau_cycle).
 
 In the loop run at tt the settling run's code is at mid-scale from cycle 8, the LEAD search is over by cycle 15, and lock asserts at cycle 45 and holds. The transistor run counts every cycle right with LEAD steady at 34, but its code falls only from +6 to +5 LSB over its four valid cycles, where the check asks for 2 LSB from a start between +2 and +6 (`doc/failures/loop-transistor-code.rst`). The model's response to the settling run's 7 LSB step stays within 25% of it after 23 cycles against the transistors' 18, so `loop.step_error_pct` reads 27.8% although the RMS phase errors differ by 6.2%. With the lead-in ending on the registers' own level, the nominal TAU converts all 16 phi points at tt and ss with one LEAD base, and its cancellation error, 2.96% at tt and 7.45% at ss, now sets the spur (-25.4 dBc at tt, -29.2 dBc at ff) and the lock holding at ss (`doc/failures/tau-unit-node-tail.rst`).
 
