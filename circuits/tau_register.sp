@@ -1,6 +1,6 @@
 .subckt tau_register VDD VSS VC SWD PREN SEL0 SEL1 SEL2 SEL3 CTB0 CTB1 CTB2 CTB3 CTB4 CTB5 CTB6 CTB7 LDC LDF
 
-* scaled 8 times from the first cut for the TAU's noise (R25, R39): RU/8, every capacitance and device x8
+* scaled 8 times from the first cut for the input noise: RU/8, every capacitance and device x8
 * hold capacitor: about 1.02 pF on VC at RT = 8 with the unit nodes, bank switches, slicer and wire
 C0 VC VSS {0.62p*cap_scale}
 
@@ -51,7 +51,7 @@ Ngn2 g2 hb2 VSS VSS nmos_rvt l=21n nfin=96
 Ngp3 g3 hb3 VDD VDD pmos_rvt l=21n nfin=24
 Ngn3 g3 hb3 VSS VSS nmos_rvt l=21n nfin=24
 
-* unit-node ties (R24, R38): a PMOS per select group ties the unit node to VC while its switch is off, so
+* unit-node ties: a PMOS per select group ties the unit node to VC while its switch is off, so
 * every pulse starts with the node at VC in both registers; 16 fins a unit refill the node within about
 * 0.1 ns of the tie's turn-on at tt. Their gate t has its own break-before-make drive, t = nand(SWD, z): t
 * rises one stage after SWD falls, two stages before the switch gates rise, and falls only once z (a

@@ -15,7 +15,7 @@ The codes for the TAU and its results cross in the logic's `handover` register b
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads) or from the loop model, as its run says, at the corners of `signoff/nutap.limits.toml`. "CI run" is the sign-off run of `make test` on a clean clone of an earlier commit with the same dco. "Model run" is `signoff sim signoff/nutap.toml model --corner C` on the present circuits and logic, and "loop run" is `make loop` (the loop bench at tt) on them. No block is drawn.
+Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads) or from the loop model, as its run says, at the corners of `signoff/nutap.limits.toml`. "CI run" is the sign-off run of `make test` on a clean clone of commit 91aef51, whose circuits, logic and benches are the present ones. "Model run" is the model bench of that run (`signoff sim signoff/nutap.toml model --corner C` runs it alone), and "loop run" is its loop bench (`make loop` at tt). No block is drawn.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -24,12 +24,12 @@ Every figure below is from the schematic (hand-written SPICE on the kit's models
 | dco.overlap_min_pct | at least 20 | 79.3 | 80.2 | 76.0 | dco bench, CI run |
 | tau.error_pct | at most 0.8 | open | open | open | the tau bench (`make bench BLOCK=tau`, outside CI for its CPU) was not run on the present TAU. The unit-node tails behind the first cut's 2.96% at tt and 7.45% at ss are gone in the register-pair deck (block figures below) |
 | tau.offset_pct | at most 3.0 | open | open | open | as tau.error_pct; the slicers' own offsets are in the block figures |
-| model.spur_dbc | at most -30 | -25.4 | open | -29.2 | model run; at ss the loop lost lock in 288 cycles of the record, so no spur |
-| model.jitter_ps | at most 5 | 2.87 | 4.52 | 1.79 | model run, from the noise budget (estimate from simulated sensitivities and device noise) |
-| model.bw_mhz | 6 to 10 | 8.30 | 8.05 | 8.16 | model run (z-domain loop with the calibrated gains) |
-| model.peaking_db | at most 1.5 | 0.66 | 0.67 | 0.66 | as bw_mhz |
-| model.cold_lock_us | at most 3 | 2.11 | 2.45 | 2.67 | model run |
-| model.relock_us | at most 1 | 0.79 | 0.46 | 0.55 | model run, worst of +2% and -2% at FCW 12.0 and 20.0 |
+| model.spur_dbc | at most -30 | open | open | -44.5 | model run; at tt (LEAD preset 44) and ss (60) all 16 points of the TAU's nominal sweep at 4.0 GHz went EARLY or LATE, so no table and no spur; at ff 10 points converted (table within 0.59%) and the 6 at NR of 5 and above went LATE |
+| model.jitter_ps | at most 5 | 1.06 | 1.68 | 0.71 | model run, from the noise budget (estimate from simulated sensitivities and device noise) with the resized TAU's input noise |
+| model.bw_mhz | 6 to 10 | 8.19 | 8.10 | 7.84 | model run (z-domain loop with the calibrated gains) |
+| model.peaking_db | at most 1.5 | 0.66 | 0.67 | 0.68 | as bw_mhz |
+| model.cold_lock_us | at most 3 | 2.10 | 2.58 | 2.69 | model run |
+| model.relock_us | at most 1 | 0.93 | 0.93 | 0.55 | model run, worst of +2% and -2% at FCW 12.0 and 20.0 |
 | loop.locked | 1 | 0 | not recorded | not recorded | loop run: see below |
 | loop.power_mw | at most 32 | 0.80 | | | loop run, transistor run's mean over its cycles after the first two |
 | loop.step_error_pct | at most 20 | 9.8 | not recorded | not recorded | loop bench at tt on the previous TAU (the comparison's settling-time part is fragile, see below) |
