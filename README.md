@@ -65,7 +65,7 @@ The DCO's tuning curves of the lowest, middle and highest bands at tt, ss and ff
 
 The TAU's registers tie every unit node to VC through a PMOS per select group while its switch is off, so every pulse starts from VC in both registers. The ties' gate is nand(SWD, z), where z is high once every switch gate of the register is below threshold, so a tie turns off before its switch turns on and on only after the switch is off. Registers and slicers are scaled for the noise, with about 1 pF on VC, R_U of 15.625 kOhm and slicer sampling nodes of about 1.7 pF. LATE is the inverse of the snapshot's arm at the capturing FREF edge, so it is set exactly when the next reference cycle is lost, and EARLY keeps its rc window after the lead-in. The CKV falling-edge pulse fires only at the start and the snapshot. The register-pair deck no longer shows the unit-node tails, and the estimated input noise is within 2.5 ps at every corner. The slicer offset still misses 3% of T_CKV within the present reset, the registers start the cycle 0.15 to 0.2 V above VDD, and at ss no LEAD converts cleanly at 4.0 GHz (`signoff/pending`, key tau_cycle).
 
-In the loop run at tt the settling run's code is at mid-scale from cycle 8, the LEAD search is over by cycle 15, and lock asserts at cycle 45 and holds. The transistor run counts every cycle right with LEAD steady at 34, but its code falls only from +6 to +5 LSB over its four valid cycles, where the check asks for 2 LSB from a start between +2 and +6 (`doc/failures/loop-transistor-code.rst`). The model's response to the settling run's 7 LSB step stays within 25% of it after 23 cycles against the transistors' 18, so `loop.step_error_pct` reads 27.8% although the RMS phase errors differ by 6.2%. With the lead-in ending on the registers' own level, the nominal TAU converts all 16 phi points at tt and ss with one LEAD base, and its cancellation error, 2.96% at tt and 7.45% at ss, now sets the spur (-25.4 dBc at tt, -29.2 dBc at ff) and the lock holding at ss (`doc/failures/tau-unit-node-tail.rst`).
+In the loop run at tt on the first-cut TAU the settling run's code is at mid-scale from cycle 8, the LEAD search is over by cycle 15, and lock asserts at cycle 45 and holds. The transistor run counts every cycle right with LEAD steady at 34, but its code falls only from +6 to +5 LSB over its four valid cycles, where the check asks for 2 LSB from a start between +2 and +6 (`doc/failures/loop-transistor-code.rst`). The model's response to the settling run's 7 LSB step stays within 25% of it after 23 cycles against the transistors' 18, so `loop.step_error_pct` reads 27.8% although the RMS phase errors differ by 6.2%. With the lead-in ending on the registers' own level, the nominal TAU converts all 16 phi points at tt and ss with one LEAD base, and its cancellation error, 2.96% at tt and 7.45% at ss, now sets the spur (-25.4 dBc at tt, -29.2 dBc at ff) and the lock holding at ss (`doc/failures/tau-unit-node-tail.rst`).
 
 The logic's acquisition was reworked for relock (`doc/failures/logic-relock-limit-cycle.rst`): the saturated TDC error doubles after four saturated cycles, the TDC path runs at twice the bandwidth once the counter path has pulled, a saturated TDC wins over a counter drift of the other sign, the LEAD servo steps gently while pulling, and the calibration waits for a centred code and accepts up to three times the default gains. Relock went from over 1 us (never at tt and ff) to 0.79, 0.46 and 0.55 us.
 
