@@ -165,7 +165,7 @@ def settle(corner, tuning, library, step):
 
     stop = SETTLE_FREF + (SETTLE_CYCLES - 1) * REFERENCE_PERIOD + ROW_MARGIN
     log, used, folder = run.simulate("run", library, [
-        oscillator_model(tuning, degrees), parameters({**fixed, "stop_time": stop})], minutes=60)
+        oscillator_model(tuning, degrees), parameters({**fixed, "stop_time": stop})], minutes=45)
     rows = loop_trace.read(folder / "logic_trace.csv")
     table = edge_table(folder)
     figures = loop_trace.lock_figures(rows, HELD_CYCLES)
@@ -395,7 +395,7 @@ def transistor(corner, settled, tuning, presets, step):
     stop = fref_delay + (TRANSISTOR_CYCLES - 1) * REFERENCE_PERIOD + ROW_MARGIN
     _, used, folder = run.simulate("run", library, [parameters({
         **warm, "fref_delay": fref_delay, "por_release": fref_delay - POR_BEFORE_FREF, "stop_time": stop})],
-        minutes=30)
+        minutes=20)
     rows = loop_trace.read(folder / "logic_trace.csv")
     if len(rows) < TRANSISTOR_CYCLES:
         raise BenchError(f"the transistor run traced {len(rows)} cycles, not {TRANSISTOR_CYCLES}")

@@ -31,7 +31,7 @@ Every figure below is from the schematic (hand-written SPICE on the kit's models
 | model.cold_lock_us | at most 3 | 2.10 | 2.58 | 2.69 | model run |
 | model.relock_us | at most 1 | 0.93 | 0.93 | 0.55 | model run, worst of +2% and -2% at FCW 12.0 and 20.0 |
 | loop.locked | 1 | 0 | not recorded | not recorded | loop bench at tt on the first-cut TAU (see below); on the resized TAU its settling runs at tt and ff passed the 45-minute limit that they then had |
-| loop.power_mw | at most 32 | 0.80 | | | loop bench at tt on the first-cut TAU, transistor run's mean over its cycles after the first two; the resized slicers draw about 1 to 1.7 mA each more (slicer deck) |
+| loop.power_mw | at most 32 | open | | | not measured on the resized TAU, whose settling run at tt passes the loop bench's 45-minute limit (`signoff/pending`); the loop bench at tt on the first-cut TAU read 0.80, and each resized slicer draws about 1.0 to 1.7 mA (slicer deck) |
 | loop.step_error_pct | at most 20 | 9.8 | not recorded | not recorded | loop bench at tt on the previous TAU (the comparison's settling-time part is fragile, see below) |
 | logic.failures | 0 | 0 | | | logic bench (Icarus) |
 | logic.unknown_outputs | 0 | 0 | | | logic reset test (Icarus) |
