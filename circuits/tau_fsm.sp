@@ -4,9 +4,10 @@
 
 * reset: DONE in the amplify phase, an FREF edge during the pulse pairs, or RSTN low pull ys down. RST and
 * GO then hold it down until PREN has cleared GO, and DONE and AMP until the cleared state has dropped AMP,
-* both well after RST is at VDD, so the slicers settle as after a long reset. ys then recovers through Rys
-* into the gates of RST's driver, whose capacitance is larger at the fast corner, where Rys is smaller, so the
-* reset varies little over the corners
+* both well after RST is at VDD. ys then recovers through Rys. Cfb from prb, which rises as RST falls, closes
+* a positive loop around RST's driver, whose Miller charge otherwise holds ys at its threshold: RST falls from
+* 90 to 10% in 0.13 ns at tt and 0.18 ns at ss, against 0.23 and 0.29 ns without it, so the slicers' switches
+* open and their azb rises in less of the reset
 Nrnp rstnb RSTN VDD VDD pmos_rvt l=21n nfin=1
 Nrnn rstnb RSTN VSS VSS nmos_rvt l=21n nfin=1
 Nys1 ys DONE ys_1 VSS nmos_rvt l=21n nfin=4
@@ -16,18 +17,22 @@ Nys4 ys_2 PAIRS VSS VSS nmos_rvt l=21n nfin=4
 Nys5 ys rstnb VSS VSS nmos_rvt l=21n nfin=2
 Nys6 ys RST ys_3 VSS nmos_rvt l=21n nfin=2
 Nys7 ys_3 GO VSS VSS nmos_rvt l=21n nfin=2
-Rys VDD ys {65k*res_scale}
-Nrsp RST ys VDD VDD pmos_rvt l=21n nfin=64 $ both slicers, the detector and PREN's driver, about 1300 fins of gate
+Rys VDD ys {38k*res_scale} $ with Cfb, RST falls no later than with 65k alone at ss
+Cfb prb ys {4f*cap_scale}
+Nrsp RST ys VDD VDD pmos_rvt l=21n nfin=64 $ both slicers, the detector and prb, about 1150 fins of gate
 Nrsn RST ys VSS VSS nmos_rvt l=21n nfin=64
 
-* precharge: on with RST, off only once rstd has fallen too, so that the slicers' azb has risen and its
-* step through Cin is absorbed by the precharge; the delay grows at ss, where azb rises slowest
-Rpd RST rstd {15k*res_scale}
-Cpd rstd VSS {10f*cap_scale}
-Nprp1 pr_u rstd VDD VDD pmos_rvt l=21n nfin=192 $ stacked pull-up for both 720-fin precharge gates
-Nprp2 PREN RST pr_u VDD pmos_rvt l=21n nfin=192
-Nprn1 PREN RST VSS VSS nmos_rvt l=21n nfin=96 $ precharge on as soon as RST rises
-Nprn2 PREN rstd VSS VSS nmos_rvt l=21n nfin=96
+* precharge: on shortly after RST rises, off only after prb, a small copy of the slicers' azb inverter
+* loaded like it, has risen and prx has then fallen slowly. The precharge must absorb the whole azb step
+* that each slicer's Cin puts on VC: released during the step, it leaves P and N at different levels,
+* because the two azb edges differ by their own mismatch
+Nazp prb RST VDD VDD pmos_rvt l=21n nfin=4 $ regular threshold and 4 fins with Cpb, as azb's 192 fins with its load
+Nazn prb RST VSS VSS nmos_slvt l=21n nfin=4
+Cpb prb VSS {5f*cap_scale}
+Nprxp prx prb VDD VDD pmos_lvt l=21n nfin=16
+Nprxn prx prb VSS VSS nmos_rvt l=21n nfin=2 $ weak, so that prx falls over the step's absorption
+Nprp PREN prx VDD VDD pmos_rvt l=21n nfin=192 $ both 720-fin precharge gates
+Nprn PREN prx VSS VSS nmos_rvt l=21n nfin=96
 
 * start: the first pair waits for a CKV falling edge after the reset, so its arm is settled half a
 * period before the rising edge that launches it
@@ -329,8 +334,8 @@ Cw_ldf_b ldf_b VSS {wire_cap}
 Cw_leb leb VSS {wire_cap}
 Cw_lr lr VSS {wire_cap}
 Cw_rstnb rstnb VSS {wire_cap}
-Cw_rstd rstd VSS {wire_cap}
-Cw_pr_u pr_u VSS {wire_cap}
+Cw_prb prb VSS {wire_cap}
+Cw_prx prx VSS {wire_cap}
 Cw_s1_u s1_u VSS {wire_cap}
 Cw_s23 s23 VSS {wire_cap}
 Cw_s2_u s2_u VSS {wire_cap}

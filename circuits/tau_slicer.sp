@@ -21,11 +21,11 @@ Co1 o1 VSS {30f*cap_scale} $ limits the first stage's noise bandwidth; more slow
 Cc o1 x2 {50f*cap_scale}
 NI2p o2 x2 VDD VDD pmos_rvt l=21n nfin=128
 NI2n o2 x2 VSS VSS nmos_rvt l=21n nfin=32
-NS2 x2 AZ o2 VSS nmos_rvt l=21n nfin=48 $ x2 follows the first stage's settling within the reset
+NS2 x2 AZ o2 VSS nmos_lvt l=21n nfin=48 $ low threshold: at x2's 0.39 V a regular one barely conducts at ss
 
 * output, supplied from azb so that CMP is low while AZ is high
 NI3p CMP o2 azb VDD pmos_rvt l=21n nfin=2
-NI3n CMP o2 VSS VSS nmos_rvt l=21n nfin=4
+NI3n CMP o2 VSS VSS nmos_rvt l=21n nfin=16 $ with NS2 lifting o2, CMP is below VDD/2 within 0.1 ns of AZ at ss
 
 * wire load
 Cw_x x VSS {wire_cap}

@@ -166,12 +166,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The tau bench at a forced 2 ps step was neither converged (points moved by 0.43 to 0.52% of T_CKV at 2.5 ps) nor affordable (74 core-minutes at tt).
      - high
      - Tolerance-controlled steps (gear of second order, reltol 1e-4, vntol 1e-7, chgtol 1e-16, the step free up to 20 ps) with a switch for the run at a tenth of the tolerances; the half-step rerun is gone; the CKV falling-edge pulse fires only at the start and the snapshot; held-off bank switches removed.
-     - short sweeps of the previous TAU at tt agree within 0.08% of T_CKV at a tenth of the tolerances, while at ss one point took one of two outcomes (``doc/failures/tau-ss-lost-cycle.rst``); pending: the bench's CPU on the present TAU (52 ms of one core per transistor and ns at tt) keeps it outside CI
+     - short sweeps of the previous TAU at tt agree within 0.08% of T_CKV at a tenth of the tolerances, while at ss one point took one of two outcomes (``doc/failures/tau-ss-lost-cycle.rst``); pending: the bench's CPU on the present TAU (about 48 ms of one core per transistor and ns at tt) keeps it outside CI, and looser charge tolerances stop with timestep too small (``doc/failures/tau-bench-newton-stop.rst``)
    * - R27
      - The auto-zeroed slicers left 10.1 ps of offset at ss and 6.3 ps at ff, over 3% of T_CKV at 5.0 GHz.
      - high
-     - Larger sampling capacitance, a low-threshold first stage of 384 fins a side and a delayed end of the precharge, so that the azb step is absorbed.
-     - slicer deck, ``python3 -m nutap.tau_leaves slicer``; pending: within the present reset it reads 13.3 ps at tt and 8.6 ps at ff, and a reset about twice as long reads 1.6 and 2.5 ps at tt and ss (row tau_offset)
+     - Larger sampling capacitance, a low-threshold first stage of 384 fins a side, and a precharge that lets go only after a copy of the slicers' azb inverter has risen, so that both registers absorb the whole azb step (``doc/failures/tau-precharge-during-azb.rst``).
+     - slicer deck with the FSM's own reset chain, ``python3 -m nutap.tau_leaves slicer``: 1.4, 13.1 and 2.1 ps at tt, ss and ff, worst of 8 seeds; pending: ss (row tau_offset)
    * - R28
      - The EARLY and LATE windows were passives that stretch by 1.44 at ss, so a cycle that cost the next reference cycle was not flagged LATE.
      - high
@@ -186,4 +186,4 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Ten times the first cut's capacitance gives 3.1 ps at tt but 4.7 to 5.0 ps at ss, where tau_S/V_th is 1.5 times larger.
      - high
      - Sized at ss, and the estimate counts both registers from a register deck and every slicer stage (x, x2 through the first stage's gain, and the crossing).
-     - noise budget at tt, ss and ff (2.24 ps at ss, estimate)
+     - noise budget at tt, ss and ff (2.21 ps at ss, estimate)

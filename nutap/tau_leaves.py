@@ -72,6 +72,15 @@ CHARGE_HOLD = 2.0e-9
 CHARGE_LEVELS = (("high", 1.0), ("half", 0.5))
 CHARGE_LEAD = 0.1e-9
 CHARGE_QUIET = 0.2e-9
+# slicer deck: the FSM's reset chain is copied from the lines between these labels, without the devices on
+# the nets that release ys in the TAU; ys is held low by HOLD for the corner's time from DONE's rise to AMP's
+# fall in the release deck, and the pre-discharge starts RESET_SPAN after the cycle, scaled by the passives
+RESET_FIRST = "* reset"
+RESET_LAST = "* start"
+RESET_OUTSIDE = r"done|amp|pulse_s|pairs|go|rstn|rstnb|ys_\d+"
+HOLD_FINS = 2
+RESET_HOLD = {"tt": 0.19e-9, "ss": 0.23e-9, "ff": 0.14e-9, "ss_low_rc": 0.23e-9}
+RESET_SPAN = 1.0e-9
 # bank trim: the codes, the nominal C0/C_U of the encoder, the period of pair 1 and the hold after it
 BANK_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 147)
 BANK_RATIO = 1024
@@ -665,42 +674,66 @@ def report_bank(results, circuits=ROOT / "circuits", stream=sys.stdout):
         print(f"{name}.bank_predicted_residue_pct = {max(abs(value) for value in residues.values()):.4g}", file=stream)
 
 
-def slicer_deck(corner, seeds, step=STEP, cycles=4, az_delay=0.0, az_width=None, az_early=0.4e-9):
-    """Pairs of nominal registers with mismatched slicers, one pair a seed, over several TAU cycles. AZ lasts
-    az_width, by default the FSM's reset (0.33 ns at tt, scaled by its passives), and PREN is released
-    az_early after it, once the slicers' azb has settled at ss; the slicers of a seed draw from their own
-    supply."""
+def reset_chain(circuits=ROOT / "circuits"):
+    """The FSM's reset and precharge sections as a subcircuit, ys released by HOLD instead of DONE, AMP and GO,
+    with the wire load of every net that it keeps."""
+    text = re.sub(r"\n\+", " ", (Path(circuits) / "tau_fsm.sp").read_text())
+    lines = text.split("\n")
+    first = next((index for index, line in enumerate(lines) if line.startswith(RESET_FIRST)), None)
+    last = next((index for index, line in enumerate(lines) if line.startswith(RESET_LAST)), None)
+    if first is None or last is None or last <= first:
+        raise ValueError("tau_fsm.sp has no reset section ahead of its start section")
+    devices, nets = [], set()
+    for line in lines[first:last]:
+        words = line.split("$")[0].split()
+        if not words or words[0][0].lower() not in "nrc":
+            continue
+        ends = words[1:5] if words[0][0].lower() == "n" else words[1:3]
+        if any(re.fullmatch(RESET_OUTSIDE, net, re.I) for net in ends):
+            continue
+        devices.append(line)
+        nets.update(net for net in ends if net not in ("VDD", "VSS"))
+    for port in ("ys", "RST", "PREN"):
+        if port not in nets:
+            raise ValueError(f"the reset section of tau_fsm.sp has no net {port}")
+    wires = [f"Cw_{net} {net} VSS {{wire_cap}}" for net in sorted(nets)]
+    return "\n".join([".subckt reset_chain VDD VSS HOLD RST PREN",
+                      f"Nhold ys HOLD VSS VSS nmos_rvt l=21n nfin={HOLD_FINS}"] + devices + wires + [".ends reset_chain"])
+
+
+def slicer_deck(corner, seeds, step=STEP, cycles=4, hold=None, circuits=ROOT / "circuits"):
+    """Pairs of nominal registers with mismatched slicers, one pair a seed, over several TAU cycles. Each pair has
+    its own copy of the FSM's reset chain, which drives both slicers' AZ and both precharges as RST and PREN do in
+    the TAU; its ys is held low for hold (by default the corner's time from DONE to AMP's fall in the release
+    deck) and then recovers as in the FSM. The slicers of a seed draw from their own supply."""
     vdd = corner.vdd
-    if az_width is None:
-        az_width = 0.33e-9 * corner.res_scale * corner.cap_scale
+    hold = RESET_HOLD[corner.name] if hold is None else hold
     tau8, tau1 = estimates(corner)
-    nominal = (ROOT / "circuits/tau_slicer.sp").read_text()
+    circuits = Path(circuits)
+    nominal = (circuits / "tau_slicer.sp").read_text()
     slicers = []
     for seed in seeds:
         generator = np.random.default_rng(seed)
         for side in "pn":
             slicers.append(drawn(nominal, "tau_slicer", f"tau_slicer_{side}{seed}", generator, VT_SIGMA, RES_SIGMA))
 
-    reset = az_delay + az_width + az_early
+    reset = RESET_SPAN * corner.res_scale * corner.cap_scale
+
     # RT = 8 down to 8% above the threshold, then RT = 1 through it, with room for the azb step's share of
     # VC and the register's tau_S off the estimate
     predischarge = tau8 * math.log(1 / (1.08 * REFERENCE_RATIO))
     amplify = 0.15 * tau1 + 0.4e-9
     length = reset + 0.1e-9 + predischarge + 0.06e-9 + amplify + 0.1e-9
-    pren, az, swd, amp = [], [], [], []
+    holds, swd, amp = [], [], []
     starts = [0.1e-9 + index * length for index in range(cycles)]
     for start in starts:
-        pren += [(start, 0), (start + reset, 1)]
-        az += [(start + az_delay, 1), (start + az_delay + az_width, 0)]
+        holds += [(start, 1), (start + hold, 0)]
         begin = start + reset + 0.1e-9
         swd += [(begin, 0), (begin + predischarge, 1), (begin + predischarge + 0.06e-9, 0),
                 (begin + predischarge + 0.06e-9 + amplify, 1)]
         amp += [(start, 1), (begin + predischarge + 0.03e-9, 0)]
-    # AZ and PREN drivers sized for one pair, in parallel for all pairs
-    count = len(seeds)
     controls = [
-        control("pren", vdd, 1, pren, 24 * count, 96 * count),
-        control("az", vdd, 0, az, 6 * count, 24 * count),
+        control("hold", vdd, 0, holds, 4, 16),
         control("swd", vdd, 1, swd, 4, 16),
         control("sel_on", vdd, 1, [], 4, 16),
         control("sel_amp", vdd, 1, amp, 4, 16),
@@ -708,22 +741,25 @@ def slicer_deck(corner, seeds, step=STEP, cycles=4, az_delay=0.0, az_width=None,
         control("lo", vdd, 0, [], 1, 4),
         control("hi", vdd, 1, [], 1, 4),
     ]
-    pairs, probes = [], ["v(az)", "v(pren)"]
+    first = seeds[0]
+    pairs, probes = [], [f"v(az{first})", f"v(pren{first})"]
     for seed in seeds:
         selects = ["sel_on", "sel_amp", "sel_amp", "sel_amp"]
-        pairs.append(f"vs{seed} vdd vs{seed} 0")
+        pairs += [f"vs{seed} vdd vs{seed} 0", f"xreset{seed} vdd 0 hold az{seed} pren{seed} reset_chain",
+                  f"cw_az{seed} az{seed} 0 {{wire_cap}}", f"cw_pren{seed} pren{seed} 0 {{wire_cap}}"]
         for side in "pn":
-            pairs.append(register(f"{side}{seed}", f"vc{side}{seed}", "swd", selects,
-                                  slicer=f"tau_slicer_{side}{seed}", cmp=f"cmp{side}{seed}")
+            pairs.append(register(f"{side}{seed}", f"vc{side}{seed}", "swd", selects, slicer=f"tau_slicer_{side}{seed}",
+                                  cmp=f"cmp{side}{seed}", az=f"az{seed}", pren=f"pren{seed}")
                          .replace(f"xs{side}{seed} vdd ", f"xs{side}{seed} vs{seed} "))
             probes += [f"v(vc{side}{seed})", f"v(cmp{side}{seed})"]
-        probes.append(f"i(vs{seed})")
+        probes += [f"i(vs{seed})", f"v(pren{seed})"] if seed != first else [f"i(vs{seed})"]
     stop = starts[-1] + length
     text = Template((ROOT / "benches/tau_slicer_run.sp").read_text()).substitute(
-        header=header(corner), root=ROOT, slicers="\n".join(slicers), bench_cells=BENCH_CELLS,
-        controls="\n".join(controls), pairs="\n".join(pairs), step=f"{step:.3g}", stop=f"{stop:.6e}",
-        table="slicer.txt", probes=" ".join(probes))
-    return text, {"starts": starts, "length": length, "probes": probes, "seeds": list(seeds)}
+        header=header(corner), root=circuits.resolve().parent, slicers="\n".join(slicers + [reset_chain(circuits)]),
+        bench_cells=BENCH_CELLS, controls="\n".join(controls), pairs="\n".join(pairs), step=f"{step:.3g}",
+        stop=f"{stop:.6e}", table="slicer.txt", probes=" ".join(probes))
+    return text, {"starts": starts, "length": length, "probes": probes, "seeds": list(seeds), "az": f"v(az{first})",
+                  "pren": [f"v(pren{seed})" for seed in seeds], "predischarge": [start + reset + 0.1e-9 for start in starts]}
 
 
 def slicer_figures(table, vdd, timing, skip=2):
@@ -731,12 +767,30 @@ def slicer_figures(table, vdd, timing, skip=2):
     the VC level at firing, and the check that CMP falls with AZ, stays low until VC crosses and rises once."""
     t = table[:, 0]
     columns = probed(table, timing["probes"])
-    az_rises = measure.crossings(t, columns["v(az)"], vdd / 2, "rise")
-    az_falls = measure.crossings(t, columns["v(az)"], vdd / 2, "fall")
+    az = columns[timing.get("az", "v(az)")]
+    az_rises = measure.crossings(t, az, vdd / 2, "rise")
+    az_falls = measure.crossings(t, az, vdd / 2, "fall")
     cycles = len(timing["starts"])
     if az_rises.size != cycles or az_falls.size != cycles:
         raise ValueError(f"AZ rises {az_rises.size} and falls {az_falls.size} times for {cycles} cycles")
-    bounds = list(az_rises) + [t[-1]]
+    for name in timing.get("pren", []):
+        released = measure.crossings(t, columns[name], vdd / 2, "rise")
+        for index, begin in enumerate(timing["predischarge"]):
+            if not np.any((released > timing["starts"][index]) & (released < begin)):
+                raise ValueError(f"{name} has not released the precharge when the pre-discharge of cycle {index} starts")
+    # a cycle ends where the next reset starts to lift AZ: CMP may fall with azb before AZ is at VDD/2
+    lifts = measure.crossings(t, az, 0.1 * vdd, "rise")
+    bounds = [az_rises[0]]
+    for index in range(1, cycles):
+        lift = lifts[(lifts > az_falls[index - 1]) & (lifts <= az_rises[index])]
+        if lift.size != 1:
+            raise ValueError(f"AZ leaves VSS {lift.size} times before cycle {index}")
+        bounds.append(lift[0])
+    bounds.append(t[-1])
+    reset = {"reset_ns": float(np.mean(az_falls - az_rises) * 1e9)}
+    if timing.get("pren"):
+        released = measure.crossings(t, columns[timing["pren"][0]], vdd / 2, "rise")
+        reset["precharge_ns"] = float(np.mean([released[released > rise][0] - rise for rise in az_rises]) * 1e9)
     result = {}
     for seed in timing["seeds"]:
         fired = {}
@@ -761,7 +815,7 @@ def slicer_figures(table, vdd, timing, skip=2):
                 levels.append(float(np.interp(rises[0], t, vc)))
             fired[side] = (np.array(times), np.array(levels))
         offsets = (fired["p"][0] - fired["n"][0])[skip:] / GAIN
-        result[seed] = {"offsets_ps": list(offsets * 1e12), "offset_ps": float(np.mean(offsets) * 1e12),
+        result[seed] = {**reset, "offsets_ps": list(offsets * 1e12), "offset_ps": float(np.mean(offsets) * 1e12),
                         "spread_ps": float(np.ptp(offsets) * 1e12),
                         "level_v": float(np.mean(np.concatenate([fired["p"][1][skip:], fired["n"][1][skip:]])))}
 
@@ -1154,6 +1208,10 @@ def report_pair(corner, figures, stream=sys.stdout):
 
 def report_slicer(corner, result, devices, seconds, stream=sys.stdout):
     print(f"slicer {corner.name}: devices {devices}, analysis {seconds:.0f} s", file=stream)
+    first = next(iter(result.values()))
+    if "precharge_ns" in first:
+        print(f"{corner.name} reset {first['reset_ns']:.3f} ns, precharge released {first['precharge_ns']:.3f} ns "
+              "after AZ rises", file=stream)
     for seed, item in sorted(result.items()):
         print(f"{corner.name} seed {seed}: offset {item['offset_ps']:+.3f} ps (cycles "
               + " ".join(f"{value:+.3f}" for value in item["offsets_ps"])
@@ -1182,7 +1240,7 @@ def main(argv=None):
     parser.add_argument("--base", type=int, help="sweep run: the LEAD base; the corner's preset if not given")
     parser.add_argument("--slope", type=int, default=tau_bench.LEAD_SLOPE, help="sweep run with --segment: LEAD codes over phi")
     parser.add_argument("--segment", type=int, help="sweep run: LEAD codes over one coarse segment, added to the slope")
-    parser.add_argument("--circuits", type=Path, default=ROOT / "circuits", help="the folder of the TAU netlists (release, sweep, pair, charge and bank runs)")
+    parser.add_argument("--circuits", type=Path, default=ROOT / "circuits", help="the folder of the TAU netlists (slicer, release, sweep, pair, charge and bank runs)")
     parser.add_argument("--tag", default="", help="added to the run folder's name")
     options = parser.parse_args(argv)
     names = options.corner.split(",")
@@ -1219,7 +1277,8 @@ def main(argv=None):
         if part == "register":
             return register_run(corner, step, tag, folder=options.folder)
         if part == "slicer":
-            return slicer_run(corner, range(1, options.seeds + 1), step, tag, folder=options.folder)
+            return slicer_run(corner, range(1, options.seeds + 1), step, tag, folder=options.folder,
+                              circuits=options.circuits)
         # the release deck keeps a forced step, which must be 1 ps at ff to run through
         release_step = step / 2 if corner.name == "ff" else step
         if part == "sweep":

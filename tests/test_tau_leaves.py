@@ -125,8 +125,9 @@ def test_register_figures_reject_a_missing_probe():
         tau_leaves.register_figures(table[:, :-2], VDD, timing)
 
 
-def slicer_table(offsets_ps, cycles=4, extra_rise=False, early=False):
-    """AZ pulses and, per seed, P and N CMP rising at known times; P fires offsets_ps * 8 later than N."""
+def slicer_table(offsets_ps, cycles=4, extra_rise=False, early=False, fall=30e-12):
+    """AZ pulses and, per seed, P and N CMP rising at known times; P fires offsets_ps * 8 later than N, and
+    CMP falls fall after the next AZ pulse's middle."""
     t = np.arange(0, cycles * 3e-9, 1e-12)
     starts = [0.1e-9 + index * 3e-9 for index in range(cycles)]
     az = ramp(t, [edge for start in starts for edge in ((start, 1), (start + 0.2e-9, 0))], 0)
@@ -137,7 +138,7 @@ def slicer_table(offsets_ps, cycles=4, extra_rise=False, early=False):
                     + (offset * 8e-12 if side == "p" else 0.0) for index, start in enumerate(starts)]
             edges = []
             for start, when in zip(starts, fire):
-                edges += [(when, 1), (start + 3e-9 + 30e-12, 0)]
+                edges += [(when, 1), (start + 3e-9 + fall, 0)]
             if extra_rise and side == "n":
                 edges.insert(1, (fire[0] + 0.2e-9, 0))
                 edges.insert(2, (fire[0] + 0.4e-9, 1))
@@ -165,11 +166,61 @@ def test_slicer_rejects_a_second_firing_and_an_early_one():
         tau_leaves.slicer_figures(table, VDD, timing)
 
 
+def test_slicer_takes_a_cmp_fall_with_the_next_az_edge_and_rejects_an_earlier_one():
+    table, timing = slicer_table([1.0], fall=-5e-12)
+    assert tau_leaves.slicer_figures(table, VDD, timing)[1]["offset_ps"] == pytest.approx(1.0, abs=0.01)
+    table, timing = slicer_table([1.0], fall=-0.3e-9)
+    with pytest.raises(ValueError):
+        tau_leaves.slicer_figures(table, VDD, timing)
+
+
 def test_slicer_rejects_a_missing_az_pulse():
     table, timing = slicer_table([1.0])
     timing["starts"] = timing["starts"] + [timing["starts"][-1] + 3e-9]
     with pytest.raises(ValueError):
         tau_leaves.slicer_figures(table, VDD, timing)
+
+
+def test_slicer_rejects_a_precharge_still_on_at_the_pre_discharge():
+    table, timing = slicer_table([1.0])
+    t = table[:, 0]
+    timing["pren"] = ["v(pren)"]
+    timing["predischarge"] = [start + 0.5e-9 for start in timing["starts"]]
+    released = ramp(t, [edge for start in timing["starts"] for edge in ((start, 0), (start + 0.4e-9, 1))], 1)
+    table[:, 3] = released
+    tau_leaves.slicer_figures(table, VDD, timing)
+    table[:, 3] = ramp(t, [edge for start in timing["starts"] for edge in ((start, 0), (start + 0.6e-9, 1))], 1)
+    with pytest.raises(ValueError):
+        tau_leaves.slicer_figures(table, VDD, timing)
+
+
+def test_reset_chain_keeps_the_release_and_drops_the_hold(tmp_path):
+    (tmp_path / "tau_fsm.sp").write_text("""\
+.subckt tau_fsm VDD VSS DONE AMP RST PREN
+* reset: pulled down by DONE and AMP
+Nys1 ys DONE ys_1 VSS nmos_rvt l=21n nfin=4
+Nys2 ys_1 AMP VSS VSS nmos_rvt l=21n nfin=4
+Rys VDD ys {65k*res_scale}
+Nrsp RST ys VDD VDD pmos_rvt l=21n nfin=64 $ load
+Nrsn RST ys VSS VSS nmos_rvt l=21n nfin=64
+
+* precharge
+Npp PREN ys VDD VDD pmos_rvt l=21n nfin=8
+Npn PREN ys VSS VSS nmos_rvt l=21n nfin=4
+
+* start: not copied
+Ngo GO PREN VSS VSS nmos_rvt l=21n nfin=1
+.ends tau_fsm
+""")
+    chain = tau_leaves.reset_chain(tmp_path)
+    assert chain.startswith(".subckt reset_chain VDD VSS HOLD RST PREN")
+    for name in ("Rys", "Nrsp", "Nrsn", "Npp", "Npn", "Nhold", "Cw_ys", "Cw_RST", "Cw_PREN"):
+        assert f"\n{name} " in chain
+    for name in ("Nys1", "Nys2", "Ngo"):
+        assert f"\n{name} " not in chain
+    (tmp_path / "tau_fsm.sp").write_text(".subckt tau_fsm VDD VSS\n* start: only\n.ends tau_fsm\n")
+    with pytest.raises(ValueError):
+        tau_leaves.reset_chain(tmp_path)
 
 
 def test_transistor_count_expands_subcircuits():

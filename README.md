@@ -55,8 +55,8 @@ Block figures without a row of their own:
 | TAU charge drawn from VC per switch edge at VC = VDD, eight units, turn-on and turn-off (fC) | 20.6, 16.0 | 18.4, 13.0 | 22.6, 19.2 | charge deck, `python3 -m nutap.tau_leaves charge`; the turn-on part not proportional to VC is -49, -12 and -114 aC a unit, so no crowbar flows through the ties |
 | TAU register time constant at RT = 8 (ns) | 2.00 | not run | 1.30 | register deck, `python3 -m nutap.tau_leaves register` |
 | TAU bank weights against the encoder's C0/C_U = 1024, worst bit (% of T_CKV at 5.0 GHz) | 0.04 | 0.26 | 0.22 | bank deck, `python3 -m nutap.tau_leaves bank`, after the fit at all three corners |
-| TAU slicer offset at the input, worst of 8 seeds (ps) | 13.3 | not measured | 8.6 | slicer deck, `python3 -m nutap.tau_leaves slicer`; at ss the deck stops on a slow CMP edge |
-| TAU input noise a conversion (ps rms, estimate) | 1.37 | 2.24 | 0.89 | noise budget's TAU decks, `signoff sim benches/budget.toml tau_noise --corner C`: registers 0.64, 1.02, 0.39; slicers' sampling nodes 0.96, 1.44, 0.63; second stages 0.46, 0.88, 0.34; crossing 0.57, 1.07, 0.36 |
+| TAU slicer offset at the input, worst of 8 seeds (ps) | 1.4 | 13.1 | 2.1 | slicer deck with the FSM's own reset chain, `python3 -m nutap.tau_leaves slicer --corner C --seeds 8`; the same deck read 4.3, 52.2 and 1.9 before PREN followed a copy of azb (`doc/failures/tau-precharge-during-azb.rst`), and the deck with ideal AZ and PREN sources had read 13.3 at tt and 8.6 at ff |
+| TAU input noise a conversion (ps rms, estimate) | 1.35 | 2.21 | 0.87 | noise budget's TAU decks, `signoff sim benches/budget.toml tau_noise --corner C`; the parts, read before the precharge change at 1.37, 2.24 and 0.89: registers 0.64, 1.02, 0.39; slicers' sampling nodes 0.96, 1.44, 0.63; second stages 0.46, 0.88, 0.34; crossing 0.57, 1.07, 0.36 |
 | TAU first cycle after release against the steady ones: first firing, output (ps), first-cut TAU | +14.2, +0.8 | -29.9, +1.4 | +12.3, -1.8 | release deck, `python3 -m nutap.tau_leaves release --corner C --lead 29` (ss 43, ff 3 at a 1 ps step), 4.0 GHz, phi 1/1024 |
 | TAU lead-in window, LEAD codes without EARLY or LATE, at phi 1/1024 and 4.0 GHz | 40 to 48 | none (56 LATE, 63 EARLY) | 0 to 24 | release decks with `--leads` (tt and ff before the precharge's delayed release, ss after it); LATE matched the loss of the next cycle in every cycle run |
 | jitter by source: ring, TAU input, TDC, DCO (ps rms, estimate) | 0.92, 2.74, 0.22, 0.16 | 1.48, 4.31, 0.22, 0.30 | 0.63, 1.68, 0.22, 0.08 | noise budget, `make budget`, on the first-cut TAU, whose input noise was 8.9 ps |
@@ -75,7 +75,7 @@ The logic's acquisition was reworked for relock (`doc/failures/logic-relock-limi
 
 | block | transistors | budget | notes |
 |---|---|---|---|
-| tau | 438 | 440 | two registers (63 each) with unit-node ties and their break-before-make drive, two auto-zeroed slicers (10 each), PFD 87, FSM 205 with the level detector that ends the coarse lead-in |
+| tau | 440 | 440 | two registers (63 each) with unit-node ties and their break-before-make drive, two auto-zeroed slicers (10 each), PFD 87, FSM 207 with the level detector that ends the coarse lead-in |
 | tdc | 198 | 200 | two self-holding lines of 8 stages, input stage 8 |
 | counter | 148 | 150 | 8-stage TSPC ripple counter, latched after CKR falls, bits 6 and 7 on a later strobe |
 | dco | 110 | 120 | four pseudo-differential stages, 64 bands, 10-bit fine bank |
