@@ -24,8 +24,10 @@ FIRST_EDGE = 3.5e-9
 RELEASE = 0.5e-9
 WORKERS = int(os.environ.get("NUTAP_WORKERS", "4"))
 
-# step control. With chgtol at 1e-15 or 1e-14 Newton failed at the smallest step (timestep too small) with trap
-# and gear alike, and trap failed so at 1e-16 too in a 3.0 GHz sweep at tt, where gear of second order ran through.
+# step control. Keep chgtol and trtol where they are: a step that runs far into an edge can send Newton, which has no
+# limiting in the kit's model, through its 100 iterations into a singular matrix and NaN, and ngspice retries each
+# shorter step from that last iterate until timestep too small. chgtol at 1e-15 and 1e-14 stopped so, as did trtol
+# at 14 in place of 7, and trap at 1e-16 in a 3.0 GHz sweep.
 TOLERANCES = {"reltol": 1e-4, "vntol": 1e-7, "abstol": 1e-12, "chgtol": 1e-16}
 METHOD = "gear maxord=2"
 MAX_STEP = 20e-12
@@ -168,6 +170,9 @@ def clocks(corner, frequency, fref, stop):
     """Supplies, CKV and FREF through their drivers, RSTN, and the TDC's input stage and DONE."""
     vdd = corner.vdd
     period = 1 / frequency
+
+    # the CKV source keeps its ramps: their corners are breakpoints that lead the step into each edge, and a sine or
+    # tanh source without them lost more to rejected steps than it saved
     lines = [f"vdd vdd 0 {vdd}", f"vdrive vdrive 0 {vdd}",
              f"vck ck_source 0 pulse(0 {vdd} {0.1e-9 - 10e-12:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
              "rck ck_source ck_in 100", inverters("ck", "ck_in", "ckv")]
