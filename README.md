@@ -58,7 +58,7 @@ Block figures without a row of their own:
 | TAU slicer offset at the input, worst of 8 seeds (ps) | 1.4 | 13.1 | 2.1 | slicer deck with the FSM's own reset chain, `python3 -m nutap.tau_leaves slicer --corner C --seeds 8`; the same deck read 4.3, 52.2 and 1.9 before PREN followed a copy of azb (`doc/failures/tau-precharge-during-azb.rst`), and the deck with ideal AZ and PREN sources had read 13.3 at tt and 8.6 at ff |
 | TAU input noise a conversion (ps rms, estimate) | 1.35 | 2.21 | 0.87 | noise budget's TAU decks, `signoff sim benches/budget.toml tau_noise --corner C`; the parts, read before the precharge change at 1.37, 2.24 and 0.89: registers 0.64, 1.02, 0.39; slicers' sampling nodes 0.96, 1.44, 0.63; second stages 0.46, 0.88, 0.34; crossing 0.57, 1.07, 0.36 |
 | TAU first cycle after release against the steady ones: first firing, output (ps), first-cut TAU | +14.2, +0.8 | -29.9, +1.4 | +12.3, -1.8 | release deck, `python3 -m nutap.tau_leaves release --corner C --lead 29` (ss 43, ff 3 at a 1 ps step), 4.0 GHz, phi 1/1024 |
-| TAU lead-in window, LEAD codes without EARLY or LATE, at phi 1/1024 and 4.0 GHz | 40 to 48 | none (56 LATE, 63 EARLY) | 0 to 24 | release decks with `--leads` (tt and ff before the precharge's delayed release, ss after it); LATE matched the loss of the next cycle in every cycle run |
+| TAU lead-in window, LEAD codes without EARLY or LATE, at phi 1/1024 and 4.0 GHz | 26 to 42 | none (57 and 59 LATE, 61 to 63 EARLY) | 0 to 20 | release decks with `--leads`, present TAU; LATE matched the loss of the next cycle in every cycle run. The presets are 38, 60 and 18: the nominal 16-point sweep at 4.0 GHz (`python3 -m nutap.tau_leaves sweep --corner C --base L`) converts every point at tt (1.14%, offset +2.56%) and 10 of 16 at ff (0.67%, the 127/1024 points of the three upper segments LATE) |
 | jitter by source: ring, TAU input, TDC, DCO (ps rms, estimate) | 0.92, 2.74, 0.22, 0.16 | 1.48, 4.31, 0.22, 0.30 | 0.63, 1.68, 0.22, 0.08 | noise budget, `make budget`, on the first-cut TAU, whose input noise was 8.9 ps |
 
 The DCO's tuning curves of the lowest, middle and highest bands at tt, ss and ff, at the specification's wire load and at twice it, are in `doc/dco_tuning.png` (dco bench runs of `make wires2x`), the phase noise by source at tt (noise budget, an estimate from simulated sensitivities and device noise, reference excluded) in `doc/phase_noise.png`, and the settling and transistor runs of the loop at tt in `doc/loop_lock.png`.
