@@ -22,9 +22,9 @@ Every figure below is from the schematic (hand-written SPICE on the kit's models
 | dco.f_low_ghz | at most 3.0 | 1.363 | 0.748 | 2.572 | dco bench, CI run |
 | dco.f_high_ghz | at least 5.0 | 8.052 | 5.586 | 11.32 | dco bench, CI run |
 | dco.overlap_min_pct | at least 20 | 79.3 | 80.2 | 76.0 | dco bench, CI run |
-| tau.error_pct | at most 0.8 | open | open | open | the tau bench (`make bench BLOCK=tau`, outside CI for its CPU) was not run on the present TAU. The nominal 16-point sweep without mismatch at 4.0 GHz reads 1.10% at tt with every point converting (`python3 -m nutap.tau_leaves sweep --corner tt --base 34`; the first cut read 2.96%), and at ff the model run's sweep reads within 0.59% over its 10 points that convert |
-| tau.offset_pct | at most 3.0 | open | open | open | as tau.error_pct; the same nominal sweep at tt reads +2.44%, without mismatch; the slicers' own offsets are in the block figures |
-| model.spur_dbc | at most -30 | open | open | -44.5 | model run; at tt (LEAD preset 44) and ss (60) all 16 points of the TAU's nominal sweep at 4.0 GHz went EARLY or LATE, so no table and no spur; at ff 10 points converted (table within 0.59%) and the 6 at NR of 5 and above went LATE |
+| tau.error_pct | at most 0.8 | 3.07 | open | open | tau bench at tt (`make bench BLOCK=tau`, outside CI for its CPU) on the TAU before the precharge change, five seeds at 5.0 GHz over their points without a flag; the run failed on flagged points and on the 3.0 GHz search (`doc/failures/tau-bench-mismatch-tt.rst`). Without mismatch the nominal 16-point sweep at 4.0 GHz reads 1.14% at tt with every point converting (LEAD 38) and 0.67% at ff over 10 points (LEAD 18) (`python3 -m nutap.tau_leaves sweep`; the first cut read 2.96% at tt) |
+| tau.offset_pct | at most 3.0 | 5.80 | open | open | as tau.error_pct; the nominal sweep at tt reads +2.56%, without mismatch; the slicers' own offsets are in the block figures |
+| model.spur_dbc | at most -30 | open | open | -44.5 | model run of 91aef51; at tt (LEAD preset 44 then, 38 now) and ss (60) all 16 points of the TAU's nominal sweep at 4.0 GHz went EARLY or LATE, so no table and no spur; at ff 10 points converted (table within 0.59%) and the 6 at NR of 5 and above went LATE |
 | model.jitter_ps | at most 5 | 1.06 | 1.68 | 0.71 | model run, from the noise budget (estimate from simulated sensitivities and device noise) with the resized TAU's input noise |
 | model.bw_mhz | 6 to 10 | 8.19 | 8.10 | 7.84 | model run (z-domain loop with the calibrated gains) |
 | model.peaking_db | at most 1.5 | 0.66 | 0.67 | 0.68 | as bw_mhz |
