@@ -24,12 +24,12 @@ Every figure below is from the schematic (hand-written SPICE on the kit's models
 | dco.overlap_min_pct | at least 20 | 79.3 | 80.2 | 76.0 | dco bench, CI run |
 | tau.error_pct | at most 0.8 | 3.07 | open | open | tau bench at tt (`make bench BLOCK=tau`, outside CI for its CPU) on the TAU before the precharge change, five seeds at 5.0 GHz over their points without a flag; the run failed on flagged points and on the 3.0 GHz search (`doc/failures/tau-bench-mismatch-tt.rst`). Without mismatch the nominal 16-point sweep at 4.0 GHz reads 1.14% at tt with every point converting (LEAD 38) and 0.67% at ff over 10 points (LEAD 18) (`python3 -m nutap.tau_leaves sweep`; the first cut read 2.96% at tt) |
 | tau.offset_pct | at most 3.0 | 5.80 | open | open | as tau.error_pct; the nominal sweep at tt reads +2.56%, without mismatch; the slicers' own offsets are in the block figures |
-| model.spur_dbc | at most -30 | open | open | -44.5 | model run of 91aef51; at tt (LEAD preset 44 then, 38 now) and ss (60) all 16 points of the TAU's nominal sweep at 4.0 GHz went EARLY or LATE, so no table and no spur; at ff 10 points converted (table within 0.59%) and the 6 at NR of 5 and above went LATE |
-| model.jitter_ps | at most 5 | 1.06 | 1.68 | 0.71 | model run, from the noise budget (estimate from simulated sensitivities and device noise) with the resized TAU's input noise |
-| model.bw_mhz | 6 to 10 | 8.19 | 8.10 | 7.84 | model run (z-domain loop with the calibrated gains) |
-| model.peaking_db | at most 1.5 | 0.66 | 0.67 | 0.68 | as bw_mhz |
-| model.cold_lock_us | at most 3 | 2.10 | 2.58 | 2.69 | model run |
-| model.relock_us | at most 1 | 0.93 | 0.93 | 0.55 | model run, worst of +2% and -2% at FCW 12.0 and 20.0 |
+| model.spur_dbc | at most -30 | -38.6 | open | -43.9 | clean-clone sign-off run of 6b06e93 (model); tt takes its error table from the nominal sweep with LEAD 38 (all 16 points, 1.08%), ff from 10 points with LEAD 18 (0.60%, the 127/1024 points of the three upper segments LATE); at ss (60) all 16 points went EARLY or LATE, so no table and no spur |
+| model.jitter_ps | at most 5 | 1.05 | 1.67 | 0.71 | same run, from the noise budget (estimate from simulated sensitivities and device noise) with the resized TAU's input noise |
+| model.bw_mhz | 6 to 10 | 8.33 | 8.10 | 7.74 | same run (z-domain loop with the calibrated gains) |
+| model.peaking_db | at most 1.5 | 0.66 | 0.67 | 0.69 | as bw_mhz |
+| model.cold_lock_us | at most 3 | 2.30 | 2.58 | 2.71 | same run |
+| model.relock_us | at most 1 | 0.75 | 0.93 | 0.53 | same run, worst of +2% and -2% at FCW 12.0 and 20.0 |
 | loop.locked | 1 | 0 | not recorded | not recorded | loop bench at tt on the first-cut TAU (see below); on the resized TAU its settling runs at tt and ff passed the 45-minute limit that they then had |
 | loop.power_mw | at most 32 | open | | | not measured on the resized TAU, whose settling run at tt passes the loop bench's 45-minute limit (`signoff/pending`); the loop bench at tt on the first-cut TAU read 0.80, and each resized slicer draws about 1.0 to 1.7 mA (slicer deck) |
 | loop.step_error_pct | at most 20 | 9.8 | not recorded | not recorded | loop bench at tt on the previous TAU (the comparison's settling-time part is fragile, see below) |
