@@ -773,8 +773,8 @@ def slicer_figures(table, vdd, timing, skip=2):
     cycles = len(timing["starts"])
     if az_rises.size != cycles or az_falls.size != cycles:
         raise ValueError(f"AZ rises {az_rises.size} and falls {az_falls.size} times for {cycles} cycles")
-    for name in timing.get("pren", []):
-        released = measure.crossings(t, columns[name], vdd / 2, "rise")
+    releases = {name: measure.crossings(t, columns[name], vdd / 2, "rise") for name in timing.get("pren", [])}
+    for name, released in releases.items():
         for index, begin in enumerate(timing["predischarge"]):
             if not np.any((released > timing["starts"][index]) & (released < begin)):
                 raise ValueError(f"{name} has not released the precharge when the pre-discharge of cycle {index} starts")
@@ -788,8 +788,8 @@ def slicer_figures(table, vdd, timing, skip=2):
         bounds.append(lift[0])
     bounds.append(t[-1])
     reset = {"reset_ns": float(np.mean(az_falls - az_rises) * 1e9)}
-    if timing.get("pren"):
-        released = measure.crossings(t, columns[timing["pren"][0]], vdd / 2, "rise")
+    if releases:
+        released = releases[timing["pren"][0]]
         reset["precharge_ns"] = float(np.mean([released[released > rise][0] - rise for rise in az_rises]) * 1e9)
     result = {}
     for seed in timing["seeds"]:

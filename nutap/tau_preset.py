@@ -1,7 +1,7 @@
 # LEAD base inside the window of codes without EARLY or LATE at 4.0 GHz, from release decks at phi = 1/1024
 # (python3 -m nutap.tau_leaves release --leads, schematic): tt 26 to 42, ff 0 to 20. The first firing comes later
-# as phi grows, so the presets sit in the upper half of the window. At ss no code converts cleanly (56 goes LATE
-# and 63 EARLY), because the amplify phase there runs about 1.4 ns past AMP, so the ss preset sits between the
+# as phi grows, so the presets sit in the upper half of the window. At ss no code converts cleanly (57 and 59 go
+# LATE, 61 to 63 EARLY), because the amplify phase there runs about 1.4 ns past AMP, so the ss preset sits between the
 # two and the search takes it from there
 LEAD = {"tt": 38, "ss": 60, "ff": 18}
 
