@@ -9,10 +9,6 @@ module model_fixture #(
   parameter real FINE_LSB = 7.0e-5,
   parameter real LSB_OUT = 20.0,
   parameter ERROR_FILE = "",
-  parameter integer ALPHA = 2294,
-  parameter integer RHO = 524,
-  parameter integer CAL_STEP = 19,
-  parameter integer CAL_EXPECT = 76,
   parameter integer RECORD = 0,
   parameter real JITTER = 0.0,
   parameter integer SEED = 1,
@@ -41,8 +37,7 @@ module model_fixture #(
     .F_BAND0(DCO_BASE), .BAND_PITCH(BAND_PITCH), .FINE_LSB(FINE_LSB), .START_BAND(32), .START_FINE(512),
     .JITTER(JITTER), .SEED(SEED), .LSB_OUT(LSB_OUT), .LEAD_CENTRE(LEAD_PRESET), .LEAD_STEP(LEAD_STEP),
     .RESET_SHARE(RESET_SHARE), .ERROR_FILE(ERROR_FILE), .FCW(FCW_CODE), .BAND_PRESET(32), .FINE_PRESET(512),
-    .LEAD_PRESET(LEAD_PRESET), .LEAD_SLOPE(LEAD_SLOPE), .LEAD_SEARCH(1), .BAND_SEARCH(1), .GAIN_CAL(1),
-    .ALPHA(ALPHA), .RHO(RHO), .CAL_STEP(CAL_STEP), .CAL_EXPECT(CAL_EXPECT)
+    .LEAD_PRESET(LEAD_PRESET), .LEAD_SLOPE(LEAD_SLOPE), .LEAD_SEARCH(1), .BAND_SEARCH(1), .GAIN_CAL(1)
   ) loop (
     .por_n(por_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .locked(locked)
@@ -144,7 +139,7 @@ module model_fixture #(
 
   initial begin : script
     integer taken, unlocked, phase_file;
-    logic [15:0] status, scale, alpha_used, rho_used;
+    logic [15:0] status, scale, alpha_used, rho_used, alpha, rho, step, expected;
 
     cycles(4);
     @(negedge loop.fref);
@@ -190,6 +185,13 @@ module model_fixture #(
       end
       $fclose(phase_file);
     end
+
+    // gains and calibration registers, as reset left them
+    read_register(6'd7, alpha);
+    read_register(6'd8, rho);
+    read_register(6'd32, step);
+    read_register(6'd33, expected);
+    $display("registers %0s alpha %0d rho %0d step %0d expect %0d", NAME, alpha, rho, step, expected);
     done = 1'b1;
     $fclose(lock_file);
   end
@@ -215,10 +217,6 @@ module model_bench #(
   parameter real HIGH_DOWN_LSB = 7.0e-5,
   parameter real LSB_OUT = 20.0,
   parameter ERROR_FILE = "",
-  parameter integer ALPHA = 2294,
-  parameter integer RHO = 524,
-  parameter integer CAL_STEP = 19,
-  parameter integer CAL_EXPECT = 76,
   parameter integer RECORD = 4096,
   parameter real RING_JITTER = 0.0,
   parameter integer RUN_LIMIT = 12000
@@ -229,24 +227,19 @@ module model_bench #(
   // steps of 2% that end on FCW 12.0 and 20.0 or start there, so that both stay within 3.0 to 5.0 GHz. The
   // ring's white noise is applied to every case but the channel, whose phase record must hold spurs alone.
   model_fixture #(.NAME("channel"), .FCW(16.0 + 3.0 / 1024.0), .DCO_BASE(CHANNEL_BASE), .BAND_PITCH(CHANNEL_PITCH),
-                  .FINE_LSB(CHANNEL_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .ALPHA(ALPHA), .RHO(RHO),
-                  .CAL_STEP(CAL_STEP), .CAL_EXPECT(CAL_EXPECT), .RECORD(RECORD)) channel ();
+                  .FINE_LSB(CHANNEL_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .RECORD(RECORD)) channel ();
   model_fixture #(.NAME("fcw12_up"), .FCW(12.0), .STEP(0.02), .DCO_BASE(LOW_UP_BASE),
                   .BAND_PITCH(LOW_UP_PITCH), .FINE_LSB(LOW_UP_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
-                  .ALPHA(ALPHA), .RHO(RHO), .CAL_STEP(CAL_STEP), .CAL_EXPECT(CAL_EXPECT), .JITTER(RING_JITTER),
-                  .SEED(3)) low_up ();
+                  .JITTER(RING_JITTER), .SEED(3)) low_up ();
   model_fixture #(.NAME("fcw12_down"), .FCW(12.0 / 0.98), .STEP(-0.02), .DCO_BASE(LOW_DOWN_BASE),
                   .BAND_PITCH(LOW_DOWN_PITCH), .FINE_LSB(LOW_DOWN_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
-                  .ALPHA(ALPHA), .RHO(RHO), .CAL_STEP(CAL_STEP), .CAL_EXPECT(CAL_EXPECT), .JITTER(RING_JITTER),
-                  .SEED(5)) low_down ();
+                  .JITTER(RING_JITTER), .SEED(5)) low_down ();
   model_fixture #(.NAME("fcw20_up"), .FCW(20.0 / 1.02), .STEP(0.02), .DCO_BASE(HIGH_UP_BASE),
                   .BAND_PITCH(HIGH_UP_PITCH), .FINE_LSB(HIGH_UP_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
-                  .ALPHA(ALPHA), .RHO(RHO), .CAL_STEP(CAL_STEP), .CAL_EXPECT(CAL_EXPECT), .JITTER(RING_JITTER),
-                  .SEED(7)) high_up ();
+                  .JITTER(RING_JITTER), .SEED(7)) high_up ();
   model_fixture #(.NAME("fcw20_down"), .FCW(20.0), .STEP(-0.02), .DCO_BASE(HIGH_DOWN_BASE),
                   .BAND_PITCH(HIGH_DOWN_PITCH), .FINE_LSB(HIGH_DOWN_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
-                  .ALPHA(ALPHA), .RHO(RHO), .CAL_STEP(CAL_STEP), .CAL_EXPECT(CAL_EXPECT), .JITTER(RING_JITTER),
-                  .SEED(9)) high_down ();
+                  .JITTER(RING_JITTER), .SEED(9)) high_down ();
 
   integer total;
 

@@ -18,6 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+SETUP = Path("signoff/nutap.toml")
 LIMITS = Path("signoff/nutap.limits.toml")
 PENDING = Path("signoff/pending")
 RECORDS = Path("doc/records")
@@ -176,11 +177,20 @@ class Record:
 
 # limits and pending
 
-def read_limits(path=LIMITS):
+def read_limits(path=SETUP, root=None):
+    """Corners and rows of a sign-off configuration, added to those of the file that it includes (a path from
+    root, by default the folder above the configuration's own)."""
+    path = Path(path)
+    root = Path(root) if root is not None else path.resolve().parent.parent
     try:
-        limits = tomllib.loads(Path(path).read_text())
+        limits = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"{path}: {error}") from error
+    included = limits.pop("include", None)
+    if included is not None:
+        base = read_limits(root / included, root)
+        limits = {**base, **limits, "corner": base["corner"] + limits.get("corner", []),
+                  "spec": base["spec"] + limits.get("spec", [])}
     corners = [corner["name"] for corner in limits.get("corner", [])]
     rows = limits.get("spec", [])
     if not corners or not rows:
@@ -241,7 +251,7 @@ def number(value, signed=False):
 
 # records
 
-def write_record(folder, records, run, commit=None, limits_path=LIMITS, tree=None):
+def write_record(folder, records, run, commit=None, limits_path=SETUP, tree=None):
     """Copy the figures of one sign-off run into records/signoff-COMMIT.toml and return its path.
 
     tree is the work tree that made the run, by default the one that holds build/signoff/nutap/. Its
@@ -825,7 +835,7 @@ def png_caption(path):
 
 
 def inputs_line(record, root=ROOT):
-    names = [record.path.as_posix(), LIMITS, PENDING, README, TOP, LOGIC, REGS]
+    names = [record.path.as_posix(), SETUP, LIMITS, PENDING, README, TOP, LOGIC, REGS]
     if (root / WIRES2X).is_file():
         names.append(WIRES2X)
     names += [(DOC / png.name).as_posix() for png in sorted((root / DOC).glob("*.png"))]
@@ -927,7 +937,7 @@ def document(record, limits, pending, root=ROOT):
 
 def build(output=DATASHEET, root=ROOT, run_folder=None):
     root = Path(root)
-    limits = read_limits(root / LIMITS)
+    limits = read_limits(root / SETUP, root)
     pending = read_pending(root / PENDING)
     record, records = latest_record(root / RECORDS, limits)
     record.path = record.path.relative_to(root) if record.path.is_relative_to(root) else record.path
@@ -953,7 +963,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         if options.mode == "record":
-            path = write_record(options.folder, options.records, options.run, options.commit, ROOT / LIMITS)
+            path = write_record(options.folder, options.records, options.run, options.commit, ROOT / SETUP)
             print(f"datasheet: recorded {options.folder} in {path}")
         else:
             for note in build(options.output):

@@ -26,6 +26,16 @@ def pending():
     return datasheet.read_pending(CASES / "datasheet_pending")
 
 
+def test_limits_add_the_included_rows(tmp_path):
+    limits = datasheet.read_limits(CASES / "datasheet_setup.toml")
+    names = [row["name"] for row in limits["spec"]]
+    assert names[0] == "band_low" and names[-1] == "calibration"
+    assert [corner["name"] for corner in limits["corner"]] == ["tt", "ss", "ff"]
+    (tmp_path / "setup.toml").write_text('include = "absent.toml"\n')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_limits(tmp_path / "setup.toml", tmp_path)
+
+
 def rows_by_name(limits):
     return {row["name"]: row for row in limits["spec"]}
 
@@ -329,8 +339,8 @@ def test_missing_wires2x_is_said(tmp_path):
 
 
 def test_build_fails_on_a_garbled_record(tmp_path):
-    for name in (datasheet.LIMITS, datasheet.PENDING, datasheet.README, datasheet.TOP, datasheet.LOGIC,
-                 datasheet.REGS):
+    for name in (datasheet.SETUP, datasheet.LIMITS, datasheet.PENDING, datasheet.README, datasheet.TOP,
+                 datasheet.LOGIC, datasheet.REGS):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)
     (tmp_path / datasheet.RECORDS).mkdir(parents=True)

@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import types
 from pathlib import Path
@@ -51,6 +52,38 @@ def test_events_read_times_and_calibration():
 def test_events_reject_a_garbled_line(text):
     with pytest.raises(model.BenchError):
         model.events(text)
+
+
+def test_calibration_misses_need_both_status_bits():
+    # status 0x1503: finished and in use; 0x1505: finished out of window; 0x0001: finished, too few reads
+    calibrations = {name: {"status": 0x1503} for name in model.CASES}
+    assert model.calibration_misses(calibrations) == []
+    calibrations["fcw12_up"] = {"status": 0x1505}
+    calibrations["channel"] = {"status": 0x0001}
+    assert model.calibration_misses(calibrations) == ["channel", "fcw12_up"]
+    del calibrations["fcw20_down"]
+    assert model.calibration_misses(calibrations) == ["channel", "fcw12_up", "fcw20_down"]
+
+
+def parameter_defaults(path, names):
+    text = path.read_text()
+    found = {}
+    for name in names:
+        match = re.search(rf"parameter\s+(?:int\s+unsigned|integer)\s+{name}\s*=\s*(\d+)", text)
+        if match:
+            found[name] = int(match.group(1))
+    return found
+
+
+def test_model_runs_the_logic_reset_values():
+    names = ("ALPHA", "RHO", "CAL_STEP", "CAL_EXPECT")
+    reset = parameter_defaults(ROOT / "rtl" / "regs.sv", names)
+    assert set(reset) == set(names)
+    for path in (ROOT / "rtl" / "nutap_logic.sv", ROOT / "model" / "loop.sv"):
+        assert parameter_defaults(path, names) == reset, path.name
+    bench = (ROOT / "model" / "model_bench.sv").read_text()
+    assert not any(f".{name}(" in bench for name in names)
+    assert not any(name in model.bench_parameters(OSCILLATOR, 21.5, None)[1] for name in names)
 
 
 def test_phase_record_must_be_whole_and_locked(tmp_path):

@@ -23,12 +23,6 @@ STARTS = (("CHANNEL", CHANNEL_FCW, False), ("LOW_UP", 12.0, True), ("LOW_DOWN", 
 CASES = ("channel", "fcw12_up", "fcw12_down", "fcw20_up", "fcw20_down")
 STEPPED = CASES[1:]
 
-# the logic's reset gains are set for a loop gain of 0.25 TDC LSB per FINE code and reference cycle;
-# the calibration step is 0.3% of f at that gain's FINE LSB, and its expected reading follows from both
-DESIGN_LOOP_GAIN = 0.25
-ALPHA, RHO = 2294, 524
-CAL_STEP = 19
-CAL_EXPECT = round(16 * CAL_STEP * DESIGN_LOOP_GAIN)
 ALPHA_FRACTION, RHO_FRACTION = 2 ** 12, 2 ** 16
 TAU_GAIN = 8
 BUDGET_HZ = 4e9
@@ -75,8 +69,7 @@ def oscillator_at(oscillator, fcw, centred):
 
 
 def bench_parameters(oscillator, lsb_out_ps, table_path, ring_jitter_s=0.0):
-    values = {"LSB_OUT": lsb_out_ps, "ALPHA": ALPHA, "RHO": RHO, "CAL_STEP": CAL_STEP, "CAL_EXPECT": CAL_EXPECT,
-              "RECORD": RECORD_CYCLES, "RUN_LIMIT": RUN_LIMIT, "RING_JITTER": ring_jitter_s}
+    values = {"LSB_OUT": lsb_out_ps, "RECORD": RECORD_CYCLES, "RUN_LIMIT": RUN_LIMIT, "RING_JITTER": ring_jitter_s}
     for prefix, fcw, centred in STARTS:
         fitted = oscillator_at(oscillator, fcw, centred)
         values.update({f"{prefix}_BASE": fitted["base"], f"{prefix}_PITCH": fitted["pitch"],
@@ -117,6 +110,12 @@ def events(text):
             status, scale, alpha, rho, band, fine = (int(value) for value in match.groups()[1:])
             calibrations[match.group(1)] = dict(status=status, scale=scale, alpha=alpha, rho=rho, band=band, fine=fine)
     return times, calibrations
+
+
+def calibration_misses(calibrations):
+    """Cases whose calibration did not finish with its result in use (status bits 0 and 1); a case that printed
+    no calibration counts too."""
+    return [name for name in CASES if name not in calibrations or calibrations[name]["status"] & 0b11 != 0b11]
 
 
 def lock_trace(path):
@@ -297,7 +296,7 @@ def main():
     model_cpu = cpu_seconds() - before
     failures, _ = logic.bench_result(text, CASES)
     for line in text.splitlines():
-        if line.startswith("miss ") or line.startswith("calibration "):
+        if line.startswith(("miss ", "calibration ", "registers ")):
             print("model: " + line, file=sys.stderr)
     times, calibrations = events(text)
     if "channel" not in calibrations:
@@ -317,6 +316,10 @@ def main():
     spice.emit("model.peaking_db", peak)
     spice.emit("model.loop_gain", gain)
     spice.emit("model.cal_scale", calibrations["channel"]["scale"] / ALPHA_FRACTION)
+    uncalibrated = calibration_misses(calibrations)
+    spice.emit("model.cal_misses", len(uncalibrated))
+    if uncalibrated:
+        print(f"model: no calibration in use in {', '.join(uncalibrated)}", file=sys.stderr)
 
     cold, relock = lock_times(folder, times, unmeasured)
     if len(cold) == len(CASES):
