@@ -26,7 +26,7 @@ package logic_tb_pkg;
   localparam integer RUN_LIMIT = 12000;
   localparam integer COLD_LIMIT = 750;
 
-  // calibration step and its expected code change at the nominal loop gain, 4 fraction bits
+  // calibration step of 0.3% of f and its expected code change at this model's loop gain, 4 fraction bits
   localparam integer CAL_STEP = 43;
   localparam integer CAL_EXPECT = 77;
 
@@ -125,8 +125,8 @@ module loop_fixture #(
     .START_BAND(BAND_PRESET), .START_FINE(FINE_PRESET), .LSB_OUT(8.0 * TDC_LSB_IN), .C0_CU(C0_CU),
     .LEAD_CENTRE(LEAD_PRESET), .LEAD_STEP(LEAD_STEP), .RESET_SHARE(RESET_SHARE),
     .FCW(FCW_CODE), .BAND_PRESET(BAND_PRESET), .FINE_PRESET(FINE_PRESET), .LEAD_PRESET(LEAD), .LEAD_SEARCH(LEAD_SEARCH),
-    .LEAD_SLOPE(lead_slope()), .ALPHA(alpha_code()), .RHO(rho_code()), .BAND_SEARCH(BAND_SEARCH),
-    .GAIN_CAL(GAIN_CAL)
+    .LEAD_SLOPE(lead_slope()), .ALPHA(alpha_code()), .RHO(rho_code()), .CAL_STEP(CAL_STEP),
+    .CAL_EXPECT(CAL_EXPECT), .BAND_SEARCH(BAND_SEARCH), .GAIN_CAL(GAIN_CAL)
   ) loop (
     .por_n(por_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_rdata(reg_rdata), .locked(locked)

@@ -29,8 +29,8 @@ module nutap_loop_model #(
   parameter int unsigned GAIN_CAL = 0,
   parameter int unsigned ALPHA = 2294,
   parameter int unsigned RHO = 524,
-  parameter int unsigned CAL_STEP = 43,
-  parameter int unsigned CAL_EXPECT = 77
+  parameter int unsigned CAL_STEP = 19,
+  parameter int unsigned CAL_EXPECT = 76
 ) (
   input  logic        por_n,
   input  logic        reg_we,

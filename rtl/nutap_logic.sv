@@ -11,12 +11,14 @@ module nutap_logic #(
     parameter int unsigned BAND_SEARCH = 1,
     parameter int unsigned GAIN_CAL = 1,
     parameter int unsigned START_HOLD_CYCLES = 4,
+    // One set for a loop gain of 0.25 TDC LSB per FINE code and reference cycle. ALPHA and RHO give 8 MHz
+    // there, and the 19-code step (0.3% of f) then reads 4.75 LSB, CAL_EXPECT with 4 fraction bits.
     parameter int unsigned ALPHA = 2294,
     parameter int unsigned RHO = 524,
+    parameter int unsigned CAL_STEP = 19,
+    parameter int unsigned CAL_EXPECT = 76,
     parameter int unsigned C0_CU = 1024,
     parameter int unsigned TDC_PER_CKV = 100,
-    parameter int unsigned CAL_STEP = 43,
-    parameter int unsigned CAL_EXPECT = 77,
     parameter logic [127:0] NC_TABLE = '0
 ) (
     input  logic        ckr,

@@ -13,8 +13,8 @@ module regs #(
     parameter int unsigned RHO = 524,
     parameter int unsigned C0_CU = 1024,
     parameter int unsigned TDC_PER_CKV = 100,
-    parameter int unsigned CAL_STEP = 43,
-    parameter int unsigned CAL_EXPECT = 77,
+    parameter int unsigned CAL_STEP = 19,
+    parameter int unsigned CAL_EXPECT = 76,
     parameter logic [127:0] NC_TABLE = '0
 ) (
     input  logic                   clk,
