@@ -15,7 +15,7 @@ The codes for the TAU and its results cross in the logic's `handover` register b
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads) or from the loop model, as its run says, at the corners of `signoff/nutap.limits.toml`. "CI run" is the sign-off run of `make test` on a clean clone of commit 91aef51, whose circuits, logic, dco and model benches are the present ones; it was stopped after its loop bench ran past the 45-minute limit that its settling run then had. "Model run" is the model bench of that run (`signoff sim signoff/nutap.toml model --corner C` runs it alone), and "loop run" is its loop bench (`make loop` at tt). No block is drawn.
+Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads) or from the loop model, as its run says, at the corners of `signoff/nutap.limits.toml`. "CI run" is the sign-off run of `make test` on a clean clone of commit 2c7abe3 (SIGNOFF OPEN, 81 minutes, every fault caught). "Model run" is the model bench of that run (`signoff sim signoff/nutap.toml model --corner C` runs it alone), and "loop run" is its loop bench (`make loop` at tt). No block is drawn.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -24,15 +24,16 @@ Every figure below is from the schematic (hand-written SPICE on the kit's models
 | dco.overlap_min_pct | at least 20 | 79.3 | 80.2 | 76.0 | dco bench, CI run |
 | tau.error_pct | at most 0.8 | 3.07 | open | open | tau bench at tt (`make bench BLOCK=tau`, outside CI for its CPU) on the TAU before the precharge change, five seeds at 5.0 GHz over their points without a flag; the run failed on flagged points and on the 3.0 GHz search (`doc/failures/tau-bench-mismatch-tt.rst`). Without mismatch the nominal 16-point sweep at 4.0 GHz reads 1.14% at tt with every point converting (LEAD 38) and 0.67% at ff over 10 points (LEAD 18) (`python3 -m nutap.tau_leaves sweep`; the first cut read 2.96% at tt) |
 | tau.offset_pct | at most 3.0 | 5.80 | open | open | as tau.error_pct; the nominal sweep at tt reads +2.56%, without mismatch; the slicers' own offsets are in the block figures |
-| model.spur_dbc | at most -30 | -38.6 | open | -43.9 | clean-clone sign-off run of 6b06e93 (model); tt takes its error table from the nominal sweep with LEAD 38 (all 16 points, 1.08%), ff from 10 points with LEAD 18 (0.60%, the 127/1024 points of the three upper segments LATE); at ss (60) all 16 points went EARLY or LATE, so no table and no spur |
-| model.jitter_ps | at most 5 | 1.05 | 1.67 | 0.71 | same run, from the noise budget (estimate from simulated sensitivities and device noise) with the resized TAU's input noise |
-| model.bw_mhz | 6 to 10 | 8.33 | 8.10 | 7.74 | same run (z-domain loop with the calibrated gains) |
+| model.spur_dbc | at most -30 | -38.6 | open | -43.9 | CI run (model); tt takes its error table from the nominal sweep with LEAD 38 (all 16 points, 1.08%), ff from 10 points with LEAD 18 (0.60%, the 127/1024 points of the three upper segments LATE); at ss (60) all 16 points went EARLY or LATE, so no table and no spur |
+| model.jitter_ps | at most 5 | 1.05 | 1.67 | 0.71 | CI run, from the noise budget (estimate from simulated sensitivities and device noise) with the resized TAU's input noise |
+| model.bw_mhz | 6 to 10 | 8.33 | 8.10 | 7.74 | CI run (z-domain loop with the gains that the channel's calibration set) |
 | model.peaking_db | at most 1.5 | 0.66 | 0.67 | 0.69 | as bw_mhz |
-| model.cold_lock_us | at most 3 | 2.30 | 2.58 | 2.71 | same run |
-| model.relock_us | at most 1 | 0.75 | 0.93 | 0.53 | same run, worst of +2% and -2% at FCW 12.0 and 20.0 |
-| loop.locked | 1 | 0 | not recorded | not recorded | loop bench at tt on the first-cut TAU (see below); on the resized TAU its settling runs at tt and ff passed the 45-minute limit that they then had |
-| loop.power_mw | at most 32 | open | | | not measured on the resized TAU, whose settling run at tt passes the loop bench's 45-minute limit (`signoff/pending`); the loop bench at tt on the first-cut TAU read 0.80, and each resized slicer draws about 1.0 to 1.7 mA (slicer deck) |
-| loop.step_error_pct | at most 20 | 9.8 | not recorded | not recorded | loop bench at tt on the previous TAU (the comparison's settling-time part is fragile, see below) |
+| model.cold_lock_us | at most 3 | 2.30 | 2.58 | 2.71 | CI run |
+| model.relock_us | at most 1 | 0.75 | 0.93 | 0.53 | CI run, worst of +2% and -2% at FCW 12.0 and 20.0 |
+| model.cal_misses | at most 0 | 0 | 0 | 0 | CI run, cold starts whose calibration did not finish in use; the logic runs from its reset registers (ALPHA 2294, RHO 524, CAL_STEP 19, CAL_EXPECT 76), and the five calibrations set 1.11 to 1.41, 0.60 to 1.03 and 1.29 to 2.17 times the default gains |
+| loop.locked | 1 | 0 | no value | 0 | CI run (schematic). At tt the settling run did not lock in its 56 cycles, and its transistor run counted every cycle right with the code falling from +4 to +2 LSB. At ff the settling run locked at cycle 48, but the transistor run's code fell from +5 to +4 LSB only. At ss (LEAD 63) the settling run did not lock, the transistor run missed one count, and the bench failed its step agreement |
+| loop.power_mw | at most 32 | 2.21 | | | CI run, transistor run at tt. Its settling run took 2140 s of CPU against its 45-minute limit, which it passed in the two sign-off runs before, so the row stays in `signoff/pending`. The first-cut TAU's loop read 0.80 |
+| loop.step_error_pct | at most 20 | 15.8 | no value | 13.3 | CI run; at tt from the cycles of a settling run that did not lock, and at ss the bench stopped before it |
 | logic.failures | 0 | 0 | | | logic bench (Icarus) |
 | logic.unknown_outputs | 0 | 0 | | | logic reset test (Icarus) |
 | flow.setup_slack_ns | at least 0 | -4.32 | | | `make flow` after clock tree synthesis, slow corner with the 5% derate; the flow has not finished its routing |
