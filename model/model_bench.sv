@@ -215,6 +215,39 @@ module model_bench #(
   parameter real HIGH_DOWN_BASE = 2.0e9,
   parameter real HIGH_DOWN_PITCH = 0.0216,
   parameter real HIGH_DOWN_LSB = 7.0e-5,
+  parameter real START12_BASE = 2.0e9,
+  parameter real START12_PITCH = 0.0216,
+  parameter real START12_LSB = 7.0e-5,
+  parameter real START13_BASE = 2.0e9,
+  parameter real START13_PITCH = 0.0216,
+  parameter real START13_LSB = 7.0e-5,
+  parameter real START14_BASE = 2.0e9,
+  parameter real START14_PITCH = 0.0216,
+  parameter real START14_LSB = 7.0e-5,
+  parameter real START15_BASE = 2.0e9,
+  parameter real START15_PITCH = 0.0216,
+  parameter real START15_LSB = 7.0e-5,
+  parameter real START16_BASE = 2.0e9,
+  parameter real START16_PITCH = 0.0216,
+  parameter real START16_LSB = 7.0e-5,
+  parameter real START17_BASE = 2.0e9,
+  parameter real START17_PITCH = 0.0216,
+  parameter real START17_LSB = 7.0e-5,
+  parameter real START18_BASE = 2.0e9,
+  parameter real START18_PITCH = 0.0216,
+  parameter real START18_LSB = 7.0e-5,
+  parameter real START19_BASE = 2.0e9,
+  parameter real START19_PITCH = 0.0216,
+  parameter real START19_LSB = 7.0e-5,
+  parameter real START20_BASE = 2.0e9,
+  parameter real START20_PITCH = 0.0216,
+  parameter real START20_LSB = 7.0e-5,
+  parameter real START12_75_BASE = 2.0e9,
+  parameter real START12_75_PITCH = 0.0216,
+  parameter real START12_75_LSB = 7.0e-5,
+  parameter real START16_75_BASE = 2.0e9,
+  parameter real START16_75_PITCH = 0.0216,
+  parameter real START16_75_LSB = 7.0e-5,
   parameter real LSB_OUT = 20.0,
   parameter ERROR_FILE = "",
   parameter integer RECORD = 4096,
@@ -241,6 +274,42 @@ module model_bench #(
                   .BAND_PITCH(HIGH_DOWN_PITCH), .FINE_LSB(HIGH_DOWN_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
                   .JITTER(RING_JITTER), .SEED(9)) high_down ();
 
+  // Cold starts over the FCW range, at every whole channel and two with a quarter fraction. The bands lie as
+  // the dco's period steps put them, so FINE's mid-code falls up to half a band step off each channel.
+  model_fixture #(.NAME("start12"), .FCW(12.0), .DCO_BASE(START12_BASE), .BAND_PITCH(START12_PITCH),
+                  .FINE_LSB(START12_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .SEED(11)) start12 ();
+  model_fixture #(.NAME("start13"), .FCW(13.0), .DCO_BASE(START13_BASE), .BAND_PITCH(START13_PITCH),
+                  .FINE_LSB(START13_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .SEED(13)) start13 ();
+  model_fixture #(.NAME("start14"), .FCW(14.0), .DCO_BASE(START14_BASE), .BAND_PITCH(START14_PITCH),
+                  .FINE_LSB(START14_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .SEED(15)) start14 ();
+  model_fixture #(.NAME("start15"), .FCW(15.0), .DCO_BASE(START15_BASE), .BAND_PITCH(START15_PITCH),
+                  .FINE_LSB(START15_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .SEED(17)) start15 ();
+  model_fixture #(.NAME("start16"), .FCW(16.0), .DCO_BASE(START16_BASE), .BAND_PITCH(START16_PITCH),
+                  .FINE_LSB(START16_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .SEED(19)) start16 ();
+  model_fixture #(.NAME("start17"), .FCW(17.0), .DCO_BASE(START17_BASE), .BAND_PITCH(START17_PITCH),
+                  .FINE_LSB(START17_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .SEED(21)) start17 ();
+  model_fixture #(.NAME("start18"), .FCW(18.0), .DCO_BASE(START18_BASE), .BAND_PITCH(START18_PITCH),
+                  .FINE_LSB(START18_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .SEED(23)) start18 ();
+  model_fixture #(.NAME("start19"), .FCW(19.0), .DCO_BASE(START19_BASE), .BAND_PITCH(START19_PITCH),
+                  .FINE_LSB(START19_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .SEED(25)) start19 ();
+  model_fixture #(.NAME("start20"), .FCW(20.0), .DCO_BASE(START20_BASE), .BAND_PITCH(START20_PITCH),
+                  .FINE_LSB(START20_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .SEED(27)) start20 ();
+  model_fixture #(.NAME("start12_75"), .FCW(12.75), .DCO_BASE(START12_75_BASE), .BAND_PITCH(START12_75_PITCH),
+                  .FINE_LSB(START12_75_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .SEED(29)) start12_75 ();
+  model_fixture #(.NAME("start16_75"), .FCW(16.75), .DCO_BASE(START16_75_BASE), .BAND_PITCH(START16_75_PITCH),
+                  .FINE_LSB(START16_75_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .SEED(31)) start16_75 ();
+
   integer total;
 
   task automatic report(input string name, input logic done, input integer checks, input integer failures);
@@ -254,7 +323,10 @@ module model_bench #(
 
   initial begin
     fork
-      wait (channel.done && low_up.done && low_down.done && high_up.done && high_down.done);
+      wait (channel.done && low_up.done && low_down.done && high_up.done && high_down.done
+            && start12.done && start13.done && start14.done && start15.done && start16.done
+            && start17.done && start18.done && start19.done && start20.done && start12_75.done
+            && start16_75.done);
       #(RUN_LIMIT * T_REF);
     join_any
 
@@ -264,7 +336,18 @@ module model_bench #(
     report("fcw12_down", low_down.done, low_down.checks, low_down.failures);
     report("fcw20_up", high_up.done, high_up.checks, high_up.failures);
     report("fcw20_down", high_down.done, high_down.checks, high_down.failures);
-    $display("bench cases 5 failures %0d", total);
+    report("start12", start12.done, start12.checks, start12.failures);
+    report("start13", start13.done, start13.checks, start13.failures);
+    report("start14", start14.done, start14.checks, start14.failures);
+    report("start15", start15.done, start15.checks, start15.failures);
+    report("start16", start16.done, start16.checks, start16.failures);
+    report("start17", start17.done, start17.checks, start17.failures);
+    report("start18", start18.done, start18.checks, start18.failures);
+    report("start19", start19.done, start19.checks, start19.failures);
+    report("start20", start20.done, start20.checks, start20.failures);
+    report("start12_75", start12_75.done, start12_75.checks, start12_75.failures);
+    report("start16_75", start16_75.done, start16_75.checks, start16_75.failures);
+    $display("bench cases 16 failures %0d", total);
     $finish;
   end
 

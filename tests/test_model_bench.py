@@ -37,7 +37,34 @@ def test_oscillator_band_stays_inside_the_range():
     assert fitted["band"] == 62
     assert fitted["base"] * (1 + fitted["pitch"]) ** 62 == pytest.approx(5.0e9, rel=1e-12)
     with pytest.raises(model.BenchError):
-        model.oscillator_at(dict(OSCILLATOR, band=63), 16.0, False)
+        model.oscillator_at(dict(OSCILLATOR, band=63), 20.0, False)
+
+
+@pytest.mark.parametrize("fcw", [12.0, 13.0, 16.75, 18.0, 20.0])
+def test_oscillator_bands_fall_by_the_period_steps(fcw):
+    fitted = model.oscillator_at(OSCILLATOR, fcw, False)
+    # the period at (band, FINE) from the measured point, a band step and a FINE step at a time
+    period = (1 / OSCILLATOR["freq_hz"] - (fitted["band"] - OSCILLATOR["band"]) * OSCILLATOR["band_period_s"]
+              - (512 + fitted["fine_offset"] - OSCILLATOR["fine"]) * OSCILLATOR["fine_period_s"])
+    assert period == pytest.approx(1 / (fcw * model.REFERENCE_HZ), rel=1e-12)
+    assert abs(fitted["fine_offset"]) <= OSCILLATOR["band_period_s"] / OSCILLATOR["fine_period_s"] / 2 + 1e-9
+    at_mid = fitted["base"] * (1 + fitted["pitch"]) ** fitted["band"]
+    # the model's FINE LSB is the period step times the frequency at mid-code
+    assert at_mid / (1 - fitted["lsb"] * fitted["fine_offset"]) == pytest.approx(fcw * model.REFERENCE_HZ, rel=1e-9)
+
+
+def test_oscillator_bands_order_with_the_channel():
+    bands = [model.oscillator_at(OSCILLATOR, fcw, False)["band"] for fcw in (12.0, 16.0, 20.0)]
+    assert bands[0] < bands[1] < bands[2]
+    # 3.0 GHz lies 83.3 ps of period from 4.0 GHz, about nine band steps
+    assert bands[1] - bands[0] == pytest.approx((1 / 3.0e9 - 1 / 4.0e9) / 9.004e-12, abs=0.5)
+
+
+def test_oscillator_past_the_top_band_carries_on_fine():
+    fitted = model.oscillator_at(dict(OSCILLATOR, band=62), 17.5, False)
+    assert fitted["band"] == 63
+    # the channel lies above the top band's mid-code by more than half a band step, so FINE must rise
+    assert fitted["fine_offset"] > OSCILLATOR["band_period_s"] / OSCILLATOR["fine_period_s"] / 2
 
 
 def test_events_read_times_and_calibration():

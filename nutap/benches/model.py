@@ -18,10 +18,16 @@ REFERENCE_HZ = 250e6
 REFERENCE_PS = 1e12 / REFERENCE_HZ
 CHANNEL_FCW = 16 + 3 / 1024
 # start of every case, and whether its band is placed with FINE at mid-code there
+# cold starts over the FCW range, with the bands where the dco's period steps put them
+CHANNELS = tuple((f"START{name}", f"start{name}", fcw) for name, fcw in
+                 (("12", 12.0), ("13", 13.0), ("14", 14.0), ("15", 15.0), ("16", 16.0), ("17", 17.0), ("18", 18.0),
+                  ("19", 19.0), ("20", 20.0), ("12_75", 12.75), ("16_75", 16.75)))
 STARTS = (("CHANNEL", CHANNEL_FCW, False), ("LOW_UP", 12.0, True), ("LOW_DOWN", 12.0 / 0.98, True),
-          ("HIGH_UP", 20.0 / 1.02, True), ("HIGH_DOWN", 20.0, True))
-CASES = ("channel", "fcw12_up", "fcw12_down", "fcw20_up", "fcw20_down")
-STEPPED = CASES[1:]
+          ("HIGH_UP", 20.0 / 1.02, True), ("HIGH_DOWN", 20.0, True)) + tuple((prefix, fcw, False)
+                                                                           for prefix, _, fcw in CHANNELS)
+STEPPED = ("fcw12_up", "fcw12_down", "fcw20_up", "fcw20_down")
+LOCK_CASES = ("channel",) + STEPPED
+CASES = LOCK_CASES + tuple(name for _, name, _ in CHANNELS)
 
 ALPHA_FRACTION, RHO_FRACTION = 2 ** 12, 2 ** 16
 TAU_GAIN = 8
@@ -51,21 +57,29 @@ def oscillator_at(oscillator, fcw, centred):
 
     The dco's period falls by a fixed step a band and a fixed step a FINE code, so the relative steps scale
     with frequency. With centred, the band nearest fcw has its FINE mid-code exactly on the channel;
-    otherwise the band layout measured at the channel is kept.
+    otherwise the bands fall where that period model puts them from the band measured at the channel, and
+    FINE's mid-code of the band nearest fcw lies up to half a band step off it.
     """
     target = fcw * REFERENCE_HZ
-    centre = 1 / (1 / oscillator["freq_hz"] + (oscillator["fine"] - dco_tune.FINE_MID) * oscillator["fine_period_s"])
-    band = oscillator["band"]
+    period = 1 / oscillator["freq_hz"] + (oscillator["fine"] - dco_tune.FINE_MID) * oscillator["fine_period_s"]
+    offset = round((period - 1 / target) / oscillator["band_period_s"])
+    band = oscillator["band"] + offset
+    centre = 1 / (period - offset * oscillator["band_period_s"])
     if centred:
         # only the pitch and the FINE step near the target matter here, so the band number is kept off the
         # ends of the range where the straight-line period fit would run past them
-        band += round((1 / centre - 1 / target) / oscillator["band_period_s"])
         band = min(max(band, 1), dco_tune.BANDS - 2)
         centre = target
-    if not 1 <= band <= dco_tune.BANDS - 2:
-        raise BenchError(f"FCW {fcw} falls on band {band}, outside the band range")
+    elif not 1 <= band <= dco_tune.BANDS - 2:
+        # past the last band FINE carries the rest, as far as it reaches
+        band = min(max(band, 0), dco_tune.BANDS - 1)
+        centre = 1 / (period - (band - oscillator["band"]) * oscillator["band_period_s"])
+    fine_offset = (1 / centre - 1 / target) / oscillator["fine_period_s"]
+    if not -dco_tune.FINE_MID <= fine_offset <= dco_tune.FINE_MID - 1:
+        raise BenchError(f"FCW {fcw} lies {fine_offset:+.0f} FINE codes from mid-code of band {band}, beyond FINE")
     pitch = oscillator["band_period_s"] * centre
-    return dict(base=centre / (1 + pitch) ** band, pitch=pitch, lsb=oscillator["fine_period_s"] * centre, band=band)
+    return dict(base=centre / (1 + pitch) ** band, pitch=pitch, lsb=oscillator["fine_period_s"] * centre, band=band,
+                fine_offset=fine_offset)
 
 
 def bench_parameters(oscillator, lsb_out_ps, table_path, ring_jitter_s=0.0):
@@ -290,6 +304,10 @@ def main():
     budget_cpu = cpu_seconds() - before
 
     options, values = bench_parameters(oscillator, lsb_out, table_path, ring_jitter)
+    layout = (oscillator_at(oscillator, fcw, False) for _, _, fcw in CHANNELS)
+    print("model: cold starts, FCW:band:FINE codes from mid-code to the channel " + " ".join(
+        f"{fcw:g}:{fitted['band']}:{fitted['fine_offset']:+.0f}" for (_, _, fcw), fitted in zip(CHANNELS, layout)),
+        file=sys.stderr)
     folder = corner.folder / "model"
     before = cpu_seconds()
     text = simulate(folder, options)
@@ -322,8 +340,10 @@ def main():
         print(f"model: no calibration in use in {', '.join(uncalibrated)}", file=sys.stderr)
 
     cold, relock = lock_times(folder, times, unmeasured)
-    if len(cold) == len(CASES):
-        spice.emit("model.cold_lock_us", model_measure.worst(cold)[1])
+    if all(name in cold for name in LOCK_CASES):
+        spice.emit("model.cold_lock_us", model_measure.worst({name: cold[name] for name in LOCK_CASES})[1])
+    if all(name in cold for _, name, _ in CHANNELS):
+        spice.emit("model.cold_lock_channels_us", model_measure.worst({name: cold[name] for _, name, _ in CHANNELS})[1])
     if len(relock) == len(STEPPED):
         spice.emit("model.relock_us", model_measure.worst(relock)[1])
     for name, value in cold.items():
