@@ -193,7 +193,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Sized at ss, and the estimate counts both registers from a register deck and every slicer stage (x, x2 through the first stage's gain, and the crossing).
      - noise budget at tt, ss and ff (2.21 ps at ss, estimate)
    * - M1
-     - Cold start off the channel's FINE mid-code: at ff the counter path and the wrapped saturated TDC cycle, 5.6 to 6.6 us.
+     - Cold start off the channel's FINE mid-code: at ff the counter path and the one-sided saturated TDC cycle, 5.6 to 6.6 us.
      - high
-     - pending (``doc/failures/logic-cold-start-pull-in.rst``)
+     - reference aligned to the count's cycle, slip mark, band tie upward (``doc/failures/logic-cold-start-pull-in.rst``)
      - row cold_lock_channels

@@ -98,8 +98,9 @@ module band_search #(
 
     assign lower_distance = lower_difference < 0 ? 29'(-lower_difference) : 29'(lower_difference);
     assign upper_distance = upper_difference < 0 ? 29'(-upper_difference) : 29'(upper_difference);
-    // the top band has no band above it, so it is its own result
-    assign nearer = have_upper && upper_distance < lower_distance ? upper : candidate;
+    // The top band has no band above it, so it is its own result. On equal readings the band above is
+    // taken: the loop pulls a fast oscillator in sooner than a slow one.
+    assign nearer = have_upper && upper_distance <= lower_distance ? upper : candidate;
     assign complete = candidate == 6'd63 || (have_lower && have_upper);
 
     always_ff @(posedge clk or negedge rst_n) begin

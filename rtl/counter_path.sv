@@ -25,7 +25,8 @@ module counter_path (
     output logic               measuring,
     output logic               window_first,
     output logic               step,
-    output logic signed [31:0] frequency_step
+    output logic signed [31:0] frequency_step,
+    output logic               from_above
 );
 
     localparam logic signed [23:0] ONE_PERIOD = 24'sh010000;
@@ -61,11 +62,17 @@ module counter_path (
     logic last_in_range;
     logic slipped;
     logic opposed;
+    logic signed [23:0] fallen;
+    logic signed [23:0] drift_high;
+    logic high_valid;
+    logic high_side;
 
     // In lock the captured ckv falling edge lies (11/8 - phi) T after fref, so fref sits at phi + 1/8
     // of a ckv period past a rising edge. The reference takes that fraction less half a period, which
-    // centres the drift on zero in lock. The encoder already holds phi of the next edge.
-    assign edge_phase = phase - fcw[15:0] + 16'h2000;
+    // centres the drift on zero in lock. The counter's outputs settle after CKR, so COUNT here is the one
+    // latched at the CKR before, and the encoder already holds phi of the next edge: the count's phi lies
+    // two fcw fractions back.
+    assign edge_phase = phase - {fcw[14:0], 1'b0} + 16'h2000;
     assign centre_offset = $signed(edge_phase ^ 16'h8000);
     assign centred = {count, 16'd0} + 24'(centre_offset) + 24'(fcw);
     assign centred_drift = -24'(centre_offset);
@@ -77,7 +84,7 @@ module counter_path (
     // Within two periods, a saturated tdc on the other side from the drift wins: the reference can sit up to
     // a period off the tdc's lock point after a frequency step, and the two errors would then hold the loop
     // between them.
-    assign opposed = accept && range && (d[3] ? drift < 24'sd0 : drift > 24'sd0);
+    assign opposed = accept && range && (high_side ? drift < 24'sd0 : drift > 24'sd0);
     assign far = initialized && outside && !opposed;
     assign coarse = count_error || (accept && range && far);
 
@@ -93,7 +100,7 @@ module counter_path (
 
     // tdc code as error, full scale while out of range
     assign tdc_error = 16'($signed({1'b0, d}) - 5'sd8) <<< 4;
-    assign saturated_error = d[3] ? FULL_SCALE : -FULL_SCALE;
+    assign saturated_error = high_side ? FULL_SCALE : -FULL_SCALE;
 
     assign coarse_error = beyond > 22'sh007fff ? 16'sh7fff : beyond < -22'sh007fff ? -16'sh7fff : 16'(beyond);
 
@@ -120,6 +127,37 @@ module counter_path (
     // steady from one cycle to the next. The count error would then pull the loop off its lock point. A
     // frequency error moves the drift every cycle, even where the tdc cannot see it (integer fcw steps).
     assign drift_change = drift - last_drift;
+
+    // The tdc reads its own cell of one period, and beyond its range behind the lock point it reads EARLY,
+    // which is not accepted, so while the phase slips the accepted codes saturate high whichever way it
+    // goes. A fall of the drift by a period and a half from its highest since the tdc last read in range
+    // (a period for the slip and half a period for the count's quantization at a fractional fcw) shows the
+    // phase slipping down: a code saturated high then comes from the top of the cell below the lock point,
+    // and it is taken as saturated low until the tdc reads in range again.
+    assign fallen = drift - drift_high;
+    assign high_side = d[3] && !(from_above && range);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            drift_high <= 24'sd0;
+            high_valid <= 1'b0;
+            from_above <= 1'b0;
+        end else if (!initialized || step || recentre || slipped) begin
+            high_valid <= 1'b0;
+            from_above <= 1'b0;
+        end else begin
+            high_valid <= 1'b1;
+            if (!high_valid || (accept && !range)) begin
+                from_above <= 1'b0;
+                drift_high <= drift;
+            end else if (fallen <= -(ONE_PERIOD + HALF_PERIOD)) begin
+                from_above <= 1'b1;
+                drift_high <= drift;
+            end else if (drift > drift_high) begin
+                drift_high <= drift;
+            end
+        end
+    end
     assign slipped = accept && !range && outside && last_in_range
                      && drift_change < HALF_PERIOD && drift_change > -HALF_PERIOD;
 

@@ -119,6 +119,8 @@ module nutap_logic #(
     logic window_first;
     logic step;
     logic signed [31:0] frequency_step;
+    logic from_above;
+    logic [3:0] d_filter;
 
     logic [9:0] fine_code;
     logic [15:0] integ_code;
@@ -330,8 +332,12 @@ module nutap_logic #(
         .measuring(measuring),
         .window_first(window_first),
         .step(step),
-        .frequency_step(frequency_step)
+        .frequency_step(frequency_step),
+        .from_above(from_above)
     );
+
+    // after a slip down a cell, a code saturated high comes from the top of the cell below the lock point
+    assign d_filter = from_above && range_captured && d[3] ? 4'd0 : d;
 
     loop_filter #(
         .FINE_PRESET(FINE_PRESET),
@@ -353,7 +359,7 @@ module nutap_logic #(
         .cal_offset(cal_offset),
         .accept(accept),
         .range(range_captured),
-        .code(d),
+        .code(d_filter),
         .count_error(count_error),
         .far(far),
         .coarse_error(coarse_error),
