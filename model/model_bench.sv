@@ -248,6 +248,9 @@ module model_bench #(
   parameter real START16_75_BASE = 2.0e9,
   parameter real START16_75_PITCH = 0.0216,
   parameter real START16_75_LSB = 7.0e-5,
+  parameter real START12_125_BASE = 2.0e9,
+  parameter real START12_125_PITCH = 0.0216,
+  parameter real START12_125_LSB = 7.0e-5,
   parameter real LSB_OUT = 20.0,
   parameter ERROR_FILE = "",
   parameter integer RECORD = 4096,
@@ -274,8 +277,9 @@ module model_bench #(
                   .BAND_PITCH(HIGH_DOWN_PITCH), .FINE_LSB(HIGH_DOWN_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
                   .JITTER(RING_JITTER), .SEED(9)) high_down ();
 
-  // Cold starts over the FCW range, at every whole channel and two with a quarter fraction. The bands lie as
-  // the dco's period steps put them, so FINE's mid-code falls up to half a band step off each channel.
+  // Cold starts over the FCW range, at every whole channel, two with a quarter fraction and one with an
+  // eighth. The bands lie as the dco's period steps put them, so FINE's mid-code falls up to half a band
+  // step off each channel.
   model_fixture #(.NAME("start12"), .FCW(12.0), .DCO_BASE(START12_BASE), .BAND_PITCH(START12_PITCH),
                   .FINE_LSB(START12_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
                   .SEED(11)) start12 ();
@@ -309,6 +313,9 @@ module model_bench #(
   model_fixture #(.NAME("start16_75"), .FCW(16.75), .DCO_BASE(START16_75_BASE), .BAND_PITCH(START16_75_PITCH),
                   .FINE_LSB(START16_75_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
                   .SEED(31)) start16_75 ();
+  model_fixture #(.NAME("start12_125"), .FCW(12.125), .DCO_BASE(START12_125_BASE), .BAND_PITCH(START12_125_PITCH),
+                  .FINE_LSB(START12_125_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .SEED(33)) start12_125 ();
 
   integer total;
 
@@ -326,7 +333,7 @@ module model_bench #(
       wait (channel.done && low_up.done && low_down.done && high_up.done && high_down.done
             && start12.done && start13.done && start14.done && start15.done && start16.done
             && start17.done && start18.done && start19.done && start20.done && start12_75.done
-            && start16_75.done);
+            && start16_75.done && start12_125.done);
       #(RUN_LIMIT * T_REF);
     join_any
 
@@ -347,7 +354,8 @@ module model_bench #(
     report("start20", start20.done, start20.checks, start20.failures);
     report("start12_75", start12_75.done, start12_75.checks, start12_75.failures);
     report("start16_75", start16_75.done, start16_75.checks, start16_75.failures);
-    $display("bench cases 16 failures %0d", total);
+    report("start12_125", start12_125.done, start12_125.checks, start12_125.failures);
+    $display("bench cases 17 failures %0d", total);
     $finish;
   end
 
