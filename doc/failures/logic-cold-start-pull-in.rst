@@ -76,4 +76,6 @@ rise of a period and a half as well (3.62 us at ff and FCW 13.375), and recentri
 the TDC read in range for two cycles (FCW 12.125 at tt met, but 5.01 us at ff and FCW 14.0 and relock at tt
 1.55 us).
 
-The row ``cold_lock_channels`` stays in ``signoff/pending`` while a channel misses 3 us.
+In the clean-clone sign-off run of c17205f, with the TAU's error table at tt and ff and the ring's noise,
+row ``cold_lock_channels`` reads 2.72, 2.64 and 2.73 us at tt, ss and ff (``start12_125`` 1.93 us at tt);
+the scan's miss stands in ``signoff/pending`` as ``cold_start_scan``.

@@ -15,7 +15,7 @@ The codes for the TAU and its results cross in the logic's `handover` register b
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads) or from the loop model, as its run says, at the corners of `signoff/nutap.limits.toml`. "CI run" is the sign-off run of `make test` on a clean clone of commit 2c7abe3 (SIGNOFF OPEN, 81 minutes, every fault caught). "Model run" is the model bench of that run (`signoff sim signoff/nutap.toml model --corner C` runs it alone), and "loop run" is its loop bench (`make loop` at tt). No block is drawn.
+Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads) or from the loop model, as its run says, at the corners of `signoff/nutap.limits.toml`. "CI run" is the sign-off run of `make test` on a clean clone of commit c17205f (SIGNOFF OPEN, 101 minutes, every fault caught). "Model run" is the model bench of that run (`signoff sim signoff/nutap.toml model --corner C` runs it alone), and "loop run" is its loop bench (`make loop` at tt). No block is drawn.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -24,16 +24,17 @@ Every figure below is from the schematic (hand-written SPICE on the kit's models
 | dco.overlap_min_pct | at least 20 | 79.3 | 80.2 | 76.0 | dco bench, CI run |
 | tau.error_pct | at most 0.8 | 3.07 | open | open | tau bench at tt (`make bench BLOCK=tau`, outside CI for its CPU) on the TAU before the precharge change, five seeds at 5.0 GHz over their points without a flag; the run failed on flagged points and on the 3.0 GHz search (`doc/failures/tau-bench-mismatch-tt.rst`). Without mismatch the nominal 16-point sweep at 4.0 GHz reads 1.14% at tt with every point converting (LEAD 38) and 0.67% at ff over 10 points (LEAD 18) (`python3 -m nutap.tau_leaves sweep`; the first cut read 2.96% at tt) |
 | tau.offset_pct | at most 3.0 | 5.80 | open | open | as tau.error_pct; the nominal sweep at tt reads +2.56%, without mismatch; the slicers' own offsets are in the block figures |
-| model.spur_dbc | at most -30 | -38.6 | open | -43.9 | CI run (model); tt takes its error table from the nominal sweep with LEAD 38 (all 16 points, 1.08%), ff from 10 points with LEAD 18 (0.60%, the 127/1024 points of the three upper segments LATE); at ss (60) all 16 points went EARLY or LATE, so no table and no spur |
+| model.spur_dbc | at most -30 | -38.6 | open | -44.3 | CI run (model); tt takes its error table from the nominal sweep with LEAD 38 (all 16 points, 1.08%), ff from 10 points with LEAD 18 (0.60%, the 127/1024 points of the three upper segments LATE); at ss (60) all 16 points went EARLY or LATE, so no table and no spur |
 | model.jitter_ps | at most 5 | 1.05 | 1.67 | 0.71 | CI run, from the noise budget (estimate from simulated sensitivities and device noise) with the resized TAU's input noise |
 | model.bw_mhz | 6 to 10 | 8.33 | 8.10 | 7.74 | CI run (z-domain loop with the gains that the channel's calibration set) |
 | model.peaking_db | at most 1.5 | 0.66 | 0.67 | 0.69 | as bw_mhz |
-| model.cold_lock_us | at most 3 | 2.30 | 2.58 | 2.71 | CI run |
-| model.relock_us | at most 1 | 0.75 | 0.93 | 0.53 | CI run, worst of +2% and -2% at FCW 12.0 and 20.0 |
-| model.cal_misses | at most 0 | 0 | 0 | 0 | CI run, cold starts whose calibration did not finish in use; the logic runs from its reset registers (ALPHA 2294, RHO 524, CAL_STEP 19, CAL_EXPECT 76), and the five calibrations set 1.11 to 1.41, 0.60 to 1.03 and 1.29 to 2.17 times the default gains |
-| loop.locked | 1 | 0 | no value | 0 | CI run (schematic). At tt the settling run did not lock in its 56 cycles, and its transistor run counted every cycle right with the code falling from +4 to +2 LSB. At ff the settling run locked at cycle 48, but the transistor run's code fell from +5 to +4 LSB only. At ss (LEAD 63) the settling run did not lock, the transistor run missed one count, and the bench failed its step agreement |
-| loop.power_mw | at most 32 | 2.21 | | | CI run, transistor run at tt. Its settling run took 2140 s of CPU against its 45-minute limit, which it passed in the two sign-off runs before, so the row stays in `signoff/pending`. The first-cut TAU's loop read 0.80 |
-| loop.step_error_pct | at most 20 | 15.8 | no value | 13.3 | CI run; at tt from the cycles of a settling run that did not lock, and at ss the bench stopped before it |
+| model.cold_lock_us | at most 3 | 2.30 | 2.58 | 2.67 | CI run, the channel and the four starts of the relock steps, FINE centred on FCW 12.0 and 20.0 |
+| model.cold_lock_channels_us | at most 3 | 2.72 | 2.64 | 2.73 | CI run, starts at every whole FCW from 12 to 20, 12.125, 12.75 and 16.75, with the bands where the dco's period steps put them; with the ideal TAU and no ring noise FCW 12.125 at tt takes 3.29 us (`signoff/pending`, key cold_start_scan) |
+| model.relock_us | at most 1 | 0.65 | 0.80 | 0.52 | CI run, worst of +2% and -2% at FCW 12.0 and 20.0 |
+| model.cal_misses | at most 0 | 0 | 0 | 0 | CI run, cold starts whose calibration did not finish in use; the logic runs from its reset registers (ALPHA 2294, RHO 524, CAL_STEP 19, CAL_EXPECT 76), and the 17 calibrations set 0.79 to 1.45, 0.60 to 1.03 and 1.29 to 2.17 times the default gains |
+| loop.locked | 1 | no value | 0 | no value | CI run (schematic). At tt and ff the settling run stopped at the bench's 45-minute limit after 44 and 39 of its 56 cycles (`signoff/pending`, key settle_budget). At ss (LEAD 63) it did not lock, the transistor run missed one count and had no valid cycle, and the bench failed its step agreement. In the run of 2c7abe3 the tt settling run ran its 56 cycles without lock and ff's locked at cycle 48 |
+| loop.power_mw | at most 32 | no value | | | CI run: the transistor run at tt did not run after its settling run stopped at the 45-minute limit. In the run of 2c7abe3 it read 2.21 mW; the first-cut TAU's loop read 0.80 |
+| loop.step_error_pct | at most 20 | no value | no value | no value | CI run; at tt and ff the settling runs stopped at the limit, and at ss the bench stopped before the figure. In the run of 2c7abe3 it read 15.8% at tt and 13.3% at ff |
 | logic.failures | 0 | 0 | | | logic bench (Icarus) |
 | logic.unknown_outputs | 0 | 0 | | | logic reset test (Icarus) |
 | flow.setup_slack_ns | at least 0 | -4.32 | | | `make flow` after clock tree synthesis, slow corner with the 5% derate; the flow has not finished its routing |
@@ -69,6 +70,8 @@ The TAU's registers tie every unit node to VC through a PMOS per select group wh
 In the loop run at tt on the first-cut TAU the settling run's code is at mid-scale from cycle 8, the LEAD search is over by cycle 15, and lock asserts at cycle 45 and holds. The transistor run counts every cycle right with LEAD steady at 34, but its code falls only from +6 to +5 LSB over its four valid cycles, where the check asks for 2 LSB from a start between +2 and +6 (`doc/failures/loop-transistor-code.rst`). The model's response to the settling run's 7 LSB step stays within 25% of it after 23 cycles against the transistors' 18, so `loop.step_error_pct` reads 27.8% although the RMS phase errors differ by 6.2%. With the lead-in ending on the registers' own level, the nominal TAU converts all 16 phi points at tt and ss with one LEAD base, and its cancellation error, 2.96% at tt and 7.45% at ss, now sets the spur (-25.4 dBc at tt, -29.2 dBc at ff) and the lock holding at ss (`doc/failures/tau-unit-node-tail.rst`).
 
 The logic's acquisition was reworked for relock (`doc/failures/logic-relock-limit-cycle.rst`): the saturated TDC error doubles after four saturated cycles, the TDC path runs at twice the bandwidth once the counter path has pulled, a saturated TDC wins over a counter drift of the other sign, the LEAD servo steps gently while pulling, and the calibration waits for a centred code and accepts up to three times the default gains. Relock went from over 1 us (never at tt and ff) to 0.79, 0.46 and 0.55 us.
+
+After the band search FINE may have to pull up to half a band step (`doc/failures/logic-cold-start-pull-in.rst`). The counter path's reference takes the edge fraction of the count's own cycle, since COUNT settles after CKR and the logic reads the one latched at the edge before. Beyond its range behind the lock point the TDC reads EARLY, which is not accepted, so while the phase slips the accepted codes saturate high: after the drift falls by a period and a half from its highest since the TDC last read in range, a code saturated high is taken as saturated low until it reads in range again. On equal readings the band search takes the faster band, which the loop pulls in sooner.
 
 `signoff/pending` lists every open row with its reason and best figure. The loop model, the noise budget and the logic are described with their benches below; every jitter figure is an estimate from simulated sensitivities and device noise, with the reference noise excluded.
 
