@@ -26,7 +26,7 @@ module counter_path (
     output logic               window_first,
     output logic               step,
     output logic signed [31:0] frequency_step,
-    output logic               from_above
+    output logic [3:0]         code_read
 );
 
     localparam logic signed [23:0] ONE_PERIOD = 24'sh010000;
@@ -65,7 +65,7 @@ module counter_path (
     logic signed [23:0] fallen;
     logic signed [23:0] drift_high;
     logic high_valid;
-    logic high_side;
+    logic from_above;
 
     // In lock the captured ckv falling edge lies (11/8 - phi) T after fref, so fref sits at phi + 1/8
     // of a ckv period past a rising edge. The reference takes that fraction less half a period, which
@@ -84,7 +84,7 @@ module counter_path (
     // Within two periods, a saturated tdc on the other side from the drift wins: the reference can sit up to
     // a period off the tdc's lock point after a frequency step, and the two errors would then hold the loop
     // between them.
-    assign opposed = accept && range && (high_side ? drift < 24'sd0 : drift > 24'sd0);
+    assign opposed = accept && range && (code_read[3] ? drift < 24'sd0 : drift > 24'sd0);
     assign far = initialized && outside && !opposed;
     assign coarse = count_error || (accept && range && far);
 
@@ -100,7 +100,7 @@ module counter_path (
 
     // tdc code as error, full scale while out of range
     assign tdc_error = 16'($signed({1'b0, d}) - 5'sd8) <<< 4;
-    assign saturated_error = high_side ? FULL_SCALE : -FULL_SCALE;
+    assign saturated_error = code_read[3] ? FULL_SCALE : -FULL_SCALE;
 
     assign coarse_error = beyond > 22'sh007fff ? 16'sh7fff : beyond < -22'sh007fff ? -16'sh7fff : 16'(beyond);
 
@@ -128,6 +128,19 @@ module counter_path (
     // frequency error moves the drift every cycle, even where the tdc cannot see it (integer fcw steps).
     assign drift_change = drift - last_drift;
 
+    assign slipped = accept && !range && outside && last_in_range
+                     && drift_change < HALF_PERIOD && drift_change > -HALF_PERIOD;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            last_drift <= 24'sd0;
+            last_in_range <= 1'b0;
+        end else begin
+            last_drift <= drift;
+            last_in_range <= initialized && accept && !range && !step && !recentre && !slipped;
+        end
+    end
+
     // The tdc reads its own cell of one period, and beyond its range behind the lock point it reads EARLY,
     // which is not accepted, so while the phase slips the accepted codes saturate high whichever way it
     // goes. A fall of the drift by a period and a half from its highest since the tdc last read in range
@@ -135,7 +148,7 @@ module counter_path (
     // phase slipping down: a code saturated high then comes from the top of the cell below the lock point,
     // and it is taken as saturated low until the tdc reads in range again.
     assign fallen = drift - drift_high;
-    assign high_side = d[3] && !(from_above && range);
+    assign code_read = from_above && range && d[3] ? 4'd0 : d;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -156,18 +169,6 @@ module counter_path (
             end else if (drift > drift_high) begin
                 drift_high <= drift;
             end
-        end
-    end
-    assign slipped = accept && !range && outside && last_in_range
-                     && drift_change < HALF_PERIOD && drift_change > -HALF_PERIOD;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            last_drift <= 24'sd0;
-            last_in_range <= 1'b0;
-        end else begin
-            last_drift <= drift;
-            last_in_range <= initialized && accept && !range && !step && !recentre && !slipped;
         end
     end
 

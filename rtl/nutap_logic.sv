@@ -119,7 +119,7 @@ module nutap_logic #(
     logic window_first;
     logic step;
     logic signed [31:0] frequency_step;
-    logic from_above;
+    // the tdc code as the filter reads it, from the counter path (a slip down a cell turns code 15 to 0)
     logic [3:0] d_filter;
 
     logic [9:0] fine_code;
@@ -333,11 +333,8 @@ module nutap_logic #(
         .window_first(window_first),
         .step(step),
         .frequency_step(frequency_step),
-        .from_above(from_above)
+        .code_read(d_filter)
     );
-
-    // after a slip down a cell, a code saturated high comes from the top of the cell below the lock point
-    assign d_filter = from_above && range_captured && d[3] ? 4'd0 : d;
 
     loop_filter #(
         .FINE_PRESET(FINE_PRESET),

@@ -17,11 +17,11 @@ ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_HZ = 250e6
 REFERENCE_PS = 1e12 / REFERENCE_HZ
 CHANNEL_FCW = 16 + 3 / 1024
-# start of every case, and whether its band is placed with FINE at mid-code there
 # cold starts over the FCW range, with the bands where the dco's period steps put them
 CHANNELS = tuple((f"START{name}", f"start{name}", fcw) for name, fcw in
                  (("12", 12.0), ("13", 13.0), ("14", 14.0), ("15", 15.0), ("16", 16.0), ("17", 17.0), ("18", 18.0),
                   ("19", 19.0), ("20", 20.0), ("12_75", 12.75), ("16_75", 16.75), ("12_125", 12.125)))
+# start of every case, and whether its band is placed with FINE at mid-code there
 STARTS = (("CHANNEL", CHANNEL_FCW, False), ("LOW_UP", 12.0, True), ("LOW_DOWN", 12.0 / 0.98, True),
           ("HIGH_UP", 20.0 / 1.02, True), ("HIGH_DOWN", 20.0, True)) + tuple((prefix, fcw, False)
                                                                            for prefix, _, fcw in CHANNELS)
