@@ -1012,6 +1012,86 @@ module case_channel_change ();
 endmodule
 
 
+module case_fcw_write #(
+  parameter NAME = "fcw_fraction_first",
+  parameter real FCW = 16.0 + 3.0 / 1024.0,
+  parameter real TARGET = (16.0 + 3.0 / 1024.0) * 0.98,
+  parameter ORDER = "fraction_first",
+  parameter integer SEARCHES = 1
+) ();
+  import logic_tb_pkg::*;
+
+  localparam integer FROM = fcw_code(FCW);
+  localparam integer TO = fcw_code(TARGET);
+  localparam integer WATCH = 64;
+
+  loop_fixture #(.NAME(NAME), .FCW(FCW), .BAND(32), .FINE(512), .BAND_SEARCH(1), .GAIN_CAL(1)) fixture ();
+
+  logic done = 1'b0;
+  real relock_us = -1.0;
+
+  // FCW in use at every CKR edge from the first write, against the old and the new word
+  logic watching = 1'b0;
+  integer watched = 0;
+  integer taken_at = -1;
+  integer partial = 0;
+  always @(posedge fixture.loop.ckr) begin
+    #1;
+    if (watching && watched < WATCH) begin
+      watched = watched + 1;
+      if (fixture.loop.logic_core.fcw == 21'(TO)) begin
+        if (taken_at < 0)
+          taken_at = watched;
+      end else if (fixture.loop.logic_core.fcw != 21'(FROM) || taken_at >= 0) begin
+        partial = partial + 1;
+      end
+    end
+  end
+
+  initial begin : script
+    integer taken, unlocked;
+    realtime stepped;
+
+    fixture.power_up();
+    fixture.wait_lock(COLD_LIMIT, taken);
+    fixture.check(taken > 0, $sformatf("no lock at FCW %.4f within %0d cycles of reset release", FCW, COLD_LIMIT));
+    fixture.cycles(16);
+
+    stepped = $realtime;
+    watching = 1'b1;
+    case (ORDER)
+      "fraction_first": begin
+        fixture.write_register(6'd2, TO[15:0]);
+        fixture.write_register(6'd1, {11'd0, TO[20:16]});
+      end
+      "integer_first": begin
+        fixture.write_register(6'd1, {11'd0, TO[20:16]});
+        fixture.write_register(6'd2, TO[15:0]);
+      end
+      default:
+        fixture.write_register(6'd1, {11'd0, TO[20:16]});
+    endcase
+    fixture.fcw_now = fcw_value(TO);
+    fixture.wait_unlock(16, unlocked);
+    fixture.check(unlocked > 0, "lock still asserted 16 cycles after the FCW write");
+    fixture.wait_lock(RELOCK_LIMIT, taken);
+    fixture.check(taken > 0, $sformatf("no relock at FCW %.4f within %0d cycles", TARGET, RELOCK_LIMIT));
+    if (taken > 0)
+      relock_us = ($realtime - stepped) * 1.0e-6;
+    wait (watched == WATCH);
+    fixture.check(taken_at > 0, $sformatf("FCW %.4f not in use within %0d cycles of the first write", TARGET, WATCH));
+    fixture.check(partial == 0, $sformatf("%0d cycles ran on an FCW neither %.4f nor %.4f", partial, FCW, TARGET));
+    fixture.check(fixture.band_searches == SEARCHES,
+                  $sformatf("%0d band searches, not %0d", fixture.band_searches, SEARCHES));
+    if (taken > 0) begin
+      fixture.hold(HOLD_CYCLES, $sformatf("lock held at %.4f", TARGET));
+      fixture.frequency_check(256, 0.05, $sformatf("frequency at %.4f", TARGET));
+    end
+    done = 1'b1;
+  end
+endmodule
+
+
 module logic_tb;
   import logic_tb_pkg::*;
 
@@ -1035,6 +1115,12 @@ module logic_tb;
   case_lead_preset lead_preset ();
   case_channel_change channel_change ();
 
+  // 2% down from 16 + 3/1024 across FCW 16.0 in both write orders, and a write of the integer part alone
+  case_fcw_write #(.NAME("fcw_fraction_first"), .ORDER("fraction_first")) fcw_fraction_first ();
+  case_fcw_write #(.NAME("fcw_integer_first"), .ORDER("integer_first")) fcw_integer_first ();
+  case_fcw_write #(.NAME("fcw_integer_alone"), .FCW(16.25), .TARGET(17.25), .ORDER("integer_alone"), .SEARCHES(2))
+    fcw_integer_alone ();
+
   integer total;
 
   task automatic report(input string name, input logic done, input integer checks, input integer failures);
@@ -1052,7 +1138,7 @@ module logic_tb;
             && phase_behind.done && step_up.done && step_down.done && handover_low.done && handover_high.done
             && early_forced.done && watchdog.done && cold_start.done && calibration_tt.done
             && calibration_ff.done && cal_fails.done && rail_step.done && lead_preset.done
-            && channel_change.done);
+            && channel_change.done && fcw_fraction_first.done && fcw_integer_first.done && fcw_integer_alone.done);
       #(RUN_LIMIT * T_REF);
     join_any
 
@@ -1076,6 +1162,12 @@ module logic_tb;
     report("rail_step", rail_step.done, rail_step.fixture.checks, rail_step.fixture.failures);
     report("lead_preset", lead_preset.done, lead_preset.fixture.checks, lead_preset.fixture.failures);
     report("channel_change", channel_change.done, channel_change.fixture.checks, channel_change.fixture.failures);
+    report("fcw_fraction_first", fcw_fraction_first.done, fcw_fraction_first.fixture.checks,
+           fcw_fraction_first.fixture.failures);
+    report("fcw_integer_first", fcw_integer_first.done, fcw_integer_first.fixture.checks,
+           fcw_integer_first.fixture.failures);
+    report("fcw_integer_alone", fcw_integer_alone.done, fcw_integer_alone.fixture.checks,
+           fcw_integer_alone.fixture.failures);
 
     $display("figure lock_us %.4f", preset_lock.lock_us);
     $display("figure integer_relock_us %.4f", integer_step.relock_us);
@@ -1097,7 +1189,10 @@ module logic_tb;
     $display("figure rail_relock_us %.4f", rail_step.relock_us);
     $display("figure channel_relock_us %.4f", channel_change.relock_us);
     $display("figure cold_start_fcw_16_us %.4f", channel_change.cold_us);
-    $display("bench cases 19 failures %0d", total);
+    $display("figure fcw_fraction_first_relock_us %.4f", fcw_fraction_first.relock_us);
+    $display("figure fcw_integer_first_relock_us %.4f", fcw_integer_first.relock_us);
+    $display("figure fcw_integer_alone_relock_us %.4f", fcw_integer_alone.relock_us);
+    $display("bench cases 22 failures %0d", total);
     $finish;
   end
 endmodule

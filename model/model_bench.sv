@@ -277,6 +277,14 @@ module model_bench #(
                   .BAND_PITCH(HIGH_DOWN_PITCH), .FINE_LSB(HIGH_DOWN_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
                   .JITTER(RING_JITTER), .SEED(9)) high_down ();
 
+  // steps of 2% either way from the channel, the step down crossing FCW 16.0
+  model_fixture #(.NAME("step16_up"), .FCW(16.0 + 3.0 / 1024.0), .STEP(0.02), .DCO_BASE(CHANNEL_BASE),
+                  .BAND_PITCH(CHANNEL_PITCH), .FINE_LSB(CHANNEL_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .JITTER(RING_JITTER), .SEED(35)) step16_up ();
+  model_fixture #(.NAME("step16_down"), .FCW(16.0 + 3.0 / 1024.0), .STEP(-0.02), .DCO_BASE(CHANNEL_BASE),
+                  .BAND_PITCH(CHANNEL_PITCH), .FINE_LSB(CHANNEL_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .JITTER(RING_JITTER), .SEED(37)) step16_down ();
+
   // Cold starts over the FCW range, at every whole channel, two with a quarter fraction and one with an
   // eighth. The bands lie as the dco's period steps put them, so FINE's mid-code falls up to half a band
   // step off each channel.
@@ -333,7 +341,7 @@ module model_bench #(
       wait (channel.done && low_up.done && low_down.done && high_up.done && high_down.done
             && start12.done && start13.done && start14.done && start15.done && start16.done
             && start17.done && start18.done && start19.done && start20.done && start12_75.done
-            && start16_75.done && start12_125.done);
+            && start16_75.done && start12_125.done && step16_up.done && step16_down.done);
       #(RUN_LIMIT * T_REF);
     join_any
 
@@ -355,7 +363,9 @@ module model_bench #(
     report("start12_75", start12_75.done, start12_75.checks, start12_75.failures);
     report("start16_75", start16_75.done, start16_75.checks, start16_75.failures);
     report("start12_125", start12_125.done, start12_125.checks, start12_125.failures);
-    $display("bench cases 17 failures %0d", total);
+    report("step16_up", step16_up.done, step16_up.checks, step16_up.failures);
+    report("step16_down", step16_down.done, step16_down.checks, step16_down.failures);
+    $display("bench cases 19 failures %0d", total);
     $finish;
   end
 

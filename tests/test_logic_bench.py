@@ -21,7 +21,8 @@ def test_failures_are_summed_over_the_cases():
 
 def test_new_cases_are_required():
     for name in ("handover_fcw_12_4375", "handover_fcw_19_75", "early_forced", "watchdog", "cold_start",
-                 "calibration_tt", "calibration_ff", "cal_fails", "rail_step", "lead_preset", "channel_change"):
+                 "calibration_tt", "calibration_ff", "cal_fails", "rail_step", "lead_preset", "channel_change",
+                 "fcw_fraction_first", "fcw_integer_first", "fcw_integer_alone"):
         text = "\n".join(line for line in sample("logic_tb_sample.log").splitlines() if f"case {name} " not in line)
         with pytest.raises(logic.BenchError):
             logic.bench_result(text)
@@ -30,7 +31,7 @@ def test_new_cases_are_required():
 def test_a_failed_new_case_counts():
     text = sample("logic_tb_sample.log").replace("case early_forced checks 6 failures 0",
                                                  "case early_forced checks 6 failures 2")
-    text = text.replace("bench cases 19 failures 3", "bench cases 19 failures 5")
+    text = text.replace("bench cases 22 failures 3", "bench cases 22 failures 5")
     assert logic.bench_result(text)[0] == 5
 
 
@@ -53,13 +54,13 @@ def test_garbled_case_line_fails():
 
 
 def test_total_that_disagrees_fails():
-    text = sample("logic_tb_sample.log").replace("bench cases 19 failures 3", "bench cases 19 failures 0")
+    text = sample("logic_tb_sample.log").replace("bench cases 22 failures 3", "bench cases 22 failures 0")
     with pytest.raises(logic.BenchError):
         logic.bench_result(text)
 
 
 def test_unfinished_bench_fails():
-    text = sample("logic_tb_sample.log").replace("bench cases 19 failures 3", "")
+    text = sample("logic_tb_sample.log").replace("bench cases 22 failures 3", "")
     with pytest.raises(logic.BenchError):
         logic.bench_result(text)
 
@@ -105,12 +106,12 @@ def test_a_failed_calibration_case_counts():
                                                  "case cal_fails checks 7 failures 1")
     with pytest.raises(logic.BenchError):
         logic.bench_result(text)
-    text = text.replace("bench cases 19 failures 3", "bench cases 19 failures 4")
+    text = text.replace("bench cases 22 failures 3", "bench cases 22 failures 4")
     assert logic.bench_result(text)[0] == 4
 
 
 def test_old_case_count_fails():
-    text = sample("logic_tb_sample.log").replace("bench cases 19 failures 3", "bench cases 12 failures 3")
+    text = sample("logic_tb_sample.log").replace("bench cases 22 failures 3", "bench cases 12 failures 3")
     with pytest.raises(logic.BenchError):
         logic.bench_result(text)
 
@@ -123,6 +124,9 @@ def test_cold_start_figures_are_read():
     assert figures["logic.rail_relock_us"] == pytest.approx(2.048)
     assert figures["logic.channel_relock_us"] == pytest.approx(1.804)
     assert figures["logic.cold_start_fcw_16_us"] == pytest.approx(3.11)
+    assert figures["logic.fcw_fraction_first_relock_us"] == pytest.approx(0.412)
+    assert figures["logic.fcw_integer_first_relock_us"] == pytest.approx(0.396)
+    assert figures["logic.fcw_integer_alone_relock_us"] == pytest.approx(1.744)
     assert figures["logic.gain_error_pct"] == pytest.approx(1.52)
 
 

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CASES = ("preset_lock", "latency", "valid_loss", "integer_step", "phase_outside_ahead", "phase_outside_behind",
          "frequency_step_up", "frequency_step_down", "handover_fcw_12_4375", "handover_fcw_19_75", "early_forced",
          "watchdog", "cold_start", "calibration_tt", "calibration_ff", "cal_fails", "rail_step", "lead_preset",
-         "channel_change")
+         "channel_change", "fcw_fraction_first", "fcw_integer_first", "fcw_integer_alone")
 RESET_OUTPUTS = 9
 GAIN_RATIOS = ("gain_ratio_tt", "gain_ratio_ff", "cold_start_gain_ratio")
 
@@ -100,7 +100,8 @@ def own_figures(figures):
     if figures.get("latency_cycles", -1.0) >= 0.0:
         result["logic.latency_cycles"] = figures["latency_cycles"]
     for name in ("cold_start_us", "cold_start_fcw_16_us", "band_search_us", "calibration_us", "rail_relock_us",
-                 "channel_relock_us"):
+                 "channel_relock_us", "fcw_fraction_first_relock_us", "fcw_integer_first_relock_us",
+                 "fcw_integer_alone_relock_us"):
         if figures.get(name, -1.0) > 0.0:
             result["logic." + name] = figures[name]
 

@@ -26,8 +26,10 @@ STARTS = (("CHANNEL", CHANNEL_FCW, False), ("LOW_UP", 12.0, True), ("LOW_DOWN", 
           ("HIGH_UP", 20.0 / 1.02, True), ("HIGH_DOWN", 20.0, True)) + tuple((prefix, fcw, False)
                                                                            for prefix, _, fcw in CHANNELS)
 STEPPED = ("fcw12_up", "fcw12_down", "fcw20_up", "fcw20_down")
+# 2% steps either way from the channel, in its band layout; the step down crosses FCW 16.0
+CHANNEL_STEPS = ("step16_up", "step16_down")
 LOCK_CASES = ("channel",) + STEPPED
-CASES = LOCK_CASES + tuple(name for _, name, _ in CHANNELS)
+CASES = LOCK_CASES + tuple(name for _, name, _ in CHANNELS) + CHANNEL_STEPS
 
 ALPHA_FRACTION, RHO_FRACTION = 2 ** 12, 2 ** 16
 TAU_GAIN = 8
@@ -151,7 +153,7 @@ def lock_times(folder, times, missing):
             cold[name] = model_measure.lock_time(trace_times, locked, times[name, "release"])
         except ValueError as error:
             missing.append(f"cold start of {name}: {error}")
-        if name not in STEPPED:
+        if name not in STEPPED + CHANNEL_STEPS:
             continue
         if (name, "step") not in times:
             missing.append(f"relock of {name}: no step, since the case never locked before it")
@@ -344,8 +346,10 @@ def main():
         spice.emit("model.cold_lock_us", model_measure.worst({name: cold[name] for name in LOCK_CASES})[1])
     if all(name in cold for _, name, _ in CHANNELS):
         spice.emit("model.cold_lock_channels_us", model_measure.worst({name: cold[name] for _, name, _ in CHANNELS})[1])
-    if len(relock) == len(STEPPED):
-        spice.emit("model.relock_us", model_measure.worst(relock)[1])
+    if all(name in relock for name in STEPPED):
+        spice.emit("model.relock_us", model_measure.worst({name: relock[name] for name in STEPPED})[1])
+    if all(name in relock for name in CHANNEL_STEPS):
+        spice.emit("model.relock_channel_us", model_measure.worst({name: relock[name] for name in CHANNEL_STEPS})[1])
     for name, value in cold.items():
         spice.emit(f"model.cold_lock_{name}_us", value)
     for name, value in relock.items():
