@@ -1072,8 +1072,8 @@ module case_fcw_write #(
         fixture.write_register(6'd1, {11'd0, TO[20:16]});
     endcase
     fixture.fcw_now = fcw_value(TO);
-    fixture.wait_unlock(16, unlocked);
-    fixture.check(unlocked > 0, "lock still asserted 16 cycles after the FCW write");
+    fixture.wait_unlock(WATCH, unlocked);
+    fixture.check(unlocked > 0, $sformatf("lock still asserted %0d cycles after the FCW write", WATCH));
     fixture.wait_lock(RELOCK_LIMIT, taken);
     fixture.check(taken > 0, $sformatf("no relock at FCW %.4f within %0d cycles", TARGET, RELOCK_LIMIT));
     if (taken > 0)

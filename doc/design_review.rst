@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the specification and the plan by reading only. A second reading of the plan added findings S1 to S5, the review of the first loop and of the revised plan added R14 to R23, and the review of the logic, model and corners added R24 to R42, of which the TAU's rows (R24 to R28, R38 and R39) and R32 are below. Each finding below holds for the plan as it stood. The table gives the fix taken and the test or run that covers it, or "pending" where that run comes with a later part. Open parts stand in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through the specification and the plan by reading only. A second reading of the plan added findings S1 to S5, the review of the first loop and of the revised plan added R14 to R23, and the review of the logic, model and corners added R24 to R42, of which the TAU's rows (R24 to R28, R38 and R39), R31 and R32 are below. Each finding below holds for the plan as it stood. The table gives the fix taken and the test or run that covers it, or "pending" where that run comes with a later part. Open parts stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +177,11 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - high
      - LATE is the inverse of the snapshot's arm at the capturing FREF edge, so it is set exactly when the next cycle is lost, at every corner and frequency. EARLY keeps an rc window from AMP, because the short output that it marks follows the amplify slope.
      - release decks over LEAD, ``python3 -m nutap.tau_leaves release --leads``, at tt, ss, ff and ss with passives at -20%, 3.0 and 5.0 GHz: LATE matched the loss of the next cycle in every cycle run
+   * - R31
+     - Two FCW writes ran the loop a whole integer off between them and reran the band search (relock 1.1 to 1.7 us across FCW 16.0).
+     - high
+     - Halves loaded whole, in either order.
+     - row relock_channel; logic bench ``fcw_*`` cases
    * - R32
      - The calibration's reset step and expected reading held for a loop gain of 0.112 and the gains for 0.25, so reset values calibrated to 3.3 MHz.
      - high

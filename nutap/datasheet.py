@@ -89,8 +89,8 @@ LOGIC_PINS = {
 
 REGISTERS = {
     "MODE": "mode bits (below)",
-    "FCW_INT": "integer part of the frequency control word",
-    "FCW_FRAC": "fraction of the frequency control word, in units of 1/65536",
+    "FCW_INT": "integer part of the frequency control word, loaded together with FCW_FRAC (below)",
+    "FCW_FRAC": "fraction of the frequency control word, in units of 1/65536, loaded together with FCW_INT",
     "BAND_PRESET": "band used when the band search is off",
     "FINE_PRESET": "fine code loaded at start",
     "INTEG_PRESET": "loop-filter integrator loaded at start",
@@ -762,6 +762,14 @@ def register_lines(path=REGS):
     for register in registers:
         lines.append(f"| {register.address} | {register.name} | {register.width} | {register.reset} | "
                      f"{register.access} | {REGISTERS[register.name]} |")
+    wait = re.search(r"localparam\s+int\s+unsigned\s+FCW_WAIT\s*=\s*(\d+);", Path(path).read_text())
+    if not wait:
+        raise DatasheetError(f"{path} gives no FCW_WAIT")
+    lines += ["", "The loop takes the frequency control word whole. A write to FCW_INT or FCW_FRAC is held until "
+              "the other half is written, in either order, and the new word is in use from the cycle after that "
+              f"write. A half written alone is taken {wait.group(1)} CKR cycles after its write, with the "
+              f"other half unchanged, so a change of both halves must write them within {wait.group(1)} cycles "
+              "of each other. Reads return the halves last written."]
     mode = next(register for register in registers if register.name == "MODE")
     lines += ["", "MODE holds these bits:", "", "| bit | name | meaning |", "|---|---|---|"]
     for bit, signal in sorted(mode.fields):

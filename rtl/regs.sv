@@ -85,10 +85,21 @@ module regs #(
     localparam logic [5:0] ADDR_LEAD_BASE = 6'd40;
     localparam logic [5:0] ADDR_LEAD_MARGIN = 6'd41;
 
+    // cycles that a written half of the FCW waits for the other half
+    localparam int unsigned FCW_WAIT = 16;
+
     logic table_selected;
+    logic [20:0] fcw_written;
+    logic int_write;
+    logic frac_write;
+    logic int_held;
+    logic frac_held;
+    logic [3:0] wait_count;
 
     // addresses 16 to 31 hold the NC correction table
     assign table_selected = addr[5:4] == 2'b01;
+    assign int_write = we && !table_selected && addr == ADDR_FCW_INT;
+    assign frac_write = we && !table_selected && addr == ADDR_FCW_FRAC;
 
     // writes
     always_ff @(posedge clk or negedge rst_n) begin
@@ -98,7 +109,7 @@ module regs #(
             search_enable <= LEAD_SEARCH != 0;
             band_enable <= BAND_SEARCH != 0;
             cal_enable <= GAIN_CAL != 0;
-            fcw <= 21'(FCW);
+            fcw_written <= 21'(FCW);
             band_preset <= 6'(BAND_PRESET);
             fine_preset <= 10'(FINE_PRESET);
             integ_preset <= 16'(INTEG_PRESET);
@@ -126,8 +137,8 @@ module regs #(
                             band_enable <= wdata[3];
                             cal_enable <= wdata[4];
                         end
-                        ADDR_FCW_INT: fcw[20:16] <= wdata[4:0];
-                        ADDR_FCW_FRAC: fcw[15:0] <= wdata;
+                        ADDR_FCW_INT: fcw_written[20:16] <= wdata[4:0];
+                        ADDR_FCW_FRAC: fcw_written[15:0] <= wdata;
                         ADDR_BAND_PRESET: band_preset <= wdata[5:0];
                         ADDR_FINE_PRESET: fine_preset <= wdata[9:0];
                         ADDR_INTEG_PRESET: integ_preset <= wdata;
@@ -147,6 +158,37 @@ module regs #(
         end
     end
 
+    // FCW loaded whole
+    // A written half is held until the other half is written, so that the loop never runs on a word a whole
+    // integer off. A half written alone loads after FCW_WAIT cycles.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fcw <= 21'(FCW);
+            int_held <= 1'b0;
+            frac_held <= 1'b0;
+            wait_count <= '0;
+        end else if (int_write && frac_held) begin
+            fcw <= {wdata[4:0], fcw_written[15:0]};
+            frac_held <= 1'b0;
+        end else if (frac_write && int_held) begin
+            fcw <= {fcw_written[20:16], wdata};
+            int_held <= 1'b0;
+        end else if (int_write || frac_write) begin
+            if (!int_held && !frac_held)
+                wait_count <= '0;
+            int_held <= int_held || int_write;
+            frac_held <= frac_held || frac_write;
+        end else if (int_held || frac_held) begin
+            if (wait_count == 4'(FCW_WAIT - 1)) begin
+                fcw <= fcw_written;
+                int_held <= 1'b0;
+                frac_held <= 1'b0;
+            end else begin
+                wait_count <= wait_count + 4'd1;
+            end
+        end
+    end
+
     // reads
     logic [7:0] table_entry;
     logic [4:0] fcw_int;
@@ -154,8 +196,8 @@ module regs #(
     logic [15:0] register_value;
 
     assign table_entry = nc_table[addr[3:0]];
-    assign fcw_int = fcw[20:16];
-    assign fcw_frac = fcw[15:0];
+    assign fcw_int = fcw_written[20:16];
+    assign fcw_frac = fcw_written[15:0];
     assign rdata = table_selected ? {8'd0, table_entry} : register_value;
 
     always_comb begin

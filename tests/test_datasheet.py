@@ -296,6 +296,17 @@ def test_register_without_a_meaning_fails(tmp_path):
         datasheet.register_lines(path)
 
 
+def test_fcw_wait_is_read_from_the_logic(tmp_path):
+    text = (ROOT / datasheet.REGS).read_text()
+    assert any("taken 16 CKR cycles after its write" in line for line in datasheet.register_lines(ROOT / datasheet.REGS))
+    path = tmp_path / "regs.sv"
+    path.write_text(text.replace("localparam int unsigned FCW_WAIT = 16;", "localparam int unsigned FCW_WAIT = 9;"))
+    assert any("taken 9 CKR cycles after its write" in line for line in datasheet.register_lines(path))
+    path.write_text(text.replace("localparam int unsigned FCW_WAIT = 16;", ""))
+    with pytest.raises(datasheet.DatasheetError, match="FCW_WAIT"):
+        datasheet.register_lines(path)
+
+
 def test_pin_without_a_function_fails(tmp_path):
     path = tmp_path / "top.sp"
     path.write_text((ROOT / datasheet.TOP).read_text().replace("RSTN BAND0", "RSTN SPARE BAND0", 1))
