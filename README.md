@@ -15,7 +15,7 @@ The codes for the TAU and its results cross in the logic's `handover` register b
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads) or from the loop model, as its run says, at the corners of `signoff/nutap.limits.toml`. "CI run" is the sign-off run of `make test` on a clean clone of commit c17205f (SIGNOFF OPEN, 101 minutes, every fault caught). "Model run" is the model bench of that run (`signoff sim signoff/nutap.toml model --corner C` runs it alone), and "loop run" is its loop bench (`make loop` at tt). No block is drawn.
+Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads) or from the loop model, as its run says, at the corners of `signoff/nutap.limits.toml`. "CI run" is the sign-off run of `make test` on a clean clone of commit 8d33bc3 (SIGNOFF OPEN, 85 minutes, every fault caught). "Model run" is the model bench of that run (`signoff sim signoff/nutap.toml model --corner C` runs it alone), and "loop run" is its loop bench (`make loop` at tt). No block is drawn.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -30,9 +30,10 @@ Every figure below is from the schematic (hand-written SPICE on the kit's models
 | model.peaking_db | at most 1.5 | 0.66 | 0.67 | 0.69 | as bw_mhz |
 | model.cold_lock_us | at most 3 | 2.30 | 2.58 | 2.67 | CI run, the channel and the four starts of the relock steps, FINE centred on FCW 12.0 and 20.0 |
 | model.cold_lock_channels_us | at most 3 | 2.72 | 2.64 | 2.73 | CI run, starts at every whole FCW from 12 to 20, 12.125, 12.75 and 16.75, with the bands where the dco's period steps put them; with the ideal TAU and no ring noise FCW 12.125 at tt takes 3.29 us (`signoff/pending`, key cold_start_scan) |
-| model.relock_us | at most 1 | 0.65 | 0.80 | 0.52 | CI run, worst of +2% and -2% at FCW 12.0 and 20.0 |
-| model.cal_misses | at most 0 | 0 | 0 | 0 | CI run, cold starts whose calibration did not finish in use; the logic runs from its reset registers (ALPHA 2294, RHO 524, CAL_STEP 19, CAL_EXPECT 76), and the 17 calibrations set 0.79 to 1.45, 0.60 to 1.03 and 1.29 to 2.17 times the default gains |
-| loop.locked | 1 | no value | 0 | no value | CI run (schematic). At tt and ff the settling run stopped at the bench's 45-minute limit after 44 and 39 of its 56 cycles (`signoff/pending`, key settle_budget). At ss (LEAD 63) it did not lock, the transistor run missed one count and had no valid cycle, and the bench failed its step agreement. In the run of 2c7abe3 the tt settling run ran its 56 cycles without lock and ff's locked at cycle 48 |
+| model.relock_us | at most 1 | 0.75 | 0.71 | 0.54 | CI run, worst of +2% and -2% at FCW 12.0 and 20.0 |
+| model.relock_channel_us | at most 1 | 0.51 | 0.84 | 0.49 | CI run, worst of +2% and -2% from channel 16 + 3/1024, written through the register bus fraction first, the step down crossing FCW 16.0; at ss on the ideal TAU, like the other ss model rows (`signoff/pending`, key model_ideal_tau) |
+| model.cal_misses | at most 0 | 0 | 0 | 0 | CI run, cold starts whose calibration did not finish in use; the logic runs from its reset registers (ALPHA 2294, RHO 524, CAL_STEP 19, CAL_EXPECT 76), and the 19 calibrations set 0.79 to 1.45, 0.60 to 1.03 and 1.29 to 2.17 times the default gains |
+| loop.locked | 1 | no value | 0 | no value | CI run (schematic). At tt the settling run locked at cycle 52 of its 56 and stopped at the bench's 45-minute limit just before its end, and at ff it stopped there after 49 cycles, locked from cycle 48 (`signoff/pending`, key settle_budget). At ss (LEAD 63) it did not lock, the transistor run missed one count and had no valid cycle, and the bench failed its step agreement. In the run of 2c7abe3 the tt settling run ran its 56 cycles without lock and ff's locked at cycle 48 |
 | loop.power_mw | at most 32 | no value | | | CI run: the transistor run at tt did not run after its settling run stopped at the 45-minute limit. In the run of 2c7abe3 it read 2.21 mW; the first-cut TAU's loop read 0.80 |
 | loop.step_error_pct | at most 20 | no value | no value | no value | CI run; at tt and ff the settling runs stopped at the limit, and at ss the bench stopped before the figure. In the run of 2c7abe3 it read 15.8% at tt and 13.3% at ff |
 | logic.failures | 0 | 0 | | | logic bench (Icarus) |
