@@ -1060,10 +1060,8 @@ module case_fcw_write #(
     stepped = $realtime;
     watching = 1'b1;
     case (ORDER)
-      "fraction_first": begin
-        fixture.write_register(6'd2, TO[15:0]);
-        fixture.write_register(6'd1, {11'd0, TO[20:16]});
-      end
+      "fraction_first":
+        fixture.set_fcw(TARGET);
       "integer_first": begin
         fixture.write_register(6'd1, {11'd0, TO[20:16]});
         fixture.write_register(6'd2, TO[15:0]);
