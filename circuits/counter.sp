@@ -105,6 +105,8 @@ Nt7n qb7 q7 VSS VSS nmos_rvt l=21n nfin=1
 * a pulse after each CKR falling edge, so COUNT changes once a reference period, half a period from
 * the CKR rising edge at which the logic captures it. The long r2 inverter sets the pulse width and
 * places the close of the bit 0 to 3 latches mid-way between two counted CKV edges at 8 GHz
+* with CKR loaded by the logic's 60 clock pins, the load that the refbuf's CKR driver is sized for;
+* on its wire load alone CKR falls sooner and reads at 4.5 GHz come out 8 off (counter-ckr-wire-load)
 Ns1p r1 CKR VDD VDD pmos_rvt l=21n nfin=1
 Ns1n r1 CKR VSS VSS nmos_rvt l=21n nfin=1
 Ns2p r2 r1 VDD VDD pmos_rvt l=150n nfin=1

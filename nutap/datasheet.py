@@ -3,7 +3,8 @@ Record of a sign-off run: python3 -m nutap.datasheet record RUN_FOLDER RECORDS -
 
 build writes doc/datasheet.md from the newest record in doc/records/, the limits, the pending list, the
 sources of the ports and registers, doc/wires2x.md and the PNG files in doc/. record copies the values of
-one sign-off run (build/signoff/nutap/) into a TOML file under RECORDS."""
+one sign-off run (build/signoff/nutap/) into a TOML file under RECORDS, with the figures that its benches
+printed where signoff kept none and the corners at which the model bench had no TAU error table."""
 import argparse
 import csv
 import datetime
@@ -31,6 +32,10 @@ WIRES2X = Path("doc/wires2x.md")
 DOC = Path("doc")
 DATASHEET = Path("doc/datasheet.md")
 CONFIG = "nutap"
+# the pending key that gives the reason for the model's figures on the ideal TAU
+IDEAL_TAU = "model_ideal_tau"
+# the model bench's line at a corner where its nominal TAU sweep gave no error table
+IDEAL_TAU_LINE = "model: no TAU error table "
 
 GROUPS = {
     "dco": "Oscillator",
@@ -46,7 +51,10 @@ TOP_PINS = {
     "VSS": ("supply", "ground"),
     "FREF_IN": ("in", "250 MHz reference clock"),
     "CKOUT": ("out", "output clock, driving the serializer clock load"),
-    "CKR": ("out", "FREF retimed by two CKV edges, clock of the logic"),
+    "CKR": ("out", "FREF retimed by two CKV edges, clock of the logic. The counter's figures hold with CKR "
+                   "loaded by the logic's clock pins, about 60 flop clock inputs, the load that the refbuf's CKR "
+                   "driver is sized for; with only its wire load the counter miscounts "
+                   "(doc/failures/counter-ckr-wire-load.rst)"),
     "FREF": ("out", "buffered reference, clock of the hand-over registers"),
     "T": ("out", "TDC thermometer code, held until the next FREF"),
     "RANGE": ("out", "TDC out of range (first or last tap)"),
@@ -146,9 +154,12 @@ PLOTS = {
     "dco_tuning.png": ("Tuning curves of the dco at tt: fine curves of the bands nearest 3, 4 and 5 GHz and the "
                        "band extremes", "dco bench at tt on the schematic, drawn by `python3 -m nutap.plots.dco_tuning`"),
     "loop_lock.png": ("Settling run and transistor run of the closed loop at tt",
-                      "loop bench at tt on the schematic (`make loop`), drawn by `python3 -m nutap.plots.loop_lock`"),
+                      "loop bench at tt on the schematic (`make loop`), drawn by `python3 -m nutap.plots.loop_lock` "
+                      "at commit 0e5b6ec on the first-cut TAU, not on the present one"),
     "phase_noise.png": ("Phase noise at 4 GHz by source at tt, an estimate from simulated sensitivities and device "
-                        "noise with the reference noise excluded", "noise budget at tt (`make budget CORNER=tt`)"),
+                        "noise with the reference noise excluded",
+                        "noise budget at tt (`make budget CORNER=tt`) at commit 7c91e8f on the first-cut TAU, not on "
+                        "the present one"),
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -169,6 +180,7 @@ class Record:
     finished: datetime.datetime
     statuses: dict = field(default_factory=dict)
     values: dict = field(default_factory=dict)
+    ideal_tau: dict = field(default_factory=dict)
 
     @property
     def label(self):
@@ -205,16 +217,26 @@ def row_corners(row, corners):
     return [corner for corner in corners if corner in row.get("corners", corners)]
 
 
-def read_pending(path=PENDING, name=CONFIG):
-    reasons = {}
+def pending_lines(path):
     for line in Path(path).read_text().splitlines():
         if not line.strip() or line.startswith("#"):
             continue
         key, _, reason = line.partition(" ")
+        yield key, reason.strip()
+
+
+def read_pending(path=PENDING, name=CONFIG):
+    reasons = {}
+    for key, reason in pending_lines(path):
         parts = key.split(":")
         if len(parts) == 3 and parts[0] == name and parts[1] == "spec":
-            reasons[parts[2]] = reason.strip()
+            reasons[parts[2]] = reason
     return reasons
+
+
+def read_open_parts(path=PENDING):
+    """Reasons of the pending rows whose key has no colon."""
+    return {key: reason for key, reason in pending_lines(path) if ":" not in key}
 
 
 # margins
@@ -298,6 +320,10 @@ def write_record(folder, records, run, commit=None, limits_path=SETUP, tree=None
     if changed:
         lines.append(f"changed_inputs = [{', '.join(quote(path) for path in changed)}]")
 
+    ideal = ideal_tau_corners(folder, values, limits, corners)
+    for corner, text in ideal.items():
+        lines += ["", "[[ideal_tau]]", f"corner = {quote(corner)}", f"text = {quote(text)}"]
+
     items = report["checks"].get("spec", {}).get("items", [])
     for item in items:
         lines += ["", "[[row]]", f"name = {quote(item['name'])}", f"status = {quote(item['status'])}",
@@ -316,6 +342,13 @@ def write_record(folder, records, run, commit=None, limits_path=SETUP, tree=None
         wire_cap = bench_wire_cap(folder, row["figure"].split(".")[0], entry["where"])
         if wire_cap is not None:
             lines.append(f"wire_cap = {wire_cap!r}")
+    for entry in printed_values(folder, values, limits, corners):
+        lines += ["", "[[value]]", f"row = {quote(entry['row'])}", f"corner = {quote(entry['where'])}",
+                  f"value = {entry['value']!r}", f"unit = {quote(entry['unit'])}", f"netlist = {quote(entry['netlist'])}",
+                  "printed = true"]
+        wire_cap = bench_wire_cap(folder, entry["bench"], entry["where"])
+        if wire_cap is not None:
+            lines.append(f"wire_cap = {wire_cap!r}")
 
     path = Path(records) / f"signoff-{commit[:7]}.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -328,6 +361,61 @@ def write_record(folder, records, run, commit=None, limits_path=SETUP, tree=None
         raise
     draft.replace(path)
     return path
+
+
+def printed_values(folder, values, limits, corners):
+    """Figures that a bench printed at a corner where signoff's values hold none for the row's figure, as when
+    the row had no value at another corner: each is read from the bench's own line 'NAME = number' in that
+    corner's command.log, and keeps the netlist of the bench's other values at the corner. A row is taken
+    once for rows that share a figure and conditions."""
+    figures = {row["name"]: (row["figure"], str(row.get("at"))) for row in limits["spec"]}
+    recorded = {(figures[entry["row"]], entry["where"]) for entry in values if entry["row"] in figures}
+    netlists = {}
+    for entry in values:
+        for row in limits["spec"]:
+            if row["name"] == entry["row"]:
+                netlists[row["figure"].split(".")[0], entry["where"]] = entry["netlist"]
+    found = []
+    for row in limits["spec"]:
+        bench, name = row["figure"].split(".", 1)
+        for corner in row_corners(row, corners):
+            if (figures[row["name"]], corner) in recorded or (bench, corner) not in netlists:
+                continue
+            log = folder / "spec" / bench / corner / "command.log"
+            if not log.is_file():
+                raise DatasheetError(f"{log} is missing, so {row['name']} at {corner} cannot be read")
+            lines = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", log.read_text(errors="replace"))
+            if not lines:
+                continue
+            if len(lines) > 1:
+                raise DatasheetError(f"{log} prints {name} {len(lines)} times")
+            try:
+                value = float(lines[0])
+            except ValueError as error:
+                raise DatasheetError(f"{log}: {name} is {lines[0]!r}") from error
+            if not math.isfinite(value):
+                raise DatasheetError(f"{log}: {name} is {lines[0]!r}")
+            found.append({"row": row["name"], "where": corner, "value": value, "unit": row.get("unit", ""),
+                          "netlist": netlists[bench, corner], "bench": bench})
+            recorded.add((figures[row["name"]], corner))
+    return found
+
+
+def ideal_tau_corners(folder, values, limits, corners):
+    """Corners at which the model bench ran the loop model on the ideal TAU, with the bench's own line. Every
+    corner with a model figure is read, and one whose command.log is missing fails."""
+    benches = {row["name"]: row["figure"].split(".")[0] for row in limits["spec"]}
+    model = {entry["where"] for entry in values if benches.get(entry["row"]) == "model"}
+    model |= {corner for corner in corners if (folder / "spec" / "model" / corner).is_dir()}
+    found = {}
+    for corner in (corner for corner in corners if corner in model):
+        log = folder / "spec" / "model" / corner / "command.log"
+        if not log.is_file():
+            raise DatasheetError(f"{log} is missing, so whether the model ran on the ideal TAU at {corner} is unknown")
+        for line in log.read_text(errors="replace").splitlines():
+            if line.startswith(IDEAL_TAU_LINE):
+                found[corner] = line[len("model: "):].strip()
+    return found
 
 
 def bench_wire_cap(folder, bench, corner):
@@ -386,9 +474,18 @@ def read_record(path, limits):
         wire_cap = entry.get("wire_cap", 0.0)
         if isinstance(wire_cap, bool) or not isinstance(wire_cap, (int, float)) or not 0 <= wire_cap < 1e-12:
             raise DatasheetError(f"{path}: {name} at {corner} has a wire_cap of {wire_cap!r}")
+        if not isinstance(entry.get("printed", False), bool):
+            raise DatasheetError(f"{path}: {name} at {corner} has a printed flag of {entry['printed']!r}")
         if (name, corner) in record.values:
             raise DatasheetError(f"{path}: {name} at {corner} is recorded twice")
         record.values[name, corner] = entry
+    for entry in data.get("ideal_tau", []):
+        corner, text = entry.get("corner"), entry.get("text")
+        if corner not in corners or not isinstance(text, str) or not text:
+            raise DatasheetError(f"{path}: an ideal_tau entry names no corner of the limits or no text")
+        if corner in record.ideal_tau:
+            raise DatasheetError(f"{path}: ideal_tau at {corner} is recorded twice")
+        record.ideal_tau[corner] = text
     if not record.values:
         raise DatasheetError(f"{path} holds no values")
     return record
@@ -430,10 +527,14 @@ def figure_value(record, row, corner, rows):
     return None
 
 
-def source(row, entry, corner_params):
+def on_ideal_tau(row, record, corner):
+    return row["figure"].split(".")[0] == "model" and corner in record.ideal_tau
+
+
+def source(row, entry, corner_params, ideal=False):
     bench = row["figure"].split(".")[0]
     if bench == "model":
-        text = "model"
+        text = "model on the ideal TAU" if ideal and not is_noise(row) else "model"
     elif entry["netlist"] == "configured":
         text = "RTL"
     else:
@@ -454,11 +555,15 @@ def is_noise(row):
     return any(word in row["figure"] for word in ("jitter", "noise"))
 
 
-def status(row, record, pending):
+def status(row, record, pending, corner=None):
+    """The row's status at a corner: open where the row stands in pending, failed where the model bench had no
+    TAU error table, else the run's verdict on the row."""
     if row["name"] in pending:
         return "open"
     if row.get("stretch"):
         return "stretch"
+    if corner is not None and on_ideal_tau(row, record, corner):
+        return "failed, no TAU table"
     return {"pass": "met", "fail": "failed", "error": "failed"}.get(record.statuses.get(row["name"]), "not judged")
 
 
@@ -472,10 +577,13 @@ def result_lines(row, record, limits, pending):
     for corner in row_corners(row, corners):
         entry = figure_value(record, row, corner, limits["spec"])
         value = None if entry is None else float(entry["value"])
+        run = f"{record.label}, {row['figure'].split('.')[0]} bench"
+        if entry is not None and entry.get("printed"):
+            run += ", printed"
         cells = [name, corner, limit_text(row), "missing" if value is None else number(value),
-                 number(margin(row, value), signed=True), status(row, record, pending),
-                 "" if entry is None else source(row, entry, params[corner]),
-                 f"{record.label}, {row['figure'].split('.')[0]} bench" if entry else f"no value in {record.label}"]
+                 number(margin(row, value), signed=True), status(row, record, pending, corner),
+                 "" if entry is None else source(row, entry, params[corner], on_ideal_tau(row, record, corner)),
+                 run if entry else f"no value in {record.label}"]
         lines.append("| " + " | ".join(cells) + " |")
     return lines
 
@@ -850,7 +958,30 @@ def inputs_line(record, root=ROOT):
     return f"<!-- Generated by `make datasheet` (python3 -m nutap.datasheet) from {', '.join(str(name) for name in names)}. Do not edit. -->"
 
 
-def document(record, limits, pending, root=ROOT):
+def ideal_tau_lines(record, limits, parts, pending=None):
+    """The corners at which the model ran on the ideal TAU, with the pending reason that must stand for them."""
+    if not record.ideal_tau:
+        return []
+    if IDEAL_TAU not in parts:
+        raise DatasheetError(f"{record.path} has model figures on the ideal TAU at {', '.join(record.ideal_tau)}, "
+                             f"and signoff/pending has no row {IDEAL_TAU} for them")
+    rows = [row["name"] for row in limits["spec"]
+            if row["figure"].split(".")[0] == "model" and row["name"] not in (pending or {}) and not row.get("stretch")
+            and any(corner in record.ideal_tau for corner in row_corners(
+                row, [corner["name"] for corner in limits["corner"]]))]
+    lines = ["", "### Model figures without a TAU table", "",
+             f"At these corners the model bench's nominal TAU sweep gave no error table, so the bench ran the loop "
+             f"model on the ideal TAU, and the jitter of the noise budget assumes a loop that the TAU does not close "
+             f"there. The entries of {', '.join(rows[:-1]) + ' and ' + rows[-1] if len(rows) > 1 else ''.join(rows)} "
+             f"at these corners are shown as failed, whatever the run's "
+             f"verdict on the row, for the reason that signoff/pending gives under {IDEAL_TAU}:", "",
+             "| corner | the bench's note |", "|---|---|"]
+    lines += [f"| {corner} | {cell(text)} |" for corner, text in record.ideal_tau.items()]
+    lines += ["", f"{IDEAL_TAU}: {parts[IDEAL_TAU]}"]
+    return lines
+
+
+def document(record, limits, pending, root=ROOT, parts=None):
     ranges = ["| quantity | range |", "|---|---|",
               "| output frequency | 3.0 to 5.0 GHz |",
               "| reference frequency | 250 MHz |",
@@ -930,9 +1061,14 @@ def document(record, limits, pending, root=ROOT):
         "distance of the figure "
         "inside its limit, in the row's unit, and is negative outside it. A figure that the run did not give is "
         "shown as missing. The status is the run's own verdict on the row (met or failed), or open where the row "
-        "stands in signoff/pending, and a stretch row gates nothing. The column \"from\" says whether the figure comes from the model (fed with block "
-        "simulations on the schematic at the same corner), the schematic, the doubled-wire schematic or the RTL.",
+        "stands in signoff/pending, and a stretch row gates nothing. A model figure at a corner where the model "
+        "bench had no TAU error table is shown as failed (below). The column \"from\" "
+        "says whether the figure comes from the model (fed with block simulations on the schematic at the same "
+        "corner), the schematic, the doubled-wire schematic or the RTL. A figure marked printed in the column "
+        "\"run\" is the line that the bench printed at that corner, where signoff kept no value for the row, as "
+        "when the row had none at another corner or the bench exited with an error after printing it.",
         *results(record, limits, pending),
+        *ideal_tau_lines(record, limits, parts or {}, pending),
     ]
     open_rows = [row for row in limits["spec"] if row["name"] in pending]
     if open_rows:
@@ -953,7 +1089,7 @@ def build(output=DATASHEET, root=ROOT, run_folder=None):
     newer = newer_run(run_folder if run_folder is not None else root / RUN, records)
     if newer:
         notes.append(f"datasheet: {newer}")
-    text = document(record, limits, pending, root)
+    text = document(record, limits, pending, root, read_open_parts(root / PENDING))
     Path(output).write_text(text)
     return notes
 

@@ -114,6 +114,38 @@ def test_stretch_row_shares_its_figure(record, limits, pending):
 
 def test_pending_reasons_are_read_for_rows_only(pending):
     assert pending == {"tau_error": "the tau bench is not in the sign-off run", "band_high": "ss misses by 0.1 GHz"}
+    assert datasheet.read_open_parts(CASES / "datasheet_pending") == {"datasheet": "a part that is not a row"}
+
+
+def test_model_figures_without_a_tau_table_fail_at_their_corner_only(record, limits, pending):
+    assert result(record, limits, pending, "jitter", "ss")[3:] == [
+        "missing", "", "failed, no TAU table", "", "no value in 0123456"]
+    assert result(record, limits, pending, "bandwidth", "ss")[3:7] == ["6.5", "+0.5", "failed, no TAU table",
+                                                                       "model on the ideal TAU"]
+    assert result(record, limits, pending, "jitter", "tt")[5:7] == ["met", "model, estimate"]
+    assert result(record, limits, pending, "jitter", "ff")[5:7] == ["met", "model, estimate"]
+    assert result(record, limits, pending, "bandwidth", "ff")[5:7] == ["failed", "model"]
+    # rows of other benches, open rows and stretch rows keep their status at the same corner
+    assert result(record, limits, pending, "band_low", "ss")[5] == "failed"
+    assert result(record, limits, pending, "band_high", "ss")[5] == "open"
+    assert result(record, limits, pending, "jitter_stretch", "ss")[5] == "stretch"
+
+
+def test_a_printed_figure_is_marked_in_its_run(record, limits, pending):
+    assert result(record, limits, pending, "jitter", "ff")[3:] == [
+        "0.708", "+4.292", "met", "model, estimate", "0123456, model bench, printed"]
+    assert result(record, limits, pending, "jitter", "tt")[7] == "0123456, model bench"
+
+
+def test_ideal_tau_figures_need_their_pending_reason(record, limits, pending):
+    with pytest.raises(datasheet.DatasheetError, match="no row model_ideal_tau"):
+        datasheet.ideal_tau_lines(record, limits, {"datasheet": "a part that is not a row"})
+    text = "\n".join(datasheet.ideal_tau_lines(record, limits, {"model_ideal_tau": "the TAU converts nothing at ss"}))
+    assert "The entries of jitter and bandwidth at these corners are shown as failed" in text
+    assert "| ss | no TAU error table (16 of 16" in text
+    assert "model_ideal_tau: the TAU converts nothing at ss" in text
+    record.ideal_tau.clear()
+    assert datasheet.ideal_tau_lines(record, limits, {}) == []
 
 
 def test_results_hold_definitions_open_rows_and_the_noise_note(record, limits, pending):
@@ -170,8 +202,49 @@ def test_record_copies_the_run(tmp_path, limits):
     assert record.values["band_low", "tt"]["value"] == 1.36254
     assert record.values["band_low", "tt"]["wire_cap"] == 1.5e-16
     assert record.values["power", "tt"]["wire_cap"] == 3e-16
-    assert record.statuses == {"band_low": "pass", "tau_error": "fail", "power": "pass"}
+    assert record.statuses == {"band_low": "pass", "tau_error": "fail", "power": "pass", "jitter": "pass",
+                               "bandwidth": "error"}
     assert not list((tmp_path / "records").glob("*.draft"))
+
+
+def test_record_keeps_printed_figures_and_the_ideal_tau_corners(tmp_path, limits):
+    folder = run_tree(tmp_path)
+    path = datasheet.write_record(folder, tmp_path / "records", "test", commit="89abcdef0123",
+                                  limits_path=CASES / "datasheet_limits.toml")
+    record = datasheet.read_record(path, limits)
+    printed = {key: entry["value"] for key, entry in record.values.items() if entry.get("printed")}
+    # bandwidth at ff was printed, every other model figure is in the values; jitter_stretch shares jitter's
+    assert printed == {("bandwidth", "ff"): 10.5}
+    assert not record.values["bandwidth", "ss"].get("printed")
+    assert list(record.ideal_tau) == ["ss"] and "ideal TAU" in record.ideal_tau["ss"]
+
+
+@pytest.mark.parametrize("corner, old, new, message", [
+    ("ff", "bw_mhz = 10.5\n", "bw_mhz = 10.5.1\n", "bw_mhz is '10.5.1'"),
+    ("ff", "bw_mhz = 10.5\n", "bw_mhz = 10.5\nbw_mhz = 10.4\n", "prints bw_mhz 2 times"),
+    ("ss", "model: no TAU error table", "model: no TAU error table", None),
+])
+def test_record_of_a_garbled_printed_figure_fails(tmp_path, corner, old, new, message):
+    folder = run_tree(tmp_path)
+    log = folder / "spec" / "model" / corner / "command.log"
+    assert old in log.read_text()
+    if message is None:
+        log.unlink()
+        message = "command.log is missing"
+    else:
+        log.write_text(log.read_text().replace(old, new))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.write_record(folder, tmp_path / "records", "test", commit="89abcdef0123",
+                               limits_path=CASES / "datasheet_limits.toml")
+
+
+def test_record_without_the_ideal_tau_line_has_no_ideal_corner(tmp_path, limits):
+    folder = run_tree(tmp_path)
+    log = folder / "spec" / "model" / "ss" / "command.log"
+    log.write_text(log.read_text().replace("model: no TAU error table", "model: TAU table"))
+    path = datasheet.write_record(folder, tmp_path / "records", "test", commit="89abcdef0123",
+                                  limits_path=CASES / "datasheet_limits.toml")
+    assert datasheet.read_record(path, limits).ideal_tau == {}
 
 
 def test_record_marks_changed_inputs(tmp_path):
@@ -332,10 +405,11 @@ def test_plot_caption_from_the_file(tmp_path):
 
 
 def test_document_begins_with_its_inputs_and_the_design(record, limits, pending):
-    text = datasheet.document(record, limits, pending, ROOT)
+    text = datasheet.document(record, limits, pending, ROOT, {datasheet.IDEAL_TAU: "no table at ss"})
     lines = text.splitlines()
     assert lines[0].startswith("<!-- Generated by `make datasheet`") and "datasheet_record.toml" in lines[0]
     assert lines[1] == "# nutap datasheet" and lines[3].startswith("nutap is a fractional-N digital PLL")
+    assert "the counter miscounts" in next(line for line in lines if line.startswith("| CKR |"))
     assert "| 11 | STATUS | 16 |  | read | loop status bits (below) |" in text
     assert "| T[14:0] | out | 15 |" in text and "| reg_addr[5:0] | in | 6 |" in text
     assert "PDF" not in text

@@ -11,30 +11,32 @@ nutap is a 3.0 to 5.0 GHz fractional-N digital PLL IP for the transmit clock of 
    └─ CKV ─► outbuf ─► CKOUT (serializer clock load)    tau ◄─ NR[2:0], NC[7:0], SELDLY, LEAD (handover)
 ```
 
-The codes for the TAU and its results cross in the logic's `handover` register bank on FREF rising edges: NR and NC are launched for the next cycle, LEAD for the running one, SELDLY comes from a CKR register, and T, RANGE, DONE, EARLY and LATE are captured at the next edge. The thermometer-to-binary encoder is in the logic too, so the transistor netlists hold only what must be analog.
+The codes for the TAU and its results cross in the logic's `handover` register bank on FREF rising edges: NR and NC are launched for the next cycle, LEAD for the running one, SELDLY comes from a CKR register, and T, RANGE, DONE, EARLY and LATE are captured at the next edge. The thermometer-to-binary encoder is in the logic too, so the transistor netlists hold only what must be analog. CKR clocks the logic and strobes the counter's latches, and the counter's figures hold with CKR loaded by the logic's clock pins, about 60 flop clock inputs, the load that the refbuf's CKR driver is sized for; with CKR on its wire load alone the counter miscounts (`doc/failures/counter-ckr-wire-load.rst`).
 
 ## Results
 
 Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads) or from the loop model, as its run says, at the corners of `signoff/nutap.limits.toml`. "CI run" is the sign-off run of `make test` on a clean clone of commit 8d33bc3 (SIGNOFF OPEN, 85 minutes, every fault caught). "Model run" is the model bench of that run (`signoff sim signoff/nutap.toml model --corner C` runs it alone), and "loop run" is its loop bench (`make loop` at tt). No block is drawn.
+
+At ss no LEAD gives a clean TAU conversion at 4.0 GHz on the present TAU (block figures below, `signoff/pending`, key tau_cycle), so the model bench's nominal TAU sweep there gives no error table, the loop cannot lock, and the bench runs the loop model on the ideal TAU. The model's other ss entries therefore fail for that reason, shown as "fails, no TAU table" with the figure that the ideal TAU gave (`signoff/pending`, key model_ideal_tau), although the sign-off run passes them.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | dco.f_low_ghz | at most 3.0 | 1.363 | 0.748 | 2.572 | dco bench, CI run |
 | dco.f_high_ghz | at least 5.0 | 8.052 | 5.586 | 11.32 | dco bench, CI run |
 | dco.overlap_min_pct | at least 20 | 79.3 | 80.2 | 76.0 | dco bench, CI run |
-| tau.error_pct | at most 0.8 | 3.07 | open | open | tau bench at tt (`make bench BLOCK=tau`, outside CI for its CPU) on the TAU before the precharge change, five seeds at 5.0 GHz over their points without a flag; the run failed on flagged points and on the 3.0 GHz search (`doc/failures/tau-bench-mismatch-tt.rst`). Without mismatch the nominal 16-point sweep at 4.0 GHz reads 1.14% at tt with every point converting (LEAD 38) and 0.67% at ff over 10 points (LEAD 18) (`python3 -m nutap.tau_leaves sweep`; the first cut read 2.96% at tt) |
+| tau.error_pct | at most 0.8 | 3.07 | open | open | tau bench at tt (`make bench BLOCK=tau`, outside CI for its CPU) on the TAU before the precharge change, five seeds at 5.0 GHz over their points without a flag; the run failed on flagged points and on the 3.0 GHz search (`doc/failures/tau-bench-mismatch-tt.rst`). Without mismatch the nominal 16-point sweep at 4.0 GHz reads 1.14% at tt with every point converting (LEAD 38) and 0.67% at ff over 10 points (LEAD 18) (`python3 -m nutap.tau_leaves sweep`) |
 | tau.offset_pct | at most 3.0 | 5.80 | open | open | as tau.error_pct; the nominal sweep at tt reads +2.56%, without mismatch; the slicers' own offsets are in the block figures |
-| model.spur_dbc | at most -30 | -38.6 | open | -44.3 | CI run (model); tt takes its error table from the nominal sweep with LEAD 38 (all 16 points, 1.08%), ff from 10 points with LEAD 18 (0.60%, the 127/1024 points of the three upper segments LATE); at ss (60) all 16 points went EARLY or LATE, so no table and no spur |
-| model.jitter_ps | at most 5 | 1.05 | 1.67 | 0.71 | CI run, from the noise budget (estimate from simulated sensitivities and device noise) with the resized TAU's input noise |
-| model.bw_mhz | 6 to 10 | 8.33 | 8.10 | 7.74 | CI run (z-domain loop with the gains that the channel's calibration set) |
-| model.peaking_db | at most 1.5 | 0.66 | 0.67 | 0.69 | as bw_mhz |
-| model.cold_lock_us | at most 3 | 2.30 | 2.58 | 2.67 | CI run, the channel and the four starts of the relock steps, FINE centred on FCW 12.0 and 20.0 |
-| model.cold_lock_channels_us | at most 3 | 2.72 | 2.64 | 2.73 | CI run, starts at every whole FCW from 12 to 20, 12.125, 12.75 and 16.75, with the bands where the dco's period steps put them; with the ideal TAU and no ring noise FCW 12.125 at tt takes 3.29 us (`signoff/pending`, key cold_start_scan) |
-| model.relock_us | at most 1 | 0.75 | 0.71 | 0.54 | CI run, worst of +2% and -2% at FCW 12.0 and 20.0 |
-| model.relock_channel_us | at most 1 | 0.51 | 0.84 | 0.49 | CI run, worst of +2% and -2% from channel 16 + 3/1024, written through the register bus fraction first, the step down crossing FCW 16.0; at ss on the ideal TAU, like the other ss model rows (`signoff/pending`, key model_ideal_tau) |
-| model.cal_misses | at most 0 | 0 | 0 | 0 | CI run, cold starts whose calibration did not finish in use; the logic runs from its reset registers (ALPHA 2294, RHO 524, CAL_STEP 19, CAL_EXPECT 76), and the 19 calibrations set 0.79 to 1.45, 0.60 to 1.03 and 1.29 to 2.17 times the default gains |
+| model.spur_dbc | at most -30 | -38.6 | no value | -44.3 | CI run (model); tt takes its error table from the nominal sweep with LEAD 38 (all 16 points, 1.08%), ff from 10 points with LEAD 18 (0.60%, the 127/1024 points of the three upper segments LATE); at ss (60) all 16 points went EARLY or LATE, so no table and no spur |
+| model.jitter_ps | at most 5 | 1.05 | fails, no TAU table (1.67) | 0.71 | CI run, from the noise budget (estimate from simulated sensitivities and device noise) with the TAU's input noise; at ss it assumes a loop that the TAU does not close |
+| model.bw_mhz | 6 to 10 | 8.33 | fails, no TAU table (8.10) | 7.74 | CI run (z-domain loop with the gains that the channel's calibration set) |
+| model.peaking_db | at most 1.5 | 0.66 | fails, no TAU table (0.67) | 0.69 | as bw_mhz |
+| model.cold_lock_us | at most 3 | 2.30 | fails, no TAU table (2.58) | 2.67 | CI run, the channel and the four starts of the relock steps, FINE centred on FCW 12.0 and 20.0 |
+| model.cold_lock_channels_us | at most 3 | 2.72 | fails, no TAU table (2.64) | 2.73 | CI run, starts at every whole FCW from 12 to 20, 12.125, 12.75 and 16.75, with the bands where the dco's period steps put them; with the ideal TAU and no ring noise FCW 12.125 at tt takes 3.29 us (`signoff/pending`, key cold_start_scan) |
+| model.relock_us | at most 1 | 0.75 | fails, no TAU table (0.71) | 0.54 | CI run, worst of +2% and -2% at FCW 12.0 and 20.0 |
+| model.relock_channel_us | at most 1 | 0.51 | fails, no TAU table (0.84) | 0.49 | CI run, worst of +2% and -2% from channel 16 + 3/1024, written through the register bus fraction first, the step down crossing FCW 16.0 |
+| model.cal_misses | at most 0 | 0 | fails, no TAU table (0) | 0 | CI run, cold starts whose calibration did not finish in use; the logic runs from its reset registers (ALPHA 2294, RHO 524, CAL_STEP 19, CAL_EXPECT 76), and the 19 calibrations set 0.79 to 1.45, 0.60 to 1.03 and 1.29 to 2.17 times the default gains |
 | loop.locked | 1 | no value | 0 | no value | CI run (schematic). At tt the settling run locked at cycle 52 of its 56 and stopped at the bench's 45-minute limit just before its end, and at ff it stopped there after 49 cycles, locked from cycle 48 (`signoff/pending`, key settle_budget). At ss (LEAD 63) it did not lock, the transistor run missed one count and had no valid cycle, and the bench failed its step agreement. In the run of 2c7abe3 the tt settling run ran its 56 cycles without lock and ff's locked at cycle 48 |
-| loop.power_mw | at most 32 | no value | | | CI run: the transistor run at tt did not run after its settling run stopped at the 45-minute limit. In the run of 2c7abe3 it read 2.21 mW; the first-cut TAU's loop read 0.80 |
+| loop.power_mw | at most 32 | no value | | | CI run: the transistor run at tt did not run after its settling run stopped at the 45-minute limit. In the run of 2c7abe3 it read 2.21 mW |
 | loop.step_error_pct | at most 20 | no value | no value | no value | CI run; at tt and ff the settling runs stopped at the limit, and at ss the bench stopped before the figure. In the run of 2c7abe3 it read 15.8% at tt and 13.3% at ff |
 | logic.failures | 0 | 0 | | | logic bench (Icarus) |
 | logic.unknown_outputs | 0 | 0 | | | logic reset test (Icarus) |
@@ -51,26 +53,22 @@ Block figures without a row of their own:
 | TDC LSB at its input (ps) | 21.5 | 29.0 | 16.2 | tdc bench, `make bench BLOCK=tdc` (sign-off skips it, as no row uses it) |
 | TDC largest DNL (LSB) | 0.28 | 0.14 | 0.21 | tdc bench |
 | TDC DONE after the later CMP edge (ps) | 77 | 109 | 56 | tdc bench |
-| counter errors at 3, 5 and 8 GHz | 0 | 0 | 0 | counter bench |
+| counter errors at 3, 5 and 8 GHz | 0 | 0 | 0 | counter bench, with CKR loaded by the logic's clock pins (60 flop clock inputs and 5.3 fF), the load that the refbuf's CKR driver is sized for. With CKR on its wire load alone the counter miscounts: the same decks at 4.5 GHz read one count 8 low and one unstable, and at 5.1 GHz one unstable, at tt, ss and ff (`doc/failures/counter-ckr-wire-load.rst`, outside CI) |
 | refbuf FREF delay (ps) | 22.9 | 27.6 | 18.9 | refbuf bench |
 | TAU register pair, NR = 3 against NR = 4 after the three pulse pairs, error at the TAU's spacing and at 1.5 ns (% of T_CKV), 3.0 GHz | -0.011, -0.008 | -0.015, -0.018 | -0.010, -0.010 | register-pair deck, `python3 -m nutap.tau_leaves pair --corner tt,ss,ff --frequency 3.0,5.0` |
-| same, 5.0 GHz | +0.020, -0.013 | +0.195, -0.032 | -0.002, -0.007 | same run; the first-cut register read +7.75, +8.52 and +6.43 at the TAU's spacing |
+| same, 5.0 GHz | +0.020, -0.013 | +0.195, -0.032 | -0.002, -0.007 | same run |
 | TAU charge drawn from VC per switch edge at VC = VDD, eight units, turn-on and turn-off (fC) | 20.6, 16.0 | 18.4, 13.0 | 22.6, 19.2 | charge deck, `python3 -m nutap.tau_leaves charge`; the turn-on part not proportional to VC is -49, -12 and -114 aC a unit, so no crowbar flows through the ties |
 | TAU register time constant at RT = 8 (ns) | 2.00 | not run | 1.30 | register deck, `python3 -m nutap.tau_leaves register` |
 | TAU bank weights against the encoder's C0/C_U = 1024, worst bit (% of T_CKV at 5.0 GHz) | 0.04 | 0.26 | 0.22 | bank deck, `python3 -m nutap.tau_leaves bank`, after the fit at all three corners |
-| TAU slicer offset at the input, worst of 8 seeds (ps) | 1.4 | 13.1 | 2.1 | slicer deck with the FSM's own reset chain, `python3 -m nutap.tau_leaves slicer --corner C --seeds 8`; the same deck read 4.3, 52.2 and 1.9 before PREN followed a copy of azb (`doc/failures/tau-precharge-during-azb.rst`), and the deck with ideal AZ and PREN sources had read 13.3 at tt and 8.6 at ff |
+| TAU slicer offset at the input, worst of 8 seeds (ps) | 1.4 | 13.1 | 2.1 | slicer deck with the FSM's own reset chain, `python3 -m nutap.tau_leaves slicer --corner C --seeds 8` (`doc/failures/tau-precharge-during-azb.rst`) |
 | TAU input noise a conversion (ps rms, estimate) | 1.35 | 2.21 | 0.87 | noise budget's TAU decks, `signoff sim benches/budget.toml tau_noise --corner C`; the parts, read before the precharge change at 1.37, 2.24 and 0.89: registers 0.64, 1.02, 0.39; slicers' sampling nodes 0.96, 1.44, 0.63; second stages 0.46, 0.88, 0.34; crossing 0.57, 1.07, 0.36 |
-| TAU first cycle after release against the steady ones: first firing, output (ps), first-cut TAU | +14.2, +0.8 | -29.9, +1.4 | +12.3, -1.8 | release deck, `python3 -m nutap.tau_leaves release --corner C --lead 29` (ss 43, ff 3 at a 1 ps step), 4.0 GHz, phi 1/1024 |
 | TAU lead-in window, LEAD codes without EARLY or LATE, at phi 1/1024 and 4.0 GHz | 26 to 42 | none (57 and 59 LATE, 61 to 63 EARLY) | 0 to 20 | release decks with `--leads`, present TAU; LATE matched the loss of the next cycle in every cycle run. The presets are 38, 60 and 18: the nominal 16-point sweep at 4.0 GHz (`python3 -m nutap.tau_leaves sweep --corner C --base L`) converts every point at tt (1.14%, offset +2.56%) and 10 of 16 at ff (0.67%, the 127/1024 points of the three upper segments LATE) |
-| jitter by source: ring, TAU input, TDC, DCO (ps rms, estimate) | 0.92, 2.74, 0.22, 0.16 | 1.48, 4.31, 0.22, 0.30 | 0.63, 1.68, 0.22, 0.08 | noise budget, `make budget`, on the first-cut TAU, whose input noise was 8.9 ps |
 
-The DCO's tuning curves of the lowest, middle and highest bands at tt, ss and ff, at the specification's wire load and at twice it, are in `doc/dco_tuning.png` (dco bench runs of `make wires2x`), the phase noise by source at tt (noise budget, an estimate from simulated sensitivities and device noise, reference excluded) in `doc/phase_noise.png`, and the settling and transistor runs of the loop at tt in `doc/loop_lock.png`.
+The DCO's tuning curves of the lowest, middle and highest bands at tt, ss and ff, at the specification's wire load and at twice it, are in `doc/dco_tuning.png` (dco bench runs of `make wires2x`), the phase noise by source at tt (noise budget, an estimate from simulated sensitivities and device noise, reference excluded) in `doc/phase_noise.png`, and the settling and transistor runs of the loop at tt in `doc/loop_lock.png`. The last two were drawn on the first-cut TAU (noise budget at commit 7c91e8f, loop bench at commit 0e5b6ec), not on the present one.
 
-The TAU's registers tie every unit node to VC through a PMOS per select group while its switch is off, so every pulse starts from VC in both registers. The ties' gate is nand(SWD, z), where z is high once every switch gate of the register is below threshold, so a tie turns off before its switch turns on and on only after the switch is off. Registers and slicers are scaled for the noise, with about 1 pF on VC, R_U of 15.625 kOhm and slicer sampling nodes of about 1.7 pF. LATE is the inverse of the snapshot's arm at the capturing FREF edge, so it is set exactly when the next reference cycle is lost, and EARLY keeps its rc window after the lead-in. The CKV falling-edge pulse fires only at the start and the snapshot. The register-pair deck no longer shows the unit-node tails, and the estimated input noise is within 2.5 ps at every corner. The slicer offset still misses 3% of T_CKV within the present reset, the registers start the cycle 0.15 to 0.2 V above VDD, and at ss no LEAD converts cleanly at 4.0 GHz (`signoff/pending`, key tau_cycle).
+The TAU's registers tie every unit node to VC through a PMOS per select group while its switch is off, so every pulse starts from VC in both registers. The ties' gate is nand(SWD, z), where z is high once every switch gate of the register is below threshold, so a tie turns off before its switch turns on and on only after the switch is off. Registers and slicers are scaled for the noise, with about 1 pF on VC, R_U of 15.625 kOhm and slicer sampling nodes of about 1.7 pF. LATE is the inverse of the snapshot's arm at the capturing FREF edge, so it is set exactly when the next reference cycle is lost, and EARLY keeps its rc window after the lead-in. The CKV falling-edge pulse fires only at the start and the snapshot. The register-pair deck shows no unit-node tails, and the estimated input noise is within 2.5 ps at every corner. The slicer offset misses 3% of T_CKV within the present reset, the registers start the cycle 0.15 to 0.2 V above VDD, and at ss no LEAD converts cleanly at 4.0 GHz (`signoff/pending`, key tau_cycle).
 
-In the loop run at tt on the first-cut TAU the settling run's code is at mid-scale from cycle 8, the LEAD search is over by cycle 15, and lock asserts at cycle 45 and holds. The transistor run counts every cycle right with LEAD steady at 34, but its code falls only from +6 to +5 LSB over its four valid cycles, where the check asks for 2 LSB from a start between +2 and +6 (`doc/failures/loop-transistor-code.rst`). The model's response to the settling run's 7 LSB step stays within 25% of it after 23 cycles against the transistors' 18, so `loop.step_error_pct` reads 27.8% although the RMS phase errors differ by 6.2%. With the lead-in ending on the registers' own level, the nominal TAU converts all 16 phi points at tt and ss with one LEAD base, and its cancellation error, 2.96% at tt and 7.45% at ss, now sets the spur (-25.4 dBc at tt, -29.2 dBc at ff) and the lock holding at ss (`doc/failures/tau-unit-node-tail.rst`).
-
-The logic's acquisition was reworked for relock (`doc/failures/logic-relock-limit-cycle.rst`): the saturated TDC error doubles after four saturated cycles, the TDC path runs at twice the bandwidth once the counter path has pulled, a saturated TDC wins over a counter drift of the other sign, the LEAD servo steps gently while pulling, and the calibration waits for a centred code and accepts up to three times the default gains. Relock went from over 1 us (never at tt and ff) to 0.79, 0.46 and 0.55 us.
+For relock the logic's acquisition (`doc/failures/logic-relock-limit-cycle.rst`) doubles the saturated TDC error after four saturated cycles, runs the TDC path at twice the bandwidth once the counter path has pulled, lets a saturated TDC win over a counter drift of the other sign, steps the LEAD servo gently while pulling, and has the calibration wait for a centred code and accept up to three times the default gains.
 
 After the band search FINE may have to pull up to half a band step (`doc/failures/logic-cold-start-pull-in.rst`). The counter path's reference takes the edge fraction of the count's own cycle, since COUNT settles after CKR and the logic reads the one latched at the edge before. Beyond its range behind the lock point the TDC reads EARLY, which is not accepted, so while the phase slips the accepted codes saturate high: after the drift falls by a period and a half from its highest since the TDC last read in range, a code saturated high is taken as saturated low until it reads in range again. On equal readings the band search takes the faster band, which the loop pulls in sooner.
 
@@ -82,14 +80,14 @@ After the band search FINE may have to pull up to half a band step (`doc/failure
 |---|---|---|---|
 | tau | 440 | 440 | two registers (63 each) with unit-node ties and their break-before-make drive, two auto-zeroed slicers (10 each), PFD 87, FSM 207 with the level detector that ends the coarse lead-in |
 | tdc | 198 | 200 | two self-holding lines of 8 stages, input stage 8 |
-| counter | 148 | 150 | 8-stage TSPC ripple counter, latched after CKR falls, bits 6 and 7 on a later strobe |
+| counter | 148 | 150 | 8-stage TSPC ripple counter, latched after CKR falls, bits 6 and 7 on a later strobe; counts right with CKR loaded by the logic's 60 clock pins, and miscounts with CKR on its wire load alone |
 | dco | 110 | 120 | four pseudo-differential stages, 64 bands, 10-bit fine bank |
 | refbuf | 30 | 40 | FREF buffer and two TSPC retiming flops |
 | outbuf | 8 | 12 | driving the serializer load of 16 clock-input stages and 5 fF |
 
 ## Layout and doubled wire loads
 
-No analog block is drawn. The kit's analog views are predictive, and an extracted ring runs at 0.45 to 0.8 of its bare schematic, so every local net carries an estimated wire load (`wire_cap`, 0.15 fF) and `make wires2x` stands in for a drawn block by doubling it. It runs the dco, loop, model and tau benches at tt, ss and ff at both loads, through the corner parameter alone, and prints every row with its margin at both (`doc/wires2x.md`; `BENCHES="dco loop model"` leaves out the tau bench). It runs outside CI. Its recorded run is partial (see `doc/wires2x.md`), and in what ran no row met at 1x failed at 2x. The smallest margin is the highest band at ss, 5.253 GHz at 2x against 5.586 GHz at 1x. Because nothing is drawn, no layout fault exists, and the faults of the specification stand as two in circuits and one in the logic.
+No analog block is drawn. The kit's analog views are predictive, and an extracted ring runs at 0.45 to 0.8 of its bare schematic, so every local net carries an estimated wire load (`wire_cap`, 0.15 fF) and `make wires2x` stands in for a drawn block by doubling it. It runs the dco, loop, model and tau benches at tt, ss and ff at both loads, through the corner parameter alone, and prints every row with its margin at both (`doc/wires2x.md`; `BENCHES="dco loop model"` leaves out the tau bench). It runs outside CI. Its recorded run is partial and predates the present TAU and the logic's relock acquisition (see `doc/wires2x.md`), and in what ran no row met at 1x failed at 2x. The smallest margin is the highest band at ss, 5.253 GHz at 2x against 5.586 GHz at 1x. Because nothing is drawn, no layout fault exists, and the faults of the specification stand as two in circuits and one in the logic.
 
 ## Use
 

@@ -49,7 +49,7 @@ The pins of the analog top level:
 | VSS | supply | 1 | ground |
 | FREF_IN | in | 1 | 250 MHz reference clock |
 | CKOUT | out | 1 | output clock, driving the serializer clock load |
-| CKR | out | 1 | FREF retimed by two CKV edges, clock of the logic |
+| CKR | out | 1 | FREF retimed by two CKV edges, clock of the logic. The counter's figures hold with CKR loaded by the logic's clock pins, about 60 flop clock inputs, the load that the refbuf's CKR driver is sized for; with only its wire load the counter miscounts (doc/failures/counter-ckr-wire-load.rst) |
 | FREF | out | 1 | buffered reference, clock of the hand-over registers |
 | T[14:0] | out | 15 | TDC thermometer code, held until the next FREF |
 | RANGE | out | 1 | TDC out of range (first or last tap) |
@@ -158,7 +158,7 @@ STATUS holds these bits (rtl/nutap_logic.sv):
 
 ## Results
 
-The figures come from sign-off run 8d33bc3, which is .ci/run on a clean clone, running make test (the Python tests, then signoff run signoff/nutap.toml), made on commit 8d33bc3 (clean tree) with signoff 1.6c. Its verdict was OPEN, and it finished at 2026-12-23 01:37 UTC. The figures are copied in doc/records/signoff-8d33bc3.toml. Each row is shown at its corners. The margin is the distance of the figure inside its limit, in the row's unit, and is negative outside it. A figure that the run did not give is shown as missing. The status is the run's own verdict on the row (met or failed), or open where the row stands in signoff/pending, and a stretch row gates nothing. The column "from" says whether the figure comes from the model (fed with block simulations on the schematic at the same corner), the schematic, the doubled-wire schematic or the RTL.
+The figures come from sign-off run 8d33bc3, which is .ci/run on a clean clone, running make test (the Python tests, then signoff run signoff/nutap.toml), made on commit 8d33bc3 (clean tree) with signoff 1.6c. Its verdict was OPEN, and it finished at 2026-12-23 01:37 UTC. The figures are copied in doc/records/signoff-8d33bc3.toml. Each row is shown at its corners. The margin is the distance of the figure inside its limit, in the row's unit, and is negative outside it. A figure that the run did not give is shown as missing. The status is the run's own verdict on the row (met or failed), or open where the row stands in signoff/pending, and a stretch row gates nothing. A model figure at a corner where the model bench had no TAU error table is shown as failed (below). The column "from" says whether the figure comes from the model (fed with block simulations on the schematic at the same corner), the schematic, the doubled-wire schematic or the RTL. A figure marked printed in the column "run" is the line that the bench printed at that corner, where signoff kept no value for the row, as when the row had none at another corner or the bench exited with an error after printing it.
 
 ### Oscillator
 
@@ -215,35 +215,35 @@ The figures come from sign-off run 8d33bc3, which is .ci/run on a clean clone, r
 
 | row | corner | limit | figure | margin | status | from | run |
 |---|---|---|---|---|---|---|---|
-| frac_spur | tt | at most -30 dBc | missing |  | open |  | no value in 8d33bc3 |
+| frac_spur | tt | at most -30 dBc | -38.6 | +8.596 | open | model | 8d33bc3, model bench, printed |
 | frac_spur | ss | at most -30 dBc | missing |  | open |  | no value in 8d33bc3 |
-| frac_spur | ff | at most -30 dBc | missing |  | open |  | no value in 8d33bc3 |
+| frac_spur | ff | at most -30 dBc | -44.32 | +14.32 | open | model | 8d33bc3, model bench, printed |
 | jitter | tt | at most 5 ps rms | 1.055 | +3.945 | met | model, estimate | 8d33bc3, model bench |
-| jitter | ss | at most 5 ps rms | 1.675 | +3.325 | met | model, estimate | 8d33bc3, model bench |
+| jitter | ss | at most 5 ps rms | 1.675 | +3.325 | failed, no TAU table | model, estimate | 8d33bc3, model bench |
 | jitter | ff | at most 5 ps rms | 0.7081 | +4.292 | met | model, estimate | 8d33bc3, model bench |
 | jitter_stretch | tt | at most 4 ps rms | 1.055 | +2.945 | stretch | model, estimate | 8d33bc3, model bench |
 | jitter_stretch | ss | at most 4 ps rms | 1.675 | +2.325 | stretch | model, estimate | 8d33bc3, model bench |
 | jitter_stretch | ff | at most 4 ps rms | 0.7081 | +3.292 | stretch | model, estimate | 8d33bc3, model bench |
 | bandwidth | tt | 6 to 10 MHz | 8.333 | +1.667 | met | model | 8d33bc3, model bench |
-| bandwidth | ss | 6 to 10 MHz | 8.104 | +1.896 | met | model | 8d33bc3, model bench |
+| bandwidth | ss | 6 to 10 MHz | 8.104 | +1.896 | failed, no TAU table | model on the ideal TAU | 8d33bc3, model bench |
 | bandwidth | ff | 6 to 10 MHz | 7.744 | +1.744 | met | model | 8d33bc3, model bench |
 | peaking | tt | at most 1.5 dB | 0.6551 | +0.8449 | met | model | 8d33bc3, model bench |
-| peaking | ss | at most 1.5 dB | 0.6661 | +0.8339 | met | model | 8d33bc3, model bench |
+| peaking | ss | at most 1.5 dB | 0.6661 | +0.8339 | failed, no TAU table | model on the ideal TAU | 8d33bc3, model bench |
 | peaking | ff | at most 1.5 dB | 0.6855 | +0.8145 | met | model | 8d33bc3, model bench |
 | cold_lock | tt | at most 3 us | 2.298 | +0.702 | met | model | 8d33bc3, model bench |
-| cold_lock | ss | at most 3 us | 2.582 | +0.418 | met | model | 8d33bc3, model bench |
+| cold_lock | ss | at most 3 us | 2.582 | +0.418 | failed, no TAU table | model on the ideal TAU | 8d33bc3, model bench |
 | cold_lock | ff | at most 3 us | 2.674 | +0.326 | met | model | 8d33bc3, model bench |
 | relock | tt | at most 1 us | 0.7496 | +0.2504 | met | model | 8d33bc3, model bench |
-| relock | ss | at most 1 us | 0.7054 | +0.2946 | met | model | 8d33bc3, model bench |
+| relock | ss | at most 1 us | 0.7054 | +0.2946 | failed, no TAU table | model on the ideal TAU | 8d33bc3, model bench |
 | relock | ff | at most 1 us | 0.5378 | +0.4622 | met | model | 8d33bc3, model bench |
 | calibration | tt | at most 0 | 0 | 0 | met | model | 8d33bc3, model bench |
-| calibration | ss | at most 0 | 0 | 0 | met | model | 8d33bc3, model bench |
+| calibration | ss | at most 0 | 0 | 0 | failed, no TAU table | model on the ideal TAU | 8d33bc3, model bench |
 | calibration | ff | at most 0 | 0 | 0 | met | model | 8d33bc3, model bench |
 | cold_lock_channels | tt | at most 3 us | 2.718 | +0.282 | met | model | 8d33bc3, model bench |
-| cold_lock_channels | ss | at most 3 us | 2.642 | +0.358 | met | model | 8d33bc3, model bench |
+| cold_lock_channels | ss | at most 3 us | 2.642 | +0.358 | failed, no TAU table | model on the ideal TAU | 8d33bc3, model bench |
 | cold_lock_channels | ff | at most 3 us | 2.73 | +0.27 | met | model | 8d33bc3, model bench |
 | relock_channel | tt | at most 1 us | 0.5136 | +0.4864 | met | model | 8d33bc3, model bench |
-| relock_channel | ss | at most 1 us | 0.8376 | +0.1624 | met | model | 8d33bc3, model bench |
+| relock_channel | ss | at most 1 us | 0.8376 | +0.1624 | failed, no TAU table | model on the ideal TAU | 8d33bc3, model bench |
 | relock_channel | ff | at most 1 us | 0.4857 | +0.5143 | met | model | 8d33bc3, model bench |
 
 Jitter is an estimate from simulated sensitivities and device noise, with the reference noise excluded, because ngspice has no periodic noise analysis and its devices are silent in transient.
@@ -309,6 +309,16 @@ These rows are held at the named corners only, for the reason given in the limit
 | hold_slack | tt | the flow times its own slow and fast Liberty corners with a 5% derate in one run |
 | route_violations | tt | routing is judged once, on the flow's own result |
 
+### Model figures without a TAU table
+
+At these corners the model bench's nominal TAU sweep gave no error table, so the bench ran the loop model on the ideal TAU, and the jitter of the noise budget assumes a loop that the TAU does not close there. The entries of jitter, bandwidth, peaking, cold_lock, relock, calibration, cold_lock_channels and relock_channel at these corners are shown as failed, whatever the run's verdict on the row, for the reason that signoff/pending gives under model_ideal_tau:
+
+| corner | the bench's note |
+|---|---|
+| ss | no TAU error table (16 of 16 TAU cycles went EARLY or LATE or gave no output, fewer than 8 points are left for the error table), so the loop runs on the ideal TAU and no spur is measured |
+
+model_ideal_tau: at ss no LEAD gives a clean TAU conversion at 4.0 GHz on the present TAU (tau_cycle), so the model bench's nominal TAU sweep gives no error table there (all 16 points EARLY or LATE in the clean-clone sign-off run of 8d33bc3) and the loop cannot lock. The bench still runs the loop model on the ideal TAU, and the noise budget's jitter assumes the locked loop, so the ss entries of jitter (1.67 ps), bandwidth (8.10 MHz), peaking (0.67 dB), cold_lock (2.58 us), cold_lock_channels (2.64 us), relock (0.71 us), relock_channel (0.84 us) and calibration (0 misses) fail for that reason and are not met; only the spur goes unmeasured there (frac_spur). The bench prints these figures without the table and exits 0 (nutap/benches/model.py, design review R33), so signoff passes the rows at ss
+
 ### Open rows
 
 These rows stand in signoff/pending, with the reason given there:
@@ -320,7 +330,7 @@ These rows stand in signoff/pending, with the reason given there:
 | tau_offset | the tau bench at tt on the TAU before the precharge change (tau_error) read offsets of -2.89, -0.28, +5.80 and -5.64% of T_CKV for seeds 1, 2, 3 and 5 at 5.0 GHz over their points without a flag, 11 to 12 ps at the input for seeds 3 and 5, so most of it is not the slicers'. The slicers alone, in the slicer deck with the FSM's own reset chain (python3 -m nutap.tau_leaves slicer --seeds 8, schematic), leave 1.4 ps at tt, 13.1 ps at ss and 2.1 ps at ff at the TAU input, worst of 8 seeds, against the 6 ps that 3% of T_CKV at 5.0 GHz allows. At ss seeds 8 and 2 read +13.1 and +6.4 ps and the others 4 ps or less; the first stage has not settled when AZ falls, and seed 8 reads 1.7 ps with RST 0.1 ns longer, which the 3.0 GHz cycle at ss cannot give (tau_cycle). Attempts: the first cut's plain slicers (10.1 ps at ss), the resized auto-zeroed slicers (52.2 ps at ss in the deck with the reset chain), and the precharge released after a copy of azb (13.1 ps, doc/failures/tau-precharge-during-azb.rst) |
 | frac_spur | met at tt (-38.6 dBc, error table from all 16 points of the nominal sweep with LEAD 38) and ff (-44.3 dBc, 10 of 16 points with LEAD 18, the 127/1024 points of the three upper segments LATE) in the clean-clone sign-off run of 8d33bc3 (model). At ss no LEAD converts cleanly at 4.0 GHz on the present TAU (57 and 59 LATE, 61 to 63 EARLY, release decks, tau_cycle), so the model bench's nominal sweep there gives no error table and no spur |
 | lock_typical | no value at tt in the clean-clone sign-off run of 8d33bc3: the settling run locked at cycle 52 of its 56 (EARLY in 7 and LATE in 1 of its traced cycles) and stopped at the loop bench's 45-minute limit just before its end, so the transistor run did not run (settle_budget). In the run of 2c7abe3 it ran its 56 cycles and did not lock (EARLY in 7 and LATE in 1 cycles of its step window, against 4 and 5 in the model, which locks at cycle 47), and its transistor run counted every cycle right with the code falling from +4 to +2 LSB over four valid cycles. On the first-cut TAU the settling run locked at cycle 45, and the transistor run's code fell only from +6 to +5 LSB (doc/failures/loop-transistor-code.rst) |
-| lock_every_corner | as lock_typical at tt. In the same run of 8d33bc3 the settling run at ff stopped at the limit after 49 of 56 cycles, locked from cycle 48; at ss (LEAD 63) it did not lock (EARLY in 4 and LATE in 24 cycles of the step window), the transistor run missed one count and had no valid cycle, and the bench failed its step agreement, so no value. In the run of 2c7abe3 the settling run at ff locked at cycle 48, but the transistor run's code fell from +5 to +4 LSB only |
+| lock_every_corner | as lock_typical at tt. In the same run of 8d33bc3 the settling run at ff stopped at the limit after 49 of 56 cycles, locked from cycle 48; at ss (LEAD 63) it did not lock (EARLY in 4 and LATE in 24 cycles of the step window), the transistor run missed one count and had no valid cycle, and the bench failed its step agreement, so no value; no LEAD gives a clean TAU conversion at ss and 4.0 GHz on the present TAU (tau_cycle), so the loop cannot lock there. In the run of 2c7abe3 the settling run at ff locked at cycle 48, but the transistor run's code fell from +5 to +4 LSB only |
 | power | no value in the clean-clone sign-off run of 8d33bc3: at tt the settling run stopped at the loop bench's 45-minute limit just before the end of its 56 cycles, so the transistor run that measures the power did not run (settle_budget). Met at tt in the run of 2c7abe3, 2.21 mW (transistor run, schematic), after a settling run of 2140 s of CPU; the runs of 91aef51 and 6b06e93 stopped at the limit as this one did |
 | model_agreement | no value at tt and ff in the clean-clone sign-off run of 8d33bc3, whose settling runs stopped at the loop bench's 45-minute limit, tt's just before the end of its 56 cycles and ff's after 49 (settle_budget); at ss the bench failed its step agreement before the figure, because the transistors' response was still outside 25% of the step at the end of the 48-cycle window. In the run of 2c7abe3 the row read 15.8% at tt and 13.3% at ff (loop bench, schematic), tt's from the cycles of a settling run that did not lock; on the previous TAU 9.8% at the full step and 16.0% at half step at tt, so the settling-time part swings with sub-LSB detail near the 25% band |
 | setup_slack | the logic's flow (flow/, make flow, bench flow in benches/sweeps.toml) runs outside CI, because the logic maps to about 35,000 cells and the flow spends about 37 core-minutes before detailed routing, 25 of them in global routing's pin access (doc/failures/flow-run-time.rst); after clock tree synthesis the worst setup slack is -4.32 ns at the slow corner and -1.99 ns at the fast one, from COUNT and the CKR registers into the coarse path and from the FREF capture to FINE (doc/failures/flow-setup-paths.rst) |
@@ -353,6 +363,8 @@ The rows, limits and units are read from `signoff/nutap.limits.toml`, and a row 
 #### Recorded run
 
 The figures below are from the schematic with doubled wire loads (2x) against the same schematic at the specification's wire load (1x). They come from `make wires2x BENCHES="dco loop model"` in a copy of the tree at commit 6457456 with the uncommitted edits present then (`model/loop.sv`, `nutap/tau_leaves.py`, `tests/test_refbuf_bench.py`, new `model/step_bench.sv` and `flow/`), file hash 91654b5eee4dd67f. The target was stopped and restarted three times on the same hash, twice to change the order of the runs and once to draw the tuning plot ahead of the remaining runs, and each restart reused the runs already finished. The last restart listed the corners as `ff ss tt`, so that the model bench at ff ran before the one at ss.
+
+Commit 6457456 holds the first-cut TAU and the logic before its relock acquisition, both replaced since. The dco figures below stand for the present dco, whose netlist has not changed since. The model and loop figures, the power of 0.796 mW among them, are those of the first-cut TAU and are not the present tree's; the present tree's statuses are those of `signoff/pending` and the README's results.
 
 The tau bench was not run, because its 75 core-minutes a corner at each load did not fit the time available. The runs marked "not run" (the loop bench at ss and ff, the model bench at ss, and the model bench at ff with 2x) had not finished when this table was recorded, and the table step exits 1 for them.
 
@@ -452,8 +464,8 @@ No row that is met at 1x is missed at 2x in the runs above. The smallest margin 
 
 ![Settling run and transistor run of the closed loop at tt](loop_lock.png)
 
-*Settling run and transistor run of the closed loop at tt. Run: loop bench at tt on the schematic (`make loop`), drawn by `python3 -m nutap.plots.loop_lock`.*
+*Settling run and transistor run of the closed loop at tt. Run: loop bench at tt on the schematic (`make loop`), drawn by `python3 -m nutap.plots.loop_lock` at commit 0e5b6ec on the first-cut TAU, not on the present one.*
 
 ![Phase noise at 4 GHz by source at tt, an estimate from simulated sensitivities and device noise with the reference noise excluded](phase_noise.png)
 
-*Phase noise at 4 GHz by source at tt, an estimate from simulated sensitivities and device noise with the reference noise excluded. Run: noise budget at tt (`make budget CORNER=tt`).*
+*Phase noise at 4 GHz by source at tt, an estimate from simulated sensitivities and device noise with the reference noise excluded. Run: noise budget at tt (`make budget CORNER=tt`) at commit 7c91e8f on the first-cut TAU, not on the present one.*

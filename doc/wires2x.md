@@ -23,6 +23,8 @@ The rows, limits and units are read from `signoff/nutap.limits.toml`, and a row 
 
 The figures below are from the schematic with doubled wire loads (2x) against the same schematic at the specification's wire load (1x). They come from `make wires2x BENCHES="dco loop model"` in a copy of the tree at commit 6457456 with the uncommitted edits present then (`model/loop.sv`, `nutap/tau_leaves.py`, `tests/test_refbuf_bench.py`, new `model/step_bench.sv` and `flow/`), file hash 91654b5eee4dd67f. The target was stopped and restarted three times on the same hash, twice to change the order of the runs and once to draw the tuning plot ahead of the remaining runs, and each restart reused the runs already finished. The last restart listed the corners as `ff ss tt`, so that the model bench at ff ran before the one at ss.
 
+Commit 6457456 holds the first-cut TAU and the logic before its relock acquisition, both replaced since. The dco figures below stand for the present dco, whose netlist has not changed since. The model and loop figures, the power of 0.796 mW among them, are those of the first-cut TAU and are not the present tree's; the present tree's statuses are those of `signoff/pending` and the README's results.
+
 The tau bench was not run, because its 75 core-minutes a corner at each load did not fit the time available. The runs marked "not run" (the loop bench at ss and ff, the model bench at ss, and the model bench at ff with 2x) had not finished when this table was recorded, and the table step exits 1 for them.
 
 | row | corner | limit | unit | 1x | 2x | margin at 1x | margin at 2x |
