@@ -320,8 +320,16 @@ def write_record(folder, records, run, commit=None, limits_path=SETUP, tree=None
     if changed:
         lines.append(f"changed_inputs = [{', '.join(quote(path) for path in changed)}]")
 
-    ideal = ideal_tau_corners(folder, values, limits, corners)
-    for corner, text in ideal.items():
+    entries = []
+    for entry in values:
+        if entry["row"] not in rows or entry["where"] not in corners:
+            raise DatasheetError(f"{values_path}: {entry['row']} at {entry['where']} is no row and corner of {limits_path}")
+        try:
+            entries.append({**entry, "value": float(entry["value"])})
+        except ValueError as error:
+            raise DatasheetError(f"{values_path}: {entry['row']} at {entry['where']} is {entry['value']!r}") from error
+
+    for corner, text in ideal_tau_corners(folder, entries, rows, corners).items():
         lines += ["", "[[ideal_tau]]", f"corner = {quote(corner)}", f"text = {quote(text)}"]
 
     items = report["checks"].get("spec", {}).get("items", [])
@@ -329,24 +337,12 @@ def write_record(folder, records, run, commit=None, limits_path=SETUP, tree=None
         lines += ["", "[[row]]", f"name = {quote(item['name'])}", f"status = {quote(item['status'])}",
                   f"text = {quote(item['text'])}"]
 
-    for entry in values:
-        row = rows.get(entry["row"])
-        if row is None or entry["where"] not in corners:
-            raise DatasheetError(f"{values_path}: {entry['row']} at {entry['where']} is no row and corner of {limits_path}")
-        try:
-            value = float(entry["value"])
-        except ValueError as error:
-            raise DatasheetError(f"{values_path}: {entry['row']} at {entry['where']} is {entry['value']!r}") from error
+    for entry in entries + printed_values(folder, entries, limits, corners):
         lines += ["", "[[value]]", f"row = {quote(entry['row'])}", f"corner = {quote(entry['where'])}",
-                  f"value = {value!r}", f"unit = {quote(entry['unit'])}", f"netlist = {quote(entry['netlist'])}"]
-        wire_cap = bench_wire_cap(folder, row["figure"].split(".")[0], entry["where"])
-        if wire_cap is not None:
-            lines.append(f"wire_cap = {wire_cap!r}")
-    for entry in printed_values(folder, values, limits, corners):
-        lines += ["", "[[value]]", f"row = {quote(entry['row'])}", f"corner = {quote(entry['where'])}",
-                  f"value = {entry['value']!r}", f"unit = {quote(entry['unit'])}", f"netlist = {quote(entry['netlist'])}",
-                  "printed = true"]
-        wire_cap = bench_wire_cap(folder, entry["bench"], entry["where"])
+                  f"value = {entry['value']!r}", f"unit = {quote(entry['unit'])}", f"netlist = {quote(entry['netlist'])}"]
+        if entry.get("printed"):
+            lines.append("printed = true")
+        wire_cap = bench_wire_cap(folder, bench_of(rows[entry["row"]]), entry["where"])
         if wire_cap is not None:
             lines.append(f"wire_cap = {wire_cap!r}")
 
@@ -368,13 +364,10 @@ def printed_values(folder, values, limits, corners):
     the row had no value at another corner: each is read from the bench's own line 'NAME = number' in that
     corner's command.log, and keeps the netlist of the bench's other values at the corner. A row is taken
     once for rows that share a figure and conditions."""
+    rows = {row["name"]: row for row in limits["spec"]}
     figures = {row["name"]: (row["figure"], str(row.get("at"))) for row in limits["spec"]}
-    recorded = {(figures[entry["row"]], entry["where"]) for entry in values if entry["row"] in figures}
-    netlists = {}
-    for entry in values:
-        for row in limits["spec"]:
-            if row["name"] == entry["row"]:
-                netlists[row["figure"].split(".")[0], entry["where"]] = entry["netlist"]
+    recorded = {(figures[entry["row"]], entry["where"]) for entry in values}
+    netlists = {(bench_of(rows[entry["row"]]), entry["where"]): entry["netlist"] for entry in values}
     found = []
     for row in limits["spec"]:
         bench, name = row["figure"].split(".", 1)
@@ -396,16 +389,15 @@ def printed_values(folder, values, limits, corners):
             if not math.isfinite(value):
                 raise DatasheetError(f"{log}: {name} is {lines[0]!r}")
             found.append({"row": row["name"], "where": corner, "value": value, "unit": row.get("unit", ""),
-                          "netlist": netlists[bench, corner], "bench": bench})
+                          "netlist": netlists[bench, corner], "printed": True})
             recorded.add((figures[row["name"]], corner))
     return found
 
 
-def ideal_tau_corners(folder, values, limits, corners):
+def ideal_tau_corners(folder, values, rows, corners):
     """Corners at which the model bench ran the loop model on the ideal TAU, with the bench's own line. Every
     corner with a model figure is read, and one whose command.log is missing fails."""
-    benches = {row["name"]: row["figure"].split(".")[0] for row in limits["spec"]}
-    model = {entry["where"] for entry in values if benches.get(entry["row"]) == "model"}
+    model = {entry["where"] for entry in values if bench_of(rows[entry["row"]]) == "model"}
     model |= {corner for corner in corners if (folder / "spec" / "model" / corner).is_dir()}
     found = {}
     for corner in (corner for corner in corners if corner in model):
@@ -416,6 +408,10 @@ def ideal_tau_corners(folder, values, limits, corners):
             if line.startswith(IDEAL_TAU_LINE):
                 found[corner] = line[len("model: "):].strip()
     return found
+
+
+def bench_of(row):
+    return row["figure"].split(".")[0]
 
 
 def bench_wire_cap(folder, bench, corner):
@@ -528,11 +524,11 @@ def figure_value(record, row, corner, rows):
 
 
 def on_ideal_tau(row, record, corner):
-    return row["figure"].split(".")[0] == "model" and corner in record.ideal_tau
+    return bench_of(row) == "model" and corner in record.ideal_tau
 
 
 def source(row, entry, corner_params, ideal=False):
-    bench = row["figure"].split(".")[0]
+    bench = bench_of(row)
     if bench == "model":
         text = "model on the ideal TAU" if ideal and not is_noise(row) else "model"
     elif entry["netlist"] == "configured":
@@ -591,7 +587,7 @@ def result_lines(row, record, limits, pending):
 def results(record, limits, pending):
     groups = {}
     for row in limits["spec"]:
-        groups.setdefault(row["figure"].split(".")[0], []).append(row)
+        groups.setdefault(bench_of(row), []).append(row)
     text = []
     for bench, rows in groups.items():
         text += ["", f"### {GROUPS.get(bench, bench)}", "", "| row | figure | definition |", "|---|---|---|"]
@@ -966,7 +962,7 @@ def ideal_tau_lines(record, limits, parts, pending=None):
         raise DatasheetError(f"{record.path} has model figures on the ideal TAU at {', '.join(record.ideal_tau)}, "
                              f"and signoff/pending has no row {IDEAL_TAU} for them")
     rows = [row["name"] for row in limits["spec"]
-            if row["figure"].split(".")[0] == "model" and row["name"] not in (pending or {}) and not row.get("stretch")
+            if bench_of(row) == "model" and row["name"] not in (pending or {}) and not row.get("stretch")
             and any(corner in record.ideal_tau for corner in row_corners(
                 row, [corner["name"] for corner in limits["corner"]]))]
     lines = ["", "### Model figures without a TAU table", "",

@@ -219,21 +219,24 @@ def test_record_keeps_printed_figures_and_the_ideal_tau_corners(tmp_path, limits
     assert list(record.ideal_tau) == ["ss"] and "ideal TAU" in record.ideal_tau["ss"]
 
 
-@pytest.mark.parametrize("corner, old, new, message", [
-    ("ff", "bw_mhz = 10.5\n", "bw_mhz = 10.5.1\n", "bw_mhz is '10.5.1'"),
-    ("ff", "bw_mhz = 10.5\n", "bw_mhz = 10.5\nbw_mhz = 10.4\n", "prints bw_mhz 2 times"),
-    ("ss", "model: no TAU error table", "model: no TAU error table", None),
+@pytest.mark.parametrize("new, message", [
+    ("bw_mhz = 10.5.1\n", "bw_mhz is '10.5.1'"),
+    ("bw_mhz = 10.5\nbw_mhz = 10.4\n", "prints bw_mhz 2 times"),
 ])
-def test_record_of_a_garbled_printed_figure_fails(tmp_path, corner, old, new, message):
+def test_record_of_a_garbled_printed_figure_fails(tmp_path, new, message):
     folder = run_tree(tmp_path)
-    log = folder / "spec" / "model" / corner / "command.log"
-    assert old in log.read_text()
-    if message is None:
-        log.unlink()
-        message = "command.log is missing"
-    else:
-        log.write_text(log.read_text().replace(old, new))
+    log = folder / "spec" / "model" / "ff" / "command.log"
+    assert "bw_mhz = 10.5\n" in log.read_text()
+    log.write_text(log.read_text().replace("bw_mhz = 10.5\n", new))
     with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.write_record(folder, tmp_path / "records", "test", commit="89abcdef0123",
+                               limits_path=CASES / "datasheet_limits.toml")
+
+
+def test_record_without_a_model_log_fails(tmp_path):
+    folder = run_tree(tmp_path)
+    (folder / "spec" / "model" / "ss" / "command.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="command.log is missing"):
         datasheet.write_record(folder, tmp_path / "records", "test", commit="89abcdef0123",
                                limits_path=CASES / "datasheet_limits.toml")
 
