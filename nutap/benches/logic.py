@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -131,6 +132,9 @@ def main():
     spice.emit("logic.unknown_outputs", unknown)
     for name, value in own_figures(figures).items():
         spice.emit(name, value)
+    # register-transfer simulation in Icarus: no transistors to count, the CPU of its two runs
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.emit("logic.cpu_s", used.ru_utime + used.ru_stime)
     return 0
 
 
