@@ -17,6 +17,7 @@ module nutap_loop_model #(
   parameter real TAU_NOISE = 0.0,
   parameter integer SEED = 1,
   parameter ERROR_FILE = "",
+  parameter FLAG_FILE = "",
   parameter int unsigned FCW = 1048768,
   parameter int unsigned BAND_PRESET = 32,
   parameter int unsigned FINE_PRESET = 512,
@@ -71,7 +72,7 @@ module nutap_loop_model #(
   nutap_tau_model #(
     .LSB_OUT(LSB_OUT), .OFFSET(TAU_OFFSET), .C0_CU(C0_CU), .LEAD_STEP(LEAD_STEP),
     .LEAD_CENTRE(LEAD_CENTRE), .RESET_SHARE(RESET_SHARE), .NOISE(TAU_NOISE), .SEED(SEED + 1),
-    .ERROR_FILE(ERROR_FILE)
+    .ERROR_FILE(ERROR_FILE), .FLAG_FILE(FLAG_FILE)
   ) tau (
     .rstn(rstn), .ckv(ckv), .fref(fref), .nr(nr), .nc(nc), .seldly(seldly), .lead(lead),
     .t(t), .range(range_tdc), .done(done), .early(early_tau), .late(late_tau)

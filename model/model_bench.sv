@@ -9,6 +9,7 @@ module model_fixture #(
   parameter real FINE_LSB = 7.0e-5,
   parameter real LSB_OUT = 20.0,
   parameter ERROR_FILE = "",
+  parameter FLAG_FILE = "",
   parameter integer RECORD = 0,
   parameter real JITTER = 0.0,
   parameter integer SEED = 1,
@@ -36,7 +37,8 @@ module model_fixture #(
   nutap_loop_model #(
     .F_BAND0(DCO_BASE), .BAND_PITCH(BAND_PITCH), .FINE_LSB(FINE_LSB), .START_BAND(32), .START_FINE(512),
     .JITTER(JITTER), .SEED(SEED), .LSB_OUT(LSB_OUT), .LEAD_CENTRE(LEAD_PRESET), .LEAD_STEP(LEAD_STEP),
-    .RESET_SHARE(RESET_SHARE), .ERROR_FILE(ERROR_FILE), .FCW(FCW_CODE), .BAND_PRESET(32), .FINE_PRESET(512),
+    .RESET_SHARE(RESET_SHARE), .ERROR_FILE(ERROR_FILE),
+    .FLAG_FILE(FLAG_FILE), .FCW(FCW_CODE), .BAND_PRESET(32), .FINE_PRESET(512),
     .LEAD_PRESET(LEAD_PRESET), .LEAD_SLOPE(LEAD_SLOPE), .LEAD_SEARCH(1), .BAND_SEARCH(1), .GAIN_CAL(1)
   ) loop (
     .por_n(por_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
@@ -218,41 +220,72 @@ module model_bench #(
   parameter real START12_BASE = 2.0e9,
   parameter real START12_PITCH = 0.0216,
   parameter real START12_LSB = 7.0e-5,
+  parameter real START12_5_BASE = 2.0e9,
+  parameter real START12_5_PITCH = 0.0216,
+  parameter real START12_5_LSB = 7.0e-5,
   parameter real START13_BASE = 2.0e9,
   parameter real START13_PITCH = 0.0216,
   parameter real START13_LSB = 7.0e-5,
+  parameter real START13_5_BASE = 2.0e9,
+  parameter real START13_5_PITCH = 0.0216,
+  parameter real START13_5_LSB = 7.0e-5,
   parameter real START14_BASE = 2.0e9,
   parameter real START14_PITCH = 0.0216,
   parameter real START14_LSB = 7.0e-5,
+  parameter real START14_5_BASE = 2.0e9,
+  parameter real START14_5_PITCH = 0.0216,
+  parameter real START14_5_LSB = 7.0e-5,
   parameter real START15_BASE = 2.0e9,
   parameter real START15_PITCH = 0.0216,
   parameter real START15_LSB = 7.0e-5,
+  parameter real START15_5_BASE = 2.0e9,
+  parameter real START15_5_PITCH = 0.0216,
+  parameter real START15_5_LSB = 7.0e-5,
   parameter real START16_BASE = 2.0e9,
   parameter real START16_PITCH = 0.0216,
   parameter real START16_LSB = 7.0e-5,
+  parameter real START16_5_BASE = 2.0e9,
+  parameter real START16_5_PITCH = 0.0216,
+  parameter real START16_5_LSB = 7.0e-5,
   parameter real START17_BASE = 2.0e9,
   parameter real START17_PITCH = 0.0216,
   parameter real START17_LSB = 7.0e-5,
+  parameter real START17_5_BASE = 2.0e9,
+  parameter real START17_5_PITCH = 0.0216,
+  parameter real START17_5_LSB = 7.0e-5,
   parameter real START18_BASE = 2.0e9,
   parameter real START18_PITCH = 0.0216,
   parameter real START18_LSB = 7.0e-5,
+  parameter real START18_5_BASE = 2.0e9,
+  parameter real START18_5_PITCH = 0.0216,
+  parameter real START18_5_LSB = 7.0e-5,
   parameter real START19_BASE = 2.0e9,
   parameter real START19_PITCH = 0.0216,
   parameter real START19_LSB = 7.0e-5,
+  parameter real START19_5_BASE = 2.0e9,
+  parameter real START19_5_PITCH = 0.0216,
+  parameter real START19_5_LSB = 7.0e-5,
   parameter real START20_BASE = 2.0e9,
   parameter real START20_PITCH = 0.0216,
   parameter real START20_LSB = 7.0e-5,
+  parameter real START12_125_BASE = 2.0e9,
+  parameter real START12_125_PITCH = 0.0216,
+  parameter real START12_125_LSB = 7.0e-5,
   parameter real START12_75_BASE = 2.0e9,
   parameter real START12_75_PITCH = 0.0216,
   parameter real START12_75_LSB = 7.0e-5,
   parameter real START16_75_BASE = 2.0e9,
   parameter real START16_75_PITCH = 0.0216,
   parameter real START16_75_LSB = 7.0e-5,
-  parameter real START12_125_BASE = 2.0e9,
-  parameter real START12_125_PITCH = 0.0216,
-  parameter real START12_125_LSB = 7.0e-5,
+  parameter real START12_PLUS3_BASE = 2.0e9,
+  parameter real START12_PLUS3_PITCH = 0.0216,
+  parameter real START12_PLUS3_LSB = 7.0e-5,
+  parameter real START20_LESS3_BASE = 2.0e9,
+  parameter real START20_LESS3_PITCH = 0.0216,
+  parameter real START20_LESS3_LSB = 7.0e-5,
   parameter real LSB_OUT = 20.0,
   parameter ERROR_FILE = "",
+  parameter FLAG_FILE = "",
   parameter integer RECORD = 4096,
   parameter real RING_JITTER = 0.0,
   parameter integer RUN_LIMIT = 12000
@@ -263,67 +296,128 @@ module model_bench #(
   // steps of 2% that end on FCW 12.0 and 20.0 or start there, so that both stay within 3.0 to 5.0 GHz. The
   // ring's white noise is applied to every case but the channel, whose phase record must hold spurs alone.
   model_fixture #(.NAME("channel"), .FCW(16.0 + 3.0 / 1024.0), .DCO_BASE(CHANNEL_BASE), .BAND_PITCH(CHANNEL_PITCH),
-                  .FINE_LSB(CHANNEL_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .RECORD(RECORD)) channel ();
+                  .FINE_LSB(CHANNEL_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .RECORD(RECORD)) channel ();
   model_fixture #(.NAME("fcw12_up"), .FCW(12.0), .STEP(0.02), .DCO_BASE(LOW_UP_BASE),
                   .BAND_PITCH(LOW_UP_PITCH), .FINE_LSB(LOW_UP_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE),
                   .JITTER(RING_JITTER), .SEED(3)) low_up ();
   model_fixture #(.NAME("fcw12_down"), .FCW(12.0 / 0.98), .STEP(-0.02), .DCO_BASE(LOW_DOWN_BASE),
                   .BAND_PITCH(LOW_DOWN_PITCH), .FINE_LSB(LOW_DOWN_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE),
                   .JITTER(RING_JITTER), .SEED(5)) low_down ();
   model_fixture #(.NAME("fcw20_up"), .FCW(20.0 / 1.02), .STEP(0.02), .DCO_BASE(HIGH_UP_BASE),
                   .BAND_PITCH(HIGH_UP_PITCH), .FINE_LSB(HIGH_UP_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE),
                   .JITTER(RING_JITTER), .SEED(7)) high_up ();
   model_fixture #(.NAME("fcw20_down"), .FCW(20.0), .STEP(-0.02), .DCO_BASE(HIGH_DOWN_BASE),
                   .BAND_PITCH(HIGH_DOWN_PITCH), .FINE_LSB(HIGH_DOWN_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE),
                   .JITTER(RING_JITTER), .SEED(9)) high_down ();
 
   // steps of 2% either way from the channel, the step down crossing FCW 16.0
   model_fixture #(.NAME("step16_up"), .FCW(16.0 + 3.0 / 1024.0), .STEP(0.02), .DCO_BASE(CHANNEL_BASE),
                   .BAND_PITCH(CHANNEL_PITCH), .FINE_LSB(CHANNEL_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE),
                   .JITTER(RING_JITTER), .SEED(35)) step16_up ();
   model_fixture #(.NAME("step16_down"), .FCW(16.0 + 3.0 / 1024.0), .STEP(-0.02), .DCO_BASE(CHANNEL_BASE),
                   .BAND_PITCH(CHANNEL_PITCH), .FINE_LSB(CHANNEL_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE),
                   .JITTER(RING_JITTER), .SEED(37)) step16_down ();
 
-  // Cold starts over the FCW range, at every whole channel, two with a quarter fraction and one with an
-  // eighth. The bands lie as the dco's period steps put them, so FINE's mid-code falls up to half a band
-  // step off each channel.
+  // Cold starts over the FCW range, at every half channel, at an eighth and two quarter fractions above whole
+  // channels, and 3/1024 inside each end. The bands lie as the dco's period steps put them, so FINE's
+  // mid-code falls up to half a band step off each channel.
   model_fixture #(.NAME("start12"), .FCW(12.0), .DCO_BASE(START12_BASE), .BAND_PITCH(START12_PITCH),
-                  .FINE_LSB(START12_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .FINE_LSB(START12_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
                   .SEED(11)) start12 ();
+  model_fixture #(.NAME("start12_5"), .FCW(12.5), .DCO_BASE(START12_5_BASE), .BAND_PITCH(START12_5_PITCH),
+                  .FINE_LSB(START12_5_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
+                  .SEED(39)) start12_5 ();
   model_fixture #(.NAME("start13"), .FCW(13.0), .DCO_BASE(START13_BASE), .BAND_PITCH(START13_PITCH),
-                  .FINE_LSB(START13_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .FINE_LSB(START13_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
                   .SEED(13)) start13 ();
+  model_fixture #(.NAME("start13_5"), .FCW(13.5), .DCO_BASE(START13_5_BASE), .BAND_PITCH(START13_5_PITCH),
+                  .FINE_LSB(START13_5_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
+                  .SEED(41)) start13_5 ();
   model_fixture #(.NAME("start14"), .FCW(14.0), .DCO_BASE(START14_BASE), .BAND_PITCH(START14_PITCH),
-                  .FINE_LSB(START14_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .FINE_LSB(START14_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
                   .SEED(15)) start14 ();
+  model_fixture #(.NAME("start14_5"), .FCW(14.5), .DCO_BASE(START14_5_BASE), .BAND_PITCH(START14_5_PITCH),
+                  .FINE_LSB(START14_5_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
+                  .SEED(43)) start14_5 ();
   model_fixture #(.NAME("start15"), .FCW(15.0), .DCO_BASE(START15_BASE), .BAND_PITCH(START15_PITCH),
-                  .FINE_LSB(START15_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .FINE_LSB(START15_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
                   .SEED(17)) start15 ();
+  model_fixture #(.NAME("start15_5"), .FCW(15.5), .DCO_BASE(START15_5_BASE), .BAND_PITCH(START15_5_PITCH),
+                  .FINE_LSB(START15_5_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
+                  .SEED(45)) start15_5 ();
   model_fixture #(.NAME("start16"), .FCW(16.0), .DCO_BASE(START16_BASE), .BAND_PITCH(START16_PITCH),
-                  .FINE_LSB(START16_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .FINE_LSB(START16_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
                   .SEED(19)) start16 ();
+  model_fixture #(.NAME("start16_5"), .FCW(16.5), .DCO_BASE(START16_5_BASE), .BAND_PITCH(START16_5_PITCH),
+                  .FINE_LSB(START16_5_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
+                  .SEED(47)) start16_5 ();
   model_fixture #(.NAME("start17"), .FCW(17.0), .DCO_BASE(START17_BASE), .BAND_PITCH(START17_PITCH),
-                  .FINE_LSB(START17_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .FINE_LSB(START17_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
                   .SEED(21)) start17 ();
+  model_fixture #(.NAME("start17_5"), .FCW(17.5), .DCO_BASE(START17_5_BASE), .BAND_PITCH(START17_5_PITCH),
+                  .FINE_LSB(START17_5_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
+                  .SEED(49)) start17_5 ();
   model_fixture #(.NAME("start18"), .FCW(18.0), .DCO_BASE(START18_BASE), .BAND_PITCH(START18_PITCH),
-                  .FINE_LSB(START18_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .FINE_LSB(START18_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
                   .SEED(23)) start18 ();
+  model_fixture #(.NAME("start18_5"), .FCW(18.5), .DCO_BASE(START18_5_BASE), .BAND_PITCH(START18_5_PITCH),
+                  .FINE_LSB(START18_5_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
+                  .SEED(51)) start18_5 ();
   model_fixture #(.NAME("start19"), .FCW(19.0), .DCO_BASE(START19_BASE), .BAND_PITCH(START19_PITCH),
-                  .FINE_LSB(START19_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .FINE_LSB(START19_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
                   .SEED(25)) start19 ();
+  model_fixture #(.NAME("start19_5"), .FCW(19.5), .DCO_BASE(START19_5_BASE), .BAND_PITCH(START19_5_PITCH),
+                  .FINE_LSB(START19_5_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
+                  .SEED(53)) start19_5 ();
   model_fixture #(.NAME("start20"), .FCW(20.0), .DCO_BASE(START20_BASE), .BAND_PITCH(START20_PITCH),
-                  .FINE_LSB(START20_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .FINE_LSB(START20_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
                   .SEED(27)) start20 ();
+  model_fixture #(.NAME("start12_125"), .FCW(12.125), .DCO_BASE(START12_125_BASE), .BAND_PITCH(START12_125_PITCH),
+                  .FINE_LSB(START12_125_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
+                  .SEED(33)) start12_125 ();
   model_fixture #(.NAME("start12_75"), .FCW(12.75), .DCO_BASE(START12_75_BASE), .BAND_PITCH(START12_75_PITCH),
-                  .FINE_LSB(START12_75_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .FINE_LSB(START12_75_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
                   .SEED(29)) start12_75 ();
   model_fixture #(.NAME("start16_75"), .FCW(16.75), .DCO_BASE(START16_75_BASE), .BAND_PITCH(START16_75_PITCH),
-                  .FINE_LSB(START16_75_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
+                  .FINE_LSB(START16_75_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
                   .SEED(31)) start16_75 ();
-  model_fixture #(.NAME("start12_125"), .FCW(12.125), .DCO_BASE(START12_125_BASE), .BAND_PITCH(START12_125_PITCH),
-                  .FINE_LSB(START12_125_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE), .JITTER(RING_JITTER),
-                  .SEED(33)) start12_125 ();
+  model_fixture #(.NAME("start12_plus3"), .FCW(12.0 + 3.0 / 1024.0),
+                  .DCO_BASE(START12_PLUS3_BASE), .BAND_PITCH(START12_PLUS3_PITCH),
+                  .FINE_LSB(START12_PLUS3_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
+                  .SEED(55)) start12_plus3 ();
+  model_fixture #(.NAME("start20_less3"), .FCW(20.0 - 3.0 / 1024.0),
+                  .DCO_BASE(START20_LESS3_BASE), .BAND_PITCH(START20_LESS3_PITCH),
+                  .FINE_LSB(START20_LESS3_LSB), .LSB_OUT(LSB_OUT), .ERROR_FILE(ERROR_FILE),
+                  .FLAG_FILE(FLAG_FILE), .JITTER(RING_JITTER),
+                  .SEED(57)) start20_less3 ();
 
   integer total;
 
@@ -338,10 +432,12 @@ module model_bench #(
 
   initial begin
     fork
-      wait (channel.done && low_up.done && low_down.done && high_up.done && high_down.done
-            && start12.done && start13.done && start14.done && start15.done && start16.done
-            && start17.done && start18.done && start19.done && start20.done && start12_75.done
-            && start16_75.done && start12_125.done && step16_up.done && step16_down.done);
+      wait (channel.done && low_up.done && low_down.done && high_up.done && high_down.done && start12.done &&
+            start12_5.done && start13.done && start13_5.done && start14.done && start14_5.done && start15.done &&
+            start15_5.done && start16.done && start16_5.done && start17.done && start17_5.done && start18.done &&
+            start18_5.done && start19.done && start19_5.done && start20.done && start12_125.done &&
+            start12_75.done && start16_75.done && start12_plus3.done && start20_less3.done && step16_up.done &&
+            step16_down.done);
       #(RUN_LIMIT * T_REF);
     join_any
 
@@ -352,20 +448,30 @@ module model_bench #(
     report("fcw20_up", high_up.done, high_up.checks, high_up.failures);
     report("fcw20_down", high_down.done, high_down.checks, high_down.failures);
     report("start12", start12.done, start12.checks, start12.failures);
+    report("start12_5", start12_5.done, start12_5.checks, start12_5.failures);
     report("start13", start13.done, start13.checks, start13.failures);
+    report("start13_5", start13_5.done, start13_5.checks, start13_5.failures);
     report("start14", start14.done, start14.checks, start14.failures);
+    report("start14_5", start14_5.done, start14_5.checks, start14_5.failures);
     report("start15", start15.done, start15.checks, start15.failures);
+    report("start15_5", start15_5.done, start15_5.checks, start15_5.failures);
     report("start16", start16.done, start16.checks, start16.failures);
+    report("start16_5", start16_5.done, start16_5.checks, start16_5.failures);
     report("start17", start17.done, start17.checks, start17.failures);
+    report("start17_5", start17_5.done, start17_5.checks, start17_5.failures);
     report("start18", start18.done, start18.checks, start18.failures);
+    report("start18_5", start18_5.done, start18_5.checks, start18_5.failures);
     report("start19", start19.done, start19.checks, start19.failures);
+    report("start19_5", start19_5.done, start19_5.checks, start19_5.failures);
     report("start20", start20.done, start20.checks, start20.failures);
+    report("start12_125", start12_125.done, start12_125.checks, start12_125.failures);
     report("start12_75", start12_75.done, start12_75.checks, start12_75.failures);
     report("start16_75", start16_75.done, start16_75.checks, start16_75.failures);
-    report("start12_125", start12_125.done, start12_125.checks, start12_125.failures);
+    report("start12_plus3", start12_plus3.done, start12_plus3.checks, start12_plus3.failures);
+    report("start20_less3", start20_less3.done, start20_less3.checks, start20_less3.failures);
     report("step16_up", step16_up.done, step16_up.checks, step16_up.failures);
     report("step16_down", step16_down.done, step16_down.checks, step16_down.failures);
-    $display("bench cases 19 failures %0d", total);
+    $display("bench cases 29 failures %0d", total);
     $finish;
   end
 

@@ -9,7 +9,8 @@ module nutap_tau_model #(
   parameter real RESET_SHARE = 4.0,
   parameter real NOISE = 0.0,
   parameter integer SEED = 2,
-  parameter ERROR_FILE = ""
+  parameter ERROR_FILE = "",
+  parameter FLAG_FILE = ""
 ) (
   input  logic        rstn,
   input  logic        ckv,
@@ -25,12 +26,15 @@ module nutap_tau_model #(
   output logic        late
 );
 
-  // cycle phases, ps
+  // cycle phases, ps; EARLY and LATE show this long after the lead-in
   localparam real T_RESET = 200.0;
   localparam real T_LEADIN = 450.0;
   localparam real T_CONVERT = 150.0;
   localparam real EARLY_LIMIT = 100.0;
   localparam real LATE_LIMIT = 450.0;
+  // a cycle that costs the next one holds the TAU this long past the next FREF
+  localparam real LOST_HOLD = 50.0;
+  localparam real NEVER = 1.0e6;
   localparam real TDC_SPAN = 16.0 * LSB_OUT;
   // the samplers clear this long after fref, past the hold time of the capture flops
   localparam real SAMPLER_HOLD = 30.0;
@@ -116,8 +120,42 @@ module nutap_tau_model #(
     return low_error + (high_error - low_error) * (phi_now - low_phi) / span;
   endfunction
 
+  // Flags against the phase error at the input (ps), fitted to the TAU's phase sweep at LEAD lead_fit: EARLY
+  // above early_high or below early_low, LATE above late_high or below late_low, and the next cycle lost above
+  // lost_high or below lost_low. Each LEAD code from lead_fit moves the firing by LEAD_STEP at the output, so
+  // LEAD_STEP / 8 at the input: EARLY towards zero error and LATE and the lost cycle away from it as LEAD rises.
+  // The snapshot takes the first CKV falling edge snapshot_delay after FREF (after T/2 more with SELDLY), and
+  // offset (ps) adds to the output, whose gain over the input error is gain. Without FLAG_FILE no cycle is flagged
+  // or lost and the gain is 8.
+  real lead_fit = 0.0;
+  real early_high = NEVER;
+  real late_high = NEVER;
+  real lost_high = NEVER;
+  real early_low = -NEVER;
+  real late_low = -NEVER;
+  real lost_low = -NEVER;
+  real snapshot_delay = 0.0;
+  real fit_offset = 0.0;
+  real gain = 8.0;
+
+  initial begin : load_flags
+    integer file, found;
+    if (FLAG_FILE != "") begin
+      file = $fopen(FLAG_FILE, "r");
+      if (file == 0)
+        $fatal(1, "tau model: cannot open the flag fit %0s", FLAG_FILE);
+      found = $fscanf(file, "%f %f %f %f %f %f %f %f %f %f", lead_fit, early_high, late_high, lost_high, early_low,
+                      late_low, lost_low, snapshot_delay, fit_offset, gain);
+      if (found != 10 || gain <= 0.0)
+        $fatal(1, "tau model: the flag fit %0s does not hold 10 numbers with a positive gain", FLAG_FILE);
+      $fclose(file);
+    end
+  end
+
   real period = 250.0;
   real last_rise = 0.0;
+  real fref_period = 4000.0;
+  real fref_last = 0.0;
   integer edge_count = 0;
   integer seed = SEED;
 
@@ -208,6 +246,9 @@ module nutap_tau_model #(
   endtask
 
   always @(posedge fref) begin
+    if (fref_last > 0.0)
+      fref_period = $realtime - fref_last;
+    fref_last = $realtime;
     edge_count = edge_count + 1;
     fork
       clear_flags(edge_count);
@@ -248,15 +289,16 @@ module nutap_tau_model #(
 
   // snapshot, time amplification and conversion
   task automatic convert(input real reference_edge, input integer edge_index, input integer owner);
-    real period_ckv, x, noise, fire_p, fire_n, spread, leadin_end, done_at;
+    real period_ckv, x, noise, fire_p, fire_n, spread, leadin_end, done_at, wait_ps, moved;
     logic select;
     logic [5:0] lead_start;
-    logic is_early, is_late;
+    logic is_early, is_late, is_lost;
 
     period_ckv = period;
     select = seldly === 1'b1;
-    if (select)
-      #(period_ckv / 2.0);
+    wait_ps = (select ? period_ckv / 2.0 : 0.0) + snapshot_delay;
+    if (wait_ps > 0.0)
+      #(wait_ps);
     if ((seldly === 1'b1) !== select)
       races = races + 1;
     @(negedge ckv);
@@ -270,29 +312,33 @@ module nutap_tau_model #(
     phi = nr_work / 8.0 + x / (1.0 + x);
     noise = NOISE > 0.0 ? NOISE * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
     error_in = (11.0 / 8.0 - phi) * period_ckv - dt_s + noise + table_at(phi) / 100.0 * period_ckv;
-    dt_out = 8.0 * error_in + OFFSET;
+    dt_out = gain * error_in + OFFSET + fit_offset;
 
     // lead-in, LEAD read at its start and held to its end
     lead_start = $isunknown(lead) ? 6'd0 : lead;
     lead_used = lead_start;
     leadin_end = $realtime + T_LEADIN;
-    fire_p = 8.0 * (HEADROOM - consumption(period_ckv, nr_work, nc_work)) - lead_start * LEAD_STEP;
+    // with a flag fit, the fitted LEAD fires where LEAD_CENTRE does, so that the firing time alone costs no cycle
+    fire_p = 8.0 * (HEADROOM - consumption(period_ckv, nr_work, nc_work))
+             - (lead_start - (FLAG_FILE != "" ? lead_fit - LEAD_CENTRE : 0.0)) * LEAD_STEP;
     fire_n = fire_p + dt_out;
     first_fire = fire_p < fire_n ? fire_p : fire_n;
-    is_early = first_fire < EARLY_LIMIT;
-    is_late = first_fire > LATE_LIMIT;
+    moved = (lead_start - lead_fit) * LEAD_STEP / 8.0;
+    is_early = error_in > early_high - moved || error_in < early_low + moved;
+    is_late = error_in > late_high + moved || error_in < late_low - moved;
+    is_lost = error_in > lost_high + moved || error_in < lost_low - moved;
     early_cycles = early_cycles + is_early;
     late_cycles = late_cycles + is_late;
 
     // a slicer that fires in the lead-in sees no time gain, so the code collapses
-    code = clip(8 + nearest((is_early ? dt_out / 8.0 : dt_out) / LSB_OUT));
+    code = clip(8 + nearest((is_early ? dt_out / gain : dt_out) / LSB_OUT));
 
     // the TDC raises DONE at its second edge or at the end of its line
     spread = dt_out < 0.0 ? -dt_out : dt_out;
     if (spread > TDC_SPAN)
       spread = TDC_SPAN;
     done_at = leadin_end + (first_fire > 0.0 ? first_fire : 0.0) + spread + T_CONVERT;
-    busy_until = done_at;
+    busy_until = is_lost ? reference_edge + fref_period + LOST_HOLD : done_at;
 
     fork
       if (is_early)
@@ -308,9 +354,9 @@ module nutap_tau_model #(
     if (lead !== lead_start)
       races = races + 1;
 
-    #(done_at - $realtime);
+    #(busy_until - $realtime);
     if (owner == generation)
-      begin_reset(done_at);
+      begin_reset(busy_until);
   endtask
 
 endmodule

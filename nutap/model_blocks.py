@@ -1,10 +1,11 @@
 """Block simulations that set the loop model's parameters at one corner."""
 import dataclasses
+import re
 from pathlib import Path
 
 import numpy as np
 
-from nutap import dco_tune, rc_codes, tau_error, tau_preset
+from nutap import dco_tune, icarus, rc_codes, tau_error, tau_preset
 from nutap.benches import tau as tau_bench
 from nutap.benches import tdc as tdc_bench
 
@@ -153,3 +154,159 @@ def write_table(table, path):
     lines = [str(len(table))] + [f"{phi:.9f} {error:.6f}" for phi, error in table]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+# a threshold that no phase error reaches, as the model's TAU takes it
+NEVER = 1.0e6
+FLAGS = ("early", "late", "next_lost")
+
+
+def tau_phase(corner, frequency_hz, folder):
+    """The tau bench's phase sweep of the nominal TAU at phi 0 with LEAD at its preset: PhasePoint of every cycle."""
+    leaves = tau_bench.leaf_text(corner.netlist)
+    parent = (ROOT / "circuits" / "tau.sp").read_text()
+    nominal = tau_bench.mismatched(leaves, parent, 0, 0.0, 0.0)
+    name = f"tau_phase_{frequency_hz / 1e9:.0f}g"
+    deck = tau_bench.phase_deck(corner, frequency_hz, nominal, tau_preset.lead(corner), tau_bench.tolerance_scale())
+    tau_bench.transient(deck, Path(folder) / name, name)
+    edges = tau_bench.waves(Path(folder) / name / "edges.txt", corner.vdd)
+    return tau_bench.phase_points(edges, tau_bench.PHASE_SHIFTS_PS, corner.vdd)
+
+
+def code_of(output_ps, lsb_out_ps):
+    """TDC code of an output time, as the model's TAU rounds it: 8 at zero, clipped to 0..15."""
+    return min(15, max(0, 8 + int(np.floor(output_ps / lsb_out_ps + 0.5))))
+
+
+def flag_fit(points, lead, period_ps):
+    """The model TAU's flag fit (its FLAG_FILE numbers, by name) from a phase sweep at LEAD lead.
+
+    A negative shift whose output comes out positive took the CKV edge before the lock one: the snapshot delay
+    puts the model's wrap midway between it and the nearest shift that did not wrap. Each flag's threshold lies
+    midway between the last shift without it and the first with it, going out from the lock phase on either
+    side over the shifts that did not wrap (with no wrapped shift, the wrap is put 15 ps past the last); a flag
+    at the lock phase holds at every error. A shift read more than
+    once has a flag where most of its cycles have it. The offset is the mean
+    output of the lock-phase cycles without a flag, and the gain the slope of the output over the shift. A cycle
+    lost to the one before it is left out.
+    """
+    if not points:
+        raise ValueError("no phase sweep points")
+    points = [point for index, point in enumerate(points) if index == 0 or points[index - 1].next_lost is False]
+    shifts = sorted({point.shift_ps for point in points})
+    if 0.0 not in shifts:
+        raise ValueError("the phase sweep has no cycle at the lock phase")
+    lock = [point.output_ps for point in points if point.shift_ps == 0.0 and point.output_ps is not None
+            and not point.early and not point.late]
+    wrapped = [shift for shift in shifts if shift < 0 and any(
+        point.output_ps is not None and point.output_ps > 0 for point in points if point.shift_ps == shift)]
+    wrap = max(wrapped) if wrapped else None
+    inside = [shift for shift in shifts if wrap is None or shift > wrap]
+    if wrap is not None:
+        delay = -(wrap + min(inside)) / 2 - period_ps / 8
+    elif min(shifts) < 0:
+        delay = -(min(shifts) - 15.0) - period_ps / 8
+    else:
+        # no negative shift was read, so the snapshot takes the edge after T/2 as the encoder's phi sets it
+        delay = 0.0
+    fit = {"lead": float(lead), "snapshot_delay": float(delay), "offset": float(np.mean(lock)) if lock else 0.0,
+           "gain": gain(points, inside)}
+
+    def flagged(flag, shift):
+        read = [bool(getattr(point, flag)) for point in points if point.shift_ps == shift]
+        return 2 * sum(read) > len(read)
+
+    for flag, key in zip(FLAGS, ("early", "late", "lost")):
+        if flagged(flag, 0.0):
+            fit[f"{key}_high"], fit[f"{key}_low"] = -NEVER, NEVER
+            continue
+        for side, ordered in (("high", [shift for shift in inside if shift >= 0]),
+                              ("low", sorted((shift for shift in inside if shift <= 0), reverse=True))):
+            fit[f"{key}_{side}"] = NEVER if side == "high" else -NEVER
+            for before, shift in zip(ordered, ordered[1:]):
+                if flagged(flag, shift):
+                    fit[f"{key}_{side}"] = (before + shift) / 2
+                    break
+    return fit
+
+
+FLAG_ORDER = ("lead", "early_high", "late_high", "lost_high", "early_low", "late_low", "lost_low", "snapshot_delay",
+              "offset", "gain")
+# the TAU's nominal gain, taken where fewer than three shifts convert without a flag
+TAU_GAIN = 8.0
+
+
+def gain(points, inside):
+    """Output over shift, by a straight-line fit over the cycles that converted without a flag and did not wrap."""
+    used = [(point.shift_ps, point.output_ps) for point in points if point.shift_ps in inside
+            and point.output_ps is not None and not point.early and not point.late]
+    if len({shift for shift, _ in used}) < 3:
+        return TAU_GAIN
+    slope = float(np.polyfit([shift for shift, _ in used], [output for _, output in used], 1)[0])
+    if slope <= 0:
+        raise ValueError(f"the TAU's output falls as FREF comes later (gain {slope:.3g})")
+    return slope
+
+
+def write_flags(fit, path):
+    """The flag fit as the model's TAU reads it: its 10 numbers on one line, in FLAG_ORDER."""
+    path = Path(path)
+    path.write_text(" ".join(f"{fit[name]:.6g}" for name in FLAG_ORDER) + "\n")
+    return path
+
+
+POINT_LINE = re.compile(r"^point (\d+) code (\d+) range ([01]) early ([01]) late ([01]) done ([01])$")
+
+
+def model_phase(folder, shifts_ps, lsb_out_ps, lead, flag_path, table_path=None):
+    """The model's TAU through the same phase sweep (model/tau_phase_bench.sv): (code, early, late, next_lost, done)
+    of every shift, next_lost None for the last."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shift_file = folder / "shifts.txt"
+    shift_file.write_text("\n".join([str(len(shifts_ps))] + [f"{shift:.6g}" for shift in shifts_ps]) + "\n")
+    options = [f"-Ptau_phase_bench.LSB_OUT={lsb_out_ps:.12g}", f"-Ptau_phase_bench.LEAD={int(lead)}",
+               f'-Ptau_phase_bench.FLAG_FILE="{Path(flag_path).resolve()}"',
+               f'-Ptau_phase_bench.SHIFT_FILE="{shift_file.resolve()}"']
+    if table_path is not None:
+        options.append(f'-Ptau_phase_bench.ERROR_FILE="{Path(table_path).resolve()}"')
+    text = icarus.run("tau_phase_bench", [ROOT / "model" / "tau_phase_bench.sv", ROOT / "model" / "tau.sv"], folder,
+                      options=options, minutes=5)
+    rows = {}
+    for line in text.splitlines():
+        if line.startswith("point "):
+            match = POINT_LINE.match(line.strip())
+            if not match:
+                raise BlockError(f"garbled line of the model's phase sweep: {line}")
+            rows[int(match.group(1))] = [int(value) for value in match.groups()[1:]]
+    if sorted(rows) != list(range(len(shifts_ps))):
+        raise BlockError(f"the model's phase sweep printed {len(rows)} of {len(shifts_ps)} points")
+    result = []
+    for index in range(len(shifts_ps)):
+        code, _, early, late, done = rows[index]
+        lost = None if index + 1 == len(shifts_ps) else not rows[index + 1][4]
+        result.append((code, bool(early), bool(late), lost, bool(done)))
+    return result
+
+
+def misfits(points, modelled, lsb_out_ps):
+    """Shifts where the model's TAU and the transistor TAU differ: in EARLY, LATE or the next cycle's loss, or,
+    where neither flags, by more than one code, or in whether the cycle converted at all. A cycle whose
+    comparators did not both fire has no code."""
+    if len(points) != len(modelled):
+        raise ValueError(f"{len(modelled)} model points for {len(points)} transistor points")
+    found = []
+    for point, (code, early, late, lost, done) in zip(points, modelled):
+        reasons = []
+        if (point.output_ps is not None) != done:
+            reasons.append("conversion")
+        if (point.early, point.late) != (early, late):
+            reasons.append("flags")
+        if point.next_lost is not None and lost is not None and point.next_lost != lost:
+            reasons.append("next cycle")
+        if not (point.early or point.late or early or late) and point.output_ps is not None and done:
+            if abs(code_of(point.output_ps, lsb_out_ps) - code) > 1:
+                reasons.append("code")
+        if reasons:
+            found.append((point.shift_ps, reasons))
+    return found

@@ -270,28 +270,29 @@ def stub_blocks(monkeypatch, failing=()):
     monkeypatch.setattr(model_blocks, "oscillator", block("dco", OSCILLATOR))
     monkeypatch.setattr(model_blocks, "tdc_lsb", block("tdc", (21.7, [], [])))
     monkeypatch.setattr(model_blocks, "tau_table", block("tau", ([], 0.0, [])))
+    monkeypatch.setattr(model_blocks, "tau_phase", block("phase", []))
     return calls
 
 
 def test_blocks_in_turn_run_every_block(monkeypatch, tmp_path):
     calls = stub_blocks(monkeypatch)
     results, errors = model.blocks(types.SimpleNamespace(folder=tmp_path), workers=1)
-    assert calls == ["dco", "tdc", "tau"]
-    assert set(results) == {"dco", "tdc", "tau"} and not errors
+    assert calls == ["dco", "tdc", "phase", "tau"]
+    assert set(results) == {"dco", "tdc", "phase", "tau"} and not errors
 
 
 def test_blocks_in_turn_skip_the_tau_after_a_failed_dco(monkeypatch, tmp_path):
     calls = stub_blocks(monkeypatch, failing=("dco",))
     results, errors = model.blocks(types.SimpleNamespace(folder=tmp_path), workers=1)
-    assert calls == ["dco", "tdc"]
-    assert set(errors) == {"dco"} and set(results) == {"tdc"}
+    assert calls == ["dco", "tdc", "phase"]
+    assert set(errors) == {"dco"} and set(results) == {"tdc", "phase"}
 
 
 def test_blocks_in_two_threads_keep_a_tau_failure_apart(monkeypatch, tmp_path):
     calls = stub_blocks(monkeypatch, failing=("tau",))
     results, errors = model.blocks(types.SimpleNamespace(folder=tmp_path), workers=2)
-    assert sorted(calls) == ["dco", "tau", "tdc"]
-    assert set(errors) == {"tau"} and set(results) == {"dco", "tdc"}
+    assert sorted(calls) == ["dco", "phase", "tau", "tdc"]
+    assert set(errors) == {"tau"} and set(results) == {"dco", "tdc", "phase"}
 
 
 @pytest.mark.parametrize("text", ["0", "two"])

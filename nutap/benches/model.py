@@ -10,17 +10,19 @@ from pathlib import Path
 import numpy as np
 
 from nutap import corner as corners
-from nutap import dco_tune, devices, icarus, model_blocks, model_measure, spice
+from nutap import dco_tune, devices, icarus, model_blocks, model_measure, spice, tau_preset
 from nutap.benches import logic
 
 ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_HZ = 250e6
 REFERENCE_PS = 1e12 / REFERENCE_HZ
 CHANNEL_FCW = 16 + 3 / 1024
-# cold starts over the FCW range, with the bands where the dco's period steps put them
-CHANNELS = tuple((f"START{name}", f"start{name}", fcw) for name, fcw in
-                 (("12", 12.0), ("13", 13.0), ("14", 14.0), ("15", 15.0), ("16", 16.0), ("17", 17.0), ("18", 18.0),
-                  ("19", 19.0), ("20", 20.0), ("12_75", 12.75), ("16_75", 16.75), ("12_125", 12.125)))
+# cold starts over the FCW range, with the bands where the dco's period steps put them: every half channel, an eighth
+# and two quarter fractions above whole channels, and 3/1024 inside each end
+CHANNELS = tuple((f"START{name.upper()}", f"start{name}", fcw) for name, fcw in
+                 [(f"{12 + step // 2}" + ("_5" if step % 2 else ""), 12 + step / 2) for step in range(17)]
+                 + [("12_125", 12.125), ("12_75", 12.75), ("16_75", 16.75), ("12_plus3", 12 + 3 / 1024),
+                    ("20_less3", 20 - 3 / 1024)])
 # start of every case, and whether its band is placed with FINE at mid-code there
 STARTS = (("CHANNEL", CHANNEL_FCW, False), ("LOW_UP", 12.0, True), ("LOW_DOWN", 12.0 / 0.98, True),
           ("HIGH_UP", 20.0 / 1.02, True), ("HIGH_DOWN", 20.0, True)) + tuple((prefix, fcw, False)
@@ -34,6 +36,7 @@ CASES = LOCK_CASES + tuple(name for _, name, _ in CHANNELS) + CHANNEL_STEPS
 ALPHA_FRACTION, RHO_FRACTION = 2 ** 12, 2 ** 16
 TAU_GAIN = 8
 BUDGET_HZ = 4e9
+PHASE_HZ = 4e9
 
 # one reference cycle from a conversion to the FINE code that it sets (logic bench, case latency)
 LATENCY = 1
@@ -84,7 +87,7 @@ def oscillator_at(oscillator, fcw, centred):
                 fine_offset=fine_offset)
 
 
-def bench_parameters(oscillator, lsb_out_ps, table_path, ring_jitter_s=0.0):
+def bench_parameters(oscillator, lsb_out_ps, table_path, ring_jitter_s=0.0, flag_path=None):
     values = {"LSB_OUT": lsb_out_ps, "RECORD": RECORD_CYCLES, "RUN_LIMIT": RUN_LIMIT, "RING_JITTER": ring_jitter_s}
     for prefix, fcw, centred in STARTS:
         fitted = oscillator_at(oscillator, fcw, centred)
@@ -94,6 +97,8 @@ def bench_parameters(oscillator, lsb_out_ps, table_path, ring_jitter_s=0.0):
                for name, value in values.items()]
     if table_path is not None:
         options.append(f'-Pmodel_bench.ERROR_FILE="{Path(table_path).resolve()}"')
+    if flag_path is not None:
+        options.append(f'-Pmodel_bench.FLAG_FILE="{Path(flag_path).resolve()}"')
     return options, values
 
 
@@ -174,9 +179,9 @@ def phase_record(path):
     return 2 * math.pi * table[:, 0]
 
 
-def transfer(calibration, lsb_rel, lsb_out_ps):
+def transfer(calibration, lsb_rel, lsb_out_ps, tau_gain=TAU_GAIN):
     """-3 dB point and peak of the closed loop from the gains in use and the model's own loop gain."""
-    gain = lsb_rel * REFERENCE_PS * 8 / lsb_out_ps
+    gain = lsb_rel * REFERENCE_PS * tau_gain / lsb_out_ps
     alpha, rho = calibration["alpha"] / ALPHA_FRACTION, calibration["rho"] / RHO_FRACTION
     magnitude = model_measure.closed_loop(TRANSFER_HZ, gain, alpha, rho, LATENCY, REFERENCE_HZ)
     bandwidth, peak = model_measure.bandwidth(TRANSFER_HZ, magnitude)
@@ -199,6 +204,16 @@ def noise_budget(corner, folder, oscillator, lsb_out_ps):
     return float(value), float(white)
 
 
+def coded(code):
+    """A TDC code with R where it is at either end of the range, or - for a cycle that did not convert."""
+    return "  -" if code is None else f"{code:2d}{'R' if code in (0, 15) else ' '}"
+
+
+def phase_marks(early, late, lost):
+    """E and L for the flags and X for a lost next cycle, - for each one not set and ? where it is unknown."""
+    return ("E" if early else "-") + ("L" if late else "-") + ("?" if lost is None else "X" if lost else "-")
+
+
 def cycle_jitter(white, frequency_hz=BUDGET_HZ):
     """Period jitter in s rms of a ring whose phase noise is white / f^2 (L(f), linear) at frequency_hz.
 
@@ -210,8 +225,8 @@ def cycle_jitter(white, frequency_hz=BUDGET_HZ):
 
 
 # the deck of every block run that the CPU goes to, under the corner's folder
-DECKS = {"tau": "tau/tau_4g/tau_4g.sp", "tdc": "tdc/model_tdc.sp", "dco": "dco/tune_probe/tune_probe.sp",
-         "ring": "budget/ring/kicks/kicks.sp"}
+DECKS = {"tau": "tau/tau_4g/tau_4g.sp", "tau_phase": "tau/tau_phase_4g/tau_phase_4g.sp", "tdc": "tdc/model_tdc.sp",
+         "dco": "dco/tune_probe/tune_probe.sp", "ring": "budget/ring/kicks/kicks.sp"}
 
 
 def deck_devices(folder, netlist):
@@ -225,8 +240,9 @@ def deck_devices(folder, netlist):
 
 
 def blocks(corner, workers=None):
-    """DCO and TDC in one thread and the TAU in another, so that two ngspice runs go at most at once, or all in
-    turn with one worker (NUTAP_WORKERS=1). Returns the results and the error of every block that failed."""
+    """DCO, TDC and the TAU's phase sweep in one thread and the TAU's phi sweep in another, so that two ngspice runs
+    go at most at once, or all in turn with one worker (NUTAP_WORKERS=1). Returns the results and the error of
+    every block that failed."""
     workers = int(os.environ.get("NUTAP_WORKERS", "2")) if workers is None else workers
     if workers < 1:
         raise BenchError(f"{workers} workers")
@@ -242,6 +258,7 @@ def blocks(corner, workers=None):
     def oscillator_and_tdc():
         guarded("dco", lambda: model_blocks.oscillator(corner, target, corner.folder / "dco"))
         guarded("tdc", lambda: model_blocks.tdc_lsb(corner, corner.folder / "tdc"))
+        guarded("phase", lambda: model_blocks.tau_phase(corner, PHASE_HZ, corner.folder / "tau"))
 
     def tau():
         guarded("tau", lambda: model_blocks.tau_table(corner, target, corner.folder / "tau"))
@@ -265,7 +282,7 @@ def main():
     started = cpu_seconds()
     measured, errors = blocks(corner)
     block_cpu = cpu_seconds() - started
-    if "dco" in errors or "tdc" in errors:
+    if "dco" in errors or "tdc" in errors or "phase" in errors:
         raise BenchError("; ".join(f"{name}: {error}" for name, error in errors.items()))
     oscillator = measured["dco"]
     lsb_out, _, _ = measured["tdc"]
@@ -283,14 +300,35 @@ def main():
         else:
             missing.append(f"tau: {errors['tau']}")
         table, dropped, table_path = None, [], None
-        print(f"model: no TAU error table ({errors['tau']}), so the loop runs on the ideal TAU and no spur is"
-              " measured", file=sys.stderr)
+        print(f"model: no TAU error table ({errors['tau']}), so the loop's TAU has no cancellation error and no"
+              " spur is measured", file=sys.stderr)
     else:
         table, offset_pct, dropped = measured["tau"]
         table_path = model_blocks.write_table(table, corner.folder / "tau_error.txt")
         print(f"model: TAU table at {CHANNEL_FCW * REFERENCE_HZ / 1e9:.4f} GHz, offset {offset_pct:+.3f}%, cycles left"
               f" out {dropped}, phi:error % " + " ".join(f"{phi:.4f}:{error:+.3f}" for phi, error in table),
               file=sys.stderr)
+
+    # the model's TAU flags EARLY, LATE and a lost next cycle where the transistor TAU's phase sweep does
+    lead = tau_preset.lead(corner)
+    flags = model_blocks.flag_fit(measured["phase"], lead, 1e12 / PHASE_HZ)
+    flag_path = model_blocks.write_flags(flags, corner.folder / "tau_flags.txt")
+    points = measured["phase"]
+    modelled = model_blocks.model_phase(corner.folder / "tau_phase", [point.shift_ps for point in points], lsb_out,
+                                        lead, flag_path, table_path)
+    print(f"model: TAU phase sweep at phi 0 and LEAD {lead}, 4.0 GHz, shift ps: transistor code (R where RANGE), EARLY,"
+          " LATE, next cycle lost (X) | model's TAU", file=sys.stderr)
+    for point, (code, early, late, lost, done) in zip(points, modelled):
+        read = None if point.output_ps is None else model_blocks.code_of(point.output_ps, lsb_out)
+        print(f"model:   {point.shift_ps:+4.0f}: {coded(read)} {phase_marks(point.early, point.late, point.next_lost)} |"
+              f" {coded(code if done else None)} {phase_marks(early, late, lost)}", file=sys.stderr)
+    print("model: TAU flag fit " + " ".join(f"{name} {flags[name]:.6g}" for name in model_blocks.FLAG_ORDER),
+          file=sys.stderr)
+    misfit = model_blocks.misfits(points, modelled, lsb_out)
+    for shift, reasons in misfit:
+        print(f"model: the model's TAU differs from the transistor TAU at {shift:+.0f} ps: {', '.join(reasons)}",
+              file=sys.stderr)
+    spice.emit("model.tau_flag_misfits", len(misfit))
 
     # the budget's ring noise drives the model's oscillator, so the budget runs first
     jitter_ps, ring_jitter = None, 0.0
@@ -305,7 +343,7 @@ def main():
         print(f"model: no noise budget ({error}), so the loop runs without ring noise", file=sys.stderr)
     budget_cpu = cpu_seconds() - before
 
-    options, values = bench_parameters(oscillator, lsb_out, table_path, ring_jitter)
+    options, values = bench_parameters(oscillator, lsb_out, table_path, ring_jitter, flag_path)
     layout = (oscillator_at(oscillator, fcw, False) for _, _, fcw in CHANNELS)
     print("model: cold starts, FCW:band:FINE codes from mid-code to the channel " + " ".join(
         f"{fcw:g}:{fitted['band']}:{fitted['fine_offset']:+.0f}" for (_, _, fcw), fitted in zip(CHANNELS, layout)),
@@ -331,7 +369,7 @@ def main():
         spice.emit("model.spur_offset_mhz", spur_hz / 1e6)
     except (BenchError, ValueError, spice.SimulationError) as error:
         unmeasured.append(f"spur: {error}")
-    bandwidth, peak, gain = transfer(calibrations["channel"], values["CHANNEL_LSB"], lsb_out)
+    bandwidth, peak, gain = transfer(calibrations["channel"], values["CHANNEL_LSB"], lsb_out, flags["gain"])
     spice.emit("model.bw_mhz", bandwidth / 1e6)
     spice.emit("model.peaking_db", peak)
     spice.emit("model.loop_gain", gain)

@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -49,6 +50,25 @@ DONE_HOLD = 60e-12
 SEARCH_PHI = 1 / 1024
 SEARCH_CYCLES = 16
 LEAD_SLOPE = 0  # the logic's register default
+
+
+# Phase sweep at phi 0 (NR 0, NC 0, SELDLY 1) and one LEAD: FREF moved from its lock phase by each shift, later
+# being a higher code. A cycle at the lock phase comes first and after every shift of 45 ps or more, so that a
+# shifted cycle that costs the next one shows it on a cycle of its own; after a smaller shift the next shift shows it.
+PHASE_SHIFTS_PS = (0, -15, 15, -30, 30, -45, 0, 45, 0, -60, 0, 60, 0, -90, 0, 90, 0)
+PHASE_FREQUENCY = 4.0e9
+
+
+@dataclass(frozen=True)
+class PhasePoint:
+    """One cycle of the phase sweep: its shift, t(CMP_N) - t(CMP_P) where both comparators fired in the cycle
+    (None otherwise), the flags that the next FREF edge captures, and whether the next cycle fired both
+    comparators (None for the last cycle)."""
+    shift_ps: float
+    output_ps: object
+    early: bool
+    late: bool
+    next_lost: object
 
 
 def phases():
@@ -227,10 +247,15 @@ def stepping(stop, scale=1.0):
     return [f".options method={METHOD} klu {tolerances}", f".tran {PRINT_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic"]
 
 
-def sweep_deck(corner, frequency, seed, phis, leaves, base, scale=1.0):
-    """One transient: one reference cycle per phi, and one more FREF edge that captures the last flags."""
+def sweep_deck(corner, frequency, seed, phis, leaves, base, scale=1.0, shifts=None):
+    """One transient: one reference cycle per phi, and one more FREF edge that captures the last flags. With
+    shifts (s, one a phi), each FREF edge but that last one moves from its lock phase by its shift."""
     period = 1 / frequency
     fref = fref_edges(frequency, list(phis) + [phis[-1]])
+    if shifts is not None:
+        if len(shifts) != len(phis):
+            raise ValueError(f"{len(shifts)} shifts for {len(phis)} phases")
+        fref = [edge + shift for edge, shift in zip(fref, list(shifts) + [0.0])]
     encoded = codes(phis, lead_base=base, lead_slope=LEAD_SLOPE)
     # the codes' schedule is set at the source; the FREF drivers add about 20 ps at the pin
     code_changes = [edge + CODE_DELAY for edge in fref[:-1]]
@@ -285,6 +310,30 @@ def flags(edges, fref, vdd, strict=True):
             continue
         result.append(tuple(level > vdd / 2 for level in levels))
     return result
+
+
+def phase_deck(corner, frequency, leaves, lead, scale=1.0, shifts_ps=PHASE_SHIFTS_PS):
+    """The nominal TAU (leaves from mismatched with seed 0) at phi 0 and LEAD lead, FREF shifted by shifts_ps."""
+    return sweep_deck(corner, frequency, 0, [0.0] * len(shifts_ps), leaves, lead, scale,
+                      [shift * 1e-12 for shift in shifts_ps])[0]
+
+
+def phase_points(edges, shifts_ps, vdd):
+    """PhasePoint of every cycle of a phase sweep, from its waves."""
+    fref = edges["fref"]
+    if len(fref) != len(shifts_ps) + 1:
+        raise spice.SimulationError(f"{len(fref)} FREF edges at the pin for {len(shifts_ps) + 1} placed")
+    read = flags(edges, fref, vdd, strict=False)
+    outputs, fired = [], []
+    for index in range(len(shifts_ps)):
+        start, stop = fref[index], fref[index + 1]
+        cmp_p = edges["cmp_p"][(edges["cmp_p"] > start) & (edges["cmp_p"] < stop)]
+        cmp_n = edges["cmp_n"][(edges["cmp_n"] > start) & (edges["cmp_n"] < stop)]
+        fired.append(cmp_p.size > 0 and cmp_n.size > 0)
+        outputs.append(float(cmp_n[0] - cmp_p[0]) * 1e12 if fired[-1] else None)
+    return [PhasePoint(float(shift), outputs[index], bool(read[index][0]), bool(read[index][1]),
+                       None if index + 1 == len(shifts_ps) else not fired[index + 1])
+            for index, shift in enumerate(shifts_ps)]
 
 
 def transient(deck, folder, name):
