@@ -202,3 +202,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - high
      - reference aligned to the count's cycle, slip mark, band tie upward (``doc/failures/logic-cold-start-pull-in.rst``)
      - row cold_lock_channels
+   * - M2
+     - The model's TAU flagged EARLY below the TDC's range and accepted code 15 above it; the transistor TAU flags EARLY above lock and reads 0 below, so the model bench's lock times rested on the wrong side.
+     - high
+     - flags fitted to the tau bench's phase sweep at each corner (``doc/failures/model-tau-flags-mirrored.rst``)
+     - row tau_flags

@@ -32,7 +32,7 @@ WIRES2X = Path("doc/wires2x.md")
 DOC = Path("doc")
 DATASHEET = Path("doc/datasheet.md")
 CONFIG = "nutap"
-# the pending key that gives the reason for the model's figures on the ideal TAU
+# the pending key that gives the reason for the model's figures without a TAU error table
 IDEAL_TAU = "model_ideal_tau"
 # the model bench's line at a corner where its nominal TAU sweep gave no error table
 IDEAL_TAU_LINE = "model: no TAU error table "
@@ -395,7 +395,7 @@ def printed_values(folder, values, limits, corners):
 
 
 def ideal_tau_corners(folder, values, rows, corners):
-    """Corners at which the model bench ran the loop model on the ideal TAU, with the bench's own line. Every
+    """Corners at which the model bench ran the loop model without a TAU error table, with the bench's own line. Every
     corner with a model figure is read, and one whose command.log is missing fails."""
     model = {entry["where"] for entry in values if bench_of(rows[entry["row"]]) == "model"}
     model |= {corner for corner in corners if (folder / "spec" / "model" / corner).is_dir()}
@@ -403,7 +403,7 @@ def ideal_tau_corners(folder, values, rows, corners):
     for corner in (corner for corner in corners if corner in model):
         log = folder / "spec" / "model" / corner / "command.log"
         if not log.is_file():
-            raise DatasheetError(f"{log} is missing, so whether the model ran on the ideal TAU at {corner} is unknown")
+            raise DatasheetError(f"{log} is missing, so whether the model had a TAU error table at {corner} is unknown")
         for line in log.read_text(errors="replace").splitlines():
             if line.startswith(IDEAL_TAU_LINE):
                 found[corner] = line[len("model: "):].strip()
@@ -530,7 +530,7 @@ def on_ideal_tau(row, record, corner):
 def source(row, entry, corner_params, ideal=False):
     bench = bench_of(row)
     if bench == "model":
-        text = "model on the ideal TAU" if ideal and not is_noise(row) else "model"
+        text = "model without a TAU table" if ideal and not is_noise(row) else "model"
     elif entry["netlist"] == "configured":
         text = "RTL"
     else:
@@ -955,11 +955,11 @@ def inputs_line(record, root=ROOT):
 
 
 def ideal_tau_lines(record, limits, parts, pending=None):
-    """The corners at which the model ran on the ideal TAU, with the pending reason that must stand for them."""
+    """The corners at which the model ran without a TAU error table, with the pending reason that must stand for them."""
     if not record.ideal_tau:
         return []
     if IDEAL_TAU not in parts:
-        raise DatasheetError(f"{record.path} has model figures on the ideal TAU at {', '.join(record.ideal_tau)}, "
+        raise DatasheetError(f"{record.path} has model figures without a TAU error table at {', '.join(record.ideal_tau)}, "
                              f"and signoff/pending has no row {IDEAL_TAU} for them")
     rows = [row["name"] for row in limits["spec"]
             if bench_of(row) == "model" and row["name"] not in (pending or {}) and not row.get("stretch")
@@ -967,8 +967,8 @@ def ideal_tau_lines(record, limits, parts, pending=None):
                 row, [corner["name"] for corner in limits["corner"]]))]
     lines = ["", "### Model figures without a TAU table", "",
              f"At these corners the model bench's nominal TAU sweep gave no error table, so the bench ran the loop "
-             f"model on the ideal TAU, and the jitter of the noise budget assumes a loop that the TAU does not close "
-             f"there. The entries of {', '.join(rows[:-1]) + ' and ' + rows[-1] if len(rows) > 1 else ''.join(rows)} "
+             f"model without the TAU's cancellation error, on the flags fitted to the TAU's phase sweep there, and the "
+             f"jitter of the noise budget assumes a loop that updates every cycle. The entries of {', '.join(rows[:-1]) + ' and ' + rows[-1] if len(rows) > 1 else ''.join(rows)} "
              f"at these corners are shown as failed, whatever the run's "
              f"verdict on the row, for the reason that signoff/pending gives under {IDEAL_TAU}:", "",
              "| corner | the bench's note |", "|---|---|"]

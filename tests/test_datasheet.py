@@ -121,7 +121,7 @@ def test_model_figures_without_a_tau_table_fail_at_their_corner_only(record, lim
     assert result(record, limits, pending, "jitter", "ss")[3:] == [
         "missing", "", "failed, no TAU table", "", "no value in 0123456"]
     assert result(record, limits, pending, "bandwidth", "ss")[3:7] == ["6.5", "+0.5", "failed, no TAU table",
-                                                                       "model on the ideal TAU"]
+                                                                       "model without a TAU table"]
     assert result(record, limits, pending, "jitter", "tt")[5:7] == ["met", "model, estimate"]
     assert result(record, limits, pending, "jitter", "ff")[5:7] == ["met", "model, estimate"]
     assert result(record, limits, pending, "bandwidth", "ff")[5:7] == ["failed", "model"]

@@ -290,7 +290,8 @@ def main():
           f" FINE LSB {oscillator['fine_lsb_hz'] / 1e3:.1f} kHz, band step {oscillator['band_period_s'] * 1e12:.3f} ps;"
           f" TDC LSB {lsb_out:.2f} ps", file=sys.stderr)
 
-    # Without a TAU table the loop still runs on the ideal TAU for its other figures, but the spur is missing.
+    # Without a TAU table the loop runs without the TAU's cancellation error for its other figures, and the spur
+    # is missing.
     # A figure that the design does not reach is left out, so its row reads unmeasured; a simulation that
     # fails fails the bench.
     missing, unmeasured = [], []

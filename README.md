@@ -17,7 +17,7 @@ The codes for the TAU and its results cross in the logic's `handover` register b
 
 Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads) or from the loop model, as its run says, at the corners of `signoff/nutap.limits.toml`. "CI run" is the sign-off run of `make test` on a clean clone of commit 8d33bc3 (SIGNOFF OPEN, 85 minutes, every fault caught). "Model run" is the model bench of that run (`signoff sim signoff/nutap.toml model --corner C` runs it alone), and "loop run" is its loop bench (`make loop` at tt). No block is drawn.
 
-At ss no LEAD gives a clean TAU conversion at 4.0 GHz on the present TAU (block figures below, `signoff/pending`, key tau_cycle), so the model bench's nominal TAU sweep there gives no error table, the loop cannot lock, and the bench runs the loop model on the ideal TAU. The model's other ss entries therefore fail for that reason, shown as "fails, no TAU table" with the figure that the ideal TAU gave (`signoff/pending`, key model_ideal_tau), although the sign-off run passes them.
+At ss no LEAD gives a clean TAU conversion at 4.0 GHz on the present TAU (block figures below, `signoff/pending`, key tau_cycle), so the model bench's nominal TAU sweep there gives no error table, and its phase sweep reads every converted cycle LATE with the next one lost. The loop model runs there without the TAU's cancellation error, on flags fitted to that sweep, and locks at half the update rate. The model's ss entries are therefore shown as "fails, no TAU table" with the figure that run gave (`signoff/pending`, key model_ideal_tau), although the sign-off run passes some of them.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -26,15 +26,16 @@ At ss no LEAD gives a clean TAU conversion at 4.0 GHz on the present TAU (block 
 | dco.overlap_min_pct | at least 20 | 79.3 | 80.2 | 76.0 | dco bench, CI run |
 | tau.error_pct | at most 0.8 | 3.07 | open | open | tau bench at tt (`make bench BLOCK=tau`, outside CI for its CPU) on the TAU before the precharge change, five seeds at 5.0 GHz over their points without a flag; the run failed on flagged points and on the 3.0 GHz search (`doc/failures/tau-bench-mismatch-tt.rst`). Without mismatch the nominal 16-point sweep at 4.0 GHz reads 1.14% at tt with every point converting (LEAD 38) and 0.67% at ff over 10 points (LEAD 18) (`python3 -m nutap.tau_leaves sweep`) |
 | tau.offset_pct | at most 3.0 | 5.80 | open | open | as tau.error_pct; the nominal sweep at tt reads +2.56%, without mismatch; the slicers' own offsets are in the block figures |
-| model.spur_dbc | at most -30 | -38.6 | no value | -44.3 | CI run (model); tt takes its error table from the nominal sweep with LEAD 38 (all 16 points, 1.08%), ff from 10 points with LEAD 18 (0.60%, the 127/1024 points of the three upper segments LATE); at ss (60) all 16 points went EARLY or LATE, so no table and no spur |
-| model.jitter_ps | at most 5 | 1.05 | fails, no TAU table (1.67) | 0.71 | CI run, from the noise budget (estimate from simulated sensitivities and device noise) with the TAU's input noise; at ss it assumes a loop that the TAU does not close |
-| model.bw_mhz | 6 to 10 | 8.33 | fails, no TAU table (8.10) | 7.74 | CI run (z-domain loop with the gains that the channel's calibration set) |
-| model.peaking_db | at most 1.5 | 0.66 | fails, no TAU table (0.67) | 0.69 | as bw_mhz |
-| model.cold_lock_us | at most 3 | 2.30 | fails, no TAU table (2.58) | 2.67 | CI run, the channel and the four starts of the relock steps, FINE centred on FCW 12.0 and 20.0 |
-| model.cold_lock_channels_us | at most 3 | 2.72 | fails, no TAU table (2.64) | 2.73 | CI run, starts at every whole FCW from 12 to 20, 12.125, 12.75 and 16.75, with the bands where the dco's period steps put them; with the ideal TAU and no ring noise FCW 12.125 at tt takes 3.29 us (`signoff/pending`, key cold_start_scan) |
-| model.relock_us | at most 1 | 0.75 | fails, no TAU table (0.71) | 0.54 | CI run, worst of +2% and -2% at FCW 12.0 and 20.0 |
-| model.relock_channel_us | at most 1 | 0.51 | fails, no TAU table (0.84) | 0.49 | CI run, worst of +2% and -2% from channel 16 + 3/1024, written through the register bus fraction first, the step down crossing FCW 16.0 |
-| model.cal_misses | at most 0 | 0 | fails, no TAU table (0) | 0 | CI run, cold starts whose calibration did not finish in use; the logic runs from its reset registers (ALPHA 2294, RHO 524, CAL_STEP 19, CAL_EXPECT 76), and the 19 calibrations set 0.79 to 1.45, 0.60 to 1.03 and 1.29 to 2.17 times the default gains |
+| model.spur_dbc | at most -30 | -38.5 | no value | -43.4 | CI run (model); tt takes its error table from the nominal sweep with LEAD 38 (all 16 points), ff from 10 points with LEAD 18 (the 127/1024 points of the three upper segments LATE); at ss (60) all 16 points went EARLY or LATE, so no table and no spur |
+| model.jitter_ps | at most 5 | 1.05 | fails, no TAU table (1.67) | 0.71 | CI run, from the noise budget (estimate from simulated sensitivities and device noise) with the TAU's input noise; at ss it assumes a loop updated every cycle, which the TAU does not give |
+| model.bw_mhz | 6 to 10 | 7.95 | fails, no TAU table (8.13) | 7.91 | CI run (z-domain loop with the gains that the channel's calibration set and the TAU's gain from its phase sweep) |
+| model.peaking_db | at most 1.5 | 0.68 | fails, no TAU table (0.67) | 0.68 | as bw_mhz |
+| model.cold_lock_us | at most 3 | 2.30 | fails, no TAU table (3.18) | 2.53 | CI run, the channel and the four starts of the relock steps, FINE centred on FCW 12.0 and 20.0, on the model's TAU with its flags fitted to the TAU's phase sweep (model.tau_flag_misfits) |
+| model.cold_lock_channels_us | at most 3 | 2.71 | fails, no TAU table (3.23) | 3.09 | CI run, starts at every half FCW from 12 to 20, 12.125, 12.75, 16.75 and 3/1024 inside each end, with the bands where the dco's period steps put them; at ff FCW 14.0 and 16.0 take 3.02 and 3.09 us (`signoff/pending`) |
+| model.relock_us | at most 1 | 0.81 | fails, no TAU table (0.77) | 0.56 | CI run, worst of +2% and -2% at FCW 12.0 and 20.0 |
+| model.relock_channel_us | at most 1 | 0.72 | fails, no TAU table (0.60) | 0.58 | CI run, worst of +2% and -2% from channel 16 + 3/1024, written through the register bus fraction first, the step down crossing FCW 16.0 |
+| model.cal_misses | at most 0 | 0 | fails, no TAU table (0) | 1 | CI run, cold starts whose calibration did not finish in use (at ff FCW 19.0); the logic runs from its reset registers (ALPHA 2294, RHO 524, CAL_STEP 19, CAL_EXPECT 76), and the 29 calibrations set 0.80 to 1.39, 0.63 to 1.01 and 1.37 to 2.41 times the default gains |
+| model.tau_flag_misfits | at most 0 | 0 | 1 | 0 | CI run: shifts of the TAU's phase sweep (phi 0, LEAD 38, 60 and 18, FREF -90 to +90 ps from its lock phase, schematic) where the model's TAU, fitted to it, reads other flags, another lost cycle or a code more than one off; at ss the first cycle after the release reads EARLY with LATE and the fit gives LATE alone |
 | loop.locked | 1 | no value | 0 | no value | CI run (schematic). At tt the settling run locked at cycle 52 of its 56 and stopped at the bench's 45-minute limit just before its end, and at ff it stopped there after 49 cycles, locked from cycle 48 (`signoff/pending`, key settle_budget). At ss (LEAD 63) it did not lock, the transistor run missed one count and had no valid cycle, and the bench failed its step agreement. In the run of 2c7abe3 the tt settling run ran its 56 cycles without lock and ff's locked at cycle 48 |
 | loop.power_mw | at most 32 | no value | | | CI run: the transistor run at tt did not run after its settling run stopped at the 45-minute limit. In the run of 2c7abe3 it read 2.21 mW |
 | loop.step_error_pct | at most 20 | no value | no value | no value | CI run; at tt and ff the settling runs stopped at the limit, and at ss the bench stopped before the figure. In the run of 2c7abe3 it read 15.8% at tt and 13.3% at ff |
@@ -70,7 +71,7 @@ The TAU's registers tie every unit node to VC through a PMOS per select group wh
 
 For relock the logic's acquisition (`doc/failures/logic-relock-limit-cycle.rst`) doubles the saturated TDC error after four saturated cycles, runs the TDC path at twice the bandwidth once the counter path has pulled, lets a saturated TDC win over a counter drift of the other sign, steps the LEAD servo gently while pulling, and has the calibration wait for a centred code and accept up to three times the default gains.
 
-After the band search FINE may have to pull up to half a band step (`doc/failures/logic-cold-start-pull-in.rst`). The counter path's reference takes the edge fraction of the count's own cycle, since COUNT settles after CKR and the logic reads the one latched at the edge before. Beyond its range behind the lock point the TDC reads EARLY, which is not accepted, so while the phase slips the accepted codes saturate high: after the drift falls by a period and a half from its highest since the TDC last read in range, a code saturated high is taken as saturated low until it reads in range again. On equal readings the band search takes the faster band, which the loop pulls in sooner.
+After the band search FINE may have to pull up to half a band step (`doc/failures/logic-cold-start-pull-in.rst`). The counter path's reference takes the edge fraction of the count's own cycle, since COUNT settles after CKR and the logic reads the one latched at the edge before. Near the lock point a saturated TDC code lies on the side of the phase error: in the TAU's phase sweep (model run) code 0 with RANGE reads down to -45 ps and code 15 up to +30 ps at tt and +15 ps at ff, at 4.0 GHz. Further above, and behind the lock point once the reference passes a CKV edge (between -45 and -60 ps), the TAU flags EARLY, which is not accepted, so a phase that slips down past that edge next reads saturated high from the cell below: after the drift falls by a period and a half from its highest since the TDC last read in range, a code saturated high is taken as saturated low until it reads in range again. On equal readings the band search takes the faster band, which the loop pulls in sooner.
 
 `signoff/pending` lists every open row with its reason and best figure. The loop model, the noise budget and the logic are described with their benches below; every jitter figure is an estimate from simulated sensitivities and device noise, with the reference noise excluded.
 
