@@ -40,8 +40,13 @@ and gain of the output. The model bench runs the model's TAU through the same sw
 phase the fit's LEAD window is 28 to 43 at tt and 0 to 21 at ff, against 26 to 42 and 0 to 20 in the
 release decks. The model bench's cold starts now run at every half channel from 12.0 to 20.0 as well.
 
-The logic was not changed. On the fitted model, in the model bench of the clean-clone sign-off run, the
+The logic was not changed. On the fitted model, in the model bench of the clean-clone sign-off run of 35fbbe0, the
 logic as it stands meets 3 us at every cold start at tt (2.71 us worst) and 1 us at every relock step at
 tt, ss and ff; at ff FCW 14.0 and 16.0 take 3.02 and 3.09 us and the calibration of the start at FCW
 19.0 does not finish, and at ss, where the fitted TAU converts every other cycle, the loop locks at half
 rate and misses 3 us at FCW 14.0 to 16.0. These stay open in ``signoff/pending``.
+
+The relock at tt is marginal: on a flag fit from a phase sweep run outside the bench, whose gain differed
+in the sixth digit (8.31604 against 8.31605), the same bench's 2% step down to FCW 12.0 did not relock
+within its 1250 cycles and the step up to 20.0 took 1.02 us, while a copy of that step-down case run
+alone relocked in about 0.5 us. The cause was not traced.

@@ -15,7 +15,7 @@ The codes for the TAU and its results cross in the logic's `handover` register b
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads) or from the loop model, as its run says, at the corners of `signoff/nutap.limits.toml`. "CI run" is the sign-off run of `make test` on a clean clone of commit 8d33bc3 (SIGNOFF OPEN, 85 minutes, every fault caught). "Model run" is the model bench of that run (`signoff sim signoff/nutap.toml model --corner C` runs it alone), and "loop run" is its loop bench (`make loop` at tt). No block is drawn.
+Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads) or from the loop model, as its run says, at the corners of `signoff/nutap.limits.toml`. "CI run" is the sign-off run of `make test` on a clean clone of commit 35fbbe0 (SIGNOFF OPEN, 72 minutes, every fault caught). "Model run" is the model bench of that run (`signoff sim signoff/nutap.toml model --corner C` runs it alone), and "loop run" is its loop bench (`make loop` at tt). No block is drawn.
 
 At ss no LEAD gives a clean TAU conversion at 4.0 GHz on the present TAU (block figures below, `signoff/pending`, key tau_cycle), so the model bench's nominal TAU sweep there gives no error table, and its phase sweep reads every converted cycle LATE with the next one lost. The loop model runs there without the TAU's cancellation error, on flags fitted to that sweep, and locks at half the update rate. The model's ss entries are therefore shown as "fails, no TAU table" with the figure that run gave (`signoff/pending`, key model_ideal_tau), although the sign-off run passes some of them.
 
@@ -36,9 +36,9 @@ At ss no LEAD gives a clean TAU conversion at 4.0 GHz on the present TAU (block 
 | model.relock_channel_us | at most 1 | 0.72 | fails, no TAU table (0.60) | 0.58 | CI run, worst of +2% and -2% from channel 16 + 3/1024, written through the register bus fraction first, the step down crossing FCW 16.0 |
 | model.cal_misses | at most 0 | 0 | fails, no TAU table (0) | 1 | CI run, cold starts whose calibration did not finish in use (at ff FCW 19.0); the logic runs from its reset registers (ALPHA 2294, RHO 524, CAL_STEP 19, CAL_EXPECT 76), and the 29 calibrations set 0.80 to 1.39, 0.63 to 1.01 and 1.37 to 2.41 times the default gains |
 | model.tau_flag_misfits | at most 0 | 0 | 1 | 0 | CI run: shifts of the TAU's phase sweep (phi 0, LEAD 38, 60 and 18, FREF -90 to +90 ps from its lock phase, schematic) where the model's TAU, fitted to it, reads other flags, another lost cycle or a code more than one off; at ss the first cycle after the release reads EARLY with LATE and the fit gives LATE alone |
-| loop.locked | 1 | no value | 0 | no value | CI run (schematic). At tt the settling run locked at cycle 52 of its 56 and stopped at the bench's 45-minute limit just before its end, and at ff it stopped there after 49 cycles, locked from cycle 48 (`signoff/pending`, key settle_budget). At ss (LEAD 63) it did not lock, the transistor run missed one count and had no valid cycle, and the bench failed its step agreement. In the run of 2c7abe3 the tt settling run ran its 56 cycles without lock and ff's locked at cycle 48 |
-| loop.power_mw | at most 32 | no value | | | CI run: the transistor run at tt did not run after its settling run stopped at the 45-minute limit. In the run of 2c7abe3 it read 2.21 mW |
-| loop.step_error_pct | at most 20 | no value | no value | no value | CI run; at tt and ff the settling runs stopped at the limit, and at ss the bench stopped before the figure. In the run of 2c7abe3 it read 15.8% at tt and 13.3% at ff |
+| loop.locked | 1 | 0 | no value | 0 | CI run (schematic). At tt the settling run ran its 56 cycles without lock and the transistor run's code fell from +4 to +2 LSB over its four valid cycles; at ff the settling run locked at cycle 48 and the transistor run's code fell from +5 to +4 LSB. At ss (LEAD 63) it did not lock, the transistor run missed one count and had no valid cycle, and the bench failed its step agreement |
+| loop.power_mw | at most 32 | 2.21 | | | CI run (transistor run, schematic) |
+| loop.step_error_pct | at most 20 | 26.3 | no value | 13.3 | CI run; at tt from a settling run that did not lock, and at ss the bench stopped before the figure |
 | logic.failures | 0 | 0 | | | logic bench (Icarus) |
 | logic.unknown_outputs | 0 | 0 | | | logic reset test (Icarus) |
 | flow.setup_slack_ns | at least 0 | -4.32 | | | `make flow` after clock tree synthesis, slow corner with the 5% derate; the flow has not finished its routing |
