@@ -185,10 +185,9 @@ def flag_fit(points, lead, period_ps):
     puts the model's wrap midway between it and the nearest shift that did not wrap. Each flag's threshold lies
     midway between the last shift without it and the first with it, going out from the lock phase on either
     side over the shifts that did not wrap (with no wrapped shift, the wrap is put 15 ps past the last); a flag
-    at the lock phase holds at every error. A shift read more than
-    once has a flag where most of its cycles have it. The offset is the mean
-    output of the lock-phase cycles without a flag, and the gain the slope of the output over the shift. A cycle
-    lost to the one before it is left out.
+    at the lock phase holds at every error. A shift read more than once has a flag where most of its cycles have
+    it. The offset is the mean output of the lock-phase cycles without a flag, and the gain the slope of the
+    output over the shift. A cycle lost to the one before it is left out.
     """
     if not points:
         raise ValueError("no phase sweep points")
