@@ -979,8 +979,7 @@ def sweep_figures(edges, phis, vdd):
     kept, dropped = [], []
     for index, phi in enumerate(phis):
         start, stop = fref[index], fref[index + 1]
-        cmp_p = edges["cmp_p"][(edges["cmp_p"] > start) & (edges["cmp_p"] < stop)]
-        cmp_n = edges["cmp_n"][(edges["cmp_n"] > start) & (edges["cmp_n"] < stop)]
+        cmp_p, cmp_n = tau_bench.comparator_edges(edges, start, stop)
         if any(read[index]) or cmp_p.size == 0 or cmp_n.size == 0:
             dropped.append(index)
             continue

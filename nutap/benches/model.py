@@ -12,6 +12,7 @@ import numpy as np
 from nutap import corner as corners
 from nutap import dco_tune, devices, icarus, model_blocks, model_measure, spice, tau_preset
 from nutap.benches import logic
+from nutap.benches import tau as tau_bench
 
 ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_HZ = 250e6
@@ -36,7 +37,6 @@ CASES = LOCK_CASES + tuple(name for _, name, _ in CHANNELS) + CHANNEL_STEPS
 ALPHA_FRACTION, RHO_FRACTION = 2 ** 12, 2 ** 16
 TAU_GAIN = 8
 BUDGET_HZ = 4e9
-PHASE_HZ = 4e9
 
 # one reference cycle from a conversion to the FINE code that it sets (logic bench, case latency)
 LATENCY = 1
@@ -258,7 +258,7 @@ def blocks(corner, workers=None):
     def oscillator_and_tdc():
         guarded("dco", lambda: model_blocks.oscillator(corner, target, corner.folder / "dco"))
         guarded("tdc", lambda: model_blocks.tdc_lsb(corner, corner.folder / "tdc"))
-        guarded("phase", lambda: model_blocks.tau_phase(corner, PHASE_HZ, corner.folder / "tau"))
+        guarded("phase", lambda: model_blocks.tau_phase(corner, tau_bench.PHASE_FREQUENCY, corner.folder / "tau"))
 
     def tau():
         guarded("tau", lambda: model_blocks.tau_table(corner, target, corner.folder / "tau"))
@@ -311,18 +311,18 @@ def main():
               file=sys.stderr)
 
     # the model's TAU flags EARLY, LATE and a lost next cycle where the transistor TAU's phase sweep does
-    lead = tau_preset.lead(corner)
-    flags = model_blocks.flag_fit(measured["phase"], lead, 1e12 / PHASE_HZ)
+    lead, points = tau_preset.lead(corner), measured["phase"]
+    flags = model_blocks.flag_fit(points, lead, 1e12 / tau_bench.PHASE_FREQUENCY)
     flag_path = model_blocks.write_flags(flags, corner.folder / "tau_flags.txt")
-    points = measured["phase"]
     modelled = model_blocks.model_phase(corner.folder / "tau_phase", [point.shift_ps for point in points], lsb_out,
                                         lead, flag_path, table_path)
-    print(f"model: TAU phase sweep at phi 0 and LEAD {lead}, 4.0 GHz, shift ps: transistor code (R where RANGE), EARLY,"
-          " LATE, next cycle lost (X) | model's TAU", file=sys.stderr)
+    print(f"model: TAU phase sweep at phi 0 and LEAD {lead}, {tau_bench.PHASE_FREQUENCY / 1e9:.1f} GHz, shift ps:"
+          " transistor code (R where RANGE), EARLY, LATE, next cycle lost (X) | model's TAU", file=sys.stderr)
     for point, (code, early, late, lost, done) in zip(points, modelled):
         read = None if point.output_ps is None else model_blocks.code_of(point.output_ps, lsb_out)
-        print(f"model:   {point.shift_ps:+4.0f}: {coded(read)} {phase_marks(point.early, point.late, point.next_lost)} |"
-              f" {coded(code if done else None)} {phase_marks(early, late, lost)}", file=sys.stderr)
+        marks = phase_marks(point.early, point.late, point.next_lost)
+        print(f"model:   {point.shift_ps:+4.0f}: {coded(read)} {marks} | {coded(code if done else None)}"
+              f" {phase_marks(early, late, lost)}", file=sys.stderr)
     print("model: TAU flag fit " + " ".join(f"{name} {flags[name]:.6g}" for name in model_blocks.FLAG_ORDER),
           file=sys.stderr)
     misfit = model_blocks.misfits(points, modelled, lsb_out)

@@ -312,6 +312,11 @@ def flags(edges, fref, vdd, strict=True):
     return result
 
 
+def comparator_edges(edges, start, stop):
+    """CMP_P and CMP_N rising edges between start and stop, the cycle of the FREF edge at start."""
+    return tuple(edges[name][(edges[name] > start) & (edges[name] < stop)] for name in ("cmp_p", "cmp_n"))
+
+
 def phase_deck(corner, frequency, leaves, lead, scale=1.0, shifts_ps=PHASE_SHIFTS_PS):
     """The nominal TAU (leaves from mismatched with seed 0) at phi 0 and LEAD lead, FREF shifted by shifts_ps."""
     return sweep_deck(corner, frequency, 0, [0.0] * len(shifts_ps), leaves, lead, scale,
@@ -326,9 +331,7 @@ def phase_points(edges, shifts_ps, vdd):
     read = flags(edges, fref, vdd, strict=False)
     outputs, fired = [], []
     for index in range(len(shifts_ps)):
-        start, stop = fref[index], fref[index + 1]
-        cmp_p = edges["cmp_p"][(edges["cmp_p"] > start) & (edges["cmp_p"] < stop)]
-        cmp_n = edges["cmp_n"][(edges["cmp_n"] > start) & (edges["cmp_n"] < stop)]
+        cmp_p, cmp_n = comparator_edges(edges, fref[index], fref[index + 1])
         fired.append(cmp_p.size > 0 and cmp_n.size > 0)
         outputs.append(float(cmp_n[0] - cmp_p[0]) * 1e12 if fired[-1] else None)
     return [PhasePoint(float(shift), outputs[index], bool(read[index][0]), bool(read[index][1]),
