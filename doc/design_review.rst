@@ -207,3 +207,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - high
      - flags fitted to the tau bench's phase sweep at each corner (``doc/failures/model-tau-flags-mirrored.rst``)
      - row tau_flags
+   * - M3
+     - EARLY marks a phase above the TDC's range; the logic ignored it, lowered LEAD and re-centred the count each pass: ff cold starts over 3 us.
+     - high
+     - EARLY after a high reading read as saturated; 8-cycle slip test
+     - row cold_lock_variants

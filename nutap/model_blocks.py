@@ -188,6 +188,17 @@ def flag_fit(points, lead, period_ps):
     it. The offset is the mean output of the lock-phase cycles without a flag, and the gain the slope of the
     output over the shift. A cycle lost to the one before it is left out.
     """
+    return fit_and_gaps(points, lead, period_ps)[0]
+
+
+def flag_gaps(points, lead, period_ps):
+    """Every number of the flag fit that lies in a gap between two phase-sweep points, by name: the two values
+    that it takes with its edge at either point, the one nearer the lock phase first."""
+    return fit_and_gaps(points, lead, period_ps)[1]
+
+
+def fit_and_gaps(points, lead, period_ps):
+    """flag_fit's numbers and flag_gaps' gaps, each fitted number the middle of its gap."""
     if not points:
         raise ValueError("no phase sweep points")
     points = [point for index, point in enumerate(points) if index == 0 or points[index - 1].next_lost is False]
@@ -200,8 +211,10 @@ def flag_fit(points, lead, period_ps):
         point.output_ps is not None and point.output_ps > 0 for point in points if point.shift_ps == shift)]
     wrap = max(wrapped) if wrapped else None
     inside = [shift for shift in shifts if wrap is None or shift > wrap]
+    gaps = {}
     if wrap is not None:
-        delay = -(wrap + min(inside)) / 2 - period_ps / 8
+        gaps["snapshot_delay"] = (-min(inside) - period_ps / 8, -wrap - period_ps / 8)
+        delay = sum(gaps["snapshot_delay"]) / 2
     elif min(shifts) < 0:
         delay = -(min(shifts) - 15.0) - period_ps / 8
     else:
@@ -223,9 +236,25 @@ def flag_fit(points, lead, period_ps):
             fit[f"{key}_{side}"] = NEVER if side == "high" else -NEVER
             for before, shift in zip(ordered, ordered[1:]):
                 if flagged(flag, shift):
+                    gaps[f"{key}_{side}"] = (float(before), float(shift))
                     fit[f"{key}_{side}"] = (before + shift) / 2
                     break
-    return fit
+    return fit, gaps
+
+
+# how far inside its gap a variant places a number's edge, ps: the model's TAU at the lock phase reads up to a code (about
+# 3 ps at the input) off the transistor's, and this keeps the reading of the sweep point at that end
+VARIANT_INSET = 3.0
+
+
+def flag_variants(fit, gaps, inset=VARIANT_INSET):
+    """(name, fit) of the fit with one number of gaps moved to either end of its gap, inset ps inside it."""
+    variants = []
+    for key, (near, far) in gaps.items():
+        toward = 1.0 if far > near else -1.0
+        for value in (near + toward * inset, far - toward * inset):
+            variants.append((f"{key}_{value:g}", dict(fit, **{key: value})))
+    return variants
 
 
 FLAG_ORDER = ("lead", "early_high", "late_high", "lost_high", "early_low", "late_low", "lost_low", "snapshot_delay",

@@ -57,9 +57,9 @@ module counter_path (
     logic [25:0] step_gain;
     logic signed [16:0] window_periods;
     logic signed [43:0] step_scaled;
-    logic signed [23:0] last_drift;
     logic signed [23:0] drift_change;
-    logic last_in_range;
+    logic [2:0] in_range_run;
+    logic signed [23:0] run_drift;
     logic slipped;
     logic opposed;
     logic signed [23:0] fallen;
@@ -124,27 +124,32 @@ module counter_path (
     end
 
     // A slip leaves the tdc converting in range a whole period or more from the reference, with the drift
-    // steady from one cycle to the next. The count error would then pull the loop off its lock point. A
-    // frequency error moves the drift every cycle, even where the tdc cannot see it (integer fcw steps).
-    assign drift_change = drift - last_drift;
+    // steady over the last 8 cycles in range. The count error would then pull the loop off its lock point. A
+    // frequency error moves the drift over those cycles, even where the tdc cannot see it (integer fcw steps), and
+    // a phase that only passes through the range while it slips leaves the count error to build up.
+    assign drift_change = drift - run_drift;
 
-    assign slipped = accept && !range && outside && last_in_range
+    assign slipped = accept && !range && outside && in_range_run == 3'd7
                      && drift_change < HALF_PERIOD && drift_change > -HALF_PERIOD;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            last_drift <= 24'sd0;
-            last_in_range <= 1'b0;
+            run_drift <= 24'sd0;
+            in_range_run <= 3'd0;
+        end else if (initialized && accept && !range && !step && !recentre && !slipped) begin
+            if (in_range_run == 3'd0)
+                run_drift <= drift;
+            if (in_range_run != 3'd7)
+                in_range_run <= in_range_run + 3'd1;
         end else begin
-            last_drift <= drift;
-            last_in_range <= initialized && accept && !range && !step && !recentre && !slipped;
+            in_range_run <= 3'd0;
         end
     end
 
     // The tdc reads its own cell of one period. Near the lock point a saturated code lies on the side of the
     // error; further above it, and behind the lock point once the reference passes a CKV edge, the tau flags
-    // EARLY, which is not accepted, so a phase that slips down past that edge next reads saturated high from
-    // the cell below. A fall of the drift by a period and a half from its highest since the tdc last read in range
+    // EARLY, which is accepted only while the phase was last read above the range (the sequencer's early_above),
+    // so a phase that slips down past that edge next reads saturated high from the cell below. A fall of the drift by a period and a half from its highest since the tdc last read in range
     // (a period for the slip and half a period for the count's quantization at a fractional fcw) shows the
     // phase slipping down: a code saturated high then comes from the top of the cell below the lock point,
     // and it is taken as saturated low until the tdc reads in range again.

@@ -77,6 +77,9 @@ module nutap_logic #(
     logic early_captured;
     logic late_captured;
     logic [3:0] d;
+    logic early_above;
+    logic range_read;
+    logic [3:0] d_read;
 
     logic load_presets;
     logic running;
@@ -228,6 +231,10 @@ module nutap_logic #(
         .code(d)
     );
 
+    // an early cycle taken while the phase lies above the TDC's range reads as the TDC saturated high
+    assign range_read = range_captured || early_above;
+    assign d_read = early_above ? 4'd15 : d;
+
     sequencer #(
         .LEAD_PRESET(LEAD_PRESET),
         .START_HOLD_CYCLES(START_HOLD_CYCLES)
@@ -242,6 +249,7 @@ module nutap_logic #(
         .valid(valid),
         .early(early_captured),
         .late(late_captured),
+        .saturated_high(range_read && d_filter[3]),
         .locked(lock_found),
         .steady(steady),
         .pulling(pulling),
@@ -256,6 +264,7 @@ module nutap_logic #(
         .running(running),
         .acquire(acquire),
         .accept(accept),
+        .early_above(early_above),
         .band_start(band_start),
         .centre(centre),
         .calibrating(calibrating),
@@ -321,8 +330,8 @@ module nutap_logic #(
         .phase(phase),
         .count(count),
         .accept(accept),
-        .range(range_captured),
-        .d(d),
+        .range(range_read),
+        .d(d_read),
         .error(error),
         .update(update),
         .coarse(coarse),
@@ -355,7 +364,7 @@ module nutap_logic #(
         .cal_hold(cal_hold),
         .cal_offset(cal_offset),
         .accept(accept),
-        .range(range_captured),
+        .range(range_read),
         .code(d_filter),
         .count_error(count_error),
         .far(far),
@@ -391,9 +400,9 @@ module nutap_logic #(
         .rst_n(rst_n),
         .running(lock_enable),
         .accept(accept),
-        .range(range_captured),
+        .range(range_read),
         .count_error(count_error),
-        .d(d),
+        .d(d_read),
         .locked(lock_found),
         .acquired(acquired),
         .steady(steady)

@@ -14,6 +14,7 @@ module sequencer #(
     input  logic        valid,
     input  logic        early,
     input  logic        late,
+    input  logic        saturated_high,
     input  logic        locked,
     input  logic        steady,
     input  logic        pulling,
@@ -29,6 +30,7 @@ module sequencer #(
     output logic        running,
     output logic        acquire,
     output logic        accept,
+    output logic        early_above,
     output logic        band_start,
     output logic        centre,
     output logic        calibrating,
@@ -69,6 +71,7 @@ module sequencer #(
     logic band_done;
     logic lead_reading;
     logic [4:0] lead_step;
+    logic above;
 
     // the loop runs during the LEAD search, whose EARLY cycles never reach the filter
     assign running = state == STATE_SEARCH || state == STATE_ACQUIRE || state == STATE_TRACK
@@ -79,9 +82,12 @@ module sequencer #(
     assign load_presets = state == STATE_HOLD && reload;
     assign state_code = state == STATE_BAND ? 2'd0 : state == STATE_CALIBRATE ? 2'd1 : state[1:0];
 
-    // An early cycle is invalid: it only moves the LEAD base. The first conversion after the tau's release is
-    // discarded too, because the tau starts it from its reset state.
-    assign accept = running && valid && !early && seen_valid;
+    // While acquiring, a reading above the TDC's range marks the phase as lying above it until a reading in range
+    // or below it. The tau flags EARLY where the phase error lies above its range, so an early cycle then reads as
+    // saturated high and leaves LEAD alone. Any other early cycle is invalid and only moves the LEAD base. The first
+    // conversion after the tau's release is discarded too, because the tau starts it from its reset state.
+    assign early_above = acquire && above && early;
+    assign accept = running && valid && (!early || early_above) && seen_valid;
 
     // A late cycle without DONE still shows a live tau, so only a cycle with no flag at all is missing.
     // The first result after a release may take an extra cycle or two.
@@ -134,7 +140,7 @@ module sequencer #(
         .gentle(pulling),
         .fast(acquire),
         .result(rstn_tau && reading),
-        .early(early),
+        .early(early && !early_above),
         .late(late),
         .base(lead_base),
         .reading(lead_reading)
@@ -236,6 +242,15 @@ module sequencer #(
                 end
             endcase
         end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            above <= 1'b0;
+        else if (!acquire)
+            above <= 1'b0;
+        else if (accept)
+            above <= saturated_high;
     end
 
     // tau watchdog

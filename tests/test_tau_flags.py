@@ -53,6 +53,34 @@ def test_fit_flags_every_error_when_the_lock_phase_is_flagged():
     assert fit["snapshot_delay"] == 0.0
 
 
+def test_gaps_bracket_each_fitted_number_between_its_sweep_points():
+    points = sweep()
+    fit, gaps = model_blocks.fit_and_gaps(points, 38, 250.0)
+    assert gaps == model_blocks.flag_gaps(points, 38, 250.0)
+    assert gaps["early_high"] == (20.0, 40.0)
+    assert gaps["late_high"] == (40.0, 80.0) and gaps["lost_high"] == (40.0, 80.0)
+    # the wrap between -40 and -60 ps: the delay with the edge at -40 first, at -60 second
+    assert gaps["snapshot_delay"] == (pytest.approx(40.0 - 31.25), pytest.approx(60.0 - 31.25))
+    # a flag never seen and a flag at lock have no gap
+    assert "early_low" not in gaps and "late_low" not in gaps
+    for key, (near, far) in gaps.items():
+        assert fit[key] == pytest.approx((near + far) / 2)
+
+
+def test_gaps_on_the_low_side_run_downwards():
+    points = [point(0, 0.0), point(-20, -200.0), point(-40, -400.0, late=True), point(20, 200.0)]
+    assert model_blocks.flag_gaps(points, 10, 250.0) == {"late_low": (-20.0, -40.0)}
+
+
+def test_variants_move_one_number_inside_either_end_of_its_gap():
+    fit = {"early_high": 30.0, "late_low": -30.0, "gain": 8.0}
+    gaps = {"early_high": (20.0, 40.0), "late_low": (-20.0, -40.0)}
+    variants = dict(model_blocks.flag_variants(fit, gaps, inset=3.0))
+    assert variants == {"early_high_23": dict(fit, early_high=23.0), "early_high_37": dict(fit, early_high=37.0),
+                        "late_low_-23": dict(fit, late_low=-23.0), "late_low_-37": dict(fit, late_low=-37.0)}
+    assert model_blocks.flag_variants(fit, {}) == []
+
+
 def test_fit_needs_a_lock_phase_cycle():
     with pytest.raises(ValueError):
         model_blocks.flag_fit([point(-20, -80.0), point(20, 240.0)], 38, 250.0)

@@ -277,6 +277,49 @@ def blocks(corner, workers=None):
     return results, errors
 
 
+def variant_runs(folder, variants, points, lsb_out, lead, table_path, parameters, workers=None):
+    """The model bench with every flag variant in place of the fit: {name: (misfits against the phase sweep, cold
+    starts, relocks, calibration misses, reasons for figures not measured)}, each in a folder of its own."""
+    workers = int(os.environ.get("NUTAP_WORKERS", "2")) if workers is None else workers
+    results, errors = {}, {}
+
+    def run(name, fit):
+        try:
+            place = Path(folder) / name
+            place.mkdir(parents=True, exist_ok=True)
+            flag_path = model_blocks.write_flags(fit, place / "tau_flags.txt")
+            modelled = model_blocks.model_phase(place / "tau_phase", [point.shift_ps for point in points], lsb_out,
+                                                lead, flag_path, table_path)
+            text = simulate(place / "model", parameters(flag_path))
+            times, calibrations = events(text)
+            missing = []
+            cold, relock = lock_times(place / "model", times, missing)
+            results[name] = (len(model_blocks.misfits(points, modelled, lsb_out)), cold, relock,
+                             calibration_misses(calibrations), missing)
+        except Exception as error:
+            errors[name] = error
+
+    pending = list(variants)
+    lock = threading.Lock()
+
+    def worker():
+        while True:
+            with lock:
+                if not pending:
+                    return
+                name, fit = pending.pop(0)
+            run(name, fit)
+
+    threads = [threading.Thread(target=worker) for _ in range(max(1, workers))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise BenchError("; ".join(f"flag variant {name}: {error}" for name, error in errors.items()))
+    return results
+
+
 def main():
     corner = corners.from_env()
     started = cpu_seconds()
@@ -394,6 +437,43 @@ def main():
     for name, value in relock.items():
         spice.emit(f"model.relock_{name}_us", value)
 
+    # the same cold starts with each fitted flag number moved to either end of the gap that the phase sweep leaves it
+    variants = model_blocks.flag_variants(flags, model_blocks.flag_gaps(points, lead, 1e12 / tau_bench.PHASE_FREQUENCY))
+    before = cpu_seconds()
+    try:
+        ran = variant_runs(corner.folder / "variants", variants, points, lsb_out, lead, table_path,
+                           lambda path: bench_parameters(oscillator, lsb_out, table_path, ring_jitter, path)[0])
+    except BenchError as error:
+        ran = {}
+        missing.append(str(error))
+    variant_cpu = cpu_seconds() - before
+    print("model: flag variants, each number moved to an end of its gap between phase-sweep points: misfits,"
+          " worst cold start over the channels, worst relock, calibration misses", file=sys.stderr)
+    variant_cold, variant_relock = {}, {}
+    for name, (misfit_count, cold_runs, relock_runs, uncalibrated_runs, reasons) in ran.items():
+        starts = {case: cold_runs.get(case) for _, case, _ in CHANNELS}
+        steps = {case: relock_runs.get(case) for case in STEPPED + CHANNEL_STEPS}
+        shown = []
+        for label, values, store in (("cold", starts, variant_cold), ("relock", steps, variant_relock)):
+            if all(value is not None for value in values.values()):
+                case, store[name] = model_measure.worst(values)
+                shown.append(f"{label} {store[name]:.3f} us ({case})")
+            else:
+                shown.append(f"{label} not measured")
+        print(f"model:   {name}: misfits {misfit_count}, {', '.join(shown)}, calibration misses"
+              f" {len(uncalibrated_runs)}" + "".join(f"; {reason}" for reason in reasons), file=sys.stderr)
+        if name in variant_cold:
+            spice.emit(f"model.cold_lock_variant_{name.replace('-', 'm').replace('.', 'p')}_us", variant_cold[name])
+    if not variants:
+        unmeasured.append("flag variants: no number of the flag fit lies between two phase-sweep points")
+    elif ran and len(variant_cold) == len(variants):
+        spice.emit("model.cold_lock_variants_us", model_measure.worst(variant_cold)[1])
+    elif ran:
+        unmeasured.append("flag variants: a cold start of a variant did not lock")
+    if variants and len(variant_relock) == len(variants):
+        spice.emit("model.relock_variants_us", model_measure.worst(variant_relock)[1])
+    spice.emit("model.flag_variants", len(variants))
+
     spice.emit("model.failures", failures)
     spice.emit("model.tdc_lsb_ps", lsb_out)
     spice.emit("model.fine_lsb_khz", oscillator["fine_lsb_hz"] / 1e3)
@@ -405,6 +485,7 @@ def main():
         spice.emit(f"model.devices_{name}", count)
     spice.emit("model.cpu_s_blocks", block_cpu)
     spice.emit("model.cpu_s_model", model_cpu)
+    spice.emit("model.cpu_s_variants", variant_cpu)
     print(f"model: spur from {RECORD_CYCLES} reference cycles in lock without ring noise; bandwidth and peaking from"
           f" the z-domain loop with the calibrated gains, {LATENCY} cycle of latency and the model's loop gain; jitter"
           " from the noise budget, an estimate from simulated sensitivities and device noise without the reference",
