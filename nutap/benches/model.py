@@ -454,9 +454,9 @@ def main():
         starts = {case: cold_runs.get(case) for _, case, _ in CHANNELS}
         steps = {case: relock_runs.get(case) for case in STEPPED + CHANNEL_STEPS}
         shown = []
-        for label, values, store in (("cold", starts, variant_cold), ("relock", steps, variant_relock)):
-            if all(value is not None for value in values.values()):
-                case, store[name] = model_measure.worst(values)
+        for label, figures, store in (("cold", starts, variant_cold), ("relock", steps, variant_relock)):
+            if all(value is not None for value in figures.values()):
+                case, store[name] = model_measure.worst(figures)
                 shown.append(f"{label} {store[name]:.3f} us ({case})")
             else:
                 shown.append(f"{label} not measured")

@@ -71,7 +71,7 @@ The TAU's registers tie every unit node to VC through a PMOS per select group wh
 
 For relock the logic's acquisition (`doc/failures/logic-relock-limit-cycle.rst`) doubles the saturated TDC error after four saturated cycles, runs the TDC path at twice the bandwidth once the counter path has pulled, lets a saturated TDC win over a counter drift of the other sign, steps the LEAD servo gently while pulling, and has the calibration wait for a centred code and accept up to three times the default gains.
 
-After the band search FINE may have to pull up to half a band step (`doc/failures/logic-cold-start-pull-in.rst`). The counter path's reference takes the edge fraction of the count's own cycle, since COUNT settles after CKR and the logic reads the one latched at the edge before. Near the lock point a saturated TDC code lies on the side of the phase error: in the TAU's phase sweep (model run) code 0 with RANGE reads down to -45 ps and code 15 up to +30 ps at tt and +15 ps at ff, at 4.0 GHz. Further above, and behind the lock point once the reference passes a CKV edge (between -45 and -60 ps), the TAU flags EARLY, which is not accepted, so a phase that slips down past that edge next reads saturated high from the cell below: after the drift falls by a period and a half from its highest since the TDC last read in range, a code saturated high is taken as saturated low until it reads in range again. On equal readings the band search takes the faster band, which the loop pulls in sooner.
+After the band search FINE may have to pull up to half a band step (`doc/failures/logic-cold-start-pull-in.rst`). The counter path's reference takes the edge fraction of the count's own cycle, since COUNT settles after CKR and the logic reads the one latched at the edge before. Near the lock point a saturated TDC code lies on the side of the phase error: in the TAU's phase sweep (model run) code 0 with RANGE reads down to -45 ps and code 15 up to +30 ps at tt and +15 ps at ff, at 4.0 GHz. Further above, and behind the lock point once the reference passes a CKV edge (between -45 and -60 ps), the TAU flags EARLY. While acquiring, the sequencer marks the phase as above the TDC's range from a reading saturated high until one in range or below it; an EARLY cycle so marked reads as code 15 with RANGE and leaves LEAD where it is, and any other EARLY cycle is not accepted and steps LEAD down. A phase that slips down past the CKV edge therefore next reads saturated high from the cell below: after the drift falls by a period and a half from its highest since the TDC last read in range, a code saturated high is taken as saturated low until it reads in range again. The counter path re-centres its reference on a slip only after 8 cycles in range with the drift within half a period of its value at the first of them, so a phase that passes through the range while the frequency is off leaves the count error to build up and pull the frequency (`doc/failures/logic-acquisition-tau-flags.rst`). The model bench runs the cold starts again on every flag fit that the phase sweep allows, each fitted threshold and the wrap moved to 3 ps inside either end of its gap between sweep points (row cold_lock_variants). On equal readings the band search takes the faster band, which the loop pulls in sooner.
 
 `signoff/pending` lists every open row with its reason and best figure. The loop model, the noise budget and the logic are described with their benches below; every jitter figure is an estimate from simulated sensitivities and device noise, with the reference noise excluded.
 
