@@ -26,15 +26,16 @@ At ss no LEAD gives a clean TAU conversion at 4.0 GHz on the present TAU (block 
 | dco.overlap_min_pct | at least 20 | 79.3 | 80.2 | 76.0 | dco bench, CI run |
 | tau.error_pct | at most 0.8 | 3.07 | open | open | tau bench at tt (`make bench BLOCK=tau`, outside CI for its CPU) on the TAU before the precharge change, five seeds at 5.0 GHz over their points without a flag; the run failed on flagged points and on the 3.0 GHz search (`doc/failures/tau-bench-mismatch-tt.rst`). Without mismatch the nominal 16-point sweep at 4.0 GHz reads 1.14% at tt with every point converting (LEAD 38) and 0.67% at ff over 10 points (LEAD 18) (`python3 -m nutap.tau_leaves sweep`) |
 | tau.offset_pct | at most 3.0 | 5.80 | open | open | as tau.error_pct; the nominal sweep at tt reads +2.56%, without mismatch; the slicers' own offsets are in the block figures |
-| model.spur_dbc | at most -30 | -38.5 | no value | -43.4 | CI run (model); tt takes its error table from the nominal sweep with LEAD 38 (all 16 points), ff from 10 points with LEAD 18 (the 127/1024 points of the three upper segments LATE); at ss (60) all 16 points went EARLY or LATE, so no table and no spur |
+| model.spur_dbc | at most -30 | -38.5 | no value | -43.0 | CI run (model); tt takes its error table from the nominal sweep with LEAD 38 (all 16 points), ff from 10 points with LEAD 18 (the 127/1024 points of the three upper segments LATE); at ss (60) all 16 points went EARLY or LATE, so no table and no spur |
 | model.jitter_ps | at most 5 | 1.05 | fails, no TAU table (1.67) | 0.71 | CI run, from the noise budget (estimate from simulated sensitivities and device noise) with the TAU's input noise; at ss it assumes a loop updated every cycle, which the TAU does not give |
-| model.bw_mhz | 6 to 10 | 7.95 | fails, no TAU table (8.13) | 7.91 | CI run (z-domain loop with the gains that the channel's calibration set and the TAU's gain from its phase sweep) |
-| model.peaking_db | at most 1.5 | 0.68 | fails, no TAU table (0.67) | 0.68 | as bw_mhz |
-| model.cold_lock_us | at most 3 | 2.30 | fails, no TAU table (3.18) | 2.53 | CI run, the channel and the four starts of the relock steps, FINE centred on FCW 12.0 and 20.0, on the model's TAU with its flags fitted to the TAU's phase sweep (model.tau_flag_misfits) |
-| model.cold_lock_channels_us | at most 3 | 2.71 | fails, no TAU table (3.23) | 3.09 | CI run, starts at every half FCW from 12 to 20, 12.125, 12.75, 16.75 and 3/1024 inside each end, with the bands where the dco's period steps put them; at ff FCW 14.0 and 16.0 take 3.02 and 3.09 us (`signoff/pending`) |
-| model.relock_us | at most 1 | 0.81 | fails, no TAU table (0.77) | 0.56 | CI run, worst of +2% and -2% at FCW 12.0 and 20.0 |
-| model.relock_channel_us | at most 1 | 0.72 | fails, no TAU table (0.60) | 0.58 | CI run, worst of +2% and -2% from channel 16 + 3/1024, written through the register bus fraction first, the step down crossing FCW 16.0 |
-| model.cal_misses | at most 0 | 0 | fails, no TAU table (0) | 1 | CI run, cold starts whose calibration did not finish in use (at ff FCW 19.0); the logic runs from its reset registers (ALPHA 2294, RHO 524, CAL_STEP 19, CAL_EXPECT 76), and the 29 calibrations set 0.80 to 1.39, 0.63 to 1.01 and 1.37 to 2.41 times the default gains |
+| model.bw_mhz | 6 to 10 | 7.95 | fails, no TAU table (8.13) | 8.15 | CI run (z-domain loop with the gains that the channel's calibration set and the TAU's gain from its phase sweep) |
+| model.peaking_db | at most 1.5 | 0.68 | fails, no TAU table (0.67) | 0.66 | as bw_mhz |
+| model.cold_lock_us | at most 3 | 2.30 | fails, no TAU table (3.18) | 2.66 | CI run, the channel and the four starts of the relock steps, FINE centred on FCW 12.0 and 20.0, on the model's TAU with its flags fitted to the TAU's phase sweep (model.tau_flag_misfits) |
+| model.cold_lock_channels_us | at most 3 | 2.63 | fails, no TAU table (3.23) | 2.56 | CI run, starts at every half FCW from 12 to 20, 12.125, 12.75, 16.75 and 3/1024 inside each end, with the bands where the dco's period steps put them |
+| model.cold_lock_variants_us | at most 3 | 2.77 | no value | 2.71 | CI run, the starts of cold_lock_channels on every flag fit that the phase sweep allows: each fitted threshold and the wrap moved to 3 ps inside either end of its gap between sweep points (8 fits at tt, 4 at ff; at ss every flag holds at the lock phase, so none). Their relocks take at most 0.92 and 0.65 us |
+| model.relock_us | at most 1 | 0.66 | fails, no TAU table (0.77) | 0.56 | CI run, worst of +2% and -2% at FCW 12.0 and 20.0 |
+| model.relock_channel_us | at most 1 | 0.27 | fails, no TAU table (0.60) | 0.49 | CI run, worst of +2% and -2% from channel 16 + 3/1024, written through the register bus fraction first, the step down crossing FCW 16.0 |
+| model.cal_misses | at most 0 | 0 | fails, no TAU table (0) | 0 | CI run, cold starts whose calibration did not finish in use; the logic runs from its reset registers (ALPHA 2294, RHO 524, CAL_STEP 19, CAL_EXPECT 76), and the 29 calibrations set 0.80 to 1.39, 0.63 to 1.01 and 1.37 to 2.41 times the default gains |
 | model.tau_flag_misfits | at most 0 | 0 | 1 | 0 | CI run: shifts of the TAU's phase sweep (phi 0, LEAD 38, 60 and 18, FREF -90 to +90 ps from its lock phase, schematic) where the model's TAU, fitted to it, reads other flags, another lost cycle or a code more than one off; at ss the first cycle after the release reads EARLY with LATE and the fit gives LATE alone |
 | loop.locked | 1 | 0 | no value | 0 | CI run (schematic). At tt the settling run ran its 56 cycles without lock and the transistor run's code fell from +4 to +2 LSB over its four valid cycles; at ff the settling run locked at cycle 48 and the transistor run's code fell from +5 to +4 LSB. At ss (LEAD 63) it did not lock, the transistor run missed one count and had no valid cycle, and the bench failed its step agreement |
 | loop.power_mw | at most 32 | 2.21 | | | CI run (transistor run, schematic) |
