@@ -242,8 +242,8 @@ def fit_and_gaps(points, lead, period_ps):
     return fit, gaps
 
 
-# how far inside its gap a variant places a number's edge, ps: the model's TAU at the lock phase reads up to a code (about
-# 3 ps at the input) off the transistor's, and this keeps the reading of the sweep point at that end
+# how far inside its gap a variant places a number's edge, ps: the model's TAU at the lock phase reads up to a code
+# (about 3 ps at the input) off the transistor's, and this keeps the reading of the sweep point at that end
 VARIANT_INSET = 3.0
 
 

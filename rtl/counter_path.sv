@@ -149,10 +149,11 @@ module counter_path (
     // The tdc reads its own cell of one period. Near the lock point a saturated code lies on the side of the
     // error; further above it, and behind the lock point once the reference passes a CKV edge, the tau flags
     // EARLY, which is accepted only while the phase was last read above the range (the sequencer's early_above),
-    // so a phase that slips down past that edge next reads saturated high from the cell below. A fall of the drift by a period and a half from its highest since the tdc last read in range
-    // (a period for the slip and half a period for the count's quantization at a fractional fcw) shows the
-    // phase slipping down: a code saturated high then comes from the top of the cell below the lock point,
-    // and it is taken as saturated low until the tdc reads in range again.
+    // so a phase that slips down past that edge next reads saturated high from the cell below. A fall of the
+    // drift by a period and a half from its highest since the tdc last read in range (a period for the slip and
+    // half a period for the count's quantization at a fractional fcw) shows the phase slipping down: a code
+    // saturated high then comes from the top of the cell below the lock point, and it is taken as saturated low
+    // until the tdc reads in range again.
     assign fallen = drift - drift_high;
     assign code_read = from_above && range && d[3] ? 4'd0 : d;
 

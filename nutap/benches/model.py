@@ -1,3 +1,4 @@
+import concurrent.futures
 import importlib
 import math
 import os
@@ -299,22 +300,8 @@ def variant_runs(folder, variants, points, lsb_out, lead, table_path, parameters
         except Exception as error:
             errors[name] = error
 
-    pending = list(variants)
-    lock = threading.Lock()
-
-    def worker():
-        while True:
-            with lock:
-                if not pending:
-                    return
-                name, fit = pending.pop(0)
-            run(name, fit)
-
-    threads = [threading.Thread(target=worker) for _ in range(max(1, workers))]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        list(pool.map(lambda variant: run(*variant), variants))
     if errors:
         raise BenchError("; ".join(f"flag variant {name}: {error}" for name, error in errors.items()))
     return results
@@ -450,7 +437,8 @@ def main():
     print("model: flag variants, each number moved to an end of its gap between phase-sweep points: misfits,"
           " worst cold start over the channels, worst relock, calibration misses", file=sys.stderr)
     variant_cold, variant_relock = {}, {}
-    for name, (misfit_count, cold_runs, relock_runs, uncalibrated_runs, reasons) in ran.items():
+    for name in (name for name, _ in variants if name in ran):
+        misfit_count, cold_runs, relock_runs, uncalibrated_runs, reasons = ran[name]
         starts = {case: cold_runs.get(case) for _, case, _ in CHANNELS}
         steps = {case: relock_runs.get(case) for case in STEPPED + CHANNEL_STEPS}
         shown = []
