@@ -51,3 +51,5 @@ the fit and 0.92 us over the variants; no calibration misses on the fit; bandwid
 0.68 dB and -38.5 dBc at tt (unchanged) and 8.15 MHz, 0.66 dB and -43.0 dBc at ff. At ss, where every converted
 cycle is LATE and costs the next, the cold starts are unchanged (3.18 and 3.23 us worst). Two tt variants, with
 LATE from 87 ps and with the lost cycle from 63 ps, leave 3 and 8 calibrations unfinished, as they did before.
+The model bench of the clean-clone sign-off run of 267bec7 gave the same figures at tt, ss and ff, with
+rows cold_lock_channels and cold_lock_variants at 2.63 and 2.77 us at tt and 2.56 and 2.71 us at ff.

@@ -44,7 +44,8 @@ The logic was not changed. On the fitted model, in the model bench of the clean-
 logic as it stands meets 3 us at every cold start at tt (2.71 us worst) and 1 us at every relock step at
 tt, ss and ff; at ff FCW 14.0 and 16.0 take 3.02 and 3.09 us and the calibration of the start at FCW
 19.0 does not finish, and at ss, where the fitted TAU converts every other cycle, the loop locks at half
-rate and misses 3 us at FCW 14.0 to 16.0. These stay open in ``signoff/pending``.
+rate and misses 3 us at FCW 14.0 to 16.0. The ff misses and the calibration were mended in the logic later
+(``doc/failures/logic-acquisition-tau-flags.rst``); the ss misses stay open in ``signoff/pending``.
 
 The relock at tt is marginal: on a flag fit from a phase sweep run outside the bench, whose gain differed
 in the sixth digit (8.31604 against 8.31605), the same bench's 2% step down to FCW 12.0 did not relock

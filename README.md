@@ -15,7 +15,7 @@ The codes for the TAU and its results cross in the logic's `handover` register b
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads) or from the loop model, as its run says, at the corners of `signoff/nutap.limits.toml`. "CI run" is the sign-off run of `make test` on a clean clone of commit 35fbbe0 (SIGNOFF OPEN, 72 minutes, every fault caught). "Model run" is the model bench of that run (`signoff sim signoff/nutap.toml model --corner C` runs it alone), and "loop run" is its loop bench (`make loop` at tt). No block is drawn.
+Every figure below is from the schematic (hand-written SPICE on the kit's models, with estimated wire loads) or from the loop model, as its run says, at the corners of `signoff/nutap.limits.toml`. "CI run" is the sign-off run of `make test` on a clean clone of commit 267bec7 (SIGNOFF OPEN, 87 minutes, every fault caught). "Model run" is the model bench of that run (`signoff sim signoff/nutap.toml model --corner C` runs it alone), and "loop run" is its loop bench (`make loop` at tt). No block is drawn.
 
 At ss no LEAD gives a clean TAU conversion at 4.0 GHz on the present TAU (block figures below, `signoff/pending`, key tau_cycle), so the model bench's nominal TAU sweep there gives no error table, and its phase sweep reads every converted cycle LATE with the next one lost. The loop model runs there without the TAU's cancellation error, on flags fitted to that sweep, and locks at half the update rate. The model's ss entries are therefore shown as "fails, no TAU table" with the figure that run gave (`signoff/pending`, key model_ideal_tau), although the sign-off run passes some of them.
 
