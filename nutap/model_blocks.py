@@ -191,14 +191,10 @@ def flag_fit(points, lead, period_ps):
     return fit_and_gaps(points, lead, period_ps)[0]
 
 
-def flag_gaps(points, lead, period_ps):
-    """Every number of the flag fit that lies in a gap between two phase-sweep points, by name: the two values
-    that it takes with its edge at either point, the one nearer the lock phase first."""
-    return fit_and_gaps(points, lead, period_ps)[1]
-
-
 def fit_and_gaps(points, lead, period_ps):
-    """flag_fit's numbers and flag_gaps' gaps, each fitted number the middle of its gap."""
+    """flag_fit's numbers, and the gap of every one of them that lies between two phase-sweep points, by name: the
+    two values that it takes with its edge at either point, the one nearer the lock phase first. Each fitted number
+    is the middle of its gap."""
     if not points:
         raise ValueError("no phase sweep points")
     points = [point for index, point in enumerate(points) if index == 0 or points[index - 1].next_lost is False]

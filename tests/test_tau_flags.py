@@ -56,7 +56,7 @@ def test_fit_flags_every_error_when_the_lock_phase_is_flagged():
 def test_gaps_bracket_each_fitted_number_between_its_sweep_points():
     points = sweep()
     fit, gaps = model_blocks.fit_and_gaps(points, 38, 250.0)
-    assert gaps == model_blocks.flag_gaps(points, 38, 250.0)
+    assert fit == model_blocks.flag_fit(points, 38, 250.0)
     assert gaps["early_high"] == (20.0, 40.0)
     assert gaps["late_high"] == (40.0, 80.0) and gaps["lost_high"] == (40.0, 80.0)
     # the wrap between -40 and -60 ps: the delay with the edge at -40 first, at -60 second
@@ -69,7 +69,7 @@ def test_gaps_bracket_each_fitted_number_between_its_sweep_points():
 
 def test_gaps_on_the_low_side_run_downwards():
     points = [point(0, 0.0), point(-20, -200.0), point(-40, -400.0, late=True), point(20, 200.0)]
-    assert model_blocks.flag_gaps(points, 10, 250.0) == {"late_low": (-20.0, -40.0)}
+    assert model_blocks.fit_and_gaps(points, 10, 250.0)[1] == {"late_low": (-20.0, -40.0)}
 
 
 def test_variants_move_one_number_inside_either_end_of_its_gap():

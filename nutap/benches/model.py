@@ -342,7 +342,7 @@ def main():
 
     # the model's TAU flags EARLY, LATE and a lost next cycle where the transistor TAU's phase sweep does
     lead, points = tau_preset.lead(corner), measured["phase"]
-    flags = model_blocks.flag_fit(points, lead, 1e12 / tau_bench.PHASE_FREQUENCY)
+    flags, gaps = model_blocks.fit_and_gaps(points, lead, 1e12 / tau_bench.PHASE_FREQUENCY)
     flag_path = model_blocks.write_flags(flags, corner.folder / "tau_flags.txt")
     modelled = model_blocks.model_phase(corner.folder / "tau_phase", [point.shift_ps for point in points], lsb_out,
                                         lead, flag_path, table_path)
@@ -425,7 +425,7 @@ def main():
         spice.emit(f"model.relock_{name}_us", value)
 
     # the same cold starts with each fitted flag number moved to either end of the gap that the phase sweep leaves it
-    variants = model_blocks.flag_variants(flags, model_blocks.flag_gaps(points, lead, 1e12 / tau_bench.PHASE_FREQUENCY))
+    variants = model_blocks.flag_variants(flags, gaps)
     before = cpu_seconds()
     try:
         ran = variant_runs(corner.folder / "variants", variants, points, lsb_out, lead, table_path,
